@@ -1,0 +1,58 @@
+* ============================================================================
+* dc_sweep.inc  stepped DC transfer and its least slope and headroom
+* ============================================================================
+* The deck that includes this defines the vector current, whose first and
+* last points only serve the central differences of their neighbours.
+.control
+let count = length(current)
+let output = vector(count)
+let supply = vector(count)
+
+* ----------------------------------------------------------------------------
+* Sweep
+* ----------------------------------------------------------------------------
+let k = 0
+while k < count
+  let step = current[k]
+  alter Iph dc = $&step
+  op
+  let const.output[k] = v(out)
+  let const.supply[k] = v(vdd)
+  destroy
+  let k = k + 1
+end
+setplot const
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+let slope_min = 1e30
+let slope_at = 0
+let headroom = 1e30
+let k = 1
+while k < count - 1
+  let slope = (output[k + 1] - output[k - 1]) / (current[k + 1] - current[k - 1])
+  if slope < slope_min
+    let slope_min = slope
+    let slope_at = current[k]
+  end
+  let distance = output[k]
+  if supply[k] - output[k] < distance
+    let distance = supply[k] - output[k]
+  end
+  if distance < headroom
+    let headroom = distance
+  end
+  let k = k + 1
+end
+let slope_min_ohm = slope_min
+let slope_at_ma = slope_at * 1e3
+let headroom_mv = headroom * 1e3
+let vout_end_v = output[count - 2]
+let points = count - 2
+echo "points = $&points"
+echo "slope_min_ohm = $&slope_min_ohm"
+echo "slope_at_ma = $&slope_at_ma"
+echo "headroom_mv = $&headroom_mv"
+echo "vout_end_v = $&vout_end_v"
+.endc

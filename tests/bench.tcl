@@ -1,0 +1,48 @@
+# ============================================================================
+# bench.tcl  runs a bench deck on a stand-in cell
+# ============================================================================
+
+namespace eval bench {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# ----------------------------------------------------------------------------
+# Deck on a stand-in
+# ----------------------------------------------------------------------------
+# The deck is assembled as signoff assembles it: title, supply parameter,
+# cell file, then the bench body with its includes resolved from the root.
+proc bench::run {deck cell folder} {
+    variable root
+    file mkdir $folder
+    set handle [open [file join $root $deck] r]
+    set lines [split [read $handle] "\n"]
+    close $handle
+
+    set text "[lindex $lines 0]\n.param vdd=1.2\n.include [file join $root $cell]\n"
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include\s+(\S+)} $line -> path]} {
+            set line ".include [file join $root $path]"
+        }
+        append text $line\n
+    }
+    set path [file join $folder run.sp]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set status [catch {
+        exec sh -c {cd "$1" && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b run.sp} sh $folder 2>@1
+    } output]
+    set figures [dict create]
+    foreach line [split $output "\n"] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]
+                && [string is double -strict $value]} {
+            dict set figures $name $value
+        }
+    }
+    if {$status != 0 || [regexp -nocase {error} $output]} {
+        return -code error "ngspice failed on $deck with $cell"
+    }
+    return $figures
+}

@@ -1,0 +1,65 @@
+# ============================================================================
+# dc_bench.test  slope and headroom of the dc bench by hand
+# ============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
+
+set folder [file join $bench::root build test dc_bench]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# ----------------------------------------------------------------------------
+# Grid
+# ----------------------------------------------------------------------------
+test dc-grid-1 {the grid holds 221 points from 1 uA to 5 mA} -body {
+    set figures [bench::run benches/dc.sp tests/cases/dc_clamp_rail.spice $folder/rail]
+    dict get $figures points
+} -result 221
+
+# ----------------------------------------------------------------------------
+# Least slope in both orders
+# ----------------------------------------------------------------------------
+# Clamp at the upper rail: -200 ohm while the diode is off, about -5 ohm at
+# 5 mA, so the least slope lies at the low end.
+test dc-slope-1 {least slope found at the low end} -body {
+    set figures [bench::run benches/dc.sp tests/cases/dc_clamp_rail.spice $folder/rail]
+    list [near [dict get $figures slope_min_ohm] -200 0.5] \
+         [expr {[dict get $figures slope_at_ma] < 0.5}]
+} -result {1 1}
+
+# Diode to vss released by the photocurrent: about -10 ohm at 1 uA, -200 ohm
+# once the diode is off, so the least slope lies at the high end.
+test dc-slope-2 {least slope found at the high end} -body {
+    set figures [bench::run benches/dc.sp tests/cases/dc_release_ground.spice $folder/ground]
+    list [near [dict get $figures slope_min_ohm] -200 0.5] \
+         [expr {[dict get $figures slope_at_ma] > 3.0}]
+} -result {1 1}
+
+# ----------------------------------------------------------------------------
+# Headroom at both rails
+# ----------------------------------------------------------------------------
+# 1 uA through 200 ohm leaves out 0.2 mV below vdd.
+test dc-headroom-1 {headroom to vdd} -body {
+    set figures [bench::run benches/dc.sp tests/cases/dc_clamp_rail.spice $folder/rail]
+    near [dict get $figures headroom_mv] 0.2 0.01
+} -result 1
+
+# 5 mA through 200 ohm from 1.2 V leaves out at 0.2 V, only if 5 mA is a
+# grid point: at 4.975 mA the figure would be 205 mV.
+test dc-headroom-2 {headroom to vss at the 5 mA point} -body {
+    set figures [bench::run benches/dc.sp tests/cases/dc_release_ground.spice $folder/ground]
+    near [dict get $figures headroom_mv] 200.0 0.5
+} -result 1
+
+# ----------------------------------------------------------------------------
+# Broken input
+# ----------------------------------------------------------------------------
+test dc-broken-1 {a netlist without the cell fails} -body {
+    bench::run benches/dc.sp tests/cases/dc_no_cell.spice $folder/broken
+} -returnCodes error -match glob -result {ngspice failed*}
+
+cleanupTests

@@ -1,0 +1,110 @@
+#!/usr/bin/env bash
+# ============================================================================
+# run.sh  unit tests, own checks and sign-off of the tia
+# ============================================================================
+set -u
+cd "$(dirname "$0")/.."
+export PDK=ihp-sg13g2 PDK_ROOT=${PDK_ROOT:-/opt/pdk} OMP_NUM_THREADS=1
+PYTHON_EXE=${PYTHON_EXE:-/opt/eda/bin/python3}
+mkdir -p build/test
+
+passed=0
+failed=0
+missed=0
+
+# A failing case named as tests:NAME in the pending list is a listed miss.
+listed() {
+    grep -qE "^tests:$1([[:space:]]|$)" signoff/pending
+}
+
+record() {
+    local name=$1 status=$2
+    if [ "$status" -eq 0 ]; then
+        passed=$((passed + 1))
+        echo "PASS  $name"
+    elif listed "$name"; then
+        missed=$((missed + 1))
+        echo "MISS  $name (listed in signoff/pending)"
+    else
+        failed=$((failed + 1))
+        echo "FAIL  $name"
+    fi
+}
+
+step() {
+    local name=$1
+    shift
+    "$@" > "build/test/$name.out" 2>&1
+    local status=$?
+    [ "$status" -eq 0 ] || tail -n 20 "build/test/$name.out"
+    record "$name" "$status"
+}
+
+# ----------------------------------------------------------------------------
+# Netlist and layout
+# ----------------------------------------------------------------------------
+step build make netlist layout
+
+# ----------------------------------------------------------------------------
+# Tcl suites
+# ----------------------------------------------------------------------------
+for suite in tests/*.test; do
+    output=$(tclsh "$suite" 2>&1)
+    summary=$(printf '%s\n' "$output" | grep -E "Total[[:space:]]+[0-9]+" | tail -n 1)
+    if [ -z "$summary" ]; then
+        printf '%s\n' "$output" | tail -n 20
+        record "$(basename "$suite")" 1
+        continue
+    fi
+    total=$(echo "$summary" | awk '{for (i = 1; i < NF; i++) if ($i == "Total") print $(i + 1)}')
+    fails=$(printf '%s\n' "$output" | sed -n 's/^==== \([^ ]*\) FAILED$/\1/p' | sort -u)
+    count=$(printf '%s\n' "$fails" | grep -c . || true)
+    for name in $fails; do
+        printf '%s\n' "$output" | sed -n "/^==== $name /,/^==== $name FAILED/p"
+        record "$name" 1
+    done
+    skipped=$(echo "$summary" | awk '{for (i = 1; i < NF; i++) if ($i == "Skipped") print $(i + 1)}')
+    for ((i = 0; i < skipped; i++)); do record "$(basename "$suite"):skipped" 1; done
+    for ((i = 0; i < total - count - skipped; i++)); do record "$(basename "$suite")" 0 > /dev/null; done
+    echo "PASS  $(basename "$suite"): $((total - count - skipped)) of $total"
+done
+
+# ----------------------------------------------------------------------------
+# Guard-ring suite and check
+# ----------------------------------------------------------------------------
+output=$("$PYTHON_EXE" -m unittest -v tests/test_guard_ring.py 2>&1)
+results=$(printf '%s\n' "$output" | grep -E '^test_[a-z_0-9]+ .* \.\.\. ')
+if [ -z "$results" ]; then
+    printf '%s\n' "$output" | tail -n 20
+    record test_guard_ring.py 1
+fi
+while IFS= read -r line; do
+    [ -n "$line" ] || continue
+    name=${line%% *}
+    case "$line" in
+        *"... ok") record "$name" 0 > /dev/null ;;
+        *) echo "$line"; record "$name" 1 ;;
+    esac
+done <<< "$results"
+echo "PASS  test_guard_ring.py: $(printf '%s\n' "$results" | grep -c '\.\.\. ok$') of $(printf '%s\n' "$results" | grep -c .)"
+
+step check-guard make check-guard
+
+# ----------------------------------------------------------------------------
+# Sign-off
+# ----------------------------------------------------------------------------
+signoff_status=0
+make signoff 2>&1 | tee build/test/signoff.out || signoff_status=1
+[ "${PIPESTATUS[0]}" -eq 0 ] || signoff_status=1
+record signoff "$signoff_status"
+
+# ----------------------------------------------------------------------------
+# Pending list and count
+# ----------------------------------------------------------------------------
+echo
+echo "signoff/pending:"
+cat signoff/pending
+echo
+[ "$missed" -eq 0 ] || echo "$missed listed misses"
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]
