@@ -12,18 +12,21 @@ set lef_path [file join $root build layout tia.lef]
 # Drawing rules
 # ----------------------------------------------------------------------------
 # Distances in um. Magic draws a via as its 0.19 um cut grown by 5 nm.
-set wire        0.30    ;# m2 tracks and m3 jumpers
-set space       0.30    ;# between metal of different nets
-set pitch       0.60    ;# track and jumper pitch
-set via_reach   0.145   ;# via centre to the end of the metal around it
-set pad_height  0.29    ;# gate pad, a via with 0.05 endcaps
-set row_gap     0.80    ;# between devices of a row
-set bridge_gap  1.00    ;# between devices joined by a bridge
-set ring_width  0.50    ;# active and Metal1 of both rings
-set ring_clear  0.60    ;# guard ring to the devices
-set tap_clear   0.50    ;# n-well tap ring to the PMOS devices
-set well_over   0.31    ;# n-well beyond the tap ring
-set stack_gap   0.60    ;# between resistors of the stack
+set wire         0.30    ;# m2 tracks and m3 jumpers
+set space        0.30    ;# between metal of different nets
+set metal2_space 0.21    ;# Metal2 minimum, for narrow Mcomp fingers
+set pitch        0.60    ;# track and jumper pitch
+set via_reach    0.145   ;# via centre to the end of the metal around it
+set pad_height   0.29    ;# gate pad, a via with 0.05 endcaps
+set row_gap      0.80    ;# between devices of a row
+set bridge_gap   1.00    ;# between devices joined by a bridge
+set ring_width   0.50    ;# active and Metal1 of both rings
+set ring_clear   0.60    ;# guard ring to the devices
+set tap_clear    0.50    ;# n-well tap ring to the PMOS devices
+set well_over    0.31    ;# n-well beyond the tap ring
+set stack_gap    0.60    ;# between resistors of the stack
+set bus_height   2.60    ;# Mcomp buses, in each of Metal2 and Metal3
+set bus_inset    0.05    ;# bus edge to the via2 array region
 
 # ----------------------------------------------------------------------------
 # Geometry helpers
@@ -136,7 +139,7 @@ proc make_mos {name model upper} {
 
     dict set devices $name [dict create kind mos cell $cell nf $nf columns $columns \
         upper $upper straps [dict create $upper $high $lower $low g $gate] \
-        extensions $extensions \
+        extensions $extensions contacts [list $cx0 $cy0 $cx1 $cy1] \
         footprint [list [expr {min($bx0, $left)}] [expr {min($by0, [lindex $low 1] - 0.05)}] \
                        [expr {max($bx1, $right)}] [expr {max($by1, $py0 + $pad_height)}]] \
         bbox [list $bx0 $by0 $bx1 $by1]]
@@ -204,6 +207,134 @@ proc bridge {left left_terminal right right_terminal} {
     rect m2 $x0 [lindex $to 1] [lindex $to 0] [lindex $to 3]
     rect m2 $x0 [expr {min([lindex $from 1], [lindex $to 1])}] \
             $x1 [expr {max([lindex $from 3], [lindex $to 3])}]
+}
+
+# ----------------------------------------------------------------------------
+# Power transistor
+# ----------------------------------------------------------------------------
+# Each column of Mcomp gets a Metal2 finger, joined to it by vias along its
+# whole length. Drain fingers rise into a bus above the gate pad and source
+# fingers fall into a bus below the device; both buses are Metal2 under
+# Metal3. The gate pad runs out to the left in Metal1 to a pin of its own,
+# and left of that a riser pin on the source bus climbs to the channels.
+proc make_comb {name} {
+    global devices space metal2_space pitch bus_height
+    set device  [dict get $devices $name]
+    set columns [dict get $device columns]
+    lassign [dict get $device contacts] cx0 cy0 cx1 cy1
+    lassign [dict get $device straps g] px0 py0 px1 py1
+    lassign [dict get $device bbox] bx0 by0 bx1 by1
+    if {$cy1 - $cy0 < 0.3} {
+        fail "$name: contact columns of [snap [expr {$cy1 - $cy0}]] um take no via"
+    }
+
+    # Finger width from the column step. Short gates leave fingers apart
+    # by the Metal2 minimum alone, which holds below 0.39 um of width.
+    set step   [expr {[lindex $columns 1] - [lindex $columns 0]}]
+    set finger [expr {min(0.6, $step - $space)}]
+    if {$finger < 0.26} {
+        set finger [expr {$step - $metal2_space}]
+    }
+    set finger [expr {floor($finger / 0.01 + 0.001) * 0.01}]
+    if {$finger < 0.26} {
+        fail "$name: columns [snap $step] um apart leave no room for Metal2 fingers"
+    }
+    set first [expr {[lindex $columns 0] - $finger / 2.0}]
+    set last  [expr {[lindex $columns end] + $finger / 2.0}]
+
+    # Gate pin and riser, left of the first column. The gate pin reaches
+    # down from its via to meet the least Metal2 area.
+    set gate_x  [expr {$first - $space - 0.15}]
+    set riser_x [expr {$gate_x - $pitch}]
+    set gate_y  [expr {($py0 + $py1) / 2.0}]
+
+    # Buses
+    set low_top     [expr {$cy0 - $space}]
+    set high_bottom [expr {$cy1 + $space}]
+    set low  [list [expr {$riser_x - 0.15}] [expr {$low_top - $bus_height}] $last $low_top]
+    set high [list $first $high_bottom $last [expr {$high_bottom + $bus_height}]]
+
+    # Fingers and via columns, drain on the even columns. Some widths leave
+    # Metal1 only 0.05 um past the contacts, so the vias keep 0.05 um inside.
+    set fingers {}
+    set vias {}
+    set j 0
+    foreach column $columns {
+        if {$j % 2 == 0} {
+            set span [list $cy0 $high_bottom]
+        } else {
+            set span [list $low_top $cy1]
+        }
+        lappend fingers [list [expr {$column - $finger / 2.0}] [lindex $span 0] \
+                              [expr {$column + $finger / 2.0}] [lindex $span 1]]
+        lappend vias [list [expr {$column - 0.1}] [expr {$cy0 + 0.05}] \
+                           [expr {$column + 0.1}] [expr {$cy1 - 0.05}]]
+        incr j
+    }
+
+    set pins [dict create \
+        d $high \
+        s [list [expr {$riser_x - 0.15}] [lindex $low 1] [expr {$riser_x + 0.15}] $low_top] \
+        g [list [expr {$gate_x - 0.15}] [expr {$gate_y - 0.35}] [expr {$gate_x + 0.15}] [expr {$gate_y + 0.15}]]]
+    dict set devices $name [dict merge $device [dict create kind comb \
+        fingers $fingers vias $vias buses [dict create s $low d $high] comb_pins $pins \
+        gate_pad [list [expr {$gate_x - 0.145}] $py0 $px1 $py1] gate_via [list $gate_x $gate_y] \
+        footprint [list [expr {min($bx0, $riser_x - 0.15)}] [lindex $low 1] \
+                        [expr {max($bx1, $last)}] [lindex $high 3]]]]
+}
+
+# Metal2 under Metal3, with a via2 array over the whole overlap
+proc bus {area} {
+    global bus_inset
+    lassign $area x0 y0 x1 y1
+    rect m2 {*}$area
+    rect m3 {*}$area
+    rect via2 [expr {$x0 + $bus_inset}] [expr {$y0 + $bus_inset}] \
+              [expr {$x1 - $bus_inset}] [expr {$y1 - $bus_inset}]
+}
+
+proc draw_comb {name x y} {
+    global devices
+    set device [dict get $devices $name]
+    lassign [dict get $device footprint] fx0 fy0
+    set dx [expr {$x - $fx0}]
+    set dy [expr {$y - $fy0}]
+    lassign [dict get $device bbox] bx0 by0
+    place [dict get $device cell] [expr {$bx0 + $dx}] [expr {$by0 + $dy}]
+    identify $name
+
+    # Fingers and their via columns
+    foreach area [dict get $device fingers] {
+        rect m2 {*}[shifted $area $dx $dy]
+    }
+    foreach area [dict get $device vias] {
+        rect via1 {*}[shifted $area $dx $dy]
+    }
+
+    # Buses
+    set buses {}
+    dict for {terminal area} [dict get $device buses] {
+        set area [shifted $area $dx $dy]
+        bus $area
+        dict set buses $terminal $area
+    }
+
+    # Gate pad out to its pin
+    rect m1 {*}[shifted [dict get $device gate_pad] $dx $dy]
+    lassign [dict get $device gate_via] gate_x gate_y
+    cut via1 [expr {$gate_x + $dx}] [expr {$gate_y + $dy}]
+
+    set pins {}
+    dict for {terminal area} [dict get $device comb_pins] {
+        set area [shifted $area $dx $dy]
+        dict set pins $terminal $area
+        if {$terminal ne "d"} {
+            rect m2 {*}$area
+        }
+    }
+    dict set devices $name pins $pins
+    dict set devices $name buses $buses
+    dict set devices $name footprint [shifted [dict get $device footprint] $dx $dy]
 }
 
 # ----------------------------------------------------------------------------
@@ -378,6 +509,7 @@ foreach {name model upper} {
 } {
     make_mos $name $model $upper
 }
+make_comb mcomp
 
 # The pads at one end of the stack line up, so each offers a jumper place
 # for every resistor above it.
@@ -394,7 +526,7 @@ select top cell
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# Rows from the bottom: Mcomp alone; the NMOS inverter, cascode and bias
+# Rows from the bottom: Mcomp between its buses; the NMOS inverter, cascode and bias
 # beside the PMOS devices in their tap ring; the resistor stack, flush
 # right. A routing channel lies between each pair of rows.
 set row_nmos  [list mn1 $bridge_gap mn2 $row_gap mbn1 $bridge_gap mbn2 $row_gap]
@@ -459,7 +591,7 @@ set row3_y       [expr {$channel2_y + [channel_height 2]}]
 # ----------------------------------------------------------------------------
 # Placement
 # ----------------------------------------------------------------------------
-draw_mos mcomp 0.0 $row1_y
+draw_comb mcomp 0.0 $row1_y
 
 # NMOS row
 set x 0.0
@@ -601,9 +733,23 @@ rect m2 [expr {$gx0 + 0.05}] [expr {$vss_y - $wire / 2.0}] [expr {$gx0 + $ring_w
 cut via1 [expr {$gx0 + $ring_width / 2.0}] $vss_y
 
 # ----------------------------------------------------------------------------
+# Mcomp buses to the cell edge
+# ----------------------------------------------------------------------------
+# The overload current leaves by in on the left edge and enters by vdd on
+# the right, over the guard ring.
+lassign [dict get $devices mcomp buses s] x0 y0 x1 y1
+bus [list $gx0 $y0 $x1 $y1]
+set exits [dict create in [list $gx0 $y0 [expr {$gx0 + $ring_width}] $y1]]
+
+lassign [dict get $devices mcomp buses d] x0 y0 x1 y1
+bus [list $x0 $y0 $gx1 $y1]
+dict set exits vdd [list [expr {$gx1 - $ring_width}] $y0 $gx1 $y1]
+
+# ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
-# Labels on the tracks, in the order of the subcircuit
+# Labels in the order of the subcircuit, in and vdd where the Mcomp current
+# crosses the edge, out and vss on their tracks
 set index 1
 foreach {net class use} {
     in   input   signal
@@ -611,9 +757,16 @@ foreach {net class use} {
     vdd  inout   power
     vss  inout   ground
 } {
-    lassign [dict get $track_areas $net] x0 y0 x1 y1
+    if {[dict exists $exits $net]} {
+        set area  [dict get $exits $net]
+        set layer m3
+    } else {
+        set area  [dict get $track_areas $net]
+        set layer m2
+    }
+    lassign $area x0 y0 x1 y1
     box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
-    label $net c m2
+    label $net c $layer
     port make $index
     port class $class
     port use $use
