@@ -39,17 +39,26 @@ band cannot be told from settling. The overshoot limits are the step response of
 loop that peaks by 1 dB, the limit of the peaking rows (14.6 %, rounded to 15 %). The rail limit
 is the headroom row's.
 
-The rows for the rail distance, the ring and the recovery are met. The leading-edge dip, the
-lift at the falling edge and the undershoot after a strong pulse miss. The cause is Mcomp: when
-the light falls, Mcomp goes on feeding ``in`` until its gate-source voltage collapses, so ``in``
-overshoots its rest level and the inverter drives ``out`` below its baseline. These rows stand
-in the pending list.
+The rows for the overshoot (at most 10.1 %), the ring, the rail distance (at least 133.6 mV at
+ss_rwcs and 5 mA) and the recovery are met. Three rows miss, each worst at 5 mA: the leading-edge
+dip (7.64 % at ss_rbcs), the lift at the falling edge (21.0 % at ss_rbcs) and the undershoot
+after the pulse (46.9 % at ff_rwcs). The dip comes from Mcomp's gate-source capacitance, which
+pulls ``out`` down with the falling ``in`` before the amplifier answers. The lift and the
+undershoot come from the return: when the light falls, Mcomp goes on feeding ``in`` until its
+gate-source voltage collapses, so ``in`` overshoots its rest level and the inverter then drives
+``out`` below its baseline. These rows stand in the pending list.
+
+A faster amplifier shrinks all three. A schematic trial with the four stack devices at three
+times their width (90 um each, ``signoff sim signoff/tia.toml pulse --schematic`` on that sizing)
+held the dip to 0.32 %, but left the lift at 5.49 % and the undershoot at 25.7 %, and it drew
+2.39 mA at ff_rbcs against the 2.5 mA supply limit (``signoff sim signoff/tia.toml op
+--schematic``). It was not adopted.
 
 3. Loop stability between 11 uA and 5 mA
 ----------------------------------------
 
-Only 1 uA and 5 mA were run in AC. The case held: with Mcomp conducting, peaking grows steadily
-from about 200 uA and reaches 8 to 14 dB at 5 mA. Seen from ``in``, the follower driven from
+Only 1 uA and 5 mA were run in AC. The case held: with Mcomp conducting, peaking passes 1 dB from
+about 200 uA and reaches 6.3 to 10.1 dB at 5 mA on the extracted netlist. Seen from ``in``, the follower driven from
 the amplifier's output resistance R_out has an inductive source impedance of about
 R_out Cgs / gm, which resonates with the input capacitance near 1.6 GHz. The loop does not
 oscillate: the pulse ring and recovery rows are met at every amplitude.

@@ -779,5 +779,13 @@ foreach {net class use} {
 select top cell
 gds write $gds_path
 lef write $lef_path
+
+# Header line of the committed LEF view
+set handle [open $lef_path r]
+set lef_text [read $handle]
+close $handle
+set handle [open $lef_path w]
+puts -nonewline $handle "# Written by layout/tia.tcl with Magic's lef write; do not edit.\n$lef_text"
+close $handle
 puts "tia: [format %.2f [width_of [box values]]] x [format %.2f [height_of [box values]]] um"
 quit -noprompt

@@ -19,7 +19,8 @@ The cell has four ports, listed below.
 | vdd  | supply    | 1.2 V |
 | vss  | supply    | ground and substrate |
 
-Every bias voltage is made inside the cell, so the cell holds no ideal element. Device sizes are
+Every bias voltage is made inside the cell, so the cell holds no ideal element. The abstract view
+is committed as `lef/tia.lef`, and the sign-off compares it with the one just built. Device sizes are
 kept in `sizer/tia.sizing`, which the netlist generator and the Magic layout script both read. The
 current sizing comes from a hand calculation (docs/hand-sizing.md); the equation-driven sizer
 will replace it.
