@@ -145,8 +145,9 @@ proc make_mos {name model upper} {
         bbox [list $bx0 $by0 $bx1 $by1]]
 }
 
-proc draw_mos {name x y} {
-    global devices via_reach
+# Place a device with its footprint's corner at x y; returns the shift
+proc place_device {name x y} {
+    global devices
     set device [dict get $devices $name]
     lassign [dict get $device footprint] fx0 fy0
     set dx [expr {$x - $fx0}]
@@ -154,6 +155,13 @@ proc draw_mos {name x y} {
     lassign [dict get $device bbox] bx0 by0
     place [dict get $device cell] [expr {$bx0 + $dx}] [expr {$by0 + $dy}]
     identify $name
+    return [list $dx $dy]
+}
+
+proc draw_mos {name x y} {
+    global devices via_reach
+    set device [dict get $devices $name]
+    lassign [place_device $name $x $y] dx dy
 
     # Straps and column extensions
     set pins {}
@@ -296,12 +304,7 @@ proc bus {area} {
 proc draw_comb {name x y} {
     global devices
     set device [dict get $devices $name]
-    lassign [dict get $device footprint] fx0 fy0
-    set dx [expr {$x - $fx0}]
-    set dy [expr {$y - $fy0}]
-    lassign [dict get $device bbox] bx0 by0
-    place [dict get $device cell] [expr {$bx0 + $dx}] [expr {$by0 + $dy}]
-    identify $name
+    lassign [place_device $name $x $y] dx dy
 
     # Fingers and their via columns
     foreach area [dict get $device fingers] {

@@ -7,24 +7,36 @@ namespace eval bench {
 }
 
 # ----------------------------------------------------------------------------
+# Deck text with its includes inlined
+# ----------------------------------------------------------------------------
+# Include paths count from the project's root, as signoff reads them.
+proc bench::inline {path} {
+    variable root
+    set handle [open [file join $root $path] r]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set text ""
+    foreach line $lines {
+        if {[regexp {^\.include\s+(\S+)} $line -> included]} {
+            append text [inline $included]
+        } else {
+            append text $line\n
+        }
+    }
+    return $text
+}
+
+# ----------------------------------------------------------------------------
 # Deck on a stand-in
 # ----------------------------------------------------------------------------
 # The deck is assembled as signoff assembles it: title, supply parameter,
-# cell file, then the bench body with its includes resolved from the root.
+# cell file, then the bench body.
 proc bench::run {deck cell folder} {
     variable root
     file mkdir $folder
-    set handle [open [file join $root $deck] r]
-    set lines [split [read $handle] "\n"]
-    close $handle
-
+    set lines [split [inline $deck] "\n"]
     set text "[lindex $lines 0]\n.param vdd=1.2\n.include [file join $root $cell]\n"
-    foreach line [lrange $lines 1 end] {
-        if {[regexp {^\.include\s+(\S+)} $line -> path]} {
-            set line ".include [file join $root $path]"
-        }
-        append text $line\n
-    }
+    append text [join [lrange $lines 1 end] "\n"]
     set path [file join $folder run.sp]
     set handle [open $path w]
     puts -nonewline $handle $text
