@@ -93,10 +93,8 @@ step check-guard make check-guard
 # ----------------------------------------------------------------------------
 # Sign-off
 # ----------------------------------------------------------------------------
-signoff_status=0
-make signoff 2>&1 | tee build/test/signoff.out || signoff_status=1
-[ "${PIPESTATUS[0]}" -eq 0 ] || signoff_status=1
-record signoff "$signoff_status"
+make signoff 2>&1 | tee build/test/signoff.out
+record signoff "${PIPESTATUS[0]}"
 
 # ----------------------------------------------------------------------------
 # Pending list and count
