@@ -20,6 +20,15 @@ test dc-grid-1 {the grid holds 221 points from 1 uA to 5 mA} -body {
     dict get $figures points
 } -result 221
 
+# The dc10 grid runs 5 to 10 mA in 50 uA steps, and past 5 mA the diode of
+# the stand-in is off, so the slope is -200 ohm and out ends at 1.2 - 2.0 V.
+test dc10-grid-1 {the dc10 grid holds 101 points to 10 mA} -body {
+    set figures [bench::run benches/dc10.sp tests/cases/dc_release_ground.spice $folder/ten]
+    list [dict get $figures points] \
+         [near [dict get $figures slope_min_ohm] -200 0.5] \
+         [near [dict get $figures vout_end_v] -0.8 0.001]
+} -result {101 1 1}
+
 # ----------------------------------------------------------------------------
 # Least slope in both orders
 # ----------------------------------------------------------------------------
