@@ -26,22 +26,26 @@ setplot const
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
+* Central difference and rail distance at each grid point; the guard points
+* at either end keep zero and are never read.
+let slope    = vector(count) * 0
+let distance = vector(count) * 0
 let slope_min = 1e30
 let slope_at = 0
 let headroom = 1e30
 let k = 1
 while k < count - 1
-  let slope = (output[k + 1] - output[k - 1]) / (current[k + 1] - current[k - 1])
-  if slope < slope_min
-    let slope_min = slope
+  let slope[k] = (output[k + 1] - output[k - 1]) / (current[k + 1] - current[k - 1])
+  let distance[k] = output[k]
+  if supply[k] - output[k] < distance[k]
+    let distance[k] = supply[k] - output[k]
+  end
+  if slope[k] < slope_min
+    let slope_min = slope[k]
     let slope_at = current[k]
   end
-  let distance = output[k]
-  if supply[k] - output[k] < distance
-    let distance = supply[k] - output[k]
-  end
-  if distance < headroom
-    let headroom = distance
+  if distance[k] < headroom
+    let headroom = distance[k]
   end
   let k = k + 1
 end

@@ -42,7 +42,8 @@ end
 * Largest current that holds both rows
 * ----------------------------------------------------------------------------
 * The overload and headroom limits, 10 ohm and 50 mV, are applied at each
-* grid point in turn; the range ends at the point before the first miss.
+* grid point in turn, on the figures of the sweep; the range ends at the
+* point before the first miss.
 let slope_limit    = 10
 let headroom_limit = 0.05
 let largest = 0
@@ -50,15 +51,10 @@ let holding = 1
 let k = 1
 while k < count - 1
   if holding > 0
-    let slope = (output[k + 1] - output[k - 1]) / (current[k + 1] - current[k - 1])
-    let distance = output[k]
-    if supply[k] - output[k] < distance
-      let distance = supply[k] - output[k]
-    end
-    if slope < slope_limit
+    if slope[k] < slope_limit
       let holding = 0
     end
-    if distance < headroom_limit
+    if distance[k] < headroom_limit
       let holding = 0
     end
     if holding > 0
