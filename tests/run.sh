@@ -66,27 +66,29 @@ for suite in tests/*.test; do
     skipped=$(echo "$summary" | awk '{for (i = 1; i < NF; i++) if ($i == "Skipped") print $(i + 1)}')
     for ((i = 0; i < skipped; i++)); do record "$(basename "$suite"):skipped" 1; done
     for ((i = 0; i < total - count - skipped; i++)); do record "$(basename "$suite")" 0 > /dev/null; done
-    echo "PASS  $(basename "$suite"): $((total - count - skipped)) of $total"
+    echo "      $(basename "$suite"): $((total - count - skipped)) of $total passed"
 done
 
 # ----------------------------------------------------------------------------
 # Guard-ring suite and check
 # ----------------------------------------------------------------------------
-output=$("$PYTHON_EXE" -m unittest -v tests/test_guard_ring.py 2>&1)
-results=$(printf '%s\n' "$output" | grep -E '^test_[a-z_0-9]+ .* \.\.\. ')
-if [ -z "$results" ]; then
+# Counts come from unittest's closing lines, names of misses from its
+# FAIL and ERROR headers; a skipped case counts as failed.
+output=$("$PYTHON_EXE" -m unittest tests/test_guard_ring.py 2>&1)
+ran=$(printf '%s\n' "$output" | sed -n 's/^Ran \([0-9][0-9]*\) tests\{0,1\} in .*/\1/p' | tail -n 1)
+if [ -z "$ran" ] || [ "$ran" -eq 0 ]; then
     printf '%s\n' "$output" | tail -n 20
     record test_guard_ring.py 1
+else
+    misses=$(printf '%s\n' "$output" | sed -n 's/^\(FAIL\|ERROR\): \([A-Za-z_0-9]*\) .*/\2/p')
+    skipped=$(printf '%s\n' "$output" | sed -n 's/.*skipped=\([0-9][0-9]*\).*/\1/p' | tail -n 1)
+    skipped=${skipped:-0}
+    count=$(printf '%s\n' "$misses" | grep -c . || true)
+    for name in $misses; do record "$name" 1; done
+    for ((i = 0; i < skipped; i++)); do record "test_guard_ring.py:skipped" 1; done
+    for ((i = 0; i < ran - count - skipped; i++)); do record test_guard_ring.py 0 > /dev/null; done
+    echo "      test_guard_ring.py: $((ran - count - skipped)) of $ran passed"
 fi
-while IFS= read -r line; do
-    [ -n "$line" ] || continue
-    name=${line%% *}
-    case "$line" in
-        *"... ok") record "$name" 0 > /dev/null ;;
-        *) echo "$line"; record "$name" 1 ;;
-    esac
-done <<< "$results"
-echo "PASS  test_guard_ring.py: $(printf '%s\n' "$results" | grep -c '\.\.\. ok$') of $(printf '%s\n' "$results" | grep -c .)"
 
 step check-guard make check-guard
 
