@@ -1,97 +1,255 @@
-Second review of the plan
-=========================
+Design review of the tia
+========================
 
-1. Scope
---------
+1. Review table
+---------------
+
+Severity is high when a binding row or the whole flow fails, medium when a figure is wrong or
+unguarded but the flow stands, and low when only the verdict of a stretch row or a report is
+wrong. Figures said to come from the latest sign-off are the worst over the five corners of
+``signoff run signoff/tia.toml`` on the extracted layout with the supply straps dropped straight
+onto the vss track and the n-well tap strap. The following table gives one row for each entry of
+the design review of the plan (DR-1 to DR-9 and the lock repair after the first cell), one for
+each entry of its review of the sizer plan (SR-1 to SR-5), and one for each case of the second
+review of the plan (section 2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 32 38
+
+   * - case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - DR-1. The overload row is out of reach with Mcomp from ``in`` to ``out``.
+     - high
+     - Mcomp becomes a follower (drain ``vdd``, gate ``out``, source ``in``) and the photocurrent
+       leaves ``in``, so Mcomp supplies it from ``vdd`` as the current divider of equation (4)
+       needs.
+     - Covered. ``netlist/tia.tcl`` draws the follower. The overload and headroom rows of
+       ``signoff run signoff/tia.toml`` hold it at five corners on the extracted netlist, with
+       12.29 ohm at ss_rbcs and 201.8 mV at ss_rwcs in the latest sign-off. The study
+       "Feasibility of the follower connection at five corners", section 2, covers it on the
+       schematic.
+   * - DR-2. The document's equations do not describe the netlist.
+     - high
+     - The sizer decides on a refined model (the loaded gain with the forward term, and two poles
+       with Cout and the capacitance across RF) and prints the document's equations beside it.
+     - Partly covered. "Hand sizing of the tia", sections 3 and 4, compares equations (1), (2)
+       and (6) with the refined forms on the first cell's schematic run at tt. The sizer and the
+       prediction check, which will hold the refined model to simulation at every corner, are
+       pending in ``signoff/pending``.
+   * - DR-3. The noise row follows the real bandwidth, which the first plan never bounded.
+     - high
+     - The sizer integrates the predicted noise at every corner to that corner's own predicted
+       bandwidth. The capacitance across RF (Mcomp's Cgs) sets the bandwidth.
+     - Partly covered. ``benches/noise.sp`` integrates to the -3 dB point of its own run, and
+       the noise row judges it at every corner, with at most 120.1 nA at ff_rbcs in the latest
+       sign-off. The per-corner integration in the sizer is pending.
+   * - DR-4. The C_PAD fault cannot fail a 20 % Cin comparison.
+     - medium
+     - The prediction check compares the fixture part of Cin with C_PD + C_ESD + C_PAD within
+       1 % and the cell part within 20 %. Listed misses are keyed by figure, corner and sign.
+     - Not covered yet. The prediction check and the planted fault "C_PAD dropped from the
+       sizer's Cin" will cover it. Both stand in ``signoff/pending``, and the fault waits for
+       the sizer and the check.
+   * - DR-5. The device tables do not describe the devices where they sit.
+     - medium
+     - The tables gain a Vsb axis, Vds down to 25 mV and L up to 4 um. Cgd is cgd plus cgdol.
+     - Covered. ``tables/sweep.tcl`` (``make tables``) writes ``build/tables/CORNER_DEVICE.csv``
+       and ``build/tables/rppd.csv`` with Vgs from 0 V, Vsb to 0.9 V, Vds from 25 mV, L to 4 um
+       and finger widths of 0.5, 1, 2, 4, 5 and 10 um. Cgs is cgs plus cgsol and Cgd is cgd plus
+       cgdol, as the model reports them. The lookup package ``sizer/tables.tcl`` is tested by
+       ``tests/tables.test``. ``tests/table_points.test`` compares Id, gm, gds and gmb of the
+       cell's 30 um, 6-finger NMOS at Vsb 0.6 V with a separate operating-point run (2 %), one
+       PMOS point the same way, Cgd with an AC measurement (5 %) and rppd with a resistor run
+       at each resistor corner (1 %).
+   * - DR-6. The DC grid had no 5 mA point, and its slope method changed the verdict.
+     - high
+     - The grid runs at 20 points a decade to 1 mA and then in 25 uA steps to 5 mA, stepped from
+       the control section. The figure is the least central difference. The 5 to 10 mA segment
+       and the dynamic range run in benches of their own.
+     - Covered. ``benches/dc.sp`` steps that grid, and ``benches/dc10.sp`` and
+       ``benches/dr.sp`` hold the stretch segments. ``tests/dc_bench.test`` checks both grids,
+       and the slope and headroom on resistor and diode networks against hand figures,
+       including the 5 mA point.
+   * - DR-7. An infeasible specification stopped the whole flow.
+     - high
+     - The sizer always writes its closest candidate with a header naming the rows it misses,
+       and exits non-zero only for a missed row that is not in ``signoff/pending``.
+     - Not covered yet. The sizer will cover it and stands in ``signoff/pending``.
+   * - DR-8. The 5 mA sink and the ff supply current fought over Mn1.
+     - high
+     - The follower of DR-1 takes the photocurrent off the stack. The Mp1 to Mn1 ratio (the trip
+       point) is a search variable with the supply row held at ff_rbcs.
+     - Partly covered. The follower is in ``netlist/tia.tcl``, and the supply row held 0.815 mA
+       at ff_rbcs against 2.5 mA in the latest sign-off. The sizer's trip-point search is
+       pending.
+   * - DR-9. The sizer's two-minute budget could not hold a full grid.
+     - high
+     - A staged search is capped at 3,000 evaluated candidates, with shared lengths, RF in closed
+       form, Mcomp's width by bisection and a cached quiescent solve.
+     - Not covered yet. The sizer's capped search and its unit test will cover it. The sizer
+       stands in ``signoff/pending``.
+   * - Lock repair after the first cell. The locked output_spread row judged the mean plus three
+       sigma of the output level against 60 mV.
+     - low
+     - The locked row now uses the statistic "sigma" with at most 20 mV, the same 60 mV over
+       three sigma. The locked specification was copied again from the lock, and the 'tool:' row
+       of ``signoff/pending`` and the stand-in row output_sigma were removed.
+     - Covered. ``signoff/tia.limits.toml`` holds the repaired row, which the latest sign-off
+       met at 1.29 mV over 30 seeds at tt.
+   * - SR-1. The tables do not cover Mcomp where it sits.
+     - high
+     - Vgs starts at 0 V (12.5 mV steps to 0.3 V), Vsb reaches 0.9 V, and 4 um is on the
+       finger-width axis.
+     - Covered by the device tables of DR-5. ``tests/table_points.test`` holds Mcomp at its rest
+       bias (Vgs 0 V, Vsb 0.57 V) against an operating-point run, Cgs included.
+   * - SR-2. Cheap rows were judged before Mcomp was sized.
+     - high
+     - Mcomp is sized for each stack before bandwidth, noise and the pulse proxy are judged.
+     - Not covered yet. The sizer will cover it, with a unit test on a stack that passes noise
+       only with the wider Mcomp. The sizer stands in ``signoff/pending``.
+   * - SR-3. The overload row is not monotonic in Mcomp's width.
+     - high
+     - A coarse scan of finger counts finds the passing window and a bisection runs inside it. A
+       length without a window is reported, and the chosen width is checked on the full grid.
+     - Not covered yet. The sizer will cover it, with a test that holds a non-monotonic case in
+       both orders. The sizer stands in ``signoff/pending``.
+   * - SR-4. Two minutes hold about sixteen full DC evaluations.
+     - high
+     - Small-signal and DC evaluations have separate count caps. The search solves a reduced
+       grid at the binding corners with warm starts, and the full grid runs on the winner only.
+     - Not covered yet. The sizer will cover it, with both caps recorded and tested. The sizer
+       stands in ``signoff/pending``.
+   * - SR-5. Three-sigma margins cover mismatch but not the model's own error.
+     - high
+     - Each margin is three sigma plus the row's measured model error at that corner plus the
+       schematic-to-extracted shift of the last sign-off. The prediction check also reports
+       noise, slope, headroom and supply.
+     - Not covered yet. The sizer's margins, the prediction check and the calibration step
+       (``make calibrate``, writing ``sizer/calibration.csv``) will cover it. All three are
+       pending.
+   * - Output during the light pulse (section 2.1). No row judged ``out`` while the light is on,
+       and the return from 5 mA was never run.
+     - high
+     - None adopted. A faster amplifier shrinks the three misses, but the trial of section 2.1
+       left two of them unmet and came close to the supply limit.
+     - Partly covered. ``benches/pulse.sp`` feeds seven own rows in ``signoff/tia.toml``, and
+       ``tests/pulse_bench.test`` tests its figures on stand-ins. Four rows were met in the latest sign-off.
+       pulse_dip (1.78 %), pulse_lift (17.3 %) and pulse_undershoot (42.7 %) miss at 5 mA and
+       stand in ``signoff/pending``.
+   * - Loop stability between 11 uA and 5 mA (section 2.2). Only 1 uA and 5 mA were run in AC.
+     - medium
+     - None adopted. A damping network at ``out`` removed the 5 mA peaking, but it roughly
+       halved the low-current bandwidth and grew the dip.
+     - The stretch row peaking_sweep of ``signoff/tia.toml`` judges nine photocurrents. It missed
+       from 200 uA up in the latest sign-off (9.09 dB at ss_rbcs, 5 mA) and stands in
+       ``signoff/pending``. The pulse ring and recovery rows hold the ringing.
+   * - Binding rows with mismatch (section 2.3). The only mismatch row was the spread of the
+       quiescent output, a stretch row.
+     - medium
+     - Six own rows judge the binding figures over the 30 fixed seeds at tt, every seed against
+       the locked limit.
+     - Covered by the six ``*_mismatch`` rows in ``signoff/tia.toml``, all met in the latest
+       sign-off. The sizer's margin of three sigma of the mismatch spread is pending.
+   * - Load at the output (section 2.4). No bench loaded ``out``, where the comparator of the
+       next release connects.
+     - medium
+     - The largest load at ``out`` is stated as C_LOAD (100 fF).
+     - Covered for the benches. ``benches/fixture.inc`` places C_LOAD in every bench, so every
+       dynamic row is judged with it. The sizer's Cout and the datasheet statement are pending.
+
+2. Second review of the plan
+----------------------------
 
 The second review of the plan raised four cases by reading the plan and the specification. Each
-case below was run on the cell as it now stands, at the corners named, and is kept as rows of the
-project's own sign-off configuration (``signoff/tia.toml``). The figures come from
-``signoff run signoff/tia.toml`` on the extracted netlist unless a schematic run is named. A case
-whose rows still miss stands in ``signoff/pending`` with its worst figure.
+case was run on the cell as it now stands and is kept as rows of ``signoff/tia.toml``. Figures
+are from the latest sign-off on the extracted netlist unless a schematic run or the first cell's
+run is named. The layout of the latest sign-off lowered the resistance of the source wiring of
+Mn1 and Mp1, which raised the extracted quiescent current at tt from 0.439 to 0.493 mA.
 
-2. Output during the light pulse
---------------------------------
+2.1 Output during the light pulse
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-No row judged ``out`` while the light is on, only 80 to 100 ns after a step, and the return from
-5 mA was never run. The case held: the locked rows pass while the output moves the wrong way at
-both edges of a strong pulse.
+The locked rows pass while the output moves the wrong way at both edges of a strong pulse. The
+pulse bench (``benches/pulse.sp``) runs a 100 ns pulse from a 1 uA baseline, with 0.2 ns edges,
+at nine amplitudes from 10 uA to 5 mA, and 100 ns of recovery after it. Each of its figures is
+judged at every corner and amplitude by an own row. The following table gives the rows and their
+worst figures in the latest sign-off. Percentages are of the step.
 
-The pulse bench (``benches/pulse.sp``) now states the stimulus: a 100 ns pulse from a 1 uA
-baseline, with 0.2 ns edges, at nine amplitudes from 10 uA to 5 mA, and 100 ns of recovery after
-it. It prints the figures listed below, each judged at every corner and amplitude by a row of
-its own.
-
-=================== ============ =========================================================
-row                 limit        figure
-=================== ============ =========================================================
-pulse_dip           <= 1 %       wrong-way move after the rising edge, of the step
-pulse_overshoot     <= 15 %      overshoot above the settled level during the pulse
-pulse_ring          <= 1 %       peak-to-peak over the last 20 ns of the pulse
-pulse_rail          >= 50 mV     least distance from either rail, during and after
-pulse_lift          <= 1 %       wrong-way move after the falling edge, of the step
-pulse_undershoot    <= 15 %      undershoot below the baseline after the pulse
-pulse_recovery      <= 1 %       largest distance from the baseline 20 to 100 ns after
-=================== ============ =========================================================
+=================== ========== ================================================ ========= ===============
+row                 limit      figure                                           worst     where
+=================== ========== ================================================ ========= ===============
+pulse_dip           <= 1 %     wrong-way move after the rising edge             1.78 %    ss_rbcs, 5 mA
+pulse_overshoot     <= 15 %    overshoot above the settled level                9.91 %    ss_rwcs, 10 uA
+pulse_ring          <= 1 %     peak-to-peak over the last 20 ns of the pulse    0 %       every corner
+pulse_rail          >= 50 mV   least distance from either rail                  133.5 mV  ss_rwcs, 5 mA
+pulse_lift          <= 1 %     wrong-way move after the falling edge            17.3 %    ss_rbcs, 5 mA
+pulse_undershoot    <= 15 %    undershoot below the baseline after the pulse    42.7 %    ff_rwcs, 5 mA
+pulse_recovery      <= 1 %     largest distance from the baseline 20 to 100 ns  0.0004 %  tt, 10 uA
+=================== ========== ================================================ ========= ===============
 
 The wrong-way and settling limits are the 1 % of the settling rows, because a move inside that
 band cannot be told from settling. The overshoot limits are the step response of a second-order
-loop that peaks by 1 dB, the limit of the peaking rows (14.6 %, rounded to 15 %). The rail limit
-is the headroom row's.
+loop that peaks by 1 dB (14.6 %, rounded to 15 %), and the rail limit is the headroom row's.
 
-The rows for the overshoot (at most 10.1 %), the ring, the rail distance (at least 133.6 mV at
-ss_rwcs and 5 mA) and the recovery are met. Three rows miss, each worst at 5 mA: the leading-edge
-dip (7.64 % at ss_rbcs), the lift at the falling edge (21.0 % at ss_rbcs) and the undershoot
-after the pulse (46.9 % at ff_rwcs). The dip comes from Mcomp's gate-source capacitance, which
-pulls ``out`` down with the falling ``in`` before the amplifier answers. The lift and the
-undershoot come from the return: when the light falls, Mcomp goes on feeding ``in`` until its
-gate-source voltage collapses, so ``in`` overshoots its rest level and the inverter then drives
-``out`` below its baseline. These rows stand in the pending list.
+The dip misses only at 5 mA at ss_rwcs and ss_rbcs. The lift misses from 500 uA up at the ss
+corners, from 1 mA up at tt and from 2 mA up at the ff corners. The undershoot misses from 2 mA up
+at every corner. In the first cell's run the dip was 7.64 %, the lift 21.0 % and the undershoot
+46.9 %. The dip comes from Mcomp's gate-source capacitance, which pulls ``out`` down with the
+falling ``in`` before the amplifier answers. When the light falls, Mcomp goes on feeding ``in``
+until its gate-source voltage collapses, so ``in`` overshoots its rest level and the inverter then
+drives ``out`` below its baseline. This causes both the lift and the undershoot.
 
-A faster amplifier shrinks all three. A schematic trial with the four stack devices at three
-times their width (90 um each, ``signoff sim signoff/tia.toml pulse --schematic`` on that sizing)
-held the dip to 0.32 %, but left the lift at 5.49 % and the undershoot at 25.7 %, and it drew
-2.39 mA at ff_rbcs against the 2.5 mA supply limit (``signoff sim signoff/tia.toml op
---schematic``). It was not adopted.
+A schematic trial with the four stack devices at three times their width (90 um each,
+``signoff sim signoff/tia.toml pulse --schematic`` on that sizing) held the dip to 0.32 %, but
+left the lift at 5.49 % and the undershoot at 25.7 %. It drew 2.39 mA at ff_rbcs against the
+2.5 mA supply limit (``signoff sim signoff/tia.toml op --schematic``), and was not adopted.
 
-3. Loop stability between 11 uA and 5 mA
-----------------------------------------
+2.2 Loop stability between 11 uA and 5 mA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Only 1 uA and 5 mA were run in AC. The case held: with Mcomp conducting, peaking passes 1 dB from
-about 200 uA and reaches 6.3 to 10.1 dB at 5 mA on the extracted netlist. Seen from ``in``, the follower driven from
-the amplifier's output resistance R_out has an inductive source impedance of about
-R_out Cgs / gm, which resonates with the input capacitance near 1.6 GHz. The loop does not
-oscillate: the pulse ring and recovery rows are met at every amplitude.
+With Mcomp conducting, the peaking exceeds 1 dB from 200 uA up at tt, ss_rwcs, ff_rwcs and
+ff_rbcs and from 500 uA up at ss_rbcs, and reaches 5.29 to 9.09 dB at 5 mA. Seen from ``in``, the
+follower driven from the amplifier's output resistance R_out has an inductive source impedance of
+about R_out Cgs / gm. By this estimate it resonates with the input capacitance near 1.6 GHz. The
+pulse ring and recovery rows are met at every amplitude and corner, so the loop settles.
 
-The row ``peaking_sweep`` runs the AC bench at three photocurrents a decade from 10 uA to 5 mA at
-every corner against the 1 dB of the peaking rows, and is a stretch row like them. The ringing
-of the same currents is held by the pulse rows of section 2. A damping network at ``out`` (a
-series resistor and capacitor to ``vss``, with added capacitance across RF) was tried on the
-schematic at tt and ss_rbcs. It removed the 5 mA peaking, but it roughly halved the low-current
-bandwidth and grew the leading-edge dip, so it was not adopted. The rows stand in the pending
-list.
+The stretch row peaking_sweep runs the AC bench at three photocurrents a decade from 10 uA to
+5 mA at every corner against the 1 dB of the peaking rows. The ringing at the same currents is
+held by the pulse rows of section 2.1. A damping network at ``out`` (a series resistor and
+capacitor to ``vss``, with added capacitance across RF) was tried on the schematic at tt and
+ss_rbcs, and was not adopted for the reasons given in the table of section 1.
 
-4. Binding rows with mismatch
------------------------------
+2.3 Binding rows with mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The only mismatch row was the spread of the quiescent output, a stretch row. The case held for
-the plan. Six rows of the project's own now run the binding electrical figures over the 30
-fixed mismatch seeds at tt against the same limits: gain, bandwidth, noise, overload, headroom and
-supply (``*_mismatch``), and every seed must hold. The sizer is not built yet. Its description
-in the pending list carries the rule that it keeps a margin of three sigma of the mismatch
-spread at each worst corner, so that a sized cell does not land on a limit.
+Six own rows (``*_mismatch``) run gain, bandwidth, noise, overload, headroom and supply over the
+30 fixed mismatch seeds at tt against the locked limits, and every seed must hold. The following
+table gives the worst seed of each row in the latest sign-off.
 
-The locked spread row is judged by the sign-off command as the mean plus three sigma of the
-output level itself (0.57 V), not as the spread. The own stretch row ``output_sigma`` holds the
-sigma of the same figure to 20 mV, which is the same 60 mV over three sigma.
+=================== ============== ============ ======
+row                 limit          worst seed   seed
+=================== ============== ============ ======
+gain_mismatch       >= 56 dBohm    62.48 dBohm  10
+bandwidth_mismatch  >= 150 MHz     341.7 MHz    30
+noise_mismatch      <= 200 nA      109.3 nA     5
+overload_mismatch   >= 10 ohm      14.72 ohm    10
+headroom_mismatch   >= 50 mV       218.1 mV     12
+supply_mismatch     <= 2.5 mA      0.509 mA     20
+=================== ============== ============ ======
 
-5. Load at the output
----------------------
+The sizer is not built yet. Its entry in ``signoff/pending`` carries the rule that it keeps a
+margin of three sigma of the mismatch spread at each worst corner, so that a sized cell does not
+land on a limit.
 
-No bench loaded ``out``, although the comparator of the next release and its wiring connect
-there. The case held for the plan. The largest load at ``out`` is now stated as 100 fF
-(C_LOAD), placed by ``benches/fixture.inc`` in every bench, so every dynamic row is judged with
-it. On the schematic at ss_rwcs the load lowers the bandwidth from 362.6 to 345.2 MHz and raises
-the low-current peaking from 0.48 to 0.72 dB (``signoff sim signoff/tia.toml ac --schematic
---corner ss_rwcs``, with ``--at c_load=0`` for the bare output). The sizer's Cout will include C_LOAD when the sizer is built, and
-the datasheet will state it. Both are in the pending list.
+2.4 Load at the output
+~~~~~~~~~~~~~~~~~~~~~~
+
+The comparator of the next release and its wiring connect at ``out``, and their largest load is
+stated as C_LOAD (100 fF). ``benches/fixture.inc`` places it in every bench. On the schematic at
+ss_rwcs the load lowers the bandwidth from 362.6 to 345.2 MHz and raises the low-current peaking
+from 0.48 to 0.72 dB (``signoff sim signoff/tia.toml ac --schematic --corner ss_rwcs``, with
+``--at c_load=0`` for the bare output). The sizer's Cout will include C_LOAD, and the datasheet
+will state it. Both stand in ``signoff/pending``.

@@ -22,38 +22,60 @@ The cell has four ports, listed below.
 Every bias voltage is made inside the cell, so the cell holds no ideal element. The abstract view
 is committed as `lef/tia.lef`, and the sign-off compares it with the one just built. Device sizes are
 kept in `sizer/tia.sizing`, which the netlist generator and the Magic layout script both read. The
-current sizing comes from a hand calculation (docs/hand-sizing.md); the equation-driven sizer
-will replace it.
+current sizing comes from a hand calculation ("Hand sizing of the tia" in doc/); the
+equation-driven sizer will replace it.
 
-## 2. Use
+## 2. Device tables
+
+The sizer reads device tables that ngspice measures on the kit's own models. `make tables` runs
+`tables/sweep.tcl`, which writes one control deck for each corner and device, runs them as
+separate ngspice processes (one thread each, in a run folder each, with the kit's `.spiceinit`),
+and writes the files listed below to build/tables. The tables are rebuilt on every run and never
+committed.
+
+| file | contents |
+|------|----------|
+| CORNER_sg13_lv_nmos.csv, CORNER_sg13_lv_pmos.csv | tt, ff and ss from cornerMOSlv.lib: per um of width Id, gm, gmb, gds, Cgs (cgs plus cgsol), Cgd (cgd plus cgdol), drain and source junction capacitance and drain thermal noise, the parts of the four capacitances that do not grow with the finger count, Vth and Vdsat |
+| rppd.csv | res_typ, res_bcs and res_wcs from cornerRES.lib: sheet resistance, end resistance, body capacitance per um2 and end capacitance, at widths 0.5, 1 and 2 um |
+
+The grid runs over finger widths of 0.5, 1, 2, 4, 5 and 10 um, lengths of 0.13 to 4 um, Vsb of 0,
+0.3, 0.6 and 0.9 V, Vgs from 0 to 1.2 V (12.5 mV steps to 0.3 V, then 25 mV) and nine values of Vds
+from 25 mV to 1.2 V. Each point is swept on instances of two and four fingers of the netlist's form
+(w, l, ng), so that a device of any finger count is n fw times the per-um figure plus the
+remainder. `sizer/tables.tcl` looks figures up at a grid finger width and length and interpolates
+in Vsb, Vgs and Vds. Any lookup off the grid, and any bad table, ends with a one-line error.
+
+## 3. Use
 
 Two commands do all set-up and work on a fresh machine, from the project's root.
 
 | command     | what it does |
 |-------------|--------------|
-| `make`      | netlist, layout and the whole sign-off (`signoff run signoff/tia.toml`) |
+| `make`      | device tables, netlist, layout and the whole sign-off (`signoff run signoff/tia.toml`) |
 | `make test` | unit tests, own checks and `make`; prints `signoff/pending` and ends with `N passed, N failed` |
 
-Further targets are `netlist`, `layout`, `signoff` and `check-guard` (the guard-ring check).
+Further targets are `tables`, `netlist`, `layout`, `signoff`, `check-guard` (the guard-ring check)
+and `oppoint` (the operating point of the hand sizing against the tables). `make tables` starts
+`JOBS` ngspice runs at once, by default as many as the machine has cores.
 CI runs `bash .ci/run`, which installs what the machine lacks and calls `make test`.
 
-## 3. Sign-off
+## 4. Sign-off
 
 The sign-off is the `signoff` command, a required tool. It judges the cell against the locked
 specification `signoff/tia.limits.toml` at five corners after Magic RC extraction, and checks DRC,
 LVS, extraction, the LEF and the planted faults. Only a last line of `SIGNOFF PASS` is signed off.
 Every figure not yet met and every part not yet built stands in `signoff/pending` with its reason.
 
-## 4. Tools
+## 5. Tools
 
 The following tools must be on the machine.
 
 | tool | use |
 |------|-----|
 | signoff | sign-off of the cell |
-| ngspice 45 | benches, with the kit's OSDI models |
+| ngspice 45 | benches and device tables, with the kit's OSDI models |
 | Magic 8.3 | layout from the kit's device generators, extraction |
 | Netgen | LVS, run by signoff |
 | KLayout with its Python module ($PYTHON_EXE) | EXTBlock step, guard-ring check, DRC run by signoff |
-| tclsh 8.6 | netlist generator and tcltest suites |
+| tclsh 8.6 | netlist generator, table sweep and lookup, tcltest suites |
 | IHP SG13G2 kit in $PDK_ROOT | models, device generators, rule decks |

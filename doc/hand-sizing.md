@@ -42,6 +42,43 @@ at tt with 1 uA of photocurrent.
 The rppd model gives RF = 1406 ohm at res_typ, 1272 ohm at res_bcs and 1540 ohm at res_wcs
 (0.1 V across the resistor).
 
+### 2.1 The same parameters from the device tables
+
+`make oppoint` also looks each device up in the device tables (build/tables, written by
+`make tables`) at the Vgs, Vds and Vsb that the operating point reports, and prints the table
+below with `tables/oppoint.tcl`. Mcomp is included because its gate capacitance sets the
+bandwidth. The difference is that of the tables against the operating point.
+
+| device | figure | operating point | tables | difference |
+|--------|--------|-----------------|--------|------------|
+| Mn1 | gm (mS) | 5.285 | 5.273 | -0.22 % |
+| Mn1 | gds (mS) | 0.4043 | 0.4038 | -0.11 % |
+| Mn1 | Cgs (fF) | 23.73 | 23.72 | -0.05 % |
+| Mn1 | Cgd (fF) | 13.75 | 13.75 | -0.01 % |
+| Mp1 | gm (mS) | 3.763 | 3.756 | -0.17 % |
+| Mp1 | gds (mS) | 0.3211 | 0.3220 | +0.28 % |
+| Mp1 | Cgs (fF) | 24.14 | 24.15 | +0.02 % |
+| Mp1 | Cgd (fF) | 12.40 | 12.41 | +0.05 % |
+| Mn2 | gm (mS) | 5.204 | 5.193 | -0.22 % |
+| Mn2 | gds (mS) | 0.5074 | 0.5102 | +0.56 % |
+| Mn2 | Cgs (fF) | 24.21 | 24.22 | +0.02 % |
+| Mn2 | Cgd (fF) | 14.06 | 14.07 | +0.08 % |
+| Mp2 | gm (mS) | 3.378 | 3.364 | -0.41 % |
+| Mp2 | gds (mS) | 0.6808 | 0.6873 | +0.96 % |
+| Mp2 | Cgs (fF) | 24.82 | 24.76 | -0.25 % |
+| Mp2 | Cgd (fF) | 13.67 | 13.70 | +0.21 % |
+| Mcomp | gm (uS) | 0.7752 | 0.7792 | +0.52 % |
+| Mcomp | gds (uS) | 0.0238 | 0.02393 | +0.54 % |
+| Mcomp | Cgs (fF) | 164.1 | 164.1 | +0.00 % |
+| Mcomp | Cgd (fF) | 147.2 | 147.2 | +0.00 % |
+
+Every figure lies within 1 % of the operating point. The stack devices sit between the Vds
+points of the table (0.2, 0.3 and 0.45 V), where gds changes fastest. A straight line between
+those points read gds up to 7.0 % high (Mp2), so the lookup follows a monotone cubic across
+Vds, which brought the worst case to the 0.96 % above. The capacitances agree because the
+table keeps the part of the overlap capacitance that does not grow with the finger count
+apart from the part that does.
+
 ## 3. Gain
 
 Equation (6) of the document gives the unloaded cascode gain. The NMOS side is
@@ -106,3 +143,41 @@ square law, which the equation for r_Comp assumes.
 
 The stack draws 0.457 mA and the two bias branches 33 uA and 11.5 uA, so the quiescent current
 is 0.502 mA at tt. The fast corner raises it to 0.836 mA, a third of the supply limit.
+
+## 8. Schematic and layout
+
+The first layout of this sizing drew 12 % less quiescent current after extraction than the
+schematic, 0.439 against 0.502 mA at tt (`signoff sim signoff/tia.toml op --corner tt`, with and
+without `--schematic`), at the same levels of `in` and `out` within 0.6 mV. The sizer predicts the
+schematic, so the cause was traced on the extracted netlist of `signoff extract signoff/tia.toml`
+with operating-point runs of ngspice at tt outside CI. The candidates are listed below with what
+each run showed.
+
+| candidate | finding |
+|-----------|---------|
+| finger form | a 30 um, 6-finger instance and six 5 um fingers with the extracted junction areas carry the same 456.4 uA at Vgs 0.568 V and Vds 0.32 V, so the netlist's w and ng match the layout in DC |
+| diffusion sharing | the layout puts the drains on the outer columns (Mn1 drain 7.2 um2, source 5.7 um2), where the kit's default areas for an even finger count put the sources; this moves a few fF of junction capacitance and no current |
+| stress and well proximity | the kit's instance passes no sa, sb or sc, and the model reports them as 0 in both netlists |
+| source wiring | the sources of Mn1 sat 10.7 mV above `vss` and those of Mp1 15 mV below `vdd`, so each device lost 10 to 15 mV of Vgs |
+
+The source wiring is the whole cause. With every wiring resistor of the extracted netlist set to
+1 mohm the cell drew 0.5019 mA, the schematic's figure. Each source strap reached its supply
+track through one via1 per column and a single jumper of two via2 cuts, about 27 ohm in all for
+Mn1 and 38 ohm for Mp1, which degenerated the inverter by roughly a tenth of its Gm.
+
+The layout script was changed, so the netlist keeps its form. The source straps of Mn1 and Mbn2
+now drop in Metal2 straight onto the `vss` track below them, and those of Mp1 and Mbp1 onto the
+`vdd` strap of the n-well tap ring. Every strap tall enough holds two via1 cuts per column, and
+the supply pins take every free jumper place. The `vss` pin is labelled where Mn1's source meets
+its track. After the change the sources of Mn1 sit 0.9 mV and those of Mp1 2.1 mV from their
+supplies, and the extracted cell draws the figures below (`signoff sim signoff/tia.toml op
+--corner NAME`, with and without `--schematic`).
+
+| corner | schematic (mA) | extracted (mA) | difference |
+|--------|----------------|----------------|------------|
+| tt | 0.5018 | 0.4932 | -1.7 % |
+| ss_rwcs | 0.2650 | 0.2621 | -1.1 % |
+| ff_rbcs | 0.8356 | 0.8152 | -2.4 % |
+
+The remaining difference grows with the current, as a wiring drop does. It is one part of the
+schematic-to-extracted shift that the sizer's calibration carries.
