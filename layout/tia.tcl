@@ -17,6 +17,7 @@ set space        0.30    ;# between metal of different nets
 set metal2_space 0.21    ;# Metal2 minimum, for narrow Mcomp fingers
 set pitch        0.60    ;# track and jumper pitch
 set via_reach    0.145   ;# via centre to the end of the metal around it
+set via_pitch    0.48    ;# between via1 cuts of one column
 set pad_height   0.29    ;# gate pad, a via with 0.05 endcaps
 set row_gap      0.80    ;# between devices of a row
 set bridge_gap   1.00    ;# between devices joined by a bridge
@@ -117,7 +118,7 @@ proc make_mos {name model upper} {
     # terminal's columns then run on in Metal1, past the poly ends if need
     # be, to a strap of their own further down.
     set span  [expr {$cy1 - $cy0}]
-    set strap [expr {floor(min(0.5, ($span - 0.4) / 2.0) / 0.01) * 0.01}]
+    set strap [expr {floor(min(1.0, ($span - 0.4) / 2.0) / 0.01) * 0.01}]
     set extensions {}
     if {$strap >= 0.2} {
         set low [list $left [expr {$cy0 + 0.05}] $right [expr {$cy0 + 0.05 + $strap}]]
@@ -158,6 +159,17 @@ proc place_device {name x y} {
     return [list $dx $dy]
 }
 
+# As many via1 cuts as the strap height holds, centred on the strap
+proc via_column {x area} {
+    global via_reach via_pitch
+    set height [height_of $area]
+    set count [expr {max(1, int(floor(($height - 2 * $via_reach) / $via_pitch + 0.001)) + 1)}]
+    set first [expr {[middle_y $area] - ($count - 1) * $via_pitch / 2.0}]
+    for {set k 0} {$k < $count} {incr k} {
+        cut via1 $x [expr {$first + $k * $via_pitch}]
+    }
+}
+
 proc draw_mos {name x y} {
     global devices via_reach
     set device [dict get $devices $name]
@@ -178,7 +190,7 @@ proc draw_mos {name x y} {
     set j 0
     foreach column [dict get $device columns] {
         set terminal [expr {$j % 2 == 0 ? "d" : "s"}]
-        cut via1 [expr {$column + $dx}] [middle_y [dict get $pins $terminal]]
+        via_column [expr {$column + $dx}] [dict get $pins $terminal]
         incr j
     }
 
@@ -456,7 +468,17 @@ proc jumper_free {net x low high} {
     return 1
 }
 
-proc place_jumper {net area track_y} {
+# A pin's own jumpers keep a pitch apart
+proc apart {x taken} {
+    global pitch
+    foreach other $taken {
+        if {abs($x - $other) < $pitch - 0.001} { return 0 }
+    }
+    return 1
+}
+
+# First free jumper place on a pin, or "" where none is left
+proc place_jumper {net area track_y {taken {}}} {
     global jumpers via_reach
     lassign $area x0 y0 x1 y1
     set pin_y [snap [middle_y $area]]
@@ -466,12 +488,12 @@ proc place_jumper {net area track_y} {
     set last  [expr {floor(($x1 - 0.15) / 0.005 + 0.001) * 0.005}]
     for {set x $first} {$x <= $last + 0.001} {set x [expr {$x + 0.05}]} {
         set x [snap $x]
-        if {[jumper_free $net $x $low $high]} {
+        if {[apart $x $taken] && [jumper_free $net $x $low $high]} {
             lappend jumpers [list $net $x $low $high]
             return [list $x $pin_y]
         }
     }
-    fail "no free jumper for $net at [snap $x0]..[snap $x1]"
+    return ""
 }
 
 proc draw_jumper {x pin_y track_y} {
@@ -703,12 +725,30 @@ dict for {net pins} $nets {
     }
 }
 set places {}
+set first_places {}
 foreach entry [lsort -real -index 0 $queue] {
     lassign $entry width net pin
     set track_y [dict get $tracks $net]
-    lassign [place_jumper $net [pin_area $pin] $track_y] x pin_y
+    set found [place_jumper $net [pin_area $pin] $track_y]
+    if {$found eq ""} { fail "no free jumper for $net" }
+    lassign $found x pin_y
     draw_jumper $x $pin_y $track_y
     dict lappend places $net $x
+    dict set first_places $pin $x
+}
+
+# Supply pins then take every further place they have, once all pins hold one
+foreach entry [lsort -real -index 0 $queue] {
+    lassign $entry width net pin
+    if {$net ni {vss vdd}} { continue }
+    set track_y [dict get $tracks $net]
+    set taken [list [dict get $first_places $pin]]
+    while {[set found [place_jumper $net [pin_area $pin] $track_y $taken]] ne ""} {
+        lappend taken [lindex $found 0]
+        lassign $found x pin_y
+        draw_jumper $x $pin_y $track_y
+        dict lappend places $net $x
+    }
 }
 
 # Tracks, vss on to the guard ring
@@ -723,6 +763,37 @@ dict for {net track_y} $tracks {
     set area [list $x0 [expr {$track_y - $wire / 2.0}] $x1 [expr {$track_y + $wire / 2.0}]]
     rect m2 {*}$area
     dict set track_areas $net $area
+}
+
+# ----------------------------------------------------------------------------
+# Supply straps straight down
+# ----------------------------------------------------------------------------
+# Jumpers alone left Mn1 and Mp1 27 and 38 ohm of source wiring, which took
+# 12 % of the quiescent current. A source strap that faces its own supply
+# in Metal2 below it drops onto it over its whole width.
+proc drop_strap {name terminal target} {
+    global devices
+    set device [dict get $devices $name]
+    if {[dict get $device upper] eq $terminal} {
+        fail "$name: the $terminal strap is the upper one and cannot drop"
+    }
+    lassign [dict get $device pins $terminal] x0 y0 x1 y1
+    lassign $target tx0 ty0 tx1 ty1
+    if {$ty1 > $y0 || $x0 < $tx0 || $x1 > $tx1} {
+        fail "$name: the $terminal strap does not lie over its supply"
+    }
+    rect m2 $x0 $ty0 $x1 $y1
+}
+
+set top_track [lindex [lsort -real -decreasing [lmap net [dict get $channels 1] {dict get $tracks $net}]] 0]
+foreach {name terminal} {mn1 s mbn2 s} {
+    if {[dict get $tracks vss] != $top_track} {
+        fail "the vss track is not the upper track of the first channel"
+    }
+    drop_strap $name $terminal [dict get $track_areas vss]
+}
+foreach {name terminal} {mp1 s mbp1 s} {
+    drop_strap $name $terminal $tap_strap
 }
 
 # ----------------------------------------------------------------------------
@@ -751,8 +822,16 @@ dict set exits vdd [list [expr {$gx1 - $ring_width}] $y0 $gx1 $y1]
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
-# Labels in the order of the subcircuit, in and vdd where the Mcomp current
-# crosses the edge, out and vss on their tracks
+# Labels in the order of the subcircuit: in and vdd where the Mcomp current
+# crosses the edge, vss on its track where Mn1's source drops onto it, and
+# out on its track
+lassign [dict get $track_areas vss] x0 y0 x1 y1
+set source_x1 [lindex [dict get $devices mn1 pins s] 2]
+set labels [dict create \
+    in  [list m3 [dict get $exits in]] \
+    out [list m2 [dict get $track_areas out]] \
+    vdd [list m3 [dict get $exits vdd]] \
+    vss [list m2 [list $x0 $y0 $source_x1 $y1]]]
 set index 1
 foreach {net class use} {
     in   input   signal
@@ -760,13 +839,7 @@ foreach {net class use} {
     vdd  inout   power
     vss  inout   ground
 } {
-    if {[dict exists $exits $net]} {
-        set area  [dict get $exits $net]
-        set layer m3
-    } else {
-        set area  [dict get $track_areas $net]
-        set layer m2
-    }
+    lassign [dict get $labels $net] layer area
     lassign $area x0 y0 x1 y1
     box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
     label $net c $layer
