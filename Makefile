@@ -7,14 +7,26 @@ export PDK_ROOT ?= /opt/pdk
 PYTHON_EXE      ?= /opt/eda/bin/python3
 MAGICRC         := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
+JOBS    ?= $(shell nproc)
+
 SIZING  := sizer/tia.sizing
+TABLES  := $(foreach corner,tt ff ss,$(foreach device,sg13_lv_nmos sg13_lv_pmos,build/tables/$(corner)_$(device).csv)) \
+           build/tables/rppd.csv
 NETLIST := build/netlist/tia.spice
 GDS     := build/layout/tia.gds
 LEF     := build/layout/tia.lef
 
-.PHONY: all netlist layout signoff test check-guard oppoint clean
+.PHONY: all tables netlist layout signoff test check-guard oppoint clean
 
-all: netlist layout signoff
+all: tables netlist layout signoff
+
+# ----------------------------------------------------------------------------
+# Device tables
+# ----------------------------------------------------------------------------
+tables: $(TABLES)
+
+$(TABLES) &: tables/sweep.tcl
+	tclsh tables/sweep.tcl --jobs $(JOBS)
 
 # ----------------------------------------------------------------------------
 # Netlist
@@ -53,9 +65,10 @@ test:
 	bash tests/run.sh
 
 # ----------------------------------------------------------------------------
-# Operating point of the hand sizing
+# Operating point of the hand sizing, against the tables
 # ----------------------------------------------------------------------------
-oppoint: $(NETLIST)
+oppoint: $(NETLIST) $(TABLES)
 	mkdir -p build/oppoint
 	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/oppoint/
 	cd build/oppoint && ngspice -b ../../tables/oppoint.sp > tt.log 2>&1
+	tclsh tables/oppoint.tcl build/oppoint/tt.log build/tables

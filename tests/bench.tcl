@@ -30,13 +30,15 @@ proc bench::inline {path} {
 # Deck on a stand-in
 # ----------------------------------------------------------------------------
 # The deck is assembled as signoff assembles it: title, supply parameter,
-# cell file, then the bench body.
+# cell file, then the bench body. Each control section starts by holding
+# ngspice to one thread.
 proc bench::run {deck cell folder} {
     variable root
     file mkdir $folder
     set lines [split [inline $deck] "\n"]
     set text "[lindex $lines 0]\n.param vdd=1.2\n.include [file join $root $cell]\n"
     append text [join [lrange $lines 1 end] "\n"]
+    set text [regsub -line {^\.control$} $text ".control\nset num_threads=1"]
     set path [file join $folder run.sp]
     set handle [open $path w]
     puts -nonewline $handle $text

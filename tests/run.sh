@@ -41,8 +41,10 @@ step() {
 }
 
 # ----------------------------------------------------------------------------
-# Netlist and layout
+# Device tables, netlist and layout
 # ----------------------------------------------------------------------------
+step tables make tables
+tail -n 1 build/test/tables.out
 step build make netlist layout
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,178 @@
+# ============================================================================
+# table_points.test  device tables against separate ngspice runs
+# ============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root   [file dirname [file dirname [file normalize [info script]]]]
+set tables_folder [file join $root build tables]
+set folder [file join $root build test table_points]
+file delete -force $folder
+file mkdir $folder
+set env(PDK) ihp-sg13g2
+if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
+source [file join $root sizer tables.tcl]
+
+# ----------------------------------------------------------------------------
+# Separate runs
+# ----------------------------------------------------------------------------
+# Each run has its own folder, the kit's .spiceinit and one thread, and
+# prints its figures as "name = value".
+proc simulate {name text} {
+    global folder env
+    set run [file join $folder $name]
+    file mkdir $run
+    file copy -force [file join $env(PDK_ROOT) $env(PDK) libs.tech ngspice .spiceinit] $run
+    set handle [open [file join $run run.sp] w]
+    puts -nonewline $handle $text
+    close $handle
+    set status [catch {
+        exec sh -c {cd "$1" && OMP_NUM_THREADS=1 ngspice -b run.sp} sh $run 2>@1
+    } output]
+    if {$status != 0 || [regexp -line -nocase {^.*\merror\M.*$} $output line]} {
+        return -code error "ngspice failed in $run"
+    }
+    set figures [dict create]
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> key value] && [string is double -strict $value]} {
+            dict set figures $key $value
+        }
+    }
+    return $figures
+}
+
+# Operating point of one device with its source on ground, bulk at -Vsb;
+# the PMOS gets every voltage with the opposite sign
+proc device_op {name model w l nf vsb vgs vds} {
+    set sign [expr {$model eq "sg13_lv_pmos" ? -1 : 1}]
+    set probe "@n.xm.n$model"
+    set text "$name\n.lib cornerMOSlv.lib mos_tt\n.temp 27\n"
+    append text [format "Vg g 0 %g\nVd d 0 %g\nVb b 0 %g\n" \
+        [expr {$sign * $vgs}] [expr {$sign * $vds}] [expr {-$sign * $vsb}]]
+    append text "xm d g 0 b $model w=${w}u l=${l}u ng=$nf\n.control\nset num_threads=1\nop\n"
+    foreach figure {ids gm gmb gds cgs cgsol cgd cgdol cjd cjs sid vth vdss} {
+        append text "echo \"$figure = \$&$probe\[$figure\]\"\n"
+    }
+    append text ".endc\n.end\n"
+    set figures [simulate $name $text]
+    dict set figures cgs_total [expr {[dict get $figures cgs] + [dict get $figures cgsol]}]
+    dict set figures cgd_total [expr {[dict get $figures cgd] + [dict get $figures cgdol]}]
+    return $figures
+}
+
+# Relative differences of table figures against a run, as "name percent"
+proc differences {table simulated pairs fw l nf vsb vgs vds} {
+    set result {}
+    foreach {column figure} $pairs {
+        set looked [tables::device $table $column $fw $l $nf $vsb $vgs $vds]
+        set value [dict get $simulated $figure]
+        lappend result $column [expr {100.0 * ($looked / $value - 1.0)}]
+    }
+    return $result
+}
+
+proc beyond {name differences limit} {
+    set misses {}
+    set report {}
+    foreach {column percent} $differences {
+        lappend report [format "%s %+.3f%%" $column $percent]
+    }
+    puts "      $name: [join $report {, }] (limit $limit %)"
+    foreach {column percent} $differences {
+        if {abs($percent) > $limit} { lappend misses [format "%s %+.2f%%" $column $percent] }
+    }
+    return $misses
+}
+
+set nmos [tables::open_mos $tables_folder tt sg13_lv_nmos]
+set pmos [tables::open_mos $tables_folder tt sg13_lv_pmos]
+
+# ----------------------------------------------------------------------------
+# Kinds of MOS figure
+# ----------------------------------------------------------------------------
+# The cell's 30 um, 6-finger NMOS at Vsb 0.6 V, Vgs 0.6 V and Vds 0.6 V
+test points-nmos {Mn1's form at Vsb 0.6 V within 2 % of an operating point} -body {
+    set run [device_op nmos sg13_lv_nmos 30 0.13 6 0.6 0.6 0.6]
+    beyond points-nmos [differences $nmos $run {id ids gm gm gds gds gmb gmb} 5 0.13 6 0.6 0.6 0.6] 2
+} -result {}
+
+test points-nmos-more {the other columns at the same point within 2 %} -body {
+    set run [device_op nmos_more sg13_lv_nmos 30 0.13 6 0.6 0.6 0.6]
+    beyond points-nmos-more [differences $nmos $run {cgs cgs_total cjd cjd cjs cjs sid sid vth vth vdsat vdss} \
+        5 0.13 6 0.6 0.6 0.6] 2
+} -result {}
+
+# Mcomp at rest: off the grid in Vsb and Vds, Vgs on its first point
+test points-mcomp {Mcomp at Vgs 0 V and Vsb 0.57 V within 2 % of an operating point} -body {
+    set run [device_op mcomp sg13_lv_nmos 400 0.5 40 0.57 0 0.63]
+    beyond points-mcomp [differences $nmos $run {id ids gm gm gds gds gmb gmb cgs cgs_total} 10 0.5 40 0.57 0 0.63] 2
+} -result {}
+
+test points-pmos {a 30 um, 6-finger PMOS at Vsb 0.6 V within 2 % of an operating point} -body {
+    set run [device_op pmos sg13_lv_pmos 30 0.13 6 0.6 0.6 0.6]
+    beyond points-pmos [differences $pmos $run {id ids gm gm gds gds gmb gmb} 5 0.13 6 0.6 0.6 0.6] 2
+} -result {}
+
+# Cgd as -dQg/dVd: the imaginary part of the gate current under a 1 V AC
+# drive on the drain, gate and source held by their sources. At 0.1 V of
+# drain voltage the intrinsic part is a fifth of the whole, so a wrong sign
+# on it moves the figure by 40 %.
+test points-cgd {Cgd of Mn1's form in triode within 5 % of an AC measurement} -body {
+    set text "cgd\n.lib cornerMOSlv.lib mos_tt\n.temp 27\n"
+    append text "Vg g 0 0.6\nVd d 0 dc 0.1 ac 1\nVb b 0 0\n"
+    append text "xm d g 0 b sg13_lv_nmos w=30u l=0.13u ng=6\n"
+    append text ".control\nset num_threads=1\nac lin 1 1e6 1e6\nlet c = imag(i(Vg)) / (2 * pi * 1e6)\n"
+    append text "echo \"cgd = \$&c\"\n.endc\n.end\n"
+    set measured [dict get [simulate cgd $text] cgd]
+    set looked [tables::device $nmos cgd 5 0.13 6 0 0.6 0.1]
+    set percent [expr {100.0 * ($looked / $measured - 1.0)}]
+    puts [format "      points-cgd: cgd %+.3f%% (limit 5 %%), %.4g F measured" $percent $measured]
+    expr {abs($percent) <= 5 ? "" : [format "cgd %+.2f%%" $percent]}
+} -result {}
+
+# The stack devices at the operating point of the hand sizing (tt, 1 uA):
+# Vgs, Vds and Vsb as `make oppoint` reports them, off the grid in Vds
+test points-stack {gm and gds of the four stack devices within 2 % at their bias} -body {
+    set misses {}
+    foreach {name model vgs vds vsb} {
+        mn1 sg13_lv_nmos 0.568214 0.317586 0
+        mn2 sg13_lv_nmos 0.608975 0.252    0.317586
+        mp1 sg13_lv_pmos 0.631786 0.394869 0
+        mp2 sg13_lv_pmos 0.710091 0.235545 0.394869
+    } {
+        set table [expr {$model eq "sg13_lv_nmos" ? $nmos : $pmos}]
+        set run [device_op stack_$name $model 30 0.13 6 $vsb $vgs $vds]
+        lappend misses {*}[beyond points-stack:$name \
+            [differences $table $run {gm gm gds gds} 5 0.13 6 $vsb $vgs $vds] 2]
+    }
+    set misses
+} -result {}
+
+# ----------------------------------------------------------------------------
+# rppd
+# ----------------------------------------------------------------------------
+# The feedback resistor's form, 1 um by 5.2 um, 0.1 V across it
+set rppd [tables::load_rppd [file join $tables_folder rppd.csv]]
+foreach corner {typ bcs wcs} {
+    test points-rppd-$corner "RF at res_$corner within 1 % of a resistor run" -body {
+        set text "rppd\n.lib cornerRES.lib res_$corner\n.temp 27\n"
+        append text "Vr a 0 dc 0.1\nxr a 0 0 rppd w=1u l=5.2u m=1 b=0\n"
+        append text "Vc c 0 dc 0 ac 1\nxc c c 0 rppd w=1u l=5.2u m=1 b=0\n"
+        append text ".control\nset num_threads=1\nop\nlet r = 0.1 / abs(i(Vr))\necho \"r = \$&r\"\n"
+        append text "ac lin 1 1e6 1e6\nlet c = abs(imag(i(Vc))) / (2 * pi * 1e6)\necho \"c = \$&c\"\n"
+        append text ".endc\n.end\n"
+        set run [simulate rppd_$corner $text]
+        lassign [tables::rppd_value $rppd $corner 1 5.2] r c
+        set misses {}
+        foreach {name looked} [list r $r c $c] {
+            set percent [expr {100.0 * ($looked / [dict get $run $name] - 1.0)}]
+            puts [format "      points-rppd-%s: %s %+.4f%% (limit 1 %%), %.6g from the run" \
+                $corner $name $percent [dict get $run $name]]
+            if {abs($percent) > 1} { lappend misses [format "%s %+.2f%%" $name $percent] }
+        }
+        set misses
+    } -result {}
+}
+
+cleanupTests

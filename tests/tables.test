@@ -1,0 +1,337 @@
+# ============================================================================
+# tables.test  table lookup, sweep options and the oppoint comparison
+# ============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root   [file dirname [file dirname [file normalize [info script]]]]
+set small  [file join $root tests cases tables_small]
+set folder [file join $root build test tables]
+set env(PDK) ihp-sg13g2
+if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
+file delete -force $folder
+file mkdir $folder
+source [file join $root sizer tables.tcl]
+
+set nmos [tables::open_mos $small tt sg13_lv_nmos]
+set pmos [tables::open_mos $small tt sg13_lv_pmos]
+
+# Stored rows of the small table by their first five fields
+proc stored {path} {
+    set handle [open $path r]
+    set lines [split [read -nonewline $handle] "\n"]
+    close $handle
+    set header [split [lindex $lines 2] ,]
+    set rows [dict create]
+    foreach line [lrange $lines 3 end] {
+        set fields [split $line ,]
+        set values [dict create]
+        foreach name $header field $fields {
+            dict set values [lindex [split $name {[}] 0] $field
+        }
+        dict set rows [join [lmap x [lrange $fields 0 4] {format %g $x}] ,] $values
+    }
+    return $rows
+}
+set rows [stored [file join $small tt_sg13_lv_nmos.csv]]
+
+proc value {fw l vsb vgs vds column} {
+    global rows
+    dict get $rows [join [lmap x [list $fw $l $vsb $vgs $vds] {format %g $x}] ,] $column
+}
+
+# A damaged copy of the small NMOS table: line NUMBER replaced by TEXT
+proc damaged {name number text} {
+    global small folder
+    set handle [open [file join $small tt_sg13_lv_nmos.csv] r]
+    set lines [split [read -nonewline $handle] "\n"]
+    close $handle
+    if {$text eq ""} {
+        set lines [lreplace $lines [expr {$number - 1}] [expr {$number - 1}]]
+    } else {
+        lset lines [expr {$number - 1}] $text
+    }
+    set path [file join $folder $name.csv]
+    set handle [open $path w]
+    puts $handle [join $lines "\n"]
+    close $handle
+    return $path
+}
+
+proc one_line {script} {
+    set status [catch {uplevel 1 $script} message]
+    list $status [llength [split $message "\n"]] $message
+}
+
+# ----------------------------------------------------------------------------
+# Grid points and interpolation
+# ----------------------------------------------------------------------------
+test tables-grid-1 {a grid point returns the stored value of every column} -body {
+    set misses {}
+    foreach column [tables::columns $nmos] {
+        set want [value 10 0.5 0.6 0.7 0.3 $column]
+        set got  [tables::lookup $nmos $column 10 0.5 0.6 0.7 0.3]
+        if {$got != $want} { lappend misses "$column $got $want" }
+    }
+    set misses
+} -result {}
+
+test tables-grid-2 {the last corner of the grid is a grid point} -body {
+    expr {[tables::lookup $nmos id 5 0.13 0.6 1.2 1.2] == [value 5 0.13 0.6 1.2 1.2 id]}
+} -result 1
+
+# Across Vds the small grid has the points 0.05, 0.3, 0.6 and 1.2 V. In the
+# interval 0.3 to 0.6 V the end slopes are the weighted harmonic means of
+# the neighbouring secants (steps 0.25, 0.3 and 0.6 V), so at its middle
+# y = (y0 + y1) / 2 + 0.3 (m0 - m1) / 8.
+proc hand_middle {fw l vsb vgs column} {
+    set a [value $fw $l $vsb $vgs 0.05 $column]
+    set b [value $fw $l $vsb $vgs 0.3  $column]
+    set c [value $fw $l $vsb $vgs 0.6  $column]
+    set d [value $fw $l $vsb $vgs 1.2  $column]
+    set d0 [expr {($b - $a) / 0.25}]
+    set d1 [expr {($c - $b) / 0.3}]
+    set d2 [expr {($d - $c) / 0.6}]
+    set m0 [expr {$d0 * $d1 <= 0 ? 0.0 : 3 * 0.55 / ((2 * 0.3 + 0.25) / $d0 + (0.3 + 2 * 0.25) / $d1)}]
+    set m1 [expr {$d1 * $d2 <= 0 ? 0.0 : 3 * 0.9 / ((2 * 0.6 + 0.3) / $d1 + (0.6 + 2 * 0.3) / $d2)}]
+    expr {($b + $c) / 2.0 + 0.3 * ($m0 - $m1) / 8.0}
+}
+
+# Midpoint of the cell Vsb 0 to 0.6, Vgs 0.5 to 0.6, Vds 0.3 to 0.6: the
+# cubic middle across Vds at each corner, then the geometric mean of four.
+test tables-mid-1 {a midpoint of a positive figure against the hand interpolation} -body {
+    set product 1.0
+    foreach vsb {0 0.6} {
+        foreach vgs {0.5 0.6} {
+            set product [expr {$product * [hand_middle 5 0.13 $vsb $vgs gds]}]
+        }
+    }
+    set want [expr {pow($product, 0.25)}]
+    set got [tables::lookup $nmos gds 5 0.13 0.3 0.55 0.45]
+    expr {abs($got / $want - 1.0) < 1e-12}
+} -result 1
+
+test tables-mid-2 {a figure that is zero at a corner is interpolated linearly in Vsb and Vgs} -body {
+    set corners {}
+    foreach vsb {0 0.6} {
+        foreach vgs {0 0.1} {
+            lappend corners [value 10 0.13 $vsb $vgs 0.3 cjd_edge]
+        }
+    }
+    set want [expr {([tcl::mathop::+ {*}$corners]) / 4.0}]
+    set got [tables::lookup $nmos cjd_edge 10 0.13 0.3 0.05 0.3]
+    list [expr {[tcl::mathfunc::min {*}$corners] <= 0.0}] [expr {abs($got - $want) <= 1e-30}]
+} -result {1 1}
+
+# A quarter across, the Hermite weights are 0.84375 and 0.15625 on the
+# values and 0.140625 h and -0.046875 h on the end slopes.
+test tables-mid-3 {a point a quarter across Vds alone against the hand interpolation} -body {
+    set b [value 5 0.13 0.6 0.8 0.3 id]
+    set c [value 5 0.13 0.6 0.8 0.6 id]
+    set middle [hand_middle 5 0.13 0.6 0.8 id]
+    set d0 [expr {([value 5 0.13 0.6 0.8 0.3 id] - [value 5 0.13 0.6 0.8 0.05 id]) / 0.25}]
+    set d1 [expr {($c - $b) / 0.3}]
+    set d2 [expr {([value 5 0.13 0.6 0.8 1.2 id] - $c) / 0.6}]
+    set m0 [expr {3 * 0.55 / ((2 * 0.3 + 0.25) / $d0 + (0.3 + 2 * 0.25) / $d1)}]
+    set m1 [expr {3 * 0.9 / ((2 * 0.6 + 0.3) / $d1 + (0.6 + 2 * 0.3) / $d2)}]
+    set want [expr {0.84375 * $b + 0.15625 * $c + 0.3 * (0.140625 * $m0 - 0.046875 * $m1)}]
+    set got [tables::lookup $nmos id 5 0.13 0.6 0.8 0.375]
+    list [expr {abs($got / $want - 1.0) < 1e-12}] [expr {$got > $b && $got < $c}]
+} -result {1 1}
+
+test tables-device-1 {a device of six fingers is six finger widths plus the edge} -body {
+    set slope [value 5 0.13 0.6 0.6 0.6 cgs]
+    set edge  [value 5 0.13 0.6 0.6 0.6 cgs_edge]
+    set cgs [tables::device $nmos cgs 5 0.13 6 0.6 0.6 0.6]
+    set id  [tables::device $nmos id 5 0.13 6 0.6 0.6 0.6]
+    list [expr {abs($cgs / (30 * $slope + $edge) - 1.0) < 1e-12}] \
+         [expr {abs($id / (30 * [value 5 0.13 0.6 0.6 0.6 id]) - 1.0) < 1e-12}] \
+         [expr {[tables::device $nmos vth 5 0.13 6 0.6 0.6 0.6] == [value 5 0.13 0.6 0.6 0.6 vth]}]
+} -result {1 1 1}
+
+test tables-device-2 {a finger count of zero fails} -body {
+    lrange [one_line {tables::device $nmos id 5 0.13 0 0 0.6 0.6}] 0 1
+} -result {1 1}
+
+# ----------------------------------------------------------------------------
+# Edges of the grid
+# ----------------------------------------------------------------------------
+# The small grid runs Vsb 0 to 0.6, Vgs 0 to 1.2 and Vds 0.05 to 1.2 V.
+foreach {name vsb vgs vds} {
+    vsb-low   -1e-6   0.6     0.6
+    vsb-high   0.6001 0.6     0.6
+    vgs-low    0.3   -1e-6    0.6
+    vgs-high   0.3    1.2001  0.6
+    vds-low    0.3    0.6     0.0499
+    vds-high   0.3    0.6     1.2001
+} {
+    test tables-edge-$name "a lookup just past the $name edge fails with one line" -body {
+        one_line [list tables::lookup $nmos id 5 0.13 $vsb $vgs $vds]
+    } -match glob -result {1 1 *off the grid*}
+}
+
+test tables-edge-exact {a lookup on each edge holds} -body {
+    list [string is double [tables::lookup $nmos id 5 0.13 0 0 0.05]] \
+         [string is double [tables::lookup $nmos id 5 0.13 0.6 1.2 1.2]]
+} -result {1 1}
+
+test tables-offgrid-l {an off-grid length fails} -body {
+    one_line {tables::lookup $nmos id 5 0.25 0.3 0.6 0.6}
+} -match glob -result {1 1 *l 0.25 is not on the grid*}
+
+test tables-offgrid-fw {an off-grid finger width fails} -body {
+    one_line {tables::lookup $nmos id 4 0.13 0.3 0.6 0.6}
+} -match glob -result {1 1 *fw 4 is not on the grid*}
+
+test tables-offgrid-column {an unknown column fails} -body {
+    one_line {tables::lookup $nmos idsat 5 0.13 0.3 0.6 0.6}
+} -match glob -result {1 1 *no column 'idsat'*}
+
+test tables-offgrid-number {a bias that is not a number fails} -body {
+    one_line {tables::lookup $nmos id 5 0.13 0.3 high 0.6}
+} -match glob -result {1 1 *vgs 'high' is not a number*}
+
+# ----------------------------------------------------------------------------
+# Bad files and names
+# ----------------------------------------------------------------------------
+test tables-corner {an unknown corner fails} -body {
+    one_line {tables::open_mos $small fs sg13_lv_nmos}
+} -match glob -result {1 1 *unknown corner 'fs'*}
+
+test tables-device-name {an unknown device fails} -body {
+    one_line {tables::open_mos $small tt sg13_hv_nmos}
+} -match glob -result {1 1 *unknown device*}
+
+test tables-missing {a missing table fails} -body {
+    one_line {tables::open_mos $small ff sg13_lv_nmos}
+} -match glob -result {1 1 *cannot read*ff_sg13_lv_nmos.csv*}
+
+test tables-short {a short line fails} -body {
+    set path [damaged short 10 "5,0.13,0,0.6,0.05,1e-5,2e-4"]
+    one_line [list tables::load $path]
+} -match glob -result {1 1 *:10: short line*}
+
+test tables-garbled {a field that is not a number fails} -body {
+    set handle [open [file join $small tt_sg13_lv_nmos.csv] r]
+    set line [lindex [split [read $handle] "\n"] 11]
+    close $handle
+    set path [damaged garbled 12 [join [lreplace [split $line ,] 6 6 nan5] ,]]
+    one_line [list tables::load $path]
+} -match glob -result {1 1 *:12: gm is not a number: 'nan5'*}
+
+test tables-incomplete-1 {a dropped row fails where the grid order breaks} -body {
+    set path [damaged dropped 40 ""]
+    one_line [list tables::load $path]
+} -match glob -result {1 1 *:40: vds is 0.3 where the grid order puts 0.05*}
+
+test tables-incomplete-2 {a dropped last row fails} -body {
+    set handle [open [file join $small tt_sg13_lv_nmos.csv] r]
+    set count [llength [split [read -nonewline $handle] "\n"]]
+    close $handle
+    set path [damaged last $count ""]
+    one_line [list tables::load $path]
+} -match glob -result {1 1 *the grid is not complete*}
+
+test tables-foreign {a file of another generator fails} -body {
+    set path [damaged foreign 1 "# fw,l,vsb"]
+    one_line [list tables::load $path]
+} -match glob -result {1 1 *is not a table of tables/sweep.tcl*}
+
+# ----------------------------------------------------------------------------
+# rppd
+# ----------------------------------------------------------------------------
+set rppd [tables::load_rppd [file join $small rppd.csv]]
+
+test tables-rppd-1 {resistance and capacitance of one resistor from its row} -body {
+    set handle [open [file join $small rppd.csv] r]
+    set row [split [lindex [split [read -nonewline $handle] "\n"] 3] ,]
+    close $handle
+    lassign $row corner w rsh rend cbody cend
+    lassign [tables::rppd_value $rppd typ 1 5.2] r c
+    list $corner $w [expr {abs($r / ($rsh * 5.2 + 2 * $rend) - 1.0) < 1e-12}] \
+         [expr {abs($c / ($cbody * 5.2 + 2 * $cend) - 1.0) < 1e-12}]
+} -result {typ 1 1 1}
+
+test tables-rppd-2 {an unknown resistor corner fails} -body {
+    one_line {tables::rppd $rppd fast 1 rsh}
+} -match glob -result {1 1 *unknown resistor corner 'fast'*}
+
+test tables-rppd-3 {an off-grid resistor width fails} -body {
+    one_line {tables::rppd $rppd typ 0.7 rsh}
+} -match glob -result {1 1 *w 0.7 is not on the grid*}
+
+test tables-rppd-4 {a missing corner row fails} -body {
+    one_line {tables::rppd $rppd bcs 1 rsh}
+} -match glob -result {1 1 *no row at bcs, w 1*}
+
+# ----------------------------------------------------------------------------
+# Sweep options
+# ----------------------------------------------------------------------------
+proc sweep {args} {
+    global root
+    set status [catch {exec tclsh [file join $root tables sweep.tcl] {*}$args} message]
+    list $status [llength [split [string trim $message] "\n"]] $message
+}
+
+test tables-sweep-grid {an unknown grid fails} -body {
+    sweep --grid coarse --out [file join $folder coarse]
+} -match glob -result {1 1 *unknown grid coarse*}
+
+test tables-sweep-jobs {a job count that is not a whole number fails} -body {
+    sweep --grid small --jobs two --out [file join $folder two]
+} -match glob -result {1 1 *--jobs takes a whole number*}
+
+test tables-sweep-option {an unknown option fails} -body {
+    sweep --corner tt
+} -match glob -result {1 1 *unknown option --corner*}
+
+test tables-sweep-kit {a kit that is not there fails} -body {
+    set saved $env(PDK)
+    set env(PDK) nokit
+    set result [sweep --grid small --out [file join $folder nokit]]
+    set env(PDK) $saved
+    set result
+} -match glob -result {1 1 *no .spiceinit in the kit*}
+
+test tables-sweep-small {the small grid rebuilds the committed small tables} -body {
+    set out [file join $folder rebuilt]
+    lassign [sweep --grid small --out $out --jobs 2] status
+    set differ {}
+    foreach name {tt_sg13_lv_nmos.csv tt_sg13_lv_pmos.csv rppd.csv} {
+        set a [open [file join $small $name]]
+        set b [open [file join $out $name]]
+        if {[read $a] ne [read $b]} { lappend differ $name }
+        close $a
+        close $b
+    }
+    list $status $differ
+} -result {0 {}}
+
+# ----------------------------------------------------------------------------
+# Operating point against the tables
+# ----------------------------------------------------------------------------
+# The stand-in log puts every device on a grid point of the small tables,
+# with each figure 10 % above the table, so every row must read -9.09 %.
+proc oppoint {log} {
+    global root small
+    set status [catch {exec tclsh [file join $root tables oppoint.tcl] $log $small} message]
+    list $status $message
+}
+
+test tables-oppoint-1 {every stand-in figure reads 10 % above the tables} -body {
+    lassign [oppoint [file join $root tests cases oppoint_stand_in.txt]] status text
+    set rows [regexp -all -inline -line {^\| M\S+ \| .* \|$} $text]
+    set wrong [lsearch -all -inline -not -glob $rows {*| -9.09 % |}]
+    list $status [llength $rows] $wrong
+} -result {0 20 {}}
+
+test tables-oppoint-2 {a log with no 1 uA point fails} -body {
+    lindex [oppoint [file join $root tests cases oppoint_garbled.txt]] 0
+} -result 1
+
+test tables-oppoint-3 {a missing log fails} -body {
+    lindex [oppoint [file join $folder none.log]] 0
+} -result 1
+
+cleanupTests
