@@ -7,7 +7,8 @@ export PDK_ROOT ?= /opt/pdk
 PYTHON_EXE      ?= /opt/eda/bin/python3
 MAGICRC         := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-JOBS    ?= $(shell nproc)
+# nproc counts no more than OMP_NUM_THREADS, which the test driver sets to 1
+JOBS    ?= $(shell env -u OMP_NUM_THREADS nproc)
 
 SIZING  := sizer/tia.sizing
 TABLES  := $(foreach corner,tt ff ss,$(foreach device,sg13_lv_nmos sg13_lv_pmos,build/tables/$(corner)_$(device).csv)) \

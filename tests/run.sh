@@ -44,7 +44,7 @@ step() {
 # Device tables, netlist and layout
 # ----------------------------------------------------------------------------
 step tables make tables
-tail -n 1 build/test/tables.out
+grep "^sweep:" build/test/tables.out
 step build make netlist layout
 
 # ----------------------------------------------------------------------------
