@@ -786,10 +786,10 @@ proc drop_strap {name terminal target} {
 }
 
 set top_track [lindex [lsort -real -decreasing [lmap net [dict get $channels 1] {dict get $tracks $net}]] 0]
+if {[dict get $tracks vss] != $top_track} {
+    fail "the vss track is not the upper track of the first channel"
+}
 foreach {name terminal} {mn1 s mbn2 s} {
-    if {[dict get $tracks vss] != $top_track} {
-        fail "the vss track is not the upper track of the first channel"
-    }
     drop_strap $name $terminal [dict get $track_areas vss]
 }
 foreach {name terminal} {mp1 s mbp1 s} {

@@ -35,7 +35,7 @@ proc tables::open_mos {folder corner device} {
     return [load [path $folder $corner $device]]
 }
 
-# Lines of a table without its two comment lines, with their numbers
+# Every line of a table, after a check of its first line and length
 proc tables::read_lines {path} {
     variable generator
     if {![file readable $path]} {

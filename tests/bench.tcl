@@ -27,20 +27,14 @@ proc bench::inline {path} {
 }
 
 # ----------------------------------------------------------------------------
-# Deck on a stand-in
+# Deck in a run folder of its own
 # ----------------------------------------------------------------------------
-# The deck is assembled as signoff assembles it: title, supply parameter,
-# cell file, then the bench body. Each control section starts by holding
-# ngspice to one thread.
-proc bench::run {deck cell folder} {
-    variable root
+# The kit's .spiceinit goes beside the deck, and every control section
+# starts by holding ngspice to one thread. Returns the "name = value" lines.
+proc bench::simulate {text folder} {
     file mkdir $folder
-    set lines [split [inline $deck] "\n"]
-    set text "[lindex $lines 0]\n.param vdd=1.2\n.include [file join $root $cell]\n"
-    append text [join [lrange $lines 1 end] "\n"]
     set text [regsub -line {^\.control$} $text ".control\nset num_threads=1"]
-    set path [file join $folder run.sp]
-    set handle [open $path w]
+    set handle [open [file join $folder run.sp] w]
     puts -nonewline $handle $text
     close $handle
 
@@ -56,6 +50,22 @@ proc bench::run {deck cell folder} {
         }
     }
     if {$status != 0 || [regexp -nocase {error} $output]} {
+        return -code error "ngspice failed in $folder"
+    }
+    return $figures
+}
+
+# ----------------------------------------------------------------------------
+# Deck on a stand-in
+# ----------------------------------------------------------------------------
+# The deck is assembled as signoff assembles it: title, supply parameter,
+# cell file, then the bench body.
+proc bench::run {deck cell folder} {
+    variable root
+    set lines [split [inline $deck] "\n"]
+    set text "[lindex $lines 0]\n.param vdd=1.2\n.include [file join $root $cell]\n"
+    append text [join [lrange $lines 1 end] "\n"]
+    if {[catch {simulate $text $folder} figures]} {
         return -code error "ngspice failed on $deck with $cell"
     }
     return $figures

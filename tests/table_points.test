@@ -13,33 +13,14 @@ file mkdir $folder
 set env(PDK) ihp-sg13g2
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 source [file join $root sizer tables.tcl]
+source [file join $root tests bench.tcl]
 
 # ----------------------------------------------------------------------------
 # Separate runs
 # ----------------------------------------------------------------------------
-# Each run has its own folder, the kit's .spiceinit and one thread, and
-# prints its figures as "name = value".
 proc simulate {name text} {
-    global folder env
-    set run [file join $folder $name]
-    file mkdir $run
-    file copy -force [file join $env(PDK_ROOT) $env(PDK) libs.tech ngspice .spiceinit] $run
-    set handle [open [file join $run run.sp] w]
-    puts -nonewline $handle $text
-    close $handle
-    set status [catch {
-        exec sh -c {cd "$1" && OMP_NUM_THREADS=1 ngspice -b run.sp} sh $run 2>@1
-    } output]
-    if {$status != 0 || [regexp -line -nocase {^.*\merror\M.*$} $output line]} {
-        return -code error "ngspice failed in $run"
-    }
-    set figures [dict create]
-    foreach line [split $output "\n"] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> key value] && [string is double -strict $value]} {
-            dict set figures $key $value
-        }
-    }
-    return $figures
+    global folder
+    bench::simulate $text [file join $folder $name]
 }
 
 # Operating point of one device with its source on ground, bulk at -Vsb;
@@ -50,7 +31,7 @@ proc device_op {name model w l nf vsb vgs vds} {
     set text "$name\n.lib cornerMOSlv.lib mos_tt\n.temp 27\n"
     append text [format "Vg g 0 %g\nVd d 0 %g\nVb b 0 %g\n" \
         [expr {$sign * $vgs}] [expr {$sign * $vds}] [expr {-$sign * $vsb}]]
-    append text "xm d g 0 b $model w=${w}u l=${l}u ng=$nf\n.control\nset num_threads=1\nop\n"
+    append text "xm d g 0 b $model w=${w}u l=${l}u ng=$nf\n.control\nop\n"
     foreach figure {ids gm gmb gds cgs cgsol cgd cgdol cjd cjs sid vth vdss} {
         append text "echo \"$figure = \$&$probe\[$figure\]\"\n"
     }
@@ -122,7 +103,7 @@ test points-cgd {Cgd of Mn1's form in triode within 5 % of an AC measurement} -b
     set text "cgd\n.lib cornerMOSlv.lib mos_tt\n.temp 27\n"
     append text "Vg g 0 0.6\nVd d 0 dc 0.1 ac 1\nVb b 0 0\n"
     append text "xm d g 0 b sg13_lv_nmos w=30u l=0.13u ng=6\n"
-    append text ".control\nset num_threads=1\nac lin 1 1e6 1e6\nlet c = imag(i(Vg)) / (2 * pi * 1e6)\n"
+    append text ".control\nac lin 1 1e6 1e6\nlet c = imag(i(Vg)) / (2 * pi * 1e6)\n"
     append text "echo \"cgd = \$&c\"\n.endc\n.end\n"
     set measured [dict get [simulate cgd $text] cgd]
     set looked [tables::device $nmos cgd 5 0.13 6 0 0.6 0.1]
@@ -159,7 +140,7 @@ foreach corner {typ bcs wcs} {
         set text "rppd\n.lib cornerRES.lib res_$corner\n.temp 27\n"
         append text "Vr a 0 dc 0.1\nxr a 0 0 rppd w=1u l=5.2u m=1 b=0\n"
         append text "Vc c 0 dc 0 ac 1\nxc c c 0 rppd w=1u l=5.2u m=1 b=0\n"
-        append text ".control\nset num_threads=1\nop\nlet r = 0.1 / abs(i(Vr))\necho \"r = \$&r\"\n"
+        append text ".control\nop\nlet r = 0.1 / abs(i(Vr))\necho \"r = \$&r\"\n"
         append text "ac lin 1 1e6 1e6\nlet c = abs(imag(i(Vc))) / (2 * pi * 1e6)\necho \"c = \$&c\"\n"
         append text ".endc\n.end\n"
         set run [simulate rppd_$corner $text]
