@@ -17,9 +17,9 @@ NETLIST := build/netlist/tia.spice
 GDS     := build/layout/tia.gds
 LEF     := build/layout/tia.lef
 
-.PHONY: all tables netlist layout signoff test check-guard oppoint clean
+.PHONY: all tables evaluate netlist layout signoff test check-guard oppoint clean
 
-all: tables netlist layout signoff
+all: tables evaluate netlist layout signoff
 
 # ----------------------------------------------------------------------------
 # Device tables
@@ -28,6 +28,18 @@ tables: $(TABLES)
 
 $(TABLES) &: tables/sweep.tcl
 	tclsh tables/sweep.tcl --jobs $(JOBS)
+
+# ----------------------------------------------------------------------------
+# Sizer: predictions of the committed sizing at every corner
+# ----------------------------------------------------------------------------
+PREDICTIONS := build/size/predictions.csv
+SIZER       := $(wildcard sizer/*.tcl) netlist/sizing.tcl signoff/tia.limits.toml \
+               benches/fixture.inc benches/dc.sp
+
+evaluate: $(PREDICTIONS)
+
+$(PREDICTIONS): $(SIZER) $(SIZING) $(TABLES)
+	tclsh sizer/size.tcl --evaluate $(SIZING)
 
 # ----------------------------------------------------------------------------
 # Netlist

@@ -35,24 +35,30 @@ review of the plan (section 2).
      - high
      - The sizer decides on a refined model (the loaded gain with the forward term, and two poles
        with Cout and the capacitance across RF) and prints the document's equations beside it.
-     - Partly covered. "Hand sizing of the tia", sections 3 and 4, compares equations (1), (2)
-       and (6) with the refined forms on the first cell's schematic run at tt. The sizer and the
-       prediction check, which will hold the refined model to simulation at every corner, are
-       pending in ``signoff/pending``.
+     - Partly covered. ``tclsh sizer/size.tcl --evaluate`` prints the document's equations, the
+       two-pole form and the refined nodal model at every corner. "Prediction of the hand
+       sizing", section 2, holds them against the schematic (``tclsh sizer/benchmark.tcl``): the
+       refined model within 0.01 dB and 0.4 % of bandwidth at every corner, equation (1) 0.5 to
+       1.3 dB high and equation (2) 10 to 25 times high. ``tests/sizer.test`` holds the nodal
+       solve to the two-pole form and the loaded gain on an ideal inverter. The prediction check,
+       which will hold the model to simulation in CI, is pending.
    * - DR-3. The noise row follows the real bandwidth, which the first plan never bounded.
      - high
      - The sizer integrates the predicted noise at every corner to that corner's own predicted
        bandwidth. The capacitance across RF (Mcomp's Cgs) sets the bandwidth.
-     - Partly covered. ``benches/noise.sp`` integrates to the -3 dB point of its own run, and
-       the noise row judges it at every corner, with at most 120.1 nA at ff_rbcs in the latest
-       sign-off. The per-corner integration in the sizer is pending.
+     - Covered. ``benches/noise.sp`` integrates to the -3 dB point of its own run, and the noise
+       row judges it at every corner, with at most 120.1 nA at ff_rbcs in the latest sign-off.
+       The sizer integrates its predicted noise to each corner's own predicted bandwidth, 2.5 to
+       3.5 % below the schematic ("Prediction of the hand sizing", section 2).
+       ``tests/sizer.test`` holds the integration to a hand figure on a resistor network.
    * - DR-4. The C_PAD fault cannot fail a 20 % Cin comparison.
      - medium
      - The prediction check compares the fixture part of Cin with C_PD + C_ESD + C_PAD within
        1 % and the cell part within 20 %. Listed misses are keyed by figure, corner and sign.
-     - Not covered yet. The prediction check and the planted fault "C_PAD dropped from the
-       sizer's Cin" will cover it. Both stand in ``signoff/pending``, and the fault waits for
-       the sizer and the check.
+     - Not covered yet. ``benches/cin.sp`` prints Cin and its fixture part, and the sizer
+       predicts both, 0.1 % from the schematic at every corner ("Prediction of the hand sizing",
+       section 2). The prediction check and the planted fault "C_PAD dropped from the sizer's
+       Cin" will cover it. Both stand in ``signoff/pending``.
    * - DR-5. The device tables do not describe the devices where they sit.
      - medium
      - The tables gain a Vsb axis, Vds down to 25 mV and L up to 4 um. Cgd is cgd plus cgdol.
@@ -104,7 +110,9 @@ review of the plan (section 2).
      - Vgs starts at 0 V (12.5 mV steps to 0.3 V), Vsb reaches 0.9 V, and 4 um is on the
        finger-width axis.
      - Covered by the device tables of DR-5. ``tests/table_points.test`` holds Mcomp at its rest
-       bias (Vgs 0 V, Vsb 0.57 V) against an operating-point run, Cgs included.
+       bias (Vgs 0 V, Vsb 0.57 V) against an operating-point run, Cgs and Cgb included. Cgb was
+       added to the tables when the sizer's model found Mcomp's gate-bulk capacitance (about
+       200 fF at rest) missing from Cout ("Prediction of the hand sizing", section 3).
    * - SR-2. Cheap rows were judged before Mcomp was sized.
      - high
      - Mcomp is sized for each stack before bandwidth, noise and the pulse proxy are judged.
@@ -127,9 +135,10 @@ review of the plan (section 2).
      - Each margin is three sigma plus the row's measured model error at that corner plus the
        schematic-to-extracted shift of the last sign-off. The prediction check also reports
        noise, slope, headroom and supply.
-     - Not covered yet. The sizer's margins, the prediction check and the calibration step
-       (``make calibrate``, writing ``sizer/calibration.csv``) will cover it. All three are
-       pending.
+     - Partly covered. "Prediction of the hand sizing", section 2, reports predicted against
+       simulated noise, slope, headroom and supply at every corner, all within 3.5 %. The
+       sizer's margins, the prediction check and the calibration step (``make calibrate``,
+       writing ``sizer/calibration.csv``) are pending.
    * - Output during the light pulse (section 2.1). No row judged ``out`` while the light is on,
        and the return from 5 mA was never run.
      - high
@@ -157,8 +166,9 @@ review of the plan (section 2).
        next release connects.
      - medium
      - The largest load at ``out`` is stated as C_LOAD (100 fF).
-     - Covered for the benches. ``benches/fixture.inc`` places C_LOAD in every bench, so every
-       dynamic row is judged with it. The sizer's Cout and the datasheet statement are pending.
+     - Covered for the benches and the sizer. ``benches/fixture.inc`` places C_LOAD in every
+       bench, so every dynamic row is judged with it, and the sizer reads it from there into its
+       Cout. The datasheet statement is pending.
 
 2. Second review of the plan
 ----------------------------

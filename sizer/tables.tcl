@@ -91,10 +91,7 @@ proc tables::fields {path number line count names} {
 # width and length is kept as one flat list in that order.
 proc tables::load {path} {
     variable axes
-    variable count
     variable data
-    variable info
-    variable points
     set lines [read_lines $path]
     lassign [header $path [lindex $lines 2]] names units
     if {[lrange $names 0 4] ne $axes} {
@@ -106,17 +103,21 @@ proc tables::load {path} {
     }
     set width [llength $names]
 
-    # Axes from a first pass
-    set seen [dict create fw {} l {} vsb {} vgs {} vds {}]
+    # Axes from a first pass over the first five fields
+    foreach axis $axes { array set seen_$axis {} }
     foreach line [lrange $lines 3 end] {
-        foreach axis $axes field [lrange [split $line ,] 0 4] {
-            dict set seen $axis $field 1
+        if {[scan $line {%[^,],%[^,],%[^,],%[^,],%[^,]} fw l vsb vgs vds] == 5} {
+            set seen_fw($fw) 1
+            set seen_l($l) 1
+            set seen_vsb($vsb) 1
+            set seen_vgs($vgs) 1
+            set seen_vds($vds) 1
         }
     }
     set grid [dict create]
     foreach axis $axes {
         set found {}
-        foreach point [dict keys [dict get $seen $axis]] {
+        foreach point [array names seen_$axis] {
             if {[string is double -strict $point]} { lappend found $point }
         }
         dict set grid $axis [lsort -real -unique $found]
@@ -125,12 +126,13 @@ proc tables::load {path} {
     set total [expr {[llength [dict get $grid fw]] * [llength [dict get $grid l]] * $block}]
 
     # Columns by width and length, checking every row against the grid order
-    set table t[incr count]
+    set table [create $path $grid $values [lrange $units 5 end]]
     set body [lrange $lines 3 end]
     set index 0
+    set count [llength $values]
     foreach fw [dict get $grid fw] {
         foreach l [dict get $grid l] {
-            array unset column
+            set rows {}
             foreach vsb [dict get $grid vsb] {
                 foreach vgs [dict get $grid vgs] {
                     foreach vds [dict get $grid vds] {
@@ -138,33 +140,44 @@ proc tables::load {path} {
                         if {$index >= [llength $body]} {
                             error "tables: $path: the grid is not complete, [llength $body] rows where $total"
                         }
-                        set fields [fields $path $number [lindex $body $index] $width $names]
+                        # A sum of the fields fails on any that is not a
+                        # number; the slow check then names it
+                        set line [lindex $body $index]
+                        set fields [split $line ,]
+                        if {[llength $fields] != $width || [catch {::tcl::mathop::+ {*}$fields}]} {
+                            set fields [fields $path $number $line $width $names]
+                        }
                         incr index
-                        foreach axis $axes want [list $fw $l $vsb $vgs $vds] field [lrange $fields 0 4] {
-                            if {$field != $want} {
-                                error "tables: $path:$number: $axis is $field where the grid order puts $want"
+                        lassign $fields a b c d e
+                        if {$a != $fw || $b != $l || $c != $vsb || $d != $vgs || $e != $vds} {
+                            foreach axis $axes want [list $fw $l $vsb $vgs $vds] field [list $a $b $c $d $e] {
+                                if {$field != $want} {
+                                    error "tables: $path:$number: $axis is $field where the grid order puts $want"
+                                }
                             }
                         }
-                        set k 0
-                        foreach field [lrange $fields 5 end] {
-                            lappend column($k) [expr {double($field)}]
-                            incr k
-                        }
+                        lappend rows [lrange $fields 5 end]
                     }
                 }
             }
-            set k 0
-            foreach name $values {
-                set data($table,$fw,$l,$name) $column($k)
-                incr k
+            for {set k 0} {$k < $count} {incr k} {
+                set data($table,$fw,$l,[lindex $values $k]) [lmap row $rows {lindex $row $k}]
             }
         }
     }
     if {$index != [llength $body]} {
         error "tables: $path: the grid is not complete, [llength $body] rows where $total"
     }
-    set info($table) [dict create path $path grid $grid columns $values \
-        units [lrange $units 5 end]]
+    return $table
+}
+
+# A table handle with its grid and columns, before any data
+proc tables::create {path grid columns units} {
+    variable count
+    variable info
+    variable points
+    set table t[incr count]
+    set info($table) [dict create path $path grid $grid columns $columns units $units]
     foreach axis {vsb vgs vds} {
         set points($table,$axis) [dict get $grid $axis]
     }
@@ -173,6 +186,18 @@ proc tables::load {path} {
     set vds_points [dict get $grid vds]
     set points($table,vds_steps) [lmap a [lrange $vds_points 0 end-1] b [lrange $vds_points 1 end] {expr {$b - $a}}]
     return $table
+}
+
+# One column at a width and length, in the order of Vsb, Vgs and Vds
+proc tables::fill {table fw l column values} {
+    variable data
+    variable info
+    variable points
+    set count [expr {[llength $points($table,vsb)] * $points($table,ngs) * $points($table,nds)}]
+    if {[llength $values] != $count} {
+        error "tables: [llength $values] values for $column where the grid holds $count"
+    }
+    set data($table,$fw,$l,$column) $values
 }
 
 proc tables::grid {table axis} {
@@ -276,10 +301,14 @@ proc tables::lookup {table column fw l vsb vgs vds} {
         set fw [grid_value $table fw $fw]
         set l  [grid_value $table l $l]
     }
-    set values $data($table,$fw,$l,$column)
     lassign [interval $table vsb $vsb] i u
     lassign [interval $table vgs $vgs] j v
     lassign [interval $table vds $vds] k w
+    return [blend $table $data($table,$fw,$l,$column) $i $u $j $v $k $w]
+}
+
+proc tables::blend {table values i u j v k w} {
+    variable points
     set nds $points($table,nds)
     set row00 [expr {($i * $points($table,ngs) + $j) * $nds}]
     set row01 [expr {$row00 + $nds}]
@@ -379,4 +408,123 @@ proc tables::rppd_value {table corner w l} {
     set cbody [rppd $table $corner $w cbody]
     set cend  [rppd $table $corner $w cend]
     return [list [expr {$rsh * $l / $w + 2.0 * $rend}] [expr {$cbody * $w * $l + 2.0 * $cend}]]
+}
+
+# ----------------------------------------------------------------------------
+# Drain current for a DC solve
+# ----------------------------------------------------------------------------
+# Across Vgs the current is a cubic Hermite through the stored current and
+# its stored slope gm, in the logarithm where both ends are positive. A
+# straight line in the logarithm holds gm constant over each Vgs step, and
+# the kinks at the steps showed as a ragged least slope of the DC transfer.
+proc tables::hermite_vgs {table values slopes index j v} {
+    variable points
+    set y0 [lindex $values [expr {$index}]]
+    if {$v == 0.0} { return $y0 }
+    set nds $points($table,nds)
+    set next [expr {$index + $nds}]
+    set y1 [lindex $values $next]
+    if {$v == 1.0} { return $y1 }
+    set vgs_points $points($table,vgs)
+    set h [expr {[lindex $vgs_points [expr {$j + 1}]] - [lindex $vgs_points $j]}]
+    set m0 [lindex $slopes $index]
+    set m1 [lindex $slopes $next]
+    set v2 [expr {$v * $v}]
+    set v3 [expr {$v2 * $v}]
+    set h00 [expr {2.0 * $v3 - 3.0 * $v2 + 1.0}]
+    set h10 [expr {$v3 - 2.0 * $v2 + $v}]
+    set h01 [expr {3.0 * $v2 - 2.0 * $v3}]
+    set h11 [expr {$v3 - $v2}]
+    if {$y0 > 0.0 && $y1 > 0.0} {
+        return [expr {exp($h00 * log($y0) + $h10 * $h * $m0 / $y0
+                          + $h01 * log($y1) + $h11 * $h * $m1 / $y1)}]
+    }
+    return [expr {$h00 * $y0 + $h10 * $h * $m0 + $h01 * $y1 + $h11 * $h * $m1}]
+}
+
+# Drain current per um at a grid finger width and length, as tables::bias
+# gives it
+proc tables::current {table fw l vsb vgs vds} {
+    return [lindex [bias $table $fw $l $vsb $vgs $vds] 0]
+}
+
+# Grid width and length of a loaded table that holds the columns, or a
+# one-line error
+proc tables::checked {table fw l columns} {
+    variable info
+    if {![info exists info($table)]} {
+        error "tables: no table '$table' is loaded"
+    }
+    foreach column $columns {
+        if {$column ni [dict get $info($table) columns]} {
+            error "tables: no column '$column' in [file tail [dict get $info($table) path]]"
+        }
+    }
+    return [list [grid_value $table fw $fw] [grid_value $table l $l]]
+}
+
+# Current per um with gm, gds and gmb at one point, for a DC solve. The
+# current is a cubic Hermite across Vgs through the stored current and gm
+# at the four stored Vsb and Vds corners around the point, then a cubic
+# Hermite across Vds through those and gds, then a straight line across Vsb,
+# in the logarithm where both ends are positive. The slopes, which only
+# steer the Newton steps, are straight lines along all three axes.
+proc tables::bias {table fw l vsb vgs vds} {
+    variable data
+    variable points
+    if {![info exists data($table,$fw,$l,gmb)] || ![info exists data($table,$fw,$l,gds)]
+            || ![info exists data($table,$fw,$l,id)] || ![info exists data($table,$fw,$l,gm)]} {
+        lassign [checked $table $fw $l {id gm gds gmb}] fw l
+    }
+    lassign [interval $table vsb $vsb] i u
+    lassign [interval $table vgs $vgs] j v
+    lassign [interval $table vds $vds] k w
+    set ids  $data($table,$fw,$l,id)
+    set gms  $data($table,$fw,$l,gm)
+    set gdss $data($table,$fw,$l,gds)
+    set gmbs $data($table,$fw,$l,gmb)
+    set nds $points($table,nds)
+    set ngs $points($table,ngs)
+    set h [lindex $points($table,vds_steps) $k]
+    set w2 [expr {$w * $w}]
+    set w3 [expr {$w2 * $w}]
+    set q00 [expr {2.0 * $w3 - 3.0 * $w2 + 1.0}]
+    set q10 [expr {($w3 - 2.0 * $w2 + $w) * $h}]
+    set q01 [expr {3.0 * $w2 - 2.0 * $w3}]
+    set q11 [expr {($w3 - $w2) * $h}]
+    set v1 [expr {1.0 - $v}]
+    set w1 [expr {1.0 - $w}]
+    set ends {}
+    set slopes {0.0 0.0 0.0}
+    foreach row [list $i [expr {$i + 1}]] weight [list [expr {1.0 - $u}] $u] {
+        if {$weight == 0.0} {
+            lappend ends 0.0
+            continue
+        }
+        set base [expr {($row * $ngs + $j) * $nds + $k}]
+        set up [expr {$base + $nds}]
+        set y0 [hermite_vgs $table $ids $gms $base $j $v]
+        set y1 [hermite_vgs $table $ids $gms [expr {$base + 1}] $j $v]
+        set d0 [expr {$v1 * [lindex $gdss $base] + $v * [lindex $gdss $up]}]
+        set d1 [expr {$v1 * [lindex $gdss [expr {$base + 1}]] + $v * [lindex $gdss [expr {$up + 1}]]}]
+        lappend ends [expr {$q00 * $y0 + $q10 * $d0 + $q01 * $y1 + $q11 * $d1}]
+        set index 0
+        foreach values [list $gms $gdss $gmbs] {
+            set corner [expr {$w1 * ($v1 * [lindex $values $base] + $v * [lindex $values $up])
+                              + $w * ($v1 * [lindex $values [expr {$base + 1}]] + $v * [lindex $values [expr {$up + 1}]])}]
+            lset slopes $index [expr {[lindex $slopes $index] + $weight * $corner}]
+            incr index
+        }
+    }
+    lassign $ends x0 x1
+    if {$u == 0.0} {
+        set current $x0
+    } elseif {$u == 1.0} {
+        set current $x1
+    } elseif {$x0 > 0.0 && $x1 > 0.0} {
+        set current [expr {exp((1.0 - $u) * log($x0) + $u * log($x1))}]
+    } else {
+        set current [expr {(1.0 - $u) * $x0 + $u * $x1}]
+    }
+    return [list $current {*}$slopes]
 }

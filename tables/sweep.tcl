@@ -45,14 +45,14 @@ set mos_devices {
 set finger_counts {2 4}
 
 # Device figures saved at each point; those with an edge part
-set figures {ids gm gmb gds cgs cgsol cgd cgdol cjd cjs sid vth vdss}
-set edged   {cgs cgd cjd cjs}
+set figures {ids gm gmb gds cgs cgsol cgd cgdol cgb cjd cjs sid vth vdss}
+set edged   {cgs cgd cgb cjd cjs}
 
 # Columns of a MOS table
 set mos_header [join {
     fw[um] l[um] vsb[V] vgs[V] vds[V]
-    id[A/um] gm[S/um] gmb[S/um] gds[S/um] cgs[F/um] cgd[F/um] cjd[F/um] cjs[F/um] sid[A2/Hz/um]
-    cgs_edge[F] cgd_edge[F] cjd_edge[F] cjs_edge[F] vth[V] vdsat[V]
+    id[A/um] gm[S/um] gmb[S/um] gds[S/um] cgs[F/um] cgd[F/um] cgb[F/um] cjd[F/um] cjs[F/um]
+    sid[A2/Hz/um] cgs_edge[F] cgd_edge[F] cgb_edge[F] cjd_edge[F] cjs_edge[F] vth[V] vdsat[V]
 } ,]
 set res_header "corner,w\[um\],rsh\[ohm/sq\],rend\[ohm\],cbody\[F/um2\],cend\[F\]"
 
@@ -332,7 +332,7 @@ proc mos_table {folder grid model label} {
     set lines [list "# Written by tables/sweep.tcl --grid $grid_name at mos_$label; do not edit." \
         "# $model w=n*fw l=L ng=n for n in [join $finger_counts { and }], 27 C; slopes per um of total width, edges per device" \
         $mos_header]
-    set per_um {ids gm gmb gds cgs cgd cjd cjs sid}
+    set per_um {ids gm gmb gds cgs cgd cgb cjd cjs sid}
     foreach fw [dict get $grid fw] {
         set span [expr {($high - $low) * $fw}]
         foreach l [dict get $grid l] {

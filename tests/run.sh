@@ -41,10 +41,12 @@ step() {
 }
 
 # ----------------------------------------------------------------------------
-# Device tables, netlist and layout
+# Device tables, predictions, netlist and layout
 # ----------------------------------------------------------------------------
 step tables make tables
 grep "^sweep:" build/test/tables.out
+step evaluate make evaluate
+sed -n '/^rows$/,$p' build/test/evaluate.out
 step build make netlist layout
 
 # ----------------------------------------------------------------------------

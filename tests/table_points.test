@@ -32,7 +32,7 @@ proc device_op {name model w l nf vsb vgs vds} {
     append text [format "Vg g 0 %g\nVd d 0 %g\nVb b 0 %g\n" \
         [expr {$sign * $vgs}] [expr {$sign * $vds}] [expr {-$sign * $vsb}]]
     append text "xm d g 0 b $model w=${w}u l=${l}u ng=$nf\n.control\nop\n"
-    foreach figure {ids gm gmb gds cgs cgsol cgd cgdol cjd cjs sid vth vdss} {
+    foreach figure {ids gm gmb gds cgs cgsol cgd cgdol cgb cjd cjs sid vth vdss} {
         append text "echo \"$figure = \$&$probe\[$figure\]\"\n"
     }
     append text ".endc\n.end\n"
@@ -84,10 +84,12 @@ test points-nmos-more {the other columns at the same point within 2 %} -body {
         5 0.13 6 0.6 0.6 0.6] 2
 } -result {}
 
-# Mcomp at rest: off the grid in Vsb and Vds, Vgs on its first point
+# Mcomp at rest: off the grid in Vsb and Vds, Vgs on its first point. Its
+# gate-bulk capacitance, about 200 fF here, loads out.
 test points-mcomp {Mcomp at Vgs 0 V and Vsb 0.57 V within 2 % of an operating point} -body {
     set run [device_op mcomp sg13_lv_nmos 400 0.5 40 0.57 0 0.63]
-    beyond points-mcomp [differences $nmos $run {id ids gm gm gds gds gmb gmb cgs cgs_total} 10 0.5 40 0.57 0 0.63] 2
+    beyond points-mcomp [differences $nmos $run {id ids gm gm gds gds gmb gmb cgs cgs_total cgb cgb} \
+        10 0.5 40 0.57 0 0.63] 2
 } -result {}
 
 test points-pmos {a 30 um, 6-finger PMOS at Vsb 0.6 V within 2 % of an operating point} -body {

@@ -155,6 +155,60 @@ test tables-device-2 {a finger count of zero fails} -body {
 } -result {1 1}
 
 # ----------------------------------------------------------------------------
+# Current and slopes for a DC solve
+# ----------------------------------------------------------------------------
+test tables-bias-grid {a grid point returns the stored current and slopes} -body {
+    set want [lmap column {id gm gds gmb} { value 10 0.5 0.6 0.7 0.3 $column }]
+    lmap a [tables::bias $nmos 10 0.5 0.6 0.7 0.3] b $want { expr {$a == $b} }
+} -result {1 1 1 1}
+
+# Halfway across Vgs the Hermite weights are 1/2 on the values and h/8 and
+# -h/8 on the end slopes, here of the logarithm: gm over id
+test tables-bias-vgs {halfway across Vgs against the hand Hermite in the logarithm} -body {
+    set y0 [value 10 0.5 0.6 0.7 0.3 id]
+    set y1 [value 10 0.5 0.6 0.8 0.3 id]
+    set m0 [expr {[value 10 0.5 0.6 0.7 0.3 gm] / $y0}]
+    set m1 [expr {[value 10 0.5 0.6 0.8 0.3 gm] / $y1}]
+    set want [expr {exp(0.5 * (log($y0) + log($y1)) + 0.1 * ($m0 - $m1) / 8.0)}]
+    set got [tables::current $nmos 10 0.5 0.6 0.75 0.3]
+    list [expr {abs($got / $want - 1.0) < 1e-12}] [expr {abs($got / sqrt($y0 * $y1) - 1.0) > 1e-4}]
+} -result {1 1}
+
+test tables-bias-vds {halfway across Vds against the hand Hermite through gds} -body {
+    set y0 [value 10 0.5 0.6 0.7 0.3 id]
+    set y1 [value 10 0.5 0.6 0.7 0.6 id]
+    set d0 [value 10 0.5 0.6 0.7 0.3 gds]
+    set d1 [value 10 0.5 0.6 0.7 0.6 gds]
+    set want [expr {0.5 * ($y0 + $y1) + 0.3 * ($d0 - $d1) / 8.0}]
+    set got [tables::current $nmos 10 0.5 0.6 0.7 0.45]
+    expr {abs($got / $want - 1.0) < 1e-12}
+} -result 1
+
+test tables-bias-vsb {halfway across Vsb the current is the geometric mean} -body {
+    set y0 [value 10 0.5 0 0.7 0.3 id]
+    set y1 [value 10 0.5 0.6 0.7 0.3 id]
+    set got [tables::current $nmos 10 0.5 0.3 0.7 0.3]
+    expr {abs($got / sqrt($y0 * $y1) - 1.0) < 1e-12}
+} -result 1
+
+test tables-bias-slopes {the slopes halfway across Vgs are the mean of their ends} -body {
+    set got [lrange [tables::bias $nmos 10 0.5 0.6 0.75 0.3] 1 end]
+    set want [lmap column {gm gds gmb} {
+        expr {0.5 * ([value 10 0.5 0.6 0.7 0.3 $column] + [value 10 0.5 0.6 0.8 0.3 $column])}
+    }]
+    set misses {}
+    foreach a $got b $want { if {abs($a - $b) > 1e-12 * abs($b)} { lappend misses "$a $b" } }
+    set misses
+} -result {}
+
+test tables-bias-edge {a point just past an edge, or off the grid in width, fails} -body {
+    list [lrange [one_line {tables::bias $nmos 10 0.5 0.6 1.2001 0.3}] 0 1] \
+         [lrange [one_line {tables::bias $nmos 10 0.5 0.6 0.7 0.0499}] 0 1] \
+         [lrange [one_line {tables::bias $nmos 10 0.5 0.6001 0.7 0.3}] 0 1] \
+         [lrange [one_line {tables::bias $nmos 4 0.5 0.6 0.7 0.3}] 0 1]
+} -result {{1 1} {1 1} {1 1} {1 1}}
+
+# ----------------------------------------------------------------------------
 # Edges of the grid
 # ----------------------------------------------------------------------------
 # The small grid runs Vsb 0 to 0.6, Vgs 0 to 1.2 and Vds 0.05 to 1.2 V.

@@ -1,0 +1,62 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# benchmark.tcl  wall time of one evaluation against ngspice
+# ============================================================================
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root sizer corners.tcl]
+cd $root
+
+set sizing  [expr {[llength $argv] > 0 ? [lindex $argv 0] : "sizer/tia.sizing"}]
+set folder  [file join build benchmark]
+set benches {op ac noise dc cin}
+file delete -force $folder
+file mkdir $folder
+
+if {[catch {exec make -s tables netlist 2>@1} message]} {
+    puts stderr "benchmark: make tables netlist failed: $message"
+    exit 1
+}
+set corners [lmap corner [dict get [corners::read_limits signoff/tia.limits.toml] corners] {
+    dict get $corner name
+}]
+
+# ----------------------------------------------------------------------------
+# ngspice through signoff sim, one corner after another
+# ----------------------------------------------------------------------------
+set start [clock milliseconds]
+foreach corner $corners {
+    set out [file join $folder $corner]
+    if {[catch {exec signoff sim signoff/tia.toml {*}$benches --schematic --samples 0 \
+            --corner $corner --out $out > [file join $folder $corner.txt] 2>@1} message]} {
+        puts stderr "benchmark: signoff sim at $corner failed: $message"
+        exit 1
+    }
+}
+set simulated [expr {([clock milliseconds] - $start) / 1000.0}]
+
+# ----------------------------------------------------------------------------
+# One evaluation of the same figures
+# ----------------------------------------------------------------------------
+set start [clock milliseconds]
+if {[catch {exec tclsh sizer/size.tcl --evaluate $sizing --out [file join $folder size] \
+        > [file join $folder size.txt] 2>@1} message]} {
+    puts stderr "benchmark: sizer/size.tcl failed: $message"
+    exit 1
+}
+set evaluated [expr {([clock milliseconds] - $start) / 1000.0}]
+
+set handle [open [file join $folder size.txt] r]
+set report [read $handle]
+close $handle
+if {![regexp -line {^size: \d+ corners in ([0-9.]+) s after ([0-9.]+) s of loading tables} $report -> model loading]} {
+    puts stderr "benchmark: no timing line in [file join $folder size.txt]"
+    exit 1
+}
+puts [format "signoff sim %s --schematic --samples 0, %d corners one after another: %.1f s" \
+    [join $benches] [llength $corners] $simulated]
+puts [format "sizer/size.tcl --evaluate %s, %d corners: %.1f s, of which %.1f s loading tables and %.1f s in the model" \
+    $sizing [llength $corners] $evaluated $loading $model]
+puts [format "ratio of ngspice to the whole evaluation: %.1f; to the model alone: %.0f" \
+    [expr {$simulated / $evaluated}] [expr {$simulated / $model}]]
+puts [exec tclsh sizer/compare.tcl [file join $folder size predictions.csv] $folder {*}$corners]

@@ -1,0 +1,158 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# compare.tcl  predicted against simulated figures of one sizing
+# ============================================================================
+
+namespace eval compare {
+    # Figure, name in the table, unit, how the difference is taken and the
+    # difference past which the model must be looked at again
+    variable figures {
+        ac.zt_dbohm      gain      dBohm  dB  0.5
+        ac.bw_mhz        bandwidth MHz    %   15
+        ac.peak_db       peaking   dB     dB  0.5
+        cin.cin_pf       Cin       pF     %   10
+        noise.in_rms_na  noise     nA     %   10
+        dc.slope_min_ohm slope     ohm    %   10
+        dc.headroom_mv   headroom  mV     %   10
+        op.idd_ma        supply    mA     %   10
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+# Figures that `signoff sim` printed at one corner, from lines such as
+# "ac tt: zt_1mhz=62.111, bw_mhz=432.98"; photocurrent and mismatch lines
+# are left out
+proc compare::read_sim {path corner} {
+    if {![file readable $path]} { error "compare: cannot read $path" }
+    set handle [open $path r]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set values [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        if {![regexp {^([a-z0-9_]+) ([a-z0-9_]+): (.*)$} $line -> bench where rest]} { continue }
+        if {$where ne $corner} {
+            error "compare: $path:$number: a run at $where where $corner was asked for"
+        }
+        foreach pair [split $rest ,] {
+            set pair [string trim $pair]
+            if {![regexp {^([a-z0-9_]+)=(\S+)$} $pair -> name value] || ![string is double -strict $value]} {
+                error "compare: $path:$number: cannot read '$pair'"
+            }
+            dict set values $bench.$name $value
+        }
+    }
+    return $values
+}
+
+# The three forms of every figure at every corner of a predictions file
+proc compare::read_predictions {path} {
+    if {![file readable $path]} { error "compare: cannot read $path" }
+    set handle [open $path r]
+    set lines [split [read -nonewline $handle] "\n"]
+    close $handle
+    if {[string first "# Written by sizer/size.tcl" [lindex $lines 0]] != 0} {
+        error "compare: $path is not a predictions file of sizer/size.tcl"
+    }
+    set values [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string index $line 0] eq "#" || [string match row,* $line]} { continue }
+        set fields [split $line ,]
+        if {[llength $fields] != 9} {
+            error "compare: $path:$number: [llength $fields] fields where 9"
+        }
+        lassign $fields row figure unit corner document two_pole refined
+        if {$corner eq "all" || [string match "worst *" $corner]} { continue }
+        foreach value [list $document $two_pole $refined] {
+            if {$value ne "" && ![string is double -strict $value]} {
+                error "compare: $path:$number: cannot read '$value'"
+            }
+        }
+        if {$refined eq ""} {
+            error "compare: $path:$number: no refined figure for $figure at $corner"
+        }
+        dict set values $figure $corner [dict create document $document two_pole $two_pole refined $refined]
+    }
+    return $values
+}
+
+# ----------------------------------------------------------------------------
+# Differences
+# ----------------------------------------------------------------------------
+proc compare::difference {kind predicted simulated} {
+    if {$predicted eq ""} { return "" }
+    if {$kind eq "dB"} { return [expr {$predicted - $simulated}] }
+    return [expr {100.0 * ($predicted / $simulated - 1.0)}]
+}
+
+proc compare::show {kind value} {
+    if {$value eq ""} { return "-" }
+    if {$kind eq "dB"} { return [format "%+.2f dB" $value] }
+    return [format "%+.1f %%" $value]
+}
+
+proc compare::number {value} {
+    if {$value eq ""} { return "-" }
+    return [format %.4g $value]
+}
+
+# Markdown table of one corner and the figures past their mark
+proc compare::corner_table {predictions simulated corner} {
+    variable figures
+    set lines [list "| figure | simulated | refined | difference | two-pole | difference | document | difference |" \
+        "|--------|-----------|---------|------------|----------|------------|----------|------------|"]
+    set past {}
+    foreach {figure name unit kind mark} $figures {
+        if {![dict exists $simulated $figure]} {
+            error "compare: no simulated $figure at $corner"
+        }
+        if {![dict exists $predictions $figure $corner]} {
+            error "compare: no predicted $figure at $corner"
+        }
+        set sim [dict get $simulated $figure]
+        set forms [dict get $predictions $figure $corner]
+        set refined [dict get $forms refined]
+        set two_pole [dict get $forms two_pole]
+        set document [dict get $forms document]
+        set off [difference $kind $refined $sim]
+        if {abs($off) > $mark} { lappend past "$name $corner [show $kind $off]" }
+        lappend lines "| $name ($unit) | [number $sim] | [number $refined] | [show $kind $off] |\
+            [number $two_pole] | [show $kind [difference $kind $two_pole $sim]] |\
+            [number $document] | [show $kind [difference $kind $document $sim]] |"
+    }
+    return [list [join $lines "\n"] $past]
+}
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] < 3} {
+        puts stderr "usage: compare.tcl PREDICTIONS FOLDER CORNER..."
+        exit 2
+    }
+    set corners [lassign $argv predictions_path folder]
+    if {[catch {
+        set predictions [compare::read_predictions $predictions_path]
+        set past {}
+        foreach corner $corners {
+            set simulated [compare::read_sim [file join $folder $corner.txt] $corner]
+            lassign [compare::corner_table $predictions $simulated $corner] table misses
+            puts "$corner\n\n$table\n"
+            lappend past {*}$misses
+        }
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+    if {[llength $past] > 0} {
+        puts "past the mark: [join $past {; }]"
+    } else {
+        puts "past the mark: none"
+    }
+}

@@ -1,0 +1,232 @@
+# ============================================================================
+# corners.tcl  corners, limits and stated loads read from their files
+# ============================================================================
+
+package provide cabsize::corners 1.0
+
+namespace eval corners {
+    variable processes   {tt ff ss}
+    variable resistors   {typ bcs wcs}
+    variable temperature 27
+    variable loads       {c_pd c_esd c_pad c_load}
+
+    # Figures the sizer predicts, and those it leaves to the sign-off
+    variable predicted {
+        ac.zt_dbohm       gain
+        ac.bw_mhz         bandwidth
+        ac.peak_db        peaking
+        noise.in_rms_na   noise
+        dc.slope_min_ohm  slope
+        dc.headroom_mv    headroom
+        op.idd_ma         supply
+    }
+    variable not_predicted {
+        tia.area_um2       "layout area known after layout"
+        step.ring_low_pct  "settling is a transient the model does not solve"
+        step.ring_high_pct "settling is a transient the model does not solve"
+        dc10.slope_min_ohm "transfer beyond the 5 mA end of the model's DC grid"
+        dc10.headroom_mv   "transfer beyond the 5 mA end of the model's DC grid"
+        dr.dr_db           "dynamic range needs the transfer beyond 5 mA"
+        ac_high.peak_db    "peaking at 5 mA is outside the model's small-signal point"
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Limits file
+# ----------------------------------------------------------------------------
+# The subset of TOML that the limits file uses: tables of arrays, keys with
+# strings, numbers, booleans, inline tables and arrays kept as text
+proc corners::read_limits {path} {
+    if {![file readable $path]} {
+        error "limits: cannot read $path"
+    }
+    set handle [open $path r]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set corners {}
+    set specs {}
+    set section top
+    set entry {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        if {[regexp {^\[\[(corner|spec)\]\]$} $line -> kind]} {
+            if {$section eq "corner"} { lappend corners $entry }
+            if {$section eq "spec"} { lappend specs $entry }
+            set section $kind
+            set entry [dict create line $number]
+            continue
+        }
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.+)$} $line -> key value]} {
+            error "limits: $path:$number: cannot read '$line'"
+        }
+        set value [string trim $value]
+        if {[regexp {^"([^"]*)"$} $value -> text]} {
+            set value $text
+        } elseif {$value in {true false}} {
+        } elseif {[string is double -strict $value]} {
+        } elseif {[regexp {^[\[\{].*[\]\}]$} $value]} {
+        } else {
+            error "limits: $path:$number: cannot read the value of $key: '$value'"
+        }
+        if {$section ne "top"} { dict set entry $key $value }
+    }
+    if {$section eq "corner"} { lappend corners $entry }
+    if {$section eq "spec"} { lappend specs $entry }
+    if {[llength $corners] == 0} {
+        error "limits: $path holds no corner"
+    }
+    return [dict create corners [lmap corner $corners {check_corner $path $corner}] \
+        specs [lmap spec $specs {check_spec $path $spec}]]
+}
+
+proc corners::check_corner {path corner} {
+    variable processes
+    variable resistors
+    variable temperature
+    set number [dict get $corner line]
+    foreach key {name process vdd temp} {
+        if {![dict exists $corner $key]} {
+            error "limits: $path:$number: corner has no $key"
+        }
+    }
+    set name [dict get $corner name]
+    if {[dict get $corner process] ni $processes} {
+        error "limits: $path:$number: corner $name has process '[dict get $corner process]', which has no tables ([join $processes {, }])"
+    }
+    if {![dict exists $corner res]} { dict set corner res typ }
+    if {[dict get $corner res] ni $resistors} {
+        error "limits: $path:$number: corner $name has resistor corner '[dict get $corner res]' ([join $resistors {, }])"
+    }
+    if {![string is double -strict [dict get $corner vdd]]} {
+        error "limits: $path:$number: corner $name has vdd '[dict get $corner vdd]'"
+    }
+    if {[dict get $corner temp] != $temperature} {
+        error "limits: $path:$number: corner $name is at [dict get $corner temp] C, and the tables are at $temperature C"
+    }
+    return $corner
+}
+
+proc corners::check_spec {path spec} {
+    set number [dict get $spec line]
+    if {![dict exists $spec name]} {
+        error "limits: $path:$number: row has no name"
+    }
+    if {![dict exists $spec figure]} {
+        error "limits: $path:$number: row [dict get $spec name] has no figure"
+    }
+    if {![dict exists $spec min] && ![dict exists $spec max]} {
+        error "limits: $path:$number: row [dict get $spec name] has no min or max"
+    }
+    foreach key {min max} {
+        if {[dict exists $spec $key] && ![string is double -strict [dict get $spec $key]]} {
+            error "limits: $path:$number: row [dict get $spec name] has $key '[dict get $spec $key]'"
+        }
+    }
+    return $spec
+}
+
+proc corners::find {limits name} {
+    foreach corner [dict get $limits corners] {
+        if {[dict get $corner name] eq $name} { return $corner }
+    }
+    error "limits: unknown corner '$name' ([join [lmap c [dict get $limits corners] {dict get $c name}] {, }])"
+}
+
+# Whether the sizer predicts a row: "predicted", or the reason it does not;
+# a figure it does not know is an error
+proc corners::kind {spec} {
+    variable predicted
+    variable not_predicted
+    set figure [dict get $spec figure]
+    if {[dict exists $spec samples]} {
+        return "mismatch spread over samples is not yet predicted"
+    }
+    if {[dict exists $predicted $figure]} { return predicted }
+    if {[dict exists $not_predicted $figure]} { return [dict get $not_predicted $figure] }
+    error "limits: row [dict get $spec name] holds figure $figure, which the sizer neither predicts nor leaves to the sign-off"
+}
+
+# ----------------------------------------------------------------------------
+# Stated loads
+# ----------------------------------------------------------------------------
+proc corners::spice_number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    set text [string tolower $text]
+    if {![regexp {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f)?$} $text -> mantissa suffix]} {
+        return ""
+    }
+    if {$suffix eq ""} { return [expr {double($mantissa)}] }
+    return [expr {$mantissa * [dict get $scales $suffix]}]
+}
+
+proc corners::read_fixture {path} {
+    variable loads
+    if {![file readable $path]} {
+        error "fixture: cannot read $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set values [dict create]
+    set number 0
+    foreach line [split $text "\n"] {
+        incr number
+        if {![regexp -nocase {^\s*\.param\s+(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} { continue }
+        set parsed [spice_number $value]
+        if {$parsed eq ""} {
+            error "fixture: $path:$number: $name is not a number: '$value'"
+        }
+        dict set values [string tolower $name] $parsed
+    }
+    foreach name $loads {
+        if {![dict exists $values $name]} {
+            error "fixture: $path has no .param $name"
+        }
+    }
+    return [dict filter $values key {*}$loads]
+}
+
+# ----------------------------------------------------------------------------
+# Worst corner of a row
+# ----------------------------------------------------------------------------
+# results: corner and value in corner order. The least value for a min
+# row, the greatest for a max row; for a row with both, the least margin
+# to either limit over the span between them. Ties keep the first corner.
+proc corners::worst {spec results} {
+    set best {}
+    set best_margin {}
+    dict for {corner value} $results {
+        if {![string is double -strict $value]} {
+            error "worst: row [dict get $spec name] has no figure at $corner ('$value')"
+        }
+        set margins {}
+        if {[dict exists $spec min]} { lappend margins [expr {$value - [dict get $spec min]}] }
+        if {[dict exists $spec max]} { lappend margins [expr {[dict get $spec max] - $value}] }
+        set margin [tcl::mathfunc::min {*}$margins]
+        if {$best eq "" || $margin < $best_margin} {
+            set best [list $corner $value]
+            set best_margin $margin
+        }
+    }
+    if {$best eq ""} {
+        error "worst: row [dict get $spec name] has no corner"
+    }
+    return $best
+}
+
+# Whether a value meets a row
+proc corners::meets {spec value} {
+    if {[dict exists $spec min] && $value < [dict get $spec min]} { return 0 }
+    if {[dict exists $spec max] && $value > [dict get $spec max]} { return 0 }
+    return 1
+}
+
+proc corners::limit_text {spec} {
+    set parts {}
+    if {[dict exists $spec min]} { lappend parts "min [dict get $spec min]" }
+    if {[dict exists $spec max]} { lappend parts "max [dict get $spec max]" }
+    return [join $parts " "]
+}

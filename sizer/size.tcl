@@ -1,0 +1,275 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# size.tcl  command line of the sizer
+# ============================================================================
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach file {tables solve model equations corners} {
+    source [file join $root sizer $file.tcl]
+}
+source [file join $root netlist sizing.tcl]
+
+set options [dict create \
+    --tables   [file join $root build tables] \
+    --limits   [file join $root signoff tia.limits.toml] \
+    --fixture  [file join $root benches fixture.inc] \
+    --dc-bench [file join $root benches dc.sp] \
+    --out      [file join $root build size]]
+
+# Rows of the predictions file: row name, figure, unit and the key of
+# each of the three forms ("" where the form gives none)
+set figures {
+    gain        ac.zt_dbohm      dBohm  gain       gain       gain
+    bandwidth   ac.bw_mhz        MHz    bandwidth  bandwidth  bandwidth
+    peaking     ac.peak_db       dB     ""         ""         peaking
+    noise       noise.in_rms_na  nA     noise      ""         noise
+    slope       dc.slope_min_ohm ohm    slope      ""         slope
+    headroom    dc.headroom_mv   mV     ""         ""         headroom
+    supply      op.idd_ma        mA     ""         ""         supply
+    cin         cin.cin_pf       pF     cin        cin        cin
+    cin_fixture cin.cin_fixture_pf pF   cin_fixture cin_fixture cin_fixture
+}
+
+proc fail {message} {
+    puts stderr "size: $message"
+    exit 1
+}
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+set sizing_path ""
+set problem ""
+for {set k 0} {$k < [llength $argv]} {incr k} {
+    set option [lindex $argv $k]
+    if {$k + 1 >= [llength $argv]} {
+        if {$problem eq ""} { set problem "$option needs a value" }
+        break
+    }
+    set value [lindex $argv [incr k]]
+    if {$option eq "--evaluate"} {
+        set sizing_path $value
+    } elseif {[dict exists $options $option]} {
+        dict set options $option $value
+    } elseif {$problem eq ""} {
+        set problem "unknown option $option"
+    }
+}
+if {$problem eq "" && $sizing_path eq ""} {
+    set problem "the search is not built yet; give --evaluate SIZING"
+}
+
+# A run that fails leaves no predictions file, not even an earlier one
+set out [dict get $options --out]
+set predictions [file join $out predictions.csv]
+file delete -force $predictions
+if {$problem ne ""} { fail $problem }
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+# Grid of the dc bench, from its two counts; its two formulas must read as
+# the model's grid assumes
+proc dc_grid {path} {
+    if {![file readable $path]} { error "dc bench: cannot read $path" }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    foreach name {decade_points linear_points} {
+        if {![regexp -line "^let $name = (\[0-9\]+)\\s*\$" $text -> count($name)]} {
+            error "dc bench: $path sets no $name"
+        }
+    }
+    foreach formula {
+        {let current[k] = 1e-6 * 10 ^ ((k - 1) / 20)}
+        {let current[k] = 1e-3 + 25e-6 * (k - decade_points + 1)}
+    } {
+        if {[string first $formula $text] < 0} {
+            error "dc bench: $path does not step its grid as '$formula'"
+        }
+    }
+    return [model::dc_grid $count(decade_points) $count(linear_points)]
+}
+
+if {[catch {
+    set limits  [corners::read_limits [dict get $options --limits]]
+    set loads   [corners::read_fixture [dict get $options --fixture]]
+    set grid    [dc_grid [dict get $options --dc-bench]]
+    set sizing  [sizing::read $sizing_path]
+    set kinds   [dict create]
+    foreach spec [dict get $limits specs] {
+        dict set kinds [dict get $spec name] [corners::kind $spec]
+    }
+} message]} {
+    fail $message
+}
+
+# ----------------------------------------------------------------------------
+# Evaluation at every corner
+# ----------------------------------------------------------------------------
+proc corner_figures {context sizing grid loads} {
+    set result [model::evaluate $context $sizing $grid]
+    set document [equations::evaluate [dict get $result parameters] [dict get $result end Mcomp] $loads]
+    set ac [dict get $result ac]
+    set two [dict get $result two_pole]
+    set fixture [expr {[dict get $loads c_pd] + [dict get $loads c_esd] + [dict get $loads c_pad]}]
+    set refined [dict create \
+        gain      [expr {20.0 * log10([dict get $ac zt])}] \
+        bandwidth [expr {[dict get $ac bandwidth] / 1e6}] \
+        peaking   [dict get $ac peak] \
+        noise     [expr {[dict get $result noise rms] * 1e9}] \
+        slope     [dict get $result dc slope_min] \
+        headroom  [expr {[dict get $result dc headroom] * 1e3}] \
+        supply    [expr {[dict get $result supply] * 1e3}] \
+        cin       [expr {[dict get $result cin] * 1e12}] \
+        cin_fixture [expr {$fixture * 1e12}]]
+    set two_pole [dict create \
+        gain      [expr {20.0 * log10([dict get $two zt])}] \
+        bandwidth [expr {[dict get $two bandwidth] / 1e6}] \
+        cin       [expr {([dict get $two cin] + [dict get $two cf]) * 1e12}] \
+        cin_fixture [expr {$fixture * 1e12}]]
+    set equations [dict create \
+        gain      [expr {20.0 * log10([dict get $document zt])}] \
+        bandwidth [expr {[dict get $document bandwidth] / 1e6}] \
+        noise     [expr {[dict get $document noise] * 1e9}] \
+        slope     [dict get $document zt_min] \
+        cin       [expr {[dict get $document cin] * 1e12}] \
+        cin_fixture [expr {$fixture * 1e12}]]
+    return [dict create result $result document $document forms \
+        [dict create document $equations two_pole $two_pole refined $refined]]
+}
+
+set start [clock milliseconds]
+if {[catch {
+    set rppd [tables::load_rppd [file join [dict get $options --tables] rppd.csv]]
+    set tables [dict create]
+    foreach corner [dict get $limits corners] {
+        set process [dict get $corner process]
+        foreach device {nmos pmos} {
+            if {![dict exists $tables $process $device]} {
+                dict set tables $process $device [tables::open_mos [dict get $options --tables] $process sg13_lv_$device]
+            }
+        }
+    }
+} message]} {
+    fail $message
+}
+set loaded [clock milliseconds]
+
+set names {}
+set evaluations [dict create]
+if {[catch {
+    foreach corner [dict get $limits corners] {
+        set name [dict get $corner name]
+        set process [dict get $corner process]
+        set context [dict merge $loads [dict create \
+            nmos [dict get $tables $process nmos] pmos [dict get $tables $process pmos] \
+            rppd $rppd res [dict get $corner res] vdd [dict get $corner vdd]]]
+        dict set evaluations $name [corner_figures $context $sizing $grid $loads]
+        lappend names $name
+    }
+} message]} {
+    fail $message
+}
+set load_time [expr {($loaded - $start) / 1000.0}]
+set elapsed [expr {([clock milliseconds] - $loaded) / 1000.0}]
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+proc number {value} {
+    if {$value eq ""} { return "" }
+    return [format %.6g $value]
+}
+
+proc form_value {evaluation form key} {
+    if {$key eq ""} { return "" }
+    set values [dict get $evaluation forms $form]
+    if {![dict exists $values $key]} { return "" }
+    return [dict get $values $key]
+}
+
+# Equations and refined figures of each corner
+foreach name $names {
+    set evaluation [dict get $evaluations $name]
+    set d [dict get $evaluation document]
+    set two [dict get $evaluation result two_pole]
+    set bias [dict get $evaluation result bias]
+    set op [dict get $evaluation result operating]
+    puts "corner $name"
+    puts [format "  bias            vbn %.4f V, vctl %.4f V; at 1 uA in %.4f V, out %.4f V, n1 %.4f V, p1 %.4f V" \
+        [dict get $bias vbn] [dict get $bias vctl] [dict get $op in] [dict get $op out] [dict get $op n1] [dict get $op p1]]
+    puts [format "  (6)  Avc        %.2f (ro %.0f ohm)" [dict get $d avc] [dict get $d ro]]
+    puts [format "  (1)  Zt         %.1f ohm, %.2f dBohm" [dict get $d zt] [expr {20.0 * log10([dict get $d zt])}]]
+    puts [format "  (5)  Rin        %.2f ohm" [dict get $d rin]]
+    puts [format "  (7)  Cin        %.4f pF" [expr {[dict get $d cin] * 1e12}]]
+    puts [format "  (2)  bandwidth  %.1f MHz" [expr {[dict get $d bandwidth] / 1e6}]]
+    puts [format "       r_Comp     %.1f ohm at 5 mA (lambda %.3f 1/V, Vgs - Vt %.3f V)" \
+        [dict get $d r_comp] [dict get $d lambda] [dict get $d overdrive]]
+    puts [format "  (4)  Zt,min     %.2f ohm" [dict get $d zt_min]]
+    puts [format "  (8)  noise      %.1f nA to the bandwidth of (2)" [expr {[dict get $d noise] * 1e9}]]
+    puts [format "  two-pole        Gm %.3f mS, ro %.0f ohm, Cin %.4f pF, Cout %.4f pF, Cf %.4f pF: %.2f dBohm, %.1f MHz" \
+        [expr {[dict get $two gm] * 1e3}] [dict get $two ro] [expr {[dict get $two cin] * 1e12}] \
+        [expr {[dict get $two cout] * 1e12}] [expr {[dict get $two cf] * 1e12}] \
+        [expr {20.0 * log10([dict get $two zt])}] [expr {[dict get $two bandwidth] / 1e6}]]
+    set refined [dict get $evaluation forms refined]
+    puts [format "  refined         %.2f dBohm, %.1f MHz, %.2f dB peaking, %.1f nA, Cin %.4f pF" \
+        [dict get $refined gain] [dict get $refined bandwidth] [dict get $refined peaking] \
+        [dict get $refined noise] [dict get $refined cin]]
+    puts [format "  refined DC      least slope %.2f ohm at %.3f mA, headroom %.1f mV, out %.4f V at 5 mA, supply %.4f mA" \
+        [dict get $refined slope] [expr {[dict get $evaluation result dc slope_at] * 1e3}] \
+        [dict get $refined headroom] [dict get $evaluation result dc out_end] [dict get $refined supply]]
+}
+
+# Lines of the predictions file
+set lines [list "# Written by sizer/size.tcl --evaluate $sizing_path; do not edit." \
+    "# refined is the nodal model that decides; two_pole its two-node form; document the paper's equations" \
+    "row,figure,unit,corner,document,two_pole,refined,limit,verdict"]
+puts "rows"
+foreach spec [dict get $limits specs] {
+    set row [dict get $spec name]
+    set figure [dict get $spec figure]
+    set unit [expr {[dict exists $spec unit] ? [dict get $spec unit] : ""}]
+    set limit [corners::limit_text $spec]
+    set kind [dict get $kinds $row]
+    if {$kind ne "predicted"} {
+        lappend lines "$row,$figure,$unit,all,,,,$limit,not predicted: $kind"
+        puts [format "  %-16s not predicted: %s" $row $kind]
+        continue
+    }
+    set index [expr {[lsearch -exact $figures $figure] - 1}]
+    lassign [lrange $figures [expr {$index + 3}] [expr {$index + 5}]] key_document key_two key_refined
+    set results [dict create]
+    foreach name $names {
+        set evaluation [dict get $evaluations $name]
+        set value [form_value $evaluation refined $key_refined]
+        dict set results $name $value
+        set verdict [expr {[corners::meets $spec $value] ? "met" : "missed"}]
+        lappend lines [join [list $row $figure $unit $name \
+            [number [form_value $evaluation document $key_document]] \
+            [number [form_value $evaluation two_pole $key_two]] \
+            [number $value] $limit $verdict] ,]
+    }
+    lassign [corners::worst $spec $results] at value
+    set verdict [expr {[corners::meets $spec $value] ? "met" : "missed"}]
+    lappend lines [join [list $row $figure $unit "worst $at" "" "" [number $value] $limit $verdict] ,]
+    puts [format "  %-16s %s at %s: %s %s (%s)" $row $verdict $at [number $value] $unit $limit]
+}
+foreach {row figure unit key_document key_two key_refined} $figures {
+    if {$row ni {cin cin_fixture}} { continue }
+    foreach name $names {
+        set evaluation [dict get $evaluations $name]
+        lappend lines [join [list $row $figure $unit $name \
+            [number [form_value $evaluation document $key_document]] \
+            [number [form_value $evaluation two_pole $key_two]] \
+            [number [form_value $evaluation refined $key_refined]] none "no row"] ,]
+    }
+}
+
+file mkdir $out
+set handle [open $predictions.tmp w]
+puts $handle [join $lines "\n"]
+close $handle
+file rename -force $predictions.tmp $predictions
+puts [format "size: %d corners in %.1f s after %.1f s of loading tables, %s" \
+    [llength $names] $elapsed $load_time $predictions]

@@ -23,7 +23,7 @@ Every bias voltage is made inside the cell, so the cell holds no ideal element. 
 is committed as `lef/tia.lef`, and the sign-off compares it with the one just built. Device sizes are
 kept in `sizer/tia.sizing`, which the netlist generator and the Magic layout script both read. The
 current sizing comes from a hand calculation ("Hand sizing of the tia" in doc/); the
-equation-driven sizer will replace it.
+sizer's search will replace it.
 
 ## 2. Device tables
 
@@ -35,7 +35,7 @@ committed.
 
 | file | contents |
 |------|----------|
-| CORNER_sg13_lv_nmos.csv, CORNER_sg13_lv_pmos.csv | tt, ff and ss from cornerMOSlv.lib: per um of width Id, gm, gmb, gds, Cgs (cgs plus cgsol), Cgd (cgd plus cgdol), drain and source junction capacitance and drain thermal noise, the parts of the four capacitances that do not grow with the finger count, Vth and Vdsat |
+| CORNER_sg13_lv_nmos.csv, CORNER_sg13_lv_pmos.csv | tt, ff and ss from cornerMOSlv.lib: per um of width Id, gm, gmb, gds, Cgs (cgs plus cgsol), Cgd (cgd plus cgdol), Cgb, drain and source junction capacitance and drain thermal noise, the parts of the five capacitances that do not grow with the finger count, Vth and Vdsat |
 | rppd.csv | res_typ, res_bcs and res_wcs from cornerRES.lib: sheet resistance, end resistance, body capacitance per um2 and end capacitance, at widths 0.5, 1 and 2 um |
 
 The grid runs over finger widths of 0.5, 1, 2, 4, 5 and 10 um, lengths of 0.13 to 4 um, Vsb of 0,
@@ -45,28 +45,53 @@ from 25 mV to 1.2 V. Each point is swept on instances of two and four fingers of
 remainder. `sizer/tables.tcl` looks figures up at a grid finger width and length and interpolates
 in Vsb, Vgs and Vds. Any lookup off the grid, and any bad table, ends with a one-line error.
 
-## 3. Use
+## 3. Sizer
+
+The sizer predicts every figure of a sizing at every corner of the locked specification from the
+device tables, the limits file `signoff/tia.limits.toml` and the stated loads of
+`benches/fixture.inc`. `tclsh sizer/size.tcl --evaluate SIZING` (`make evaluate` for the
+committed sizing) solves the bias and the DC transfer from the tables, runs a nodal small-signal
+model of the whole cell, and writes build/size/predictions.csv with the document's equations, the
+two-pole form and the refined model side by side, the worst corner of each row, and the rows it
+leaves to the sign-off. The search that picks the sizes is not built yet. The files are listed
+below.
+
+| file | contents |
+|------|----------|
+| sizer/size.tcl | command line and predictions file |
+| sizer/model.tcl | the cell's devices, DC solves, nodal model, noise and the two-pole form |
+| sizer/solve.tcl | linear, complex and Newton DC solves over table devices |
+| sizer/equations.tcl | equations (1) to (9) of the document |
+| sizer/corners.tcl | corners and limits, the stated loads, the worst corner of a row |
+| sizer/tables.tcl | table loading and interpolation |
+| sizer/compare.tcl | predicted against simulated figures, as tables |
+| sizer/benchmark.tcl | wall time of one evaluation against `signoff sim`, with the comparison (not a test) |
+
+"Prediction of the hand sizing" in doc/ compares the predictions with the schematic at every
+corner.
+
+## 4. Use
 
 Two commands do all set-up and work on a fresh machine, from the project's root.
 
 | command     | what it does |
 |-------------|--------------|
-| `make`      | device tables, netlist, layout and the whole sign-off (`signoff run signoff/tia.toml`) |
+| `make`      | device tables, predictions, netlist, layout and the whole sign-off (`signoff run signoff/tia.toml`) |
 | `make test` | unit tests, own checks and `make`; prints `signoff/pending` and ends with `N passed, N failed` |
 
-Further targets are `tables`, `netlist`, `layout`, `signoff`, `check-guard` (the guard-ring check)
+Further targets are `tables`, `evaluate`, `netlist`, `layout`, `signoff`, `check-guard` (the guard-ring check)
 and `oppoint` (the operating point of the hand sizing against the tables). `make tables` starts
 `JOBS` ngspice runs at once, by default as many as the machine has cores.
 CI runs `bash .ci/run`, which installs what the machine lacks and calls `make test`.
 
-## 4. Sign-off
+## 5. Sign-off
 
 The sign-off is the `signoff` command, a required tool. It judges the cell against the locked
 specification `signoff/tia.limits.toml` at five corners after Magic RC extraction, and checks DRC,
 LVS, extraction, the LEF and the planted faults. Only a last line of `SIGNOFF PASS` is signed off.
 Every figure not yet met and every part not yet built stands in `signoff/pending` with its reason.
 
-## 5. Tools
+## 6. Tools
 
 The following tools must be on the machine.
 
@@ -77,5 +102,5 @@ The following tools must be on the machine.
 | Magic 8.3 | layout from the kit's device generators, extraction |
 | Netgen | LVS, run by signoff |
 | KLayout with its Python module ($PYTHON_EXE) | EXTBlock step, guard-ring check, DRC run by signoff |
-| tclsh 8.6 | netlist generator, table sweep and lookup, tcltest suites |
+| tclsh 8.6 | netlist generator, table sweep and lookup, sizer, tcltest suites |
 | IHP SG13G2 kit in $PDK_ROOT | models, device generators, rule decks |

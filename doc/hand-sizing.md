@@ -114,7 +114,10 @@ gate-drain capacitance (28 fF) and about 10 fF of drain junction, so Cout = 0.28
 Cf = 0.164 pF, Gf = 0.711 mS, Go = 0.104 mS and Gm = 9.05 mS the poles have f0 = 469 MHz and
 Q = 0.74, which puts the -3 dB point at 491 MHz, 13 % above the simulated 433 MHz, and predicts no
 visible peaking where 0.71 dB is simulated. The bandwidth is 2.3 times the limit at the slowest
-corner, so the Mcomp gate capacitance that sets Cf and Cout needs no trimming for this row.
+corner, so the Mcomp gate capacitance that sets Cf and Cout needs no trimming for this row. The
+sizer's model later traced most of the 13 % to Mcomp's gate-bulk capacitance, about 200 fF from
+`out` to `vss`, which this estimate of Cout leaves out ("Prediction of the hand sizing",
+section 3).
 
 ## 5. Noise
 

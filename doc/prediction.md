@@ -1,0 +1,173 @@
+# Prediction of the hand sizing
+
+## 1. The model
+
+The sizer predicts every figure of the tia at every corner from the device tables, the locked
+limits file and the stated loads of `benches/fixture.inc`. `tclsh sizer/size.tcl --evaluate
+SIZING` writes the predictions to build/size/predictions.csv, and `make evaluate` does so for
+the committed sizing. Each figure is given in three forms, listed in the following table.
+
+| form | what it is |
+|------|------------|
+| document | equations (1) at low frequency, (2), (4), (5), (6) and (7), r_Comp and the noise of (8) and (9) of "Transimpedance amplifier with a compression stage for wide dynamic range optical applications", with the small-signal parameters of the refined operating point |
+| two-pole | the plan's two-node form: Gm of the inverter, the cascode output resistance, RF with Mcomp's Cgs across it, Cin of equation (7) with Mcomp's source junction and half the rppd body, and Cout with C_LOAD, the drains at `out`, Mcomp's gate-drain and gate-bulk capacitance and the other half of the body |
+| refined | the model that decides: a nodal solve of the whole cell over its eight inner nodes with every device's gm, gds, gmb, Cgs, Cgd, Cgb and junction capacitances, the rppd bodies and the fixture |
+
+The operating point comes from the tables alone. The bias branches are solved first, because no
+signal node reaches them in DC, and then the four signal nodes (`in`, `out` and the two stack
+nodes) by a damped Newton solve at each photocurrent. The drain current is a cubic Hermite
+through the stored current and its stored slopes (gm across Vgs, gds across Vds), so the DC
+transfer has no kinks at the grid steps. The DC transfer is solved at every point of the dc
+bench's grid, read from `benches/dc.sp`, and the least slope and headroom are taken from it as
+the bench takes them. The gain and bandwidth come from the nodal solve at 1 uA with `in` driven,
+Cin from the same solve with `out` held (as `benches/cin.sp` measures it), and the noise from the
+adjoint of the nodal solve, with the thermal noise of every resistor and the drain noise of every
+device from the tables, integrated from 10 kHz to the corner's own predicted bandwidth.
+
+The rows that the model does not predict are marked "not predicted" in the predictions file with
+their reason. They are the layout area, settling, the stretch rows beyond 5 mA, the dynamic range,
+the peaking at 5 mA and the mismatch spread.
+
+## 2. Predicted against simulated
+
+The tables below compare the predictions with the schematic at each corner. All figures come from
+one run of `tclsh sizer/benchmark.tcl`, which runs `signoff sim signoff/tia.toml op ac noise dc
+cin --schematic --samples 0 --corner NAME` at each corner, then `tclsh sizer/size.tcl --evaluate
+sizer/tia.sizing`, and prints the tables with `tclsh sizer/compare.tcl`. The runs leave out the
+30 mismatch samples, which do not change the nominal figures (the runs with samples gave the same
+62.111 dBohm, 432.98 MHz and 126.93 nA at tt). Gain and peaking differences are in dB, the others
+in percent of the simulated figure.
+
+At tt:
+
+| figure | simulated | refined | difference | two-pole | difference | document | difference |
+|--------|-----------|---------|------------|----------|------------|----------|------------|
+| gain (dBohm) | 62.11 | 62.11 | -0.00 dB | 62.17 | +0.06 dB | 62.86 | +0.75 dB |
+| bandwidth (MHz) | 433 | 431.5 | -0.3 % | 456.6 | +5.5 % | 6605 | +1425.4 % |
+| peaking (dB) | 0.7122 | 0.6945 | -0.02 dB | - | - | - | - |
+| Cin (pF) | 1.748 | 1.748 | +0.0 % | 1.725 | -1.3 % | 1.484 | -15.1 % |
+| noise (nA) | 126.9 | 123 | -3.1 % | - | - | 4471 | +3422.1 % |
+| slope (ohm) | 15.21 | 15.2 | -0.1 % | - | - | 70.02 | +360.5 % |
+| headroom (mV) | 218.1 | 218.1 | +0.0 % | - | - | - | - |
+| supply (mA) | 0.5018 | 0.5018 | +0.0 % | - | - | - | - |
+
+At ss_rwcs:
+
+| figure | simulated | refined | difference | two-pole | difference | document | difference |
+|--------|-----------|---------|------------|----------|------------|----------|------------|
+| gain (dBohm) | 62.62 | 62.61 | -0.00 dB | 62.68 | +0.06 dB | 63.67 | +1.06 dB |
+| bandwidth (MHz) | 345.1 | 343.9 | -0.4 % | 358.4 | +3.8 % | 8158 | +2263.8 % |
+| peaking (dB) | 0.7209 | 0.7055 | -0.02 dB | - | - | - | - |
+| Cin (pF) | 1.743 | 1.743 | +0.0 % | 1.72 | -1.3 % | 1.479 | -15.1 % |
+| noise (nA) | 112.7 | 109.9 | -2.5 % | - | - | 7571 | +6619.0 % |
+| slope (ohm) | 13.53 | 13.52 | -0.1 % | - | - | 60.8 | +349.2 % |
+| headroom (mV) | 199 | 199 | -0.0 % | - | - | - | - |
+| supply (mA) | 0.265 | 0.265 | -0.0 % | - | - | - | - |
+
+At ss_rbcs:
+
+| figure | simulated | refined | difference | two-pole | difference | document | difference |
+|--------|-----------|---------|------------|----------|------------|----------|------------|
+| gain (dBohm) | 60.73 | 60.72 | -0.00 dB | 60.8 | +0.08 dB | 62.01 | +1.29 dB |
+| bandwidth (MHz) | 378 | 376.5 | -0.4 % | 391.2 | +3.5 % | 9444 | +2398.4 % |
+| peaking (dB) | 0.6335 | 0.6085 | -0.03 dB | - | - | - | - |
+| Cin (pF) | 1.742 | 1.743 | +0.0 % | 1.72 | -1.3 % | 1.479 | -15.1 % |
+| noise (nA) | 133.6 | 130.3 | -2.5 % | - | - | 9391 | +6927.8 % |
+| slope (ohm) | 12.72 | 12.73 | +0.1 % | - | - | 42.69 | +235.6 % |
+| headroom (mV) | 218.1 | 218 | -0.0 % | - | - | - | - |
+| supply (mA) | 0.2704 | 0.2704 | -0.0 % | - | - | - | - |
+
+At ff_rwcs:
+
+| figure | simulated | refined | difference | two-pole | difference | document | difference |
+|--------|-----------|---------|------------|----------|------------|----------|------------|
+| gain (dBohm) | 63.1 | 63.1 | -0.00 dB | 63.19 | +0.09 dB | 63.62 | +0.52 dB |
+| bandwidth (MHz) | 455.4 | 453.5 | -0.4 % | 489.4 | +7.5 % | 4759 | +945.0 % |
+| peaking (dB) | 0.5399 | 0.526 | -0.01 dB | - | - | - | - |
+| Cin (pF) | 1.754 | 1.754 | +0.0 % | 1.73 | -1.3 % | 1.49 | -15.1 % |
+| noise (nA) | 119.9 | 116.5 | -2.8 % | - | - | 2355 | +1863.8 % |
+| slope (ohm) | 16.54 | 16.54 | -0.0 % | - | - | 106.7 | +545.3 % |
+| headroom (mV) | 244.8 | 244.8 | +0.0 % | - | - | - | - |
+| supply (mA) | 0.8201 | 0.8204 | +0.0 % | - | - | - | - |
+
+At ff_rbcs:
+
+| figure | simulated | refined | difference | two-pole | difference | document | difference |
+|--------|-----------|---------|------------|----------|------------|----------|------------|
+| gain (dBohm) | 61.35 | 61.35 | -0.00 dB | 61.44 | +0.09 dB | 61.96 | +0.61 dB |
+| bandwidth (MHz) | 513 | 511 | -0.4 % | 549.1 | +7.0 % | 5583 | +988.3 % |
+| peaking (dB) | 0.5962 | 0.5802 | -0.02 dB | - | - | - | - |
+| Cin (pF) | 1.754 | 1.754 | +0.0 % | 1.73 | -1.3 % | 1.489 | -15.1 % |
+| noise (nA) | 142.8 | 137.7 | -3.5 % | - | - | 2964 | +1976.1 % |
+| slope (ohm) | 16.28 | 16.27 | -0.0 % | - | - | 75.06 | +361.1 % |
+| headroom (mV) | 252.6 | 252.6 | +0.0 % | - | - | - | - |
+| supply (mA) | 0.8356 | 0.8358 | +0.0 % | - | - | - | - |
+
+The refined model stays within 0.01 dB on gain, 0.4 % on bandwidth, 0.1 % on Cin, 3.5 % on
+noise, 0.1 % on the least slope, 0.1 % on headroom and 0.04 % on supply at every corner. No
+figure misses by more than half of the specification's tolerance (gain 1 dB, bandwidth 30 %, Cin
+20 %) or by more than 10 % on noise, slope or supply.
+
+## 3. Terms found
+
+The first version of the model had no gate-bulk capacitance, because the device tables did not
+hold one. With it, the refined bandwidth was 5.7 to 9.8 % high and the two-pole bandwidth 13.8 to
+14.8 % high at the five corners, the peaking at tt 0.19 dB against 0.71 dB simulated, and the noise
+3.6 to 8.2 % high (134.6 nA against 126.9 nA at tt). These figures come from the same evaluation with
+Mcomp's gate-bulk capacitance set to zero, a probe run outside the project that is not committed.
+Mcomp sits in depletion at rest (Vgs about 1 mV, Vsb 0.57 V), where most of its 200 um2 gate
+couples to the bulk. The kit's model reports 201.9 fF of Cgb for Mcomp at tt and 1 uA (an
+operating-point run of ngspice with `show ... : cgb`), against 164 fF of Cgs and 147 fF of Cgd.
+That capacitance loads `out` to `vss` and is 41 % of Cout. The table sweep now saves cgb as a
+column (per um of width, with its edge part), `tests/table_points.test` holds it against an
+operating-point run at Mcomp's rest bias (+0.10 %), and both the two-pole and the refined form
+carry it.
+
+The least slope of the first version was 0.7 to 1.6 % low. Its current was a straight line in
+the logarithm across each Vgs step, which holds gm constant over the step, and a monotone cubic
+across Vds through estimated slopes. Hermite interpolation through the stored gm and gds brought
+it within 0.1 %.
+
+The noise stays 2.5 to 3.5 % low at every corner. Gate resistance, induced gate noise and flicker
+noise are not in the model, and the bias nodes carry only the noise of their own devices. The
+difference is inside the 10 % mark and was not traced further.
+
+The two-pole form stays 3.5 to 7.5 % high on bandwidth, because it leaves out the stack nodes and
+the bias nodes. Its Cin is 1.3 % low because it counts Cgd of Mn1 and Mp1 once, where the swing of
+the stack nodes nearly doubles it.
+
+## 4. The document's equations
+
+The document's equations miss the netlist, as its own simplifications lead one to expect.
+Equation (1) is 0.5 to 1.3 dB high, because it leaves out the load of RF on the cascode and the
+current that RF feeds forward. Equation (2) gives 4.8 to 9.4 GHz, 10 to 25 times the simulated
+bandwidth, because its only pole is at `in`. Equation (7) is 15 % low on Cin, because it holds
+neither Mcomp's source side (its Cgs across RF, 164 fF, and its source junction, 76 fF at tt), nor
+the rppd body, nor the stack nodes' swing on Cgd. The square-law r_Comp below equation (5),
+evaluated at Mcomp's bias at 5 mA, is 300 to 330 ohm, and equation (4) then gives a compressed gain
+3.4 to 6.5 times the least slope. Integrated to the bandwidth of equation (2), the noise of
+equations (8) and (9) reaches 2.4 to 9.4 uA. The equations are printed for every corner by
+`tclsh sizer/size.tcl --evaluate sizer/tia.sizing`.
+
+## 5. Speed
+
+The same run of `tclsh sizer/benchmark.tcl` timed both sides on this machine. The five
+`signoff sim` runs took 10.4 s one after another. The evaluation took 8.9 s, of which 7.9 s
+loaded the six MOS tables and 0.9 s ran the model at five corners. ngspice took 1.2 times as long
+as the whole evaluation and 12 times as long as the model alone. A search loads the tables once,
+so the second ratio is the one that bounds it. Of the model's time at one corner, the DC transfer
+over the 223 points of the grid takes about 130 ms, the noise integration 28 ms and the bandwidth
+search 13 ms.
+
+## 6. Limits of the model
+
+The following points are known and not yet covered.
+
+| point | effect |
+|-------|--------|
+| tables at 27 C only | a corner at another temperature is refused with a one-line error |
+| junction columns hold for even finger counts | Mbn1 and Mbp2 (one finger) get the even-count areas, a few fF on bias nodes |
+| current below the first Vds point (25 mV) | taken as a straight line to zero, only reached by a device deep in triode |
+| current below Vgs 0 | extended exponentially with the stored gm over id, reached by Mcomp at rest |
+| rppd | linear at its 0.1 V value; the least slope agrees within 0.1 %, so its voltage dependence was not modelled |
+| noise | thermal only, 2.5 to 3.5 % low |
