@@ -99,7 +99,6 @@ proc model::bias {context devices} {
 
 # Signal nodes at photocurrent iph, from the start x or a neutral guess
 proc model::signal {context devices bias iph {x {}}} {
-    variable bias_devices
     variable signal_nodes
     set vdd [dict get $context vdd]
     set fixed [dict create vdd $vdd vss 0.0 vbn [dict get $bias vbn] vctl [dict get $bias vctl]]
@@ -462,8 +461,8 @@ proc model::noise {matrices nodes parameters f_stop} {
 # RF with Mcomp's Cgs across it, Cin of equation (7) with Mcomp's source
 # junction and half the rppd body, Cout with C_LOAD, the drains at out,
 # Mcomp's gate-drain and gate-bulk capacitance and the other half of the
-# body. Mcomp's gate-bulk capacitance (about 200 fF at rest) was the term
-# that the first form lacked.
+# body. Mcomp sits in depletion at rest, so its gate-bulk capacitance, about
+# 200 fF, is some 40 % of Cout.
 proc model::two_pole {parameters context} {
     set n1 [dict get $parameters Mn1]
     set n2 [dict get $parameters Mn2]

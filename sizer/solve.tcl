@@ -9,7 +9,6 @@ namespace eval solve {
     variable iterations 100
     variable tolerance  1e-8
     variable step_limit 0.1
-    variable boltzmann  1.380649e-23
     variable off_grid   {}
     variable bounds
     variable steps      0

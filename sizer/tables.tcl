@@ -466,8 +466,8 @@ proc tables::checked {table fw l columns} {
 # Current per um with gm, gds and gmb at one point, for a DC solve. The
 # current is a cubic Hermite across Vgs through the stored current and gm
 # at the four stored Vsb and Vds corners around the point, then a cubic
-# Hermite across Vds through those and gds, then a straight line across Vsb,
-# in the logarithm where both ends are positive. The slopes, which only
+# Hermite across Vds through those and gds, held monotone, then a straight
+# line across Vsb, in the logarithm where both ends are positive. The slopes, which only
 # steer the Newton steps, are straight lines along all three axes.
 proc tables::bias {table fw l vsb vgs vds} {
     variable data
@@ -507,6 +507,20 @@ proc tables::bias {table fw l vsb vgs vds} {
         set y1 [hermite_vgs $table $ids $gms [expr {$base + 1}] $j $v]
         set d0 [expr {$v1 * [lindex $gdss $base] + $v * [lindex $gdss $up]}]
         set d1 [expr {$v1 * [lindex $gdss [expr {$base + 1}]] + $v * [lindex $gdss [expr {$up + 1}]]}]
+        # Fritsch and Carlson's bound keeps the cubic monotone where the
+        # device leaves triode inside the step and gds falls steeply
+        set delta [expr {$y1 - $y0}]
+        if {$delta != 0.0} {
+            set a [expr {max($d0 * $h / $delta, 0.0)}]
+            set b [expr {max($d1 * $h / $delta, 0.0)}]
+            set size [expr {$a * $a + $b * $b}]
+            if {$size > 9.0} {
+                set a [expr {3.0 * $a / sqrt($size)}]
+                set b [expr {3.0 * $b / sqrt($size)}]
+            }
+            set d0 [expr {$a * $delta / $h}]
+            set d1 [expr {$b * $delta / $h}]
+        }
         lappend ends [expr {$q00 * $y0 + $q10 * $d0 + $q01 * $y1 + $q11 * $d1}]
         set index 0
         foreach values [list $gms $gdss $gmbs] {

@@ -191,6 +191,22 @@ test tables-bias-vsb {halfway across Vsb the current is the geometric mean} -bod
     expr {abs($got / sqrt($y0 * $y1) - 1.0) < 1e-12}
 } -result 1
 
+# At Vgs 0.4 V the 5 um, 0.5 um device leaves triode inside the step from
+# 0.05 to 0.3 V, where a cubic through the stored gds alone falls back
+test tables-bias-monotone {the current never falls as Vds rises} -body {
+    set falls {}
+    foreach vgs {0.3 0.4 0.6 0.9 1.2} {
+        set previous -1.0
+        for {set k 0} {$k <= 230} {incr k} {
+            set vds [expr {0.05 + $k * 0.005}]
+            set current [tables::current $nmos 5 0.5 0 $vgs $vds]
+            if {$current < $previous} { lappend falls [format "%g %.3f" $vgs $vds] }
+            set previous $current
+        }
+    }
+    set falls
+} -result {}
+
 test tables-bias-slopes {the slopes halfway across Vgs are the mean of their ends} -body {
     set got [lrange [tables::bias $nmos 10 0.5 0.6 0.75 0.3] 1 end]
     set want [lmap column {gm gds gmb} {

@@ -16,8 +16,8 @@ the committed sizing. Each figure is given in three forms, listed in the followi
 The operating point comes from the tables alone. The bias branches are solved first, because no
 signal node reaches them in DC, and then the four signal nodes (`in`, `out` and the two stack
 nodes) by a damped Newton solve at each photocurrent. The drain current is a cubic Hermite
-through the stored current and its stored slopes (gm across Vgs, gds across Vds), so the DC
-transfer has no kinks at the grid steps. The DC transfer is solved at every point of the dc
+through the stored current and its stored slopes (gm across Vgs, gds across Vds, bounded so that
+the current never falls as Vds rises), so the DC transfer has no kinks at the grid steps. The DC transfer is solved at every point of the dc
 bench's grid, read from `benches/dc.sp`, and the least slope and headroom are taken from it as
 the bench takes them. The gain and bandwidth come from the nodal solve at 1 uA with `in` driven,
 Cin from the same solve with `out` held (as `benches/cin.sp` measures it), and the noise from the
