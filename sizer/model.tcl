@@ -387,8 +387,7 @@ proc model::ac_figures {matrices nodes} {
 }
 
 # Input capacitance with out held: Im(Yin) / (2 pi f) at 1 MHz
-proc model::cin {parameters context} {
-    set nodes {in n1 p1 vbn nb vctl pb}
+proc model::cin {parameters context {nodes {in n1 p1 vbn nb vctl pb}}} {
     set matrices [matrices $parameters $context $nodes out]
     lassign [response $matrices $nodes 1e6 in] xr xi
     set vr [lindex $xr 0]

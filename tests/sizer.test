@@ -333,6 +333,46 @@ test sizer-loaded-gain {the low-frequency gain is ro (Gm RF - 1) / (1 + Gm ro)} 
     near [model::zt $matrices {in out} 1e3] $hand 1e-6
 } -result 1
 
+# R2 of 1 kohm from out to ground with 1 pF at out: one pole at 159.15 MHz
+# and no peaking; RF of 1 ohm only carries the current to out
+test sizer-bandwidth-hand {the -3 dB point of one pole against 1 / (2 pi R C)} -body {
+    set network [dict create \
+        RF [dict create kind res g 1.0 a in b out body vss c_body 0.0] \
+        R2 [dict create kind res g 1e-3 a out b vss body vss c_body 0.0]]
+    set loads [dict create c_pd 0.0 c_esd 0.0 c_pad 0.0 c_load 1e-12]
+    set ac [model::ac_figures [model::matrices $network $loads {in out}] {in out}]
+    set pole [expr {1.0 / (2.0 * acos(-1.0) * 1e3 * 1e-12)}]
+    # 3 dB below the 1 MHz value, as the ac bench reads it
+    set hand [expr {sqrt($pole * $pole + 2.0 * 1e12)}]
+    list [near [dict get $ac bandwidth] $hand 1e-6] [expr {abs([dict get $ac peak]) < 1e-6}] \
+         [near [dict get $ac zt] [expr {1e3 / sqrt(1.0 + pow(1e6 / $pole, 2))}] 1e-9]
+} -result {1 1 1}
+
+# The ideal inverter with 1 pF at out peaks by about 1.5 dB; its peak from a
+# fine scan of the two-pole form
+test sizer-peaking-hand {peaking of the ideal inverter against a fine scan of the two-pole form} -body {
+    set loads [dict replace $ideal_loads c_load 1e-12]
+    set peaked [dict replace $form cout 1e-12]
+    dict with peaked {}
+    dict set peaked a2 [expr {$cin * $cout + $cf * ($cin + $cout)}]
+    dict set peaked a1 [expr {$cin * ($gf + $go) + $cf * $go + $cout * $gf + $gm * $cf}]
+    set ac [model::ac_figures [model::matrices $ideal $loads {in out}] {in out}]
+    set reference [model::two_pole_zt $peaked 1e6]
+    set peak $reference
+    for {set k 0} {$k <= 4000} {incr k} {
+        set peak [expr {max($peak, [model::two_pole_zt $peaked [expr {1e6 * pow(10.0, $k / 1000.0)}]])}]
+    }
+    set hand [expr {20.0 * log10($peak / $reference)}]
+    puts [format "      sizer-peaking-hand: %.4f dB, fine scan %.4f dB" [dict get $ac peak] $hand]
+    list [expr {$hand > 1.0}] [expr {abs([dict get $ac peak] - $hand) < 0.02}]
+} -result {1 1}
+
+# With out held, Mn1 is a transconductance into a fixed node, so Cin is
+# the fixture and Mcomp's Cgs alone: 1.5 pF plus 0.16 pF
+test sizer-cin-hand {Cin of the ideal inverter with out held} -body {
+    near [model::cin $ideal $ideal_loads {in}] 1.66e-12 1e-9
+} -result 1
+
 # A resistor R2 from out to ground fed through RF: all the current injected
 # at in reaches R2, so its noise refers to the input as 4kT/R2 and that of
 # RF not at all
