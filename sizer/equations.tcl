@@ -46,13 +46,19 @@ proc equations::evaluate {parameters comp loads} {
     set cin [expr {$fixture + $cgs(Mn1) + $cgs(Mp1) + $cgd(Mn1) + $cgd(Mp1)}]
     set bandwidth [expr {(1.0 + $avc) / (2.0 * $pi * $rf * $cin)}]
 
-    # r_Comp from the square law at Mcomp's 5 mA bias: lambda from gds over
-    # id, and mu Cox W/L from id = mu Cox W/L (Vgs - Vt)^2 / 2
+    # r_Comp from the square law at Mcomp's 5 mA bias: lambda is gds over id
+    # and mu Cox W/L comes from id = mu Cox W/L (Vgs - Vt)^2 / 2, which has
+    # no value below threshold
     set id  [dict get $comp id]
     set overdrive [expr {[dict get $comp vgs] - [dict get $comp vth]}]
     set lambda [expr {[dict get $comp gds] / $id}]
-    set beta [expr {2.0 * $id / ($overdrive * $overdrive)}]
-    set r_comp [expr {1.0 / ($lambda * $beta * $overdrive * $overdrive)}]
+    if {$overdrive > 0.0} {
+        set beta [expr {2.0 * $id / ($overdrive * $overdrive)}]
+        set r_comp [expr {1.0 / ($lambda * $beta * $overdrive * $overdrive)}]
+    } else {
+        set beta Inf
+        set r_comp Inf
+    }
 
     # (4) compressed gain
     set zt_min [expr {$rin / ($rin + $r_comp) * $rf}]

@@ -410,6 +410,16 @@ test sizer-equations {equations (1), (2), (4), (5), (6) and (7) by hand} -body {
     set misses
 } -result {}
 
+test sizer-equations-threshold {below threshold r_Comp is infinite and (4) gives zero} -body {
+    set parameters [dict create RF [dict create g 1e-3]]
+    foreach name {Mn1 Mn2 Mp1 Mp2} {
+        dict set parameters $name [dict create gm 5e-3 gds 5e-4 cgs 2e-14 cgd 1e-14]
+    }
+    set loads [dict create c_pd 1.0e-12 c_esd 0.26e-12 c_pad 0.15e-12 c_load 1e-13]
+    set d [equations::evaluate $parameters [dict create id 4e-3 gds 1e-3 vgs 0.44 vth 0.45] $loads]
+    list [dict get $d r_comp] [dict get $d zt_min]
+} -result {Inf 0.0}
+
 # ----------------------------------------------------------------------------
 # Topology and grid against the netlist and the bench
 # ----------------------------------------------------------------------------
