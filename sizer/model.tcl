@@ -358,11 +358,12 @@ proc model::zt {matrices nodes f} {
     return [magnitude [response $matrices $nodes $f in] [lsearch -exact $nodes out]]
 }
 
-# Gain at 1 MHz, first -3 dB point above it and peaking over the scan
-proc model::ac_figures {matrices nodes} {
+# Gain at 1 MHz, first -3 dB point above it and peaking over the scan of
+# |Zt|, which command gives at a frequency appended to it
+proc model::response_figures {command} {
     variable scan_points
     variable scan_top
-    set reference [zt $matrices $nodes 1e6]
+    set reference [{*}$command 1e6]
     set target [expr {$reference / sqrt(2.0)}]
     set peak $reference
     set low 1e6
@@ -370,7 +371,7 @@ proc model::ac_figures {matrices nodes} {
     set steps [expr {int(round(log10($scan_top / 1e6) * $scan_points))}]
     for {set k 1} {$k <= $steps} {incr k} {
         set f [expr {1e6 * pow(10.0, double($k) / $scan_points)}]
-        set value [zt $matrices $nodes $f]
+        set value [{*}$command $f]
         set peak [expr {max($peak, $value)}]
         if {$value < $target} { set high $f; break }
         set low $f
@@ -380,10 +381,14 @@ proc model::ac_figures {matrices nodes} {
     }
     for {set k 0} {$k < 40} {incr k} {
         set middle [expr {sqrt($low * $high)}]
-        if {[zt $matrices $nodes $middle] < $target} { set high $middle } else { set low $middle }
+        if {[{*}$command $middle] < $target} { set high $middle } else { set low $middle }
     }
     set bandwidth [expr {sqrt($low * $high)}]
     return [dict create zt $reference bandwidth $bandwidth peak [expr {20.0 * log10($peak / $reference)}]]
+}
+
+proc model::ac_figures {matrices nodes} {
+    return [response_figures [list model::zt $matrices $nodes]]
 }
 
 # Input capacitance with out held: Im(Yin) / (2 pi f) at 1 MHz
@@ -487,21 +492,9 @@ proc model::two_pole {parameters context} {
     set a0 [expr {$gf * ($go + $gm)}]
     set zt0 [expr {($gm - $gf) / $a0}]
     set form [dict create gm $gm go $go gf $gf cf $cf cin $cin cout $cout a2 $a2 a1 $a1 a0 $a0 zt0 $zt0]
-    set reference [two_pole_zt $form 1e6]
-    set target [expr {$reference / sqrt(2.0)}]
-    set low 1e6
-    set high 1e6
-    while {[two_pole_zt $form $high] >= $target} {
-        set low $high
-        set high [expr {$high * 2.0}]
-        if {$high > 1e12} { error "model: the two-pole form does not fall 3 dB" }
-    }
-    for {set k 0} {$k < 40} {incr k} {
-        set middle [expr {sqrt($low * $high)}]
-        if {[two_pole_zt $form $middle] < $target} { set high $middle } else { set low $middle }
-    }
-    dict set form zt $reference
-    dict set form bandwidth [expr {sqrt($low * $high)}]
+    set figures [response_figures [list model::two_pole_zt $form]]
+    dict set form zt [dict get $figures zt]
+    dict set form bandwidth [dict get $figures bandwidth]
     dict set form ro [expr {1.0 / $go}]
     return $form
 }

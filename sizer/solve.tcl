@@ -11,7 +11,6 @@ namespace eval solve {
     variable step_limit 0.1
     variable off_grid   {}
     variable bounds
-    variable steps      0
 }
 
 # ----------------------------------------------------------------------------
@@ -221,7 +220,6 @@ proc solve::dc {circuit x} {
     variable tolerance
     variable step_limit
     variable off_grid
-    variable steps
     set nodes [dict get $circuit nodes]
     set n [llength $nodes]
     set top [dict get $circuit top]
@@ -255,7 +253,6 @@ proc solve::dc {circuit x} {
     }
 
     for {set pass 1} {$pass <= $iterations} {incr pass} {
-        incr steps
         set off_grid {}
         foreach node $nodes value $x { set voltage($node) $value }
         set residual [lrepeat $n 0.0]

@@ -291,15 +291,7 @@ proc tables::lookup {table column fw l vsb vgs vds} {
     variable data
     variable points
     if {![info exists data($table,$fw,$l,$column)]} {
-        variable info
-        if {![info exists info($table)]} {
-            error "tables: no table '$table' is loaded"
-        }
-        if {$column ni [dict get $info($table) columns]} {
-            error "tables: no column '$column' in [file tail [dict get $info($table) path]]"
-        }
-        set fw [grid_value $table fw $fw]
-        set l  [grid_value $table l $l]
+        lassign [checked $table $fw $l [list $column]] fw l
     }
     lassign [interval $table vsb $vsb] i u
     lassign [interval $table vgs $vgs] j v
@@ -467,8 +459,9 @@ proc tables::checked {table fw l columns} {
 # current is a cubic Hermite across Vgs through the stored current and gm
 # at the four stored Vsb and Vds corners around the point, then a cubic
 # Hermite across Vds through those and gds, held monotone, then a straight
-# line across Vsb, in the logarithm where both ends are positive. The slopes, which only
-# steer the Newton steps, are straight lines along all three axes.
+# line across Vsb, in the logarithm where both ends are positive. The
+# slopes, which only steer the Newton steps, are straight lines along all
+# three axes.
 proc tables::bias {table fw l vsb vgs vds} {
     variable data
     variable points
