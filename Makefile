@@ -17,7 +17,7 @@ NETLIST := build/netlist/tia.spice
 GDS     := build/layout/tia.gds
 LEF     := build/layout/tia.lef
 
-.PHONY: all tables evaluate netlist layout signoff test check-guard oppoint clean
+.PHONY: all tables evaluate netlist layout signoff test check-guard check-prediction calibrate oppoint clean
 
 all: tables evaluate netlist layout signoff
 
@@ -67,6 +67,16 @@ signoff: netlist layout
 
 check-guard: layout
 	$(PYTHON_EXE) checks/guard_ring.py $(GDS)
+
+# ----------------------------------------------------------------------------
+# Prediction check and calibration of the sizer's margins
+# ----------------------------------------------------------------------------
+check-prediction: $(TABLES) $(NETLIST)
+	tclsh checks/prediction.tcl $(SIZING)
+
+# Reads the values file of the last whole sign-off, which it does not run
+calibrate: check-prediction
+	tclsh sizer/calibrate.tcl --out sizer/calibration.csv
 
 clean:
 	rm -rf build

@@ -55,10 +55,13 @@ review of the plan (section 2).
      - medium
      - The prediction check compares the fixture part of Cin with C_PD + C_ESD + C_PAD within
        1 % and the cell part within 20 %. Listed misses are keyed by figure, corner and sign.
-     - Not covered yet. ``benches/cin.sp`` prints Cin and its fixture part, and the sizer
-       predicts both, 0.1 % from the schematic at every corner ("Prediction of the hand sizing",
-       section 2). The prediction check and the planted fault "C_PAD dropped from the sizer's
-       Cin" will cover it. Both stand in ``signoff/pending``.
+     - Covered. ``make check-prediction`` holds the fixture part within 1 % and the cell part
+       within 20 % at every corner ("Prediction of the hand sizing", section 6). The planted
+       fault ``tests/faults/cpad_dropped.patch`` drops C_PAD from the sizer's stated input load,
+       and the sign-off's fault run requires the check to fail on it with
+       ``prediction:cin_fixture:tt:low``. The fixture part then misses by -10.6 % at every
+       corner, while the whole Cin (8.6 %) and the bandwidth (4 %) stay inside their
+       tolerances.
    * - DR-5. The device tables do not describe the devices where they sit.
      - medium
      - The tables gain a Vsb axis, Vds down to 25 mV and L up to 4 um. Cgd is cgd plus cgdol.
@@ -135,10 +138,12 @@ review of the plan (section 2).
      - Each margin is three sigma plus the row's measured model error at that corner plus the
        schematic-to-extracted shift of the last sign-off. The prediction check also reports
        noise, slope, headroom and supply.
-     - Partly covered. "Prediction of the hand sizing", section 2, reports predicted against
-       simulated noise, slope, headroom and supply at every corner, all within 3.5 %. The
-       sizer's margins, the prediction check and the calibration step (``make calibrate``,
-       writing ``sizer/calibration.csv``) are pending.
+     - Partly covered. The prediction check reports noise, least slope, headroom, supply and
+       peaking at every corner, and ``make calibrate`` writes each row's model error and
+       schematic-to-extracted shift to ``sizer/calibration.csv`` ("Prediction of the hand
+       sizing", sections 6 and 7). On the hand sizing the model error is within 3.5 %, while the
+       extraction shift is -18.5 to -21 % on bandwidth and -14.5 to -15.9 % on noise. The
+       search that adds these to its margins stands in ``signoff/pending`` (row ``sizer``).
    * - Output during the light pulse (section 2.1). No row judged ``out`` while the light is on,
        and the return from 5 mA was never run.
      - high

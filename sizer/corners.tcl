@@ -189,6 +189,71 @@ proc corners::read_fixture {path} {
     return [dict filter $values key {*}$loads]
 }
 
+# Fields of one CSV line; a quoted field may hold commas and doubled quotes
+proc corners::csv_fields {line} {
+    set fields {}
+    set field ""
+    set quoted 0
+    set length [string length $line]
+    for {set k 0} {$k < $length} {incr k} {
+        set char [string index $line $k]
+        if {$quoted} {
+            if {$char ne "\""} {
+                append field $char
+            } elseif {[string index $line [expr {$k + 1}]] eq "\""} {
+                append field "\""
+                incr k
+            } else {
+                set quoted 0
+            }
+        } elseif {$char eq "\"" && $field eq ""} {
+            set quoted 1
+        } elseif {$char eq ","} {
+            lappend fields $field
+            set field ""
+        } else {
+            append field $char
+        }
+    }
+    if {$quoted} { error "an unclosed quote" }
+    lappend fields $field
+    return $fields
+}
+
+# Lines of a values file that `signoff` leaves (spec/values.csv), each as
+# line number, row, where, value, unit and netlist
+proc corners::read_values {path} {
+    set header {row,where,value,unit,netlist}
+    if {![file readable $path]} { error "values: cannot read $path" }
+    set handle [open $path r]
+    set lines [split [read -nonewline $handle] "\n"]
+    close $handle
+    if {[lindex $lines 0] ne $header} {
+        error "values: $path:1: header is not '$header'"
+    }
+    set records {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[catch {csv_fields $line} fields]} {
+            error "values: $path:$number: $fields"
+        }
+        if {[llength $fields] != 5} {
+            error "values: $path:$number: [llength $fields] fields where 5"
+        }
+        if {![string is double -strict [lindex $fields 2]]} {
+            error "values: $path:$number: cannot read '[lindex $fields 2]'"
+        }
+        lappend records [list $number {*}$fields]
+    }
+    return $records
+}
+
+# Stated capacitance at in: photodiode, ESD and pad
+proc corners::input_load {loads} {
+    return [expr {[dict get $loads c_pd] + [dict get $loads c_esd] + [dict get $loads c_pad]}]
+}
+
 # ----------------------------------------------------------------------------
 # Worst corner of a row
 # ----------------------------------------------------------------------------

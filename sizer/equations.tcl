@@ -42,7 +42,7 @@ proc equations::evaluate {parameters comp loads} {
     # (1) at low frequency, (5), (7) and (2)
     set zt [expr {$rf * $avc / (1.0 + $avc)}]
     set rin [expr {$rf / (1.0 + $avc)}]
-    set fixture [expr {[dict get $loads c_pd] + [dict get $loads c_esd] + [dict get $loads c_pad]}]
+    set fixture [corners::input_load $loads]
     set cin [expr {$fixture + $cgs(Mn1) + $cgs(Mp1) + $cgd(Mn1) + $cgd(Mp1)}]
     set bandwidth [expr {(1.0 + $avc) / (2.0 * $pi * $rf * $cin)}]
 

@@ -295,7 +295,7 @@ proc model::matrices {parameters context nodes {held {}}} {
                 [list c $d $b $cjd] [list c $s $b $cjs]
         }
     }
-    set fixture [expr {[dict get $context c_pd] + [dict get $context c_esd] + [dict get $context c_pad]}]
+    set fixture [corners::input_load $context]
     lappend stamps [list c in gnd $fixture] [list c out gnd [dict get $context c_load]]
 
     foreach stamp $stamps {
@@ -481,7 +481,7 @@ proc model::two_pole {parameters context} {
     set gf [dict get $rf g]
     set cf [dict get $comp cgs]
     set body [expr {0.5 * [dict get $rf c_body]}]
-    set cin [expr {[dict get $context c_pd] + [dict get $context c_esd] + [dict get $context c_pad]
+    set cin [expr {[corners::input_load $context]
                    + [dict get $n1 cgs] + [dict get $p1 cgs] + [dict get $n1 cgd] + [dict get $p1 cgd]
                    + [dict get $comp cjs] + $body}]
     set cout [expr {[dict get $context c_load] + [dict get $comp cgd] + [dict get $comp cgb]

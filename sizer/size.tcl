@@ -112,7 +112,7 @@ proc corner_figures {context sizing grid loads} {
     set document [equations::evaluate [dict get $result parameters] [dict get $result end Mcomp] $loads]
     set ac [dict get $result ac]
     set two [dict get $result two_pole]
-    set fixture [expr {[dict get $loads c_pd] + [dict get $loads c_esd] + [dict get $loads c_pad]}]
+    set fixture [corners::input_load $loads]
     set refined [dict create \
         gain      [expr {20.0 * log10([dict get $ac zt])}] \
         bandwidth [expr {[dict get $ac bandwidth] / 1e6}] \

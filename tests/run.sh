@@ -48,6 +48,8 @@ grep "^sweep:" build/test/tables.out
 step evaluate make evaluate
 sed -n '/^rows$/,$p' build/test/evaluate.out
 step build make netlist layout
+step check-prediction make check-prediction
+grep -vE "^(tclsh|make)" build/test/check-prediction.out
 
 # ----------------------------------------------------------------------------
 # Tcl suites
@@ -101,6 +103,15 @@ step check-guard make check-guard
 # ----------------------------------------------------------------------------
 make signoff 2>&1 | tee build/test/signoff.out
 record signoff "${PIPESTATUS[0]}"
+
+# ----------------------------------------------------------------------------
+# Calibration of the sizer's margins from this sign-off
+# ----------------------------------------------------------------------------
+# The committed file must be the one that this run writes; after a change
+# of the cell, make calibrate renews it.
+rm -f build/check/calibration.csv
+step calibration tclsh sizer/calibrate.tcl --out build/check/calibration.csv
+step calibration-current diff sizer/calibration.csv build/check/calibration.csv
 
 # ----------------------------------------------------------------------------
 # Pending list and count

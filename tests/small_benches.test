@@ -75,9 +75,21 @@ test step-1 {ringing of a slow first-order stand-in} -body {
 } -result {1 1}
 
 # ----------------------------------------------------------------------------
+# Input capacitance
+# ----------------------------------------------------------------------------
+# The fixture is 1 pF + 0.26 pF + 0.15 pF; the stand-in adds 0.2 pF to vss
+# and 0.1 pF to out, which the bench holds at its operating point.
+test cin-1 {input capacitance of a capacitor stand-in with out held} -body {
+    set values [figures cin cin_network]
+    list [near [dict get $values cin_pf] 1.71 0.002] \
+         [near [dict get $values cin_fixture_pf] 1.41 0.001] \
+         [near [dict get $values cin_cell_pf] 0.30 0.002]
+} -result {1 1 1}
+
+# ----------------------------------------------------------------------------
 # Broken input
 # ----------------------------------------------------------------------------
-foreach deck {op ac noise step} {
+foreach deck {op ac noise step cin} {
     test $deck-broken-2 "the $deck bench without the cell fails" -body {
         figures $deck dc_no_cell
     } -returnCodes error -match glob -result {ngspice failed*}

@@ -1,0 +1,323 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# prediction.tcl  sizer predictions against schematic simulation
+# ============================================================================
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach file {corners compare} {
+    source [file join $root sizer $file.tcl]
+}
+
+namespace eval prediction {
+    # Figures held to a tolerance: name, predicted figure, simulated figure
+    # (a row of the values file or a printed bench figure), unit, how the
+    # error is taken and the tolerance
+    variable compared {
+        gain        ac.zt_dbohm        gain                dBohm  dB  1
+        bandwidth   ac.bw_mhz          bandwidth           MHz    %   30
+        cin         cin.cin_pf         cin.cin_pf          pF     %   20
+        cin_fixture cin.cin_fixture_pf cin.cin_fixture_pf  pF     %   1
+        cin_cell    cin.cell_pf        cin.cell_pf         pF     %   20
+    }
+
+    # Figures reported for the calibration only, named by their rows
+    variable reported {
+        noise       noise.in_rms_na    noise               nA     %
+        overload    dc.slope_min_ohm   overload            ohm    %
+        headroom    dc.headroom_mv     headroom            mV     %
+        supply      op.idd_ma          supply              mA     %
+        peaking_low ac.peak_db         peaking_low         dB     dB
+    }
+
+    variable benches {ac cin op noise dc}
+    variable header {figure,corner,unit,simulated,refined,document,error,document_error,error_unit,tolerance,verdict}
+}
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+# Rows of a values file left by `signoff sim --schematic` at one corner;
+# lines at a photocurrent of the same corner ("tt iph=10u") are left out
+proc prediction::read_values {path corner} {
+    set values [dict create]
+    foreach record [corners::read_values $path] {
+        lassign $record number row where value unit netlist
+        if {$netlist ne "schematic"} {
+            error "prediction: $path:$number: a $netlist figure where the schematic was asked for"
+        }
+        if {$where ne $corner && ![string match "$corner *" $where]} {
+            error "prediction: $path:$number: a run at $where where $corner was asked for"
+        }
+        if {$where eq $corner} { dict set values $row $value }
+    }
+    return $values
+}
+
+# Simulated figures of one corner: the rows of its values file, and the
+# printed cin figures, which belong to no row and so are not in that file
+proc prediction::simulated {values_path printed_path corner} {
+    set values [read_values $values_path $corner]
+    set printed [compare::read_sim $printed_path $corner]
+    foreach figure {cin.cin_pf cin.cin_fixture_pf} {
+        if {![dict exists $printed $figure]} {
+            error "prediction: $printed_path has no $figure at $corner"
+        }
+        dict set values $figure [dict get $printed $figure]
+    }
+    dict set values cin.cell_pf [expr {[dict get $values cin.cin_pf] - [dict get $values cin.cin_fixture_pf]}]
+    return $values
+}
+
+# Predicted forms of every figure at every corner, with the cell part of
+# Cin as whole minus fixture in each form
+proc prediction::predicted {path} {
+    set predictions [compare::read_predictions $path]
+    if {![dict exists $predictions cin.cin_pf] || ![dict exists $predictions cin.cin_fixture_pf]} {
+        error "prediction: $path has no cin figures"
+    }
+    dict for {corner whole} [dict get $predictions cin.cin_pf] {
+        if {![dict exists $predictions cin.cin_fixture_pf $corner]} {
+            error "prediction: $path has no cin_fixture figure at $corner"
+        }
+        set fixture [dict get $predictions cin.cin_fixture_pf $corner]
+        set cell [dict create]
+        foreach form {document two_pole refined} {
+            set a [dict get $whole $form]
+            set b [dict get $fixture $form]
+            dict set cell $form [expr {$a eq "" || $b eq "" ? "" : $a - $b}]
+        }
+        dict set predictions cin.cell_pf $corner $cell
+    }
+    return $predictions
+}
+
+# ----------------------------------------------------------------------------
+# Comparison
+# ----------------------------------------------------------------------------
+# Error of a prediction relative to the simulated value: a difference in
+# dB, or a percentage of the simulated value
+proc prediction::error_of {kind predicted simulated} {
+    if {$predicted eq ""} { return "" }
+    if {$kind eq "dB"} { return [expr {$predicted - $simulated}] }
+    if {$simulated == 0} { error "prediction: a simulated value of 0 has no relative error" }
+    return [expr {100.0 * ($predicted / $simulated - 1.0)}]
+}
+
+# Verdict of one error: within, or a miss with the sign of the prediction
+proc prediction::judge {error tolerance} {
+    if {abs($error) <= $tolerance} { return within }
+    return [expr {$error > 0 ? "miss:high" : "miss:low"}]
+}
+
+proc prediction::record {name corner unit kind tolerance predictions simulated predicted_figure simulated_figure} {
+    if {![dict exists $simulated $corner $simulated_figure]} {
+        error "prediction: no simulated $name at $corner"
+    }
+    if {![dict exists $predictions $predicted_figure $corner]} {
+        error "prediction: no predicted $name at $corner"
+    }
+    set sim [dict get $simulated $corner $simulated_figure]
+    set forms [dict get $predictions $predicted_figure $corner]
+    set refined [dict get $forms refined]
+    set document [dict get $forms document]
+    set error [error_of $kind $refined $sim]
+    set verdict [expr {$tolerance eq "" ? "reported" : [judge $error $tolerance]}]
+    return [dict create figure $name corner $corner unit $unit simulated $sim refined $refined \
+        document $document error $error document_error [error_of $kind $document $sim] \
+        error_unit $kind tolerance $tolerance verdict $verdict]
+}
+
+# Every compared and reported figure at every corner
+proc prediction::compare {predictions simulated corners} {
+    variable compared
+    variable reported
+    set records {}
+    foreach corner $corners {
+        foreach {name predicted_figure simulated_figure unit kind tolerance} $compared {
+            lappend records [record $name $corner $unit $kind $tolerance $predictions $simulated \
+                $predicted_figure $simulated_figure]
+        }
+        foreach {name predicted_figure simulated_figure unit kind} $reported {
+            lappend records [record $name $corner $unit $kind "" $predictions $simulated \
+                $predicted_figure $simulated_figure]
+        }
+    }
+    return $records
+}
+
+proc prediction::key {record} {
+    set sign [lindex [split [dict get $record verdict] :] 1]
+    return "prediction:[dict get $record figure]:[dict get $record corner]:$sign"
+}
+
+# Keys of the pending rows that list a prediction miss
+proc prediction::listed {path} {
+    if {![file readable $path]} { error "prediction: cannot read $path" }
+    set handle [open $path r]
+    set keys {}
+    foreach line [split [read $handle] "\n"] {
+        set key [lindex [split [string trim $line]] 0]
+        if {[string match prediction:* $key]} { lappend keys $key }
+    }
+    close $handle
+    return $keys
+}
+
+# Misses, listed misses and pending rows under which nothing misses
+proc prediction::verdict {records listed} {
+    set misses {}
+    foreach record $records {
+        if {[string match miss:* [dict get $record verdict]]} { lappend misses [key $record] }
+    }
+    set unlisted {}
+    foreach key $misses {
+        if {$key ni $listed} { lappend unlisted $key }
+    }
+    set stale {}
+    foreach key $listed {
+        if {$key ni $misses} { lappend stale $key }
+    }
+    return [dict create misses $misses unlisted $unlisted stale $stale]
+}
+
+# ----------------------------------------------------------------------------
+# Outputs
+# ----------------------------------------------------------------------------
+proc prediction::text {value {format %.5g}} {
+    if {$value eq ""} { return "" }
+    return [format $format $value]
+}
+
+proc prediction::write {path records} {
+    variable header
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle "# Written by checks/prediction.tcl; do not edit."
+    puts $handle $header
+    foreach record $records {
+        set fields {}
+        foreach column [split $header ,] {
+            set value [dict get $record $column]
+            if {$column in {simulated refined document}} { set value [text $value %.7g] }
+            if {$column in {error document_error}} { set value [text $value %.4f] }
+            lappend fields $value
+        }
+        puts $handle [join $fields ,]
+    }
+    close $handle
+}
+
+proc prediction::show {record field} {
+    set value [dict get $record $field]
+    if {$value eq ""} { return "-" }
+    if {[dict get $record error_unit] eq "dB"} { return [format "%+.2f dB" $value] }
+    return [format "%+.1f %%" $value]
+}
+
+proc prediction::table {records corner} {
+    set lines [list \
+        "| figure | unit | simulated | refined | error | tolerance | document | error | verdict |" \
+        "|--------|------|-----------|---------|-------|-----------|----------|-------|---------|"]
+    foreach record $records {
+        if {[dict get $record corner] ne $corner} { continue }
+        set tolerance [dict get $record tolerance]
+        set tolerance [expr {$tolerance eq "" ? "-" : "$tolerance [dict get $record error_unit]"}]
+        set document [dict get $record document]
+        lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s |" \
+            [dict get $record figure] [dict get $record unit] \
+            [text [dict get $record simulated] %.4g] [text [dict get $record refined] %.4g] \
+            [show $record error] $tolerance [expr {$document eq "" ? "-" : [text $document %.4g]}] \
+            [show $record document_error] [dict get $record verdict]]
+    }
+    return [join $lines "\n"]
+}
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+# One `signoff sim` a corner, each in its own folder, all at once; its
+# printed lines are kept beside the folder, which the command empties
+proc prediction::simulate {root folder corners} {
+    variable benches
+    set pipes [dict create]
+    foreach corner $corners {
+        set out [file join $folder $corner]
+        file mkdir $folder
+        set command [list signoff sim signoff/tia.toml {*}$benches --schematic --samples 0 \
+            --corner $corner --out $out]
+        dict set pipes $corner [open |[list {*}$command 2>@1] r]
+    }
+    set failed {}
+    dict for {corner pipe} $pipes {
+        set printed [read $pipe]
+        set handle [open [file join $folder $corner.txt] w]
+        puts -nonewline $handle $printed
+        close $handle
+        if {[catch {close $pipe} message]} {
+            lappend failed "$corner ([lindex [split [string trim $printed] \n] end])"
+        }
+    }
+    if {[llength $failed] > 0} {
+        error "prediction: signoff sim failed at [join $failed {, }]"
+    }
+}
+
+proc prediction::evaluate {root sizing folder} {
+    set command [list tclsh [file join $root sizer size.tcl] --evaluate $sizing --out $folder]
+    if {[catch {exec {*}$command 2>@1} message]} {
+        error "prediction: the sizer failed on $sizing: [lindex [split $message \n] end]"
+    }
+    return [file join $folder predictions.csv]
+}
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: prediction.tcl SIZING"
+        exit 2
+    }
+    cd $root
+    set sizing [lindex $argv 0]
+    set folder [file join build check]
+    set output [file join $folder prediction.csv]
+    file delete -force $output
+    if {[catch {
+        set corners [lmap corner [dict get [corners::read_limits signoff/tia.limits.toml] corners] {
+            dict get $corner name
+        }]
+        set listed [prediction::listed signoff/pending]
+        set predictions [prediction::predicted [prediction::evaluate $root $sizing [file join $folder size]]]
+        prediction::simulate $root [file join $folder sim] $corners
+        set simulated [dict create]
+        foreach corner $corners {
+            dict set simulated $corner [prediction::simulated \
+                [file join $folder sim $corner spec values.csv] [file join $folder sim $corner.txt] $corner]
+        }
+        set records [prediction::compare $predictions $simulated $corners]
+        set result [prediction::verdict $records $listed]
+    } message]} {
+        puts "prediction: FAIL, $message"
+        exit 1
+    }
+    prediction::write $output $records
+    foreach corner $corners {
+        puts "$corner\n\n[prediction::table $records $corner]\n"
+    }
+    set misses [dict get $result misses]
+    set unlisted [dict get $result unlisted]
+    set stale [dict get $result stale]
+    foreach key $misses {
+        puts "miss: $key[expr {$key in $unlisted ? ", not in signoff/pending" : ", listed"}]"
+    }
+    foreach key $stale {
+        puts "listed in signoff/pending but not missed: $key"
+    }
+    set count [llength [lsearch -all -not -exact [lmap r $records {dict get $r verdict}] reported]]
+    if {[llength $unlisted] > 0 || [llength $stale] > 0} {
+        puts "prediction: FAIL, [llength $unlisted] unlisted misses and [llength $stale] stale rows of $count figures, $output"
+        exit 1
+    }
+    puts "prediction: PASS, $count figures at [llength $corners] corners, [llength $misses] listed misses, $output"
+}

@@ -1,0 +1,280 @@
+# ============================================================================
+# prediction.test  prediction check and calibration arithmetic
+# ============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root checks prediction.tcl]
+source [file join $root sizer calibrate.tcl]
+
+set folder [file join $root build test prediction]
+file delete -force $folder
+file mkdir $folder
+
+proc write {name text} {
+    global folder
+    set path [file join $folder $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# Predictions and simulations at tt with every compared figure at 1 but
+# the one named, so each tolerance is reached through its own row
+proc verdict_of {name predicted simulated} {
+    set figures {gain ac.zt_dbohm gain bandwidth ac.bw_mhz bandwidth cin cin.cin_pf cin.cin_pf
+                 cin_fixture cin.cin_fixture_pf cin.cin_fixture_pf cin_cell cin.cell_pf cin.cell_pf
+                 noise noise.in_rms_na noise overload dc.slope_min_ohm overload
+                 headroom dc.headroom_mv headroom supply op.idd_ma supply peaking_low ac.peak_db peaking_low}
+    set predictions [dict create]
+    set simulated_values [dict create]
+    foreach {figure predicted_figure simulated_figure} $figures {
+        set p 1.0
+        set s 1.0
+        if {$figure eq $name} {
+            set p $predicted
+            set s $simulated
+        }
+        dict set predictions $predicted_figure tt [dict create document "" two_pole "" refined $p]
+        dict set simulated_values tt $simulated_figure $s
+    }
+    foreach record [prediction::compare $predictions $simulated_values tt] {
+        if {[dict get $record figure] eq $name} { return [dict get $record verdict] }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Tolerances, just inside and just past, both signs
+# ----------------------------------------------------------------------------
+test prediction-gain {gain within 1 dB} -body {
+    list [verdict_of gain 60.999 60.0] [verdict_of gain 61.001 60.0] \
+         [verdict_of gain 59.001 60.0] [verdict_of gain 58.999 60.0]
+} -result {within miss:high within miss:low}
+
+test prediction-bandwidth {bandwidth within 30 %} -body {
+    list [verdict_of bandwidth 129.9 100.0] [verdict_of bandwidth 130.1 100.0] \
+         [verdict_of bandwidth 70.1 100.0] [verdict_of bandwidth 69.9 100.0]
+} -result {within miss:high within miss:low}
+
+test prediction-cin {whole Cin within 20 %} -body {
+    list [verdict_of cin 2.099 1.75] [verdict_of cin 2.101 1.75] \
+         [verdict_of cin 1.401 1.75] [verdict_of cin 1.399 1.75]
+} -result {within miss:high within miss:low}
+
+test prediction-cin-fixture {fixture part of Cin within 1 %} -body {
+    list [verdict_of cin_fixture 1.4240 1.41] [verdict_of cin_fixture 1.4242 1.41] \
+         [verdict_of cin_fixture 1.3960 1.41] [verdict_of cin_fixture 1.3958 1.41]
+} -result {within miss:high within miss:low}
+
+test prediction-cin-cell {cell part of Cin within 20 %} -body {
+    list [verdict_of cin_cell 0.3599 0.3] [verdict_of cin_cell 0.3601 0.3] \
+         [verdict_of cin_cell 0.2401 0.3] [verdict_of cin_cell 0.2399 0.3]
+} -result {within miss:high within miss:low}
+
+test prediction-reported {noise, slope, headroom, supply and peaking are only reported} -body {
+    lmap name {noise overload headroom supply peaking_low} { verdict_of $name 2.0 1.0 }
+} -result {reported reported reported reported reported}
+
+# Dropping C_PAD takes 0.15 pF from 1.41 pF: -10.6 %, a miss on the fixture
+# part, while the whole Cin moves by 8.6 % and stays within
+test prediction-cpad {C_PAD dropped misses on the fixture part only} -body {
+    list [verdict_of cin_fixture 1.26 1.41] [verdict_of cin 1.598 1.748] \
+         [format %.1f [prediction::error_of % 1.26 1.41]]
+} -result {miss:low within -10.6}
+
+test prediction-zero {a simulated 0 has no relative error} -body {
+    prediction::error_of % 1.0 0.0
+} -returnCodes error -match glob -result {*simulated value of 0*}
+
+# ----------------------------------------------------------------------------
+# Listed misses
+# ----------------------------------------------------------------------------
+proc miss {figure corner verdict} {
+    dict create figure $figure corner $corner verdict $verdict
+}
+
+test prediction-listed {listed, unlisted and stale keys} -body {
+    set records [list [miss bandwidth ss_rbcs miss:high] [miss gain tt within] [miss cin tt miss:low]]
+    set result [prediction::verdict $records {prediction:bandwidth:ss_rbcs:high prediction:gain:tt:low}]
+    list [dict get $result misses] [dict get $result unlisted] [dict get $result stale]
+} -result {{prediction:bandwidth:ss_rbcs:high prediction:cin:tt:low} prediction:cin:tt:low prediction:gain:tt:low}
+
+test prediction-sign {a listed miss of the other sign is not listed} -body {
+    set result [prediction::verdict [list [miss bandwidth tt miss:low]] {prediction:bandwidth:tt:high}]
+    list [dict get $result unlisted] [dict get $result stale]
+} -result {prediction:bandwidth:tt:low prediction:bandwidth:tt:high}
+
+test prediction-pending {keys read from a pending list} -body {
+    set path [write pending "sizer                  the search\nprediction:gain:tt:high  0.8 dB over\n\n"]
+    prediction::listed $path
+} -result {prediction:gain:tt:high}
+
+test prediction-pending-missing {a missing pending list fails} -body {
+    prediction::listed [file join $folder no_pending]
+} -returnCodes error -match glob -result {*cannot read*}
+
+# ----------------------------------------------------------------------------
+# Values file and printed figures
+# ----------------------------------------------------------------------------
+set values_text "row,where,value,unit,netlist
+gain,tt,62.1113,dBohm,schematic
+bandwidth,tt,432.976,MHz,schematic
+peaking_sweep,tt iph=10u,0.7013,dB,schematic
+noise,tt,126.927,nA,schematic
+"
+set printed_text "ac tt: zt_dbohm=62.111, bw_mhz=432.98
+ac tt iph=10u: zt_dbohm=62.101
+cin tt: cin_pf=1.7477, cin_fixture_pf=1.41, cin_cell_pf=0.33768
+"
+
+test prediction-values {rows at the corner, photocurrent lines left out} -body {
+    prediction::read_values [write values.csv $values_text] tt
+} -result {gain 62.1113 bandwidth 432.976 noise 126.927}
+
+test prediction-simulated {printed cin figures and the cell part} -body {
+    set values [prediction::simulated [write values.csv $values_text] [write tt.txt $printed_text] tt]
+    list [dict get $values cin.cin_pf] [format %.5f [dict get $values cin.cell_pf]]
+} -result {1.7477 0.33770}
+
+test prediction-values-missing {a missing values file fails} -body {
+    prediction::read_values [file join $folder no_values.csv] tt
+} -returnCodes error -match glob -result {*cannot read*}
+
+test prediction-values-garbled {a garbled value fails} -body {
+    prediction::read_values [write garbled.csv [string map {432.976 43x.976} $values_text]] tt
+} -returnCodes error -match glob -result {*garbled.csv:3: cannot read '43x.976'*}
+
+test prediction-values-short {a short line fails} -body {
+    prediction::read_values [write short.csv "${values_text}noise,tt,126.9\n"] tt
+} -returnCodes error -match glob -result {*3 fields where 5*}
+
+test prediction-values-header {a file without its header fails} -body {
+    prediction::read_values [write headless.csv [join [lrange [split $values_text \n] 1 end] \n]] tt
+} -returnCodes error -match glob -result {*header*}
+
+test prediction-values-corner {a run at another corner fails} -body {
+    prediction::read_values [write values.csv $values_text] ff_rbcs
+} -returnCodes error -match glob -result {*a run at tt where ff_rbcs was asked for*}
+
+test prediction-values-layout {an extracted figure fails} -body {
+    prediction::read_values [write layout.csv [string map {,schematic ,layout} $values_text]] tt
+} -returnCodes error -match glob -result {*a layout figure where the schematic*}
+
+test prediction-printed-missing {printed lines without the cin figures fail} -body {
+    prediction::simulated [write values.csv $values_text] [write tt.txt [lindex [split $printed_text \n] 0]] tt
+} -returnCodes error -match glob -result {*has no cin.cin_pf at tt*}
+
+test prediction-printed-garbled {a garbled printed figure fails} -body {
+    prediction::simulated [write values.csv $values_text] [write tt.txt [string map {1.7477 1.7x77} $printed_text]] tt
+} -returnCodes error -match glob -result {*cannot read 'cin_pf=1.7x77'*}
+
+# ----------------------------------------------------------------------------
+# Missing corner or figure
+# ----------------------------------------------------------------------------
+test prediction-corner-missing {a corner with no simulation fails} -body {
+    set predictions [dict create ac.zt_dbohm [dict create tt {document "" two_pole "" refined 62}]]
+    prediction::compare $predictions [dict create] tt
+} -returnCodes error -match glob -result {*no simulated gain at tt*}
+
+test prediction-figure-missing {a corner with no predicted figure fails} -body {
+    prediction::compare [dict create] [dict create tt [dict create gain 62.0]] tt
+} -returnCodes error -match glob -result {*no predicted gain at tt*}
+
+test prediction-predicted {the cell part of a predictions file} -body {
+    set path [write predictions.csv [join {
+        "# Written by sizer/size.tcl --evaluate test; do not edit."
+        "# forms"
+        "row,figure,unit,corner,document,two_pole,refined,limit,verdict"
+        "cin,cin.cin_pf,pF,tt,1.484,1.725,1.748,none,no row"
+        "cin_fixture,cin.cin_fixture_pf,pF,tt,1.41,1.41,1.41,none,no row"
+    } \n]]
+    set cell [dict get [prediction::predicted $path] cin.cell_pf tt]
+    lmap form {document two_pole refined} { format %.3f [dict get $cell $form] }
+} -result {0.074 0.315 0.338}
+
+# ----------------------------------------------------------------------------
+# CSV fields
+# ----------------------------------------------------------------------------
+test csv-quoted {a quoted field keeps its commas and quotes} -body {
+    corners::csv_fields {output_spread,"tt, sigma of 30 ""samples""",0.0013,V,layout}
+} -result {output_spread {tt, sigma of 30 "samples"} 0.0013 V layout}
+
+test csv-unclosed {an unclosed quote fails} -body {
+    corners::csv_fields {a,"b,c}
+} -returnCodes error -result {an unclosed quote}
+
+# ----------------------------------------------------------------------------
+# Calibration
+# ----------------------------------------------------------------------------
+set check_text "# Written by checks/prediction.tcl; do not edit.
+figure,corner,unit,simulated,refined,document,error,document_error,error_unit,tolerance,verdict
+gain,tt,dBohm,62.111,62.109,62.859,-0.0020,0.7470,dB,1,within
+bandwidth,tt,MHz,432.98,431.51,6604.6,-0.3395,1425.4,%,30,within
+gain,ff_rbcs,dBohm,61.35,61.347,61.961,-0.0030,0.6110,dB,1,within
+bandwidth,ff_rbcs,MHz,513.02,511.04,5583.1,-0.3860,988.28,%,30,within
+"
+set signoff_text "row,where,value,unit,netlist
+gain,tt,62.5874,dBohm,layout
+gain,ff_rbcs,61.861,dBohm,layout
+bandwidth,tt,347.53,MHz,layout
+bandwidth,ff_rbcs,405.35,MHz,layout
+gain_mismatch,tt seed 1,62.5,dBohm,layout
+output_spread,\"tt, sigma of 30 samples\",0.0013,V,layout
+"
+
+# Bandwidth at tt by hand: 431.51 - 432.98 = -1.47 MHz, -0.340 %; 347.53 -
+# 432.98 = -85.45 MHz, -19.735 %
+test calibrate-hand {model error and shift by hand, with their signs} -body {
+    set calibrate::rows {gain bandwidth}
+    set check [calibrate::read_check [write check.csv $check_text]]
+    set signoff [calibrate::read_signoff [write signoff.csv $signoff_text] {tt ff_rbcs}]
+    calibrate::records $check $signoff {tt ff_rbcs}
+} -result {{gain tt dBohm 62.109 62.111 62.587 -0.002 {} 0.4764 {}} {gain ff_rbcs dBohm 61.347 61.35 61.861 -0.003 {} 0.511 {}} {bandwidth tt MHz 431.51 432.98 347.53 -1.47 -0.340 -85.45 -19.735} {bandwidth ff_rbcs MHz 511.04 513.02 405.35 -1.98 -0.386 -107.7 -20.987}}
+
+test calibrate-corner-check {a corner missing from the check fails} -body {
+    set calibrate::rows {gain bandwidth}
+    set check [calibrate::read_check [write check.csv $check_text]]
+    set signoff [calibrate::read_signoff [write signoff.csv "${signoff_text}gain,ss_rbcs,61.28,dBohm,layout\nbandwidth,ss_rbcs,306.5,MHz,layout\n"] {tt ss_rbcs ff_rbcs}]
+    calibrate::records $check $signoff {tt ss_rbcs ff_rbcs}
+} -returnCodes error -result {calibrate: the prediction check has no gain at ss_rbcs}
+
+test calibrate-corner-signoff {a corner missing from the sign-off fails} -body {
+    set calibrate::rows {gain bandwidth}
+    set check [calibrate::read_check [write check.csv $check_text]]
+    set lines [lsearch -all -inline -not [split $signoff_text \n] *ff_rbcs*]
+    set signoff [calibrate::read_signoff [write signoff.csv [join $lines \n]] {tt ff_rbcs}]
+    calibrate::records $check $signoff {tt ff_rbcs}
+} -returnCodes error -result {calibrate: the sign-off has no gain at ff_rbcs}
+
+test calibrate-check-missing {a missing check table fails} -body {
+    calibrate::read_check [file join $folder no_check.csv]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test calibrate-check-garbled {a garbled check table fails} -body {
+    calibrate::read_check [write check.csv [string map {431.51 43l.51} $check_text]]
+} -returnCodes error -match glob -result {*check.csv:4: cannot read '43l.51'*}
+
+test calibrate-check-foreign {a table of another writer fails} -body {
+    calibrate::read_check [write check.csv [join [lrange [split $check_text \n] 1 end] \n]]
+} -returnCodes error -match glob -result {*not a table of checks/prediction.tcl*}
+
+test calibrate-signoff-missing {a missing values file fails} -body {
+    calibrate::read_signoff [file join $folder no_values.csv] tt
+} -returnCodes error -match glob -result {*cannot read*}
+
+test calibrate-signoff-garbled {a garbled values file fails} -body {
+    calibrate::read_signoff [write signoff.csv [string map {347.53 3#7.53} $signoff_text]] tt
+} -returnCodes error -match glob -result {*signoff.csv:4: cannot read '3#7.53'*}
+
+test calibrate-signoff-short {a short line fails} -body {
+    calibrate::read_signoff [write signoff.csv "${signoff_text}gain,tt\n"] tt
+} -returnCodes error -match glob -result {*2 fields where 5*}
+
+test calibrate-signoff-schematic {a schematic figure in the sign-off fails} -body {
+    calibrate::read_signoff [write signoff.csv [string map {62.5874,dBohm,layout 62.5874,dBohm,schematic} $signoff_text]] tt
+} -returnCodes error -match glob -result {*a schematic figure where the extracted layout*}
+
+cleanupTests

@@ -53,8 +53,10 @@ device tables, the limits file `signoff/tia.limits.toml` and the stated loads of
 committed sizing) solves the bias and the DC transfer from the tables, runs a nodal small-signal
 model of the whole cell, and writes build/size/predictions.csv with the document's equations, the
 two-pole form and the refined model side by side, the worst corner of each row, and the rows it
-leaves to the sign-off. The search that picks the sizes is not built yet. The files are listed
-below.
+leaves to the sign-off. The prediction check (`make check-prediction`) compares the predictions
+with the schematic at every corner, and `make calibrate` keeps each row's model error and
+schematic-to-extracted shift in `sizer/calibration.csv` for the search's margins. The search that
+picks the sizes is not built yet. The files are listed below.
 
 | file | contents |
 |------|----------|
@@ -65,10 +67,13 @@ below.
 | sizer/corners.tcl | corners and limits, the stated loads, the worst corner of a row |
 | sizer/tables.tcl | table loading and interpolation |
 | sizer/compare.tcl | predicted against simulated figures, as tables |
+| sizer/calibrate.tcl | writes sizer/calibration.csv from the prediction check and the last sign-off |
+| sizer/calibration.csv | model error and extraction shift of each row at each corner (generated, committed) |
+| checks/prediction.tcl | the prediction check: gain, bandwidth and Cin against `signoff sim` on the schematic |
 | sizer/benchmark.tcl | wall time of one evaluation against `signoff sim`, with the comparison (not a test) |
 
 "Prediction of the hand sizing" in doc/ compares the predictions with the schematic at every
-corner.
+corner and gives the tolerances of the prediction check and the calibration.
 
 ## 4. Use
 
@@ -79,8 +84,10 @@ Two commands do all set-up and work on a fresh machine, from the project's root.
 | `make`      | device tables, predictions, netlist, layout and the whole sign-off (`signoff run signoff/tia.toml`) |
 | `make test` | unit tests, own checks and `make`; prints `signoff/pending` and ends with `N passed, N failed` |
 
-Further targets are `tables`, `evaluate`, `netlist`, `layout`, `signoff`, `check-guard` (the guard-ring check)
-and `oppoint` (the operating point of the hand sizing against the tables). `make tables` starts
+Further targets are `tables`, `evaluate`, `netlist`, `layout`, `signoff`, `check-guard` (the guard-ring
+check), `check-prediction` (the sizer against the schematic), `calibrate` (renews
+`sizer/calibration.csv` after a whole sign-off) and `oppoint` (the operating point of the hand
+sizing against the tables). `make tables` starts
 `JOBS` ngspice runs at once, by default as many as the machine has cores.
 CI runs `bash .ci/run`, which installs what the machine lacks and calls `make test`.
 

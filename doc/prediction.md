@@ -159,7 +159,80 @@ so the second ratio is the one that bounds it. Of the model's time at one corner
 over the 223 points of the grid takes about 130 ms, the noise integration 28 ms and the bandwidth
 search 13 ms.
 
-## 6. Limits of the model
+## 6. Prediction check
+
+`make check-prediction` runs `checks/prediction.tcl` on the committed sizing. It evaluates the
+sizing with `tclsh sizer/size.tcl --evaluate` into build/check/size, and runs `signoff sim
+signoff/tia.toml ac cin op noise dc --schematic --samples 0 --corner NAME` at the five corners at
+once, each with its own `--out` folder under build/check/sim. Gain, bandwidth, noise, least slope,
+headroom, supply and peaking are read from the values file that each run leaves. The cin figures
+belong to no row, so that file does not hold them, and they are read from the lines that the same
+run prints (kept as build/check/sim/NAME.txt). The tolerances, each relative to the simulated
+figure, are listed below.
+
+| figure | tolerance |
+|--------|-----------|
+| gain | 1 dB |
+| bandwidth | 30 % |
+| Cin, whole | 20 % |
+| Cin, fixture part (the run without the cell, against C_PD + C_ESD + C_PAD) | 1 % |
+| Cin, cell part (whole minus fixture in both) | 20 % |
+
+Noise, least slope, headroom, supply and peaking are reported without a tolerance. Every figure
+and its error go to build/check/prediction.csv. A miss is keyed by figure, corner and the sign of
+the prediction, for example `prediction:bandwidth:ss_rbcs:high`, and must stand in
+`signoff/pending` under that key. The check fails on a miss that is not listed, on a listed key
+that does not miss, and on any corner or figure that a run did not give. `make test` runs it,
+and the planted fault "C_PAD dropped from the sizer's Cin" must make it print
+`prediction:cin_fixture:tt:low, not in signoff/pending`.
+
+The errors of the refined model on the hand sizing are given below, from one run of `make
+check-prediction` (gain and peaking in dB, the others in percent of the simulated figure).
+
+| corner | gain | bandwidth | Cin | Cin fixture | Cin cell | noise | least slope | headroom | supply | peaking |
+|--------|------|-----------|-----|-------------|----------|-------|-------------|----------|--------|---------|
+| tt | -0.003 | -0.34 | +0.01 | +0.00 | +0.04 | -3.11 | -0.06 | +0.004 | +0.011 | -0.018 |
+| ss_rwcs | -0.004 | -0.36 | +0.00 | +0.00 | +0.02 | -2.46 | -0.09 | -0.018 | -0.006 | -0.015 |
+| ss_rbcs | -0.005 | -0.39 | +0.00 | +0.00 | +0.02 | -2.52 | +0.09 | -0.007 | -0.009 | -0.025 |
+| ff_rwcs | -0.003 | -0.42 | +0.01 | +0.00 | +0.06 | -2.84 | -0.04 | +0.010 | +0.033 | -0.014 |
+| ff_rbcs | -0.003 | -0.39 | +0.01 | +0.00 | +0.07 | -3.52 | -0.03 | +0.013 | +0.024 | -0.016 |
+
+No figure misses, so no prediction row stands in `signoff/pending`. The simulated fixture part is
+1.410 pF at every corner, the sum of the stated loads. With C_PAD dropped from the sizer, the
+fixture part misses by -10.6 % at every corner, while the whole Cin moves by 8.6 % and the
+bandwidth by 4 %, both inside their tolerances. `tests/small_benches.test` holds the cin bench
+against a stand-in of 0.2 pF to `vss` and 0.1 pF across an inverting gain of 10, where it reads
+1.710 pF whole and 0.300 pF of cell (an open `out` would read 1.3 pF of cell).
+
+## 7. Calibration of the margins
+
+`make calibrate` runs the prediction check and writes `sizer/calibration.csv` from its table and
+from the values file of the last whole sign-off (build/signoff/tia/spec/values.csv, extracted
+layout). For gain, bandwidth, noise, overload (least slope), headroom, supply and peaking_low at
+each corner, the file gives the refined, schematic and extracted figures, the model error
+(refined minus schematic) and the extraction shift (extracted minus schematic), in the row's unit
+and, outside the dB rows, in percent of the schematic figure. The search adds both to the three
+sigma of each row's margin. `make test` writes the same file from its own sign-off to
+build/check/calibration.csv and fails if it differs from the committed one. The shifts of the
+hand sizing, from the committed file, are summarised below.
+
+| row | model error | extraction shift |
+|-----|-------------|------------------|
+| gain | -0.003 to -0.005 dB | +0.42 to +0.56 dB |
+| bandwidth | -0.34 to -0.42 % | -18.5 to -21.0 % |
+| noise | -2.5 to -3.5 % | -14.5 to -15.9 % |
+| overload (least slope) | -0.09 to +0.09 % | -2.4 to -3.4 % |
+| headroom | within 0.02 % | +1.2 to +1.5 % |
+| supply | within 0.04 % | -1.1 to -2.4 % |
+| peaking_low | -0.014 to -0.025 dB | -0.27 to -0.40 dB |
+
+The extraction shift is far larger than the model error on bandwidth and noise. After extraction
+the bandwidth is about a fifth lower, and the noise, integrated to that lower bandwidth, falls
+with it. Which of the extracted capacitances cause the drop has not been traced net by net. A
+sizing that the search held at a bandwidth margin of a few percent would miss after extraction
+unless this shift is in its margin.
+
+## 8. Limits of the model
 
 The following points are known and not yet covered.
 
