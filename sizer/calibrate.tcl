@@ -120,6 +120,60 @@ proc calibrate::write {path records} {
 }
 
 # ----------------------------------------------------------------------------
+# Agreement of two calibration files
+# ----------------------------------------------------------------------------
+# Figures of each row and corner in a calibration file
+proc calibrate::read_calibration {path} {
+    variable header
+    set lines [lines $path]
+    if {![string match "# Written by sizer/calibrate.tcl*" [lindex $lines 0]]} {
+        error "calibrate: $path is not a file of sizer/calibrate.tcl"
+    }
+    if {[lindex $lines 1] ne $header} {
+        error "calibrate: $path:2: header is not '$header'"
+    }
+    set figures [dict create]
+    set number 2
+    foreach line [lrange $lines 2 end] {
+        incr number
+        set fields [split $line ,]
+        if {[llength $fields] != 10} {
+            error "calibrate: $path:$number: [llength $fields] fields where 10"
+        }
+        lassign $fields row corner unit refined schematic extracted
+        foreach value [list $refined $schematic $extracted] {
+            if {![string is double -strict $value]} {
+                error "calibrate: $path:$number: cannot read '$value'"
+            }
+        }
+        dict set figures "$row $corner" [list $refined $schematic $extracted]
+    }
+    return $figures
+}
+
+# Rows and corners where two files differ: a row or corner in one only, or
+# a refined, schematic or extracted figure that moved by more than the
+# relative tolerance. Repeated whole sign-offs differ in the fifth digit.
+proc calibrate::differences {committed written {tolerance 5e-4}} {
+    set found {}
+    dict for {key figures} $written {
+        if {![dict exists $committed $key]} {
+            lappend found "$key: not in the committed file"
+            continue
+        }
+        foreach a [dict get $committed $key] b $figures name {refined schematic extracted} {
+            if {abs($a - $b) > $tolerance * max(abs($a), abs($b))} {
+                lappend found "$key: $name $a committed, $b written"
+            }
+        }
+    }
+    dict for {key figures} $committed {
+        if {![dict exists $written $key]} { lappend found "$key: not written" }
+    }
+    return $found
+}
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -129,15 +183,32 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         --limits  [file join $root signoff tia.limits.toml] \
         --out     [file join $root sizer calibration.csv]]
     if {[llength $argv] % 2 != 0} {
-        puts stderr "usage: calibrate.tcl ?--check CSV? ?--signoff CSV? ?--limits TOML? ?--out CSV?"
+        puts stderr "usage: calibrate.tcl ?--check CSV? ?--signoff CSV? ?--limits TOML? ?--out CSV? ?--compare CSV?"
         exit 2
     }
     foreach {option value} $argv {
-        if {![dict exists $options $option]} {
+        if {![dict exists $options $option] && $option ne "--compare"} {
             puts stderr "calibrate: unknown option $option"
             exit 2
         }
         dict set options $option $value
+    }
+    if {[dict exists $options --compare]} {
+        if {[catch {
+            set found [calibrate::differences \
+                [calibrate::read_calibration [dict get $options --compare]] \
+                [calibrate::read_calibration [dict get $options --out]]]
+        } message]} {
+            puts stderr $message
+            exit 1
+        }
+        foreach line $found { puts "calibrate: $line" }
+        if {[llength $found] > 0} {
+            puts "calibrate: [dict get $options --compare] is stale; make calibrate renews it"
+            exit 1
+        }
+        puts "calibrate: [dict get $options --out] agrees with [dict get $options --compare]"
+        exit 0
     }
     if {[catch {
         set corners [lmap corner [dict get [corners::read_limits [dict get $options --limits]] corners] {

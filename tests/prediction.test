@@ -277,4 +277,41 @@ test calibrate-signoff-schematic {a schematic figure in the sign-off fails} -bod
     calibrate::read_signoff [write signoff.csv [string map {62.5874,dBohm,layout 62.5874,dBohm,schematic} $signoff_text]] tt
 } -returnCodes error -match glob -result {*a schematic figure where the extracted layout*}
 
+# ----------------------------------------------------------------------------
+# Agreement of two calibration files
+# ----------------------------------------------------------------------------
+set calibration_text "# Written by sizer/calibrate.tcl from the prediction check and the last sign-off; do not edit.
+row,corner,unit,refined,schematic,extracted,model_error,model_error_pct,extracted_shift,extracted_shift_pct
+overload,ff_rwcs,ohm,16.536,16.543,16.1268,-0.0073,-0.044,-0.4162,-2.516
+gain,tt,dBohm,62.109,62.111,62.587,-0.002,,0.4764,
+"
+
+proc calibration_with {old new} {
+    global calibration_text
+    calibrate::read_calibration [write written.csv [string map [list $old $new] $calibration_text]]
+}
+
+# 5e-4 of 16.1268 is 0.0081 ohm
+test calibrate-agree {a move inside the tolerance agrees, one past it does not, both ways} -body {
+    set committed [calibrate::read_calibration [write committed.csv $calibration_text]]
+    list [calibrate::differences $committed [calibration_with 16.1268 16.1188]] \
+         [llength [calibrate::differences $committed [calibration_with 16.1268 16.1186]]] \
+         [llength [calibrate::differences [calibration_with 16.1268 16.1186] $committed]] \
+         [llength [calibrate::differences $committed [calibration_with 16.1268 16.1350]]]
+} -result {{} 1 1 1}
+
+test calibrate-agree-rows {a row in one file only differs} -body {
+    set committed [calibrate::read_calibration [write committed.csv $calibration_text]]
+    set fewer [calibrate::read_calibration [write fewer.csv [join [lrange [split $calibration_text \n] 0 2] \n]]]
+    list [calibrate::differences $committed $fewer] [calibrate::differences $fewer $committed]
+} -result {{{gain tt: not written}} {{gain tt: not in the committed file}}}
+
+test calibrate-agree-garbled {a garbled calibration file fails} -body {
+    calibration_with 62.587 62.5#7
+} -returnCodes error -match glob -result {*written.csv:4: cannot read '62.5#7'*}
+
+test calibrate-agree-missing {a missing calibration file fails} -body {
+    calibrate::read_calibration [file join $folder no_calibration.csv]
+} -returnCodes error -match glob -result {*cannot read*}
+
 cleanupTests

@@ -107,11 +107,11 @@ record signoff "${PIPESTATUS[0]}"
 # ----------------------------------------------------------------------------
 # Calibration of the sizer's margins from this sign-off
 # ----------------------------------------------------------------------------
-# The committed file must be the one that this run writes; after a change
-# of the cell, make calibrate renews it.
+# The committed file must agree with the one that this run writes; after a
+# change of the cell, make calibrate renews it.
 rm -f build/check/calibration.csv
 step calibration tclsh sizer/calibrate.tcl --out build/check/calibration.csv
-step calibration-current diff sizer/calibration.csv build/check/calibration.csv
+step calibration-current tclsh sizer/calibrate.tcl --out build/check/calibration.csv --compare sizer/calibration.csv
 
 # ----------------------------------------------------------------------------
 # Pending list and count

@@ -213,7 +213,10 @@ each corner, the file gives the refined, schematic and extracted figures, the mo
 (refined minus schematic) and the extraction shift (extracted minus schematic), in the row's unit
 and, outside the dB rows, in percent of the schematic figure. The search adds both to the three
 sigma of each row's margin. `make test` writes the same file from its own sign-off to
-build/check/calibration.csv and fails if it differs from the committed one. The shifts of the
+build/check/calibration.csv and fails if a refined, schematic or extracted figure differs from the
+committed one by more than 0.05 %, or a row or corner is in one file only. The tolerance is there
+because two whole sign-offs of the same cell differed in the fifth digit (a least slope of 16.1268
+against 16.1264 ohm at ff_rwcs, in the values files of two CI runs). The shifts of the
 hand sizing, from the committed file, are summarised below.
 
 | row | model error | extraction shift |
