@@ -17,9 +17,9 @@ NETLIST := build/netlist/tia.spice
 GDS     := build/layout/tia.gds
 LEF     := build/layout/tia.lef
 
-.PHONY: all tables evaluate netlist layout signoff test check-guard check-prediction calibrate oppoint clean
+.PHONY: all tables size evaluate netlist layout signoff test check-guard check-prediction calibrate oppoint clean
 
-all: tables evaluate netlist layout signoff
+all: tables size evaluate netlist layout signoff
 
 # ----------------------------------------------------------------------------
 # Device tables
@@ -30,16 +30,22 @@ $(TABLES) &: tables/sweep.tcl
 	tclsh tables/sweep.tcl --jobs $(JOBS)
 
 # ----------------------------------------------------------------------------
-# Sizer: predictions of the committed sizing at every corner
+# Sizer: the search, and predictions of the committed sizing
 # ----------------------------------------------------------------------------
-PREDICTIONS := build/size/predictions.csv
+SIZED       := build/size/tia.sizing
+PREDICTIONS := build/evaluate/predictions.csv
 SIZER       := $(wildcard sizer/*.tcl) netlist/sizing.tcl signoff/tia.limits.toml \
-               benches/fixture.inc benches/dc.sp
+               benches/fixture.inc benches/dc.sp sizer/calibration.csv signoff/pending
+
+size: $(SIZED)
+
+$(SIZED): $(SIZER) $(TABLES)
+	tclsh sizer/size.tcl
 
 evaluate: $(PREDICTIONS)
 
 $(PREDICTIONS): $(SIZER) $(SIZING) $(TABLES)
-	tclsh sizer/size.tcl --evaluate $(SIZING)
+	tclsh sizer/size.tcl --evaluate $(SIZING) --out build/evaluate
 
 # ----------------------------------------------------------------------------
 # Netlist
@@ -88,7 +94,7 @@ test:
 	bash tests/run.sh
 
 # ----------------------------------------------------------------------------
-# Operating point of the hand sizing, against the tables
+# Operating point of the committed sizing, against the tables
 # ----------------------------------------------------------------------------
 oppoint: $(NETLIST) $(TABLES)
 	mkdir -p build/oppoint

@@ -86,20 +86,25 @@ review of the plan (section 2).
      - high
      - The sizer always writes its closest candidate with a header naming the rows it misses,
        and exits non-zero only for a missed row that is not in ``signoff/pending``.
-     - Not covered yet. The sizer will cover it and stands in ``signoff/pending``.
+     - Covered. ``tclsh sizer/size.tcl`` writes the closest candidate with a ``# missed:`` line
+       for each row and corner, and exits non-zero only for a missed row that is not listed as
+       ``tia:spec:ROW``, ``stretch:ROW`` or ``sizer:ROW``. ``tests/search.test`` runs it on a
+       limits copy that asks for 5 GHz of bandwidth, with and without the misses listed.
    * - DR-8. The 5 mA sink and the ff supply current fought over Mn1.
      - high
      - The follower of DR-1 takes the photocurrent off the stack. The Mp1 to Mn1 ratio (the trip
        point) is a search variable with the supply row held at ff_rbcs.
-     - Partly covered. The follower is in ``netlist/tia.tcl``, and the supply row held 0.815 mA
-       at ff_rbcs against 2.5 mA in the latest sign-off. The sizer's trip-point search is
-       pending.
+     - Covered. The search steps the Mp1 to Mn1 ratio over 1, 1.5 and 2 and holds the supply
+       row at every corner, ff_rbcs included, before it sizes RF and Mcomp. The bias branch
+       keeps the hand sizing's devices, which the pending row ``sizer`` records.
    * - DR-9. The sizer's two-minute budget could not hold a full grid.
      - high
      - A staged search is capped at 3,000 evaluated candidates, with shared lengths, RF in closed
        form, Mcomp's width by bisection and a cached quiescent solve.
-     - Not covered yet. The sizer's capped search and its unit test will cover it. The sizer
-       stands in ``signoff/pending``.
+     - Covered. Mn1 and Mp1 share a length, as do Mn2 and Mp2, RF comes from the loaded gain in
+       closed form, and Mcomp's width from a scan and a bisection. Small-signal evaluations are
+       capped at 3,000 and DC transfers at 1,200 a round, both written into the predictions file
+       and tested in ``tests/search.test``.
    * - Lock repair after the first cell. The locked output_spread row judged the mean plus three
        sigma of the output level against 60 mV.
      - low
@@ -119,20 +124,25 @@ review of the plan (section 2).
    * - SR-2. Cheap rows were judged before Mcomp was sized.
      - high
      - Mcomp is sized for each stack before bandwidth, noise and the pulse proxy are judged.
-     - Not covered yet. The sizer will cover it, with a unit test on a stack that passes noise
-       only with the wider Mcomp. The sizer stands in ``signoff/pending``.
+     - Covered. For each stack the search finds Mcomp's least passing width at each length
+       and then judges the small-signal rows, going to wider passing widths when they miss.
+       ``tests/search.test`` holds a stack (hand sizing with RF 3.0 um) that misses 200 nA with
+       Mcomp at 100 um and meets it at 400 um.
    * - SR-3. The overload row is not monotonic in Mcomp's width.
      - high
      - A coarse scan of finger counts finds the passing window and a bisection runs inside it. A
        length without a window is reported, and the chosen width is checked on the full grid.
-     - Not covered yet. The sizer will cover it, with a test that holds a non-monotonic case in
-       both orders. The sizer stands in ``signoff/pending``.
+     - Covered. ``search::comp_window`` scans 5, 10, 20, 30 and 40 fingers without skipping,
+       then bisects between the first pass and the failing count below it. The winner is
+       judged again on the full grid at five corners. ``tests/search.test`` holds a
+       fail-pass-fail-pass and a pass-fail-pass case and a length with no window.
    * - SR-4. Two minutes hold about sixteen full DC evaluations.
      - high
      - Small-signal and DC evaluations have separate count caps. The search solves a reduced
        grid at the binding corners with warm starts, and the full grid runs on the winner only.
-     - Not covered yet. The sizer will cover it, with both caps recorded and tested. The sizer
-       stands in ``signoff/pending``.
+     - Covered. The search solves a grid of 43 points (every second decade point from 10 uA,
+       every eighth linear step and the three points about 5 mA) at ss_rbcs, and the full grid
+       at five corners on the winner. Both caps are tested.
    * - SR-5. Three-sigma margins cover mismatch but not the model's own error.
      - high
      - Each margin is three sigma plus the row's measured model error at that corner plus the

@@ -60,3 +60,27 @@ puts [format "sizer/size.tcl --evaluate %s, %d corners: %.1f s, of which %.1f s 
 puts [format "ratio of ngspice to the whole evaluation: %.1f; to the model alone: %.0f" \
     [expr {$simulated / $evaluated}] [expr {$simulated / $model}]]
 puts [exec tclsh sizer/compare.tcl [file join $folder size predictions.csv] $folder {*}$corners]
+
+# ----------------------------------------------------------------------------
+# The whole search against ngspice on as many candidates
+# ----------------------------------------------------------------------------
+# Each small-signal evaluation of the search is one candidate at one
+# corner; ngspice would take a fifth of the five-corner time for each
+set start [clock milliseconds]
+if {[catch {exec tclsh sizer/size.tcl --out [file join $folder search] \
+        > [file join $folder search.txt] 2>@1} message]} {
+    puts stderr "benchmark: the search failed: $message"
+    exit 1
+}
+set searched [expr {([clock milliseconds] - $start) / 1000.0}]
+set handle [open [file join $folder search predictions.csv] r]
+set text [read $handle]
+close $handle
+if {![regexp -line {^# search: (\d+) rounds; small-signal evaluations (\d+).*DC transfers (\d+)} $text -> rounds small dc]} {
+    puts stderr "benchmark: no count line in [file join $folder search predictions.csv]"
+    exit 1
+}
+set ngspice [expr {$small * $simulated / [llength $corners]}]
+puts [format "sizer/size.tcl (search, %d rounds): %.1f s for %d small-signal evaluations and %d DC transfers" \
+    $rounds $searched $small $dc]
+puts [format "ngspice on as many candidates and corners: %.0f s; ratio %.0f" $ngspice [expr {$ngspice / $searched}]]

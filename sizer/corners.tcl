@@ -128,6 +128,13 @@ proc corners::check_spec {path spec} {
     return $spec
 }
 
+proc corners::spec {limits name} {
+    foreach spec [dict get $limits specs] {
+        if {[dict get $spec name] eq $name} { return $spec }
+    }
+    error "limits: no row '$name'"
+}
+
 proc corners::find {limits name} {
     foreach corner [dict get $limits corners] {
         if {[dict get $corner name] eq $name} { return $corner }

@@ -51,6 +51,9 @@ proc model::devices {context sizing} {
         set l [dict get $sizing ${key}_l]
         if {$kind eq "res"} {
             lassign [tables::rppd_value [dict get $context rppd] [dict get $context res] $w $l] r c_body
+            if {[info exists solve::mismatch($name)]} {
+                set r [expr {$r * [lindex $solve::mismatch($name) 1]}]
+            }
             lappend devices [list res $name [expr {1.0 / $r}] $a $b $c $c_body $w $l]
         } else {
             set nf [dict get $sizing ${key}_nf]
@@ -236,10 +239,13 @@ proc model::small_signal {devices voltages} {
         set vsb [expr {$polarity * ([dict get $voltages $s] - [dict get $voltages $b])}]
         lassign [solve::point $name $table $fw $l $vsb $vgs $vds] id gm gds gmb
         set vds_low [lindex [tables::grid $table vds] 0]
-        if {$vgs >= 0.0 && $vds >= $vds_low} {
+        set shift 0.0
+        set factor 1.0
+        if {[info exists solve::mismatch($name)]} { lassign $solve::mismatch($name) shift factor }
+        if {$vgs - $shift >= 0.0 && $vds >= $vds_low} {
             # the slopes of the tables' own columns, not those of a DC step
             foreach column {gm gds gmb} {
-                set $column [tables::lookup $table $column $fw $l $vsb $vgs $vds]
+                set $column [expr {$factor * [tables::lookup $table $column $fw $l $vsb [expr {$vgs - $shift}] $vds]}]
             }
         }
         set vgs [expr {min(max($vgs, 0.0), 1.2)}]
@@ -467,6 +473,17 @@ proc model::noise {matrices nodes parameters f_stop} {
 # Mcomp's gate-drain and gate-bulk capacitance and the other half of the
 # body. Mcomp sits in depletion at rest, so its gate-bulk capacitance, about
 # 200 fF, is some 40 % of Cout.
+# Capacitance at out of the two-pole form: the load, the cascode drains,
+# Mcomp's gate-drain and gate-bulk capacitance and half the RF body
+proc model::cout {parameters context} {
+    set n2 [dict get $parameters Mn2]
+    set p2 [dict get $parameters Mp2]
+    set comp [dict get $parameters Mcomp]
+    return [expr {[dict get $context c_load] + [dict get $comp cgd] + [dict get $comp cgb]
+                  + [dict get $n2 cgd] + [dict get $p2 cgd] + [dict get $n2 cjd] + [dict get $p2 cjd]
+                  + 0.5 * [dict get $parameters RF c_body]}]
+}
+
 proc model::two_pole {parameters context} {
     set n1 [dict get $parameters Mn1]
     set n2 [dict get $parameters Mn2]
@@ -484,9 +501,7 @@ proc model::two_pole {parameters context} {
     set cin [expr {[corners::input_load $context]
                    + [dict get $n1 cgs] + [dict get $p1 cgs] + [dict get $n1 cgd] + [dict get $p1 cgd]
                    + [dict get $comp cjs] + $body}]
-    set cout [expr {[dict get $context c_load] + [dict get $comp cgd] + [dict get $comp cgb]
-                    + [dict get $n2 cgd] + [dict get $p2 cgd]
-                    + [dict get $n2 cjd] + [dict get $p2 cjd] + $body}]
+    set cout [cout $parameters $context]
     set a2 [expr {$cin * $cout + $cf * ($cin + $cout)}]
     set a1 [expr {$cin * ($gf + $go) + $cf * $go + $cout * $gf + $gm * $cf}]
     set a0 [expr {$gf * ($go + $gm)}]

@@ -4,7 +4,7 @@
 # ============================================================================
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {tables solve model equations corners} {
+foreach file {tables solve model equations corners search} {
     source [file join $root sizer $file.tcl]
 }
 source [file join $root netlist sizing.tcl]
@@ -14,7 +14,11 @@ set options [dict create \
     --limits   [file join $root signoff tia.limits.toml] \
     --fixture  [file join $root benches fixture.inc] \
     --dc-bench [file join $root benches dc.sp] \
-    --out      [file join $root build size]]
+    --out      [file join $root build size] \
+    --calibration [file join $root sizer calibration.csv] \
+    --pending  [file join $root signoff pending] \
+    --models   [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] \
+                   ihp-sg13g2 libs.tech ngspice models]]
 
 # Rows of the predictions file: row name, figure, unit and the key of
 # each of the three forms ("" where the form gives none)
@@ -55,14 +59,13 @@ for {set k 0} {$k < [llength $argv]} {incr k} {
         set problem "unknown option $option"
     }
 }
-if {$problem eq "" && $sizing_path eq ""} {
-    set problem "the search is not built yet; give --evaluate SIZING"
-}
 
 # A run that fails leaves no predictions file, not even an earlier one
 set out [dict get $options --out]
 set predictions [file join $out predictions.csv]
+set sized [file join $out tia.sizing]
 file delete -force $predictions
+if {$sizing_path eq ""} { file delete -force $sized }
 if {$problem ne ""} { fail $problem }
 
 # ----------------------------------------------------------------------------
@@ -95,7 +98,12 @@ if {[catch {
     set limits  [corners::read_limits [dict get $options --limits]]
     set loads   [corners::read_fixture [dict get $options --fixture]]
     set grid    [dc_grid [dict get $options --dc-bench]]
-    set sizing  [sizing::read $sizing_path]
+    if {$sizing_path ne ""} {
+        set sizing [sizing::read $sizing_path]
+    } else {
+        set calibration [search::read_calibration [dict get $options --calibration]]
+        set coefficients [search::kit_mismatch [dict get $options --models]]
+    }
     set kinds   [dict create]
     foreach spec [dict get $limits specs] {
         dict set kinds [dict get $spec name] [corners::kind $spec]
@@ -156,15 +164,80 @@ if {[catch {
 }
 set loaded [clock milliseconds]
 
+set contexts [dict create]
+foreach corner [dict get $limits corners] {
+    set process [dict get $corner process]
+    dict set contexts [dict get $corner name] [dict merge $loads [dict create \
+        nmos [dict get $tables $process nmos] pmos [dict get $tables $process pmos] \
+        rppd $rppd res [dict get $corner res] vdd [dict get $corner vdd]]]
+}
+
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+# Rounds of the search, each with the sigmas of the last winner, until the
+# winner repeats. The winner is judged again on the full grid at every
+# corner; one that misses there gives way to the next passing candidate.
+set header {}
+set missed {}
+if {$sizing_path eq ""} {
+    if {[catch {
+        set sigmas [dict create]
+        set previous {}
+        set rounds 0
+        set totals [dict create small 0 dc 0]
+        while {$rounds < 4} {
+            incr rounds
+            search::reset
+            lassign [search::run $contexts [search::base] $grid $limits $calibration $sigmas] passed closest
+            set winner {}
+            foreach entry $passed {
+                set candidate [lindex $entry 1]
+                set full [dict create]
+                dict for {name context} $contexts {
+                    set small_figures [lindex [search::small $context $candidate] 0]
+                    dict set full $name [dict merge $small_figures [search::dc $context $candidate $grid]]
+                }
+                if {[llength [search::misses $full $limits $calibration $sigmas]] == 0} {
+                    set winner $candidate
+                    break
+                }
+            }
+            foreach kind {small dc} { dict incr totals $kind $search::counts($kind) }
+            if {$winner eq ""} {
+                if {$closest eq ""} { error "no candidate was evaluated; the stacks fail the supply or pulse proxy rows at rest" }
+                lassign $closest - winner missed
+                set spread [search::sigmas [dict get $contexts tt] $winner $grid $coefficients]
+                break
+            }
+            set spread [search::sigmas [dict get $contexts tt] $winner $grid $coefficients]
+            dict set sigmas gain      [dict get $spread gain]
+            dict set sigmas bandwidth [dict get $spread bandwidth]
+            dict set sigmas noise     [dict get $spread noise]
+            dict set sigmas overload  [dict get $spread slope]
+            dict set sigmas headroom  [dict get $spread headroom]
+            dict set sigmas supply    [dict get $spread supply]
+            if {$winner eq $previous} { break }
+            set previous $winner
+        }
+        set sizing $winner
+        lappend header "# search: $rounds rounds; small-signal evaluations [dict get $totals small]\
+            (cap $search::small_cap a round), DC transfers [dict get $totals dc] (cap $search::dc_cap a round)"
+        lappend header "# sigmas at tt: [join [lmap {row value} $sigmas {format "%s %.4g" $row $value}] {, }];\
+            output_spread [format %.4g [dict get $spread vout]] V"
+        foreach miss $missed {
+            lassign $miss row corner short
+            lappend header [format "# missed: %s at %s by %.4g" $row $corner $short]
+        }
+    } message]} {
+        fail $message
+    }
+}
+
 set names {}
 set evaluations [dict create]
 if {[catch {
-    foreach corner [dict get $limits corners] {
-        set name [dict get $corner name]
-        set process [dict get $corner process]
-        set context [dict merge $loads [dict create \
-            nmos [dict get $tables $process nmos] pmos [dict get $tables $process pmos] \
-            rppd $rppd res [dict get $corner res] vdd [dict get $corner vdd]]]
+    dict for {name context} $contexts {
         dict set evaluations $name [corner_figures $context $sizing $grid $loads]
         lappend names $name
     }
@@ -222,8 +295,10 @@ foreach name $names {
 }
 
 # Lines of the predictions file
-set lines [list "# Written by sizer/size.tcl --evaluate $sizing_path; do not edit." \
+set generator [expr {$sizing_path eq "" ? "sizer/size.tcl from its search" : "sizer/size.tcl --evaluate $sizing_path"}]
+set lines [list "# Written by $generator; do not edit." \
     "# refined is the nodal model that decides; two_pole its two-node form; document the paper's equations" \
+    {*}$header \
     "row,figure,unit,corner,document,two_pole,refined,limit,verdict"]
 puts "rows"
 foreach spec [dict get $limits specs] {
@@ -273,3 +348,37 @@ close $handle
 file rename -force $predictions.tmp $predictions
 puts [format "size: %d corners in %.1f s after %.1f s of loading tables, %s" \
     [llength $names] $elapsed $load_time $predictions]
+
+# ----------------------------------------------------------------------------
+# Sizing of the search
+# ----------------------------------------------------------------------------
+if {$sizing_path eq ""} {
+    set handle [open $sized.tmp w]
+    puts -nonewline $handle [search::sizing_text $sizing "sizer/size.tcl from its search"]
+    close $handle
+    file rename -force $sized.tmp $sized
+    puts "size: [lindex $header 0]"
+    puts "size: [lindex $header 1]"
+    puts [format "size: %.2f um2 of gate and rppd, %s" [search::area $sizing] $sized]
+
+    # a missed row must stand in the pending list, as tia:spec:ROW,
+    # stretch:ROW or sizer:ROW
+    set listed {}
+    if {[file readable [dict get $options --pending]]} {
+        set handle [open [dict get $options --pending] r]
+        foreach line [split [read $handle] "\n"] { lappend listed [lindex [split [string trim $line]] 0] }
+        close $handle
+    }
+    set unlisted {}
+    foreach miss $missed {
+        lassign $miss row corner short
+        puts [format "size: missed %s at %s by %.4g" $row $corner $short]
+        if {"tia:spec:$row" ni $listed && "stretch:$row" ni $listed && "sizer:$row" ni $listed} {
+            lappend unlisted $row
+        }
+    }
+    if {[llength $unlisted] > 0} {
+        puts stderr "size: no candidate meets every row, and [join [lsort -unique $unlisted] {, }] not in [dict get $options --pending]"
+        exit 1
+    }
+}

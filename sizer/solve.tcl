@@ -11,6 +11,10 @@ namespace eval solve {
     variable step_limit 0.1
     variable off_grid   {}
     variable bounds
+    # per device name: threshold shift (V) and current factor, for the
+    # mismatch sensitivities
+    variable mismatch
+    array set mismatch {}
 }
 
 # ----------------------------------------------------------------------------
@@ -159,6 +163,16 @@ proc solve::mos {device vd vg vs vb} {
 }
 
 proc solve::point {name table fw l vsb vgs vds} {
+    variable mismatch
+    if {[info exists mismatch($name)]} {
+        lassign $mismatch($name) shift factor
+        lassign [point_nominal $name $table $fw $l $vsb [expr {$vgs - $shift}] $vds] id gm gds gmb
+        return [list [expr {$id * $factor}] [expr {$gm * $factor}] [expr {$gds * $factor}] [expr {$gmb * $factor}]]
+    }
+    return [point_nominal $name $table $fw $l $vsb $vgs $vds]
+}
+
+proc solve::point_nominal {name table fw l vsb vgs vds} {
     variable off_grid
     variable bounds
     if {![info exists bounds($table)]} {

@@ -45,6 +45,8 @@ step() {
 # ----------------------------------------------------------------------------
 step tables make tables
 grep "^sweep:" build/test/tables.out
+step size make size
+grep "^size:" build/test/size.out
 step evaluate make evaluate
 sed -n '/^rows$/,$p' build/test/evaluate.out
 step build make netlist layout

@@ -275,7 +275,7 @@ test sizer-follower-op {Mcomp as a follower from 1.0 V into 4 mA within 1 mV of 
 # current solved from the tables against the op bench on its netlist
 test sizer-cell-op {the quiescent point of the hand sizing against the op bench} -body {
     set netlist [file join $folder cell.spice]
-    exec tclsh [file join $root netlist tia.tcl] [file join $root sizer tia.sizing] $netlist
+    exec tclsh [file join $root netlist tia.tcl] [file join $root tests cases sizing_valid.sizing] $netlist
     set lines [split [bench::inline benches/op.sp] "\n"]
     set text "[lindex $lines 0]\n.lib cornerMOSlv.lib mos_tt\n.lib cornerRES.lib res_typ\n.temp 27\n"
     append text ".param vdd=1.2\n.include $netlist\n[join [lrange $lines 1 end] "\n"]"
@@ -283,7 +283,7 @@ test sizer-cell-op {the quiescent point of the hand sizing against the op bench}
     set context [dict create nmos $nmos pmos [tables::open_mos $tables_folder tt sg13_lv_pmos] \
         rppd [tables::load_rppd [file join $tables_folder rppd.csv]] res typ vdd 1.2 \
         c_pd 1e-12 c_esd 0.26e-12 c_pad 0.15e-12 c_load 1e-13]
-    set devices [model::devices $context [sizing::read [file join $root sizer tia.sizing]]]
+    set devices [model::devices $context [sizing::read [file join $root tests cases sizing_valid.sizing]]]
     set bias [model::bias $context $devices]
     set quiescent [model::voltages $bias [model::signal $context $devices $bias 0.0]]
     set supply [expr {1e3 * [model::supply $devices $quiescent]}]
@@ -559,9 +559,9 @@ test sizer-cli-option {an unknown option fails} -body {
     size option --evaluate [file join $root sizer tia.sizing] --corner tt
 } -match glob -result {1 1 0 *unknown option --corner*}
 
-test sizer-cli-search {the search, not yet built, fails plainly} -body {
-    size search
-} -match glob -result {1 1 0 *the search is not built yet*}
+test sizer-cli-search-calibration {the search without its calibration file fails} -body {
+    size search_calibration --calibration [file join $folder none.csv]
+} -match glob -result {1 1 0 *cannot read*none.csv*}
 
 # The committed sizing at five corners: every predicted row has a line at
 # each corner and a worst line that holds the least or greatest of them

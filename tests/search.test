@@ -1,0 +1,200 @@
+# ============================================================================
+# search.test  search of the sizer: window, margins, caps, infeasible rows
+# ============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root   [file dirname [file dirname [file normalize [info script]]]]
+set folder [file join $root build test search]
+set env(PDK) ihp-sg13g2
+if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
+file delete -force $folder
+file mkdir $folder
+foreach file {tables solve model equations corners search} {
+    source [file join $root sizer $file.tcl]
+}
+source [file join $root netlist sizing.tcl]
+
+proc read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write {name text} {
+    global folder
+    set path [file join $folder $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+set limits [corners::read_limits [file join $root signoff tia.limits.toml]]
+
+# ----------------------------------------------------------------------------
+# Mcomp window
+# ----------------------------------------------------------------------------
+# The DC rows stand in as a table of passing finger counts, so that the
+# scan and the bisection are seen alone
+proc with_window {passing script} {
+    set ::window_passing $passing
+    rename search::dc_rows search::dc_rows_model
+    proc search::dc_rows {contexts sizing grid limits calibration sigmas} {
+        if {[dict get $sizing mcomp_nf] in $::window_passing} { return [list {} {}] }
+        return [list [list [list overload ss_rbcs 1.0]] {}]
+    }
+    set code [catch {uplevel 1 $script} result]
+    rename search::dc_rows {}
+    rename search::dc_rows_model search::dc_rows
+    return -code $code $result
+}
+
+# A window from 13 to 24 fingers and another from 40 up: the bisection
+# between the failing 10 and the passing 20 finds 13
+test search-window-1 {a failing narrow width, a window, a failing span, a wider pass} -body {
+    with_window {13 14 15 16 17 18 19 20 21 22 23 24 40} {
+        search::comp_window {} [search::base] 0.25 {} $limits {} {}
+    }
+} -result {13 20 40}
+
+# Not monotonic the other way: 5 passes, 10 and 20 fail, 30 passes; the
+# bisection below 5 finds nothing narrower
+test search-window-2 {a passing narrow width, a failing span, a wider pass} -body {
+    with_window {5 30 31 32} { search::comp_window {} [search::base] 0.25 {} $limits {} {} }
+} -result {5 30}
+
+test search-window-3 {a window that opens between two coarse steps} -body {
+    with_window {10 20 6 7 8 9} { search::comp_window {} [search::base] 0.25 {} $limits {} {} }
+} -result {6 10 20}
+
+test search-window-none {a length with no window gives an empty list} -body {
+    with_window {} { search::comp_window {} [search::base] 0.25 {} $limits {} {} }
+} -result {}
+
+# ----------------------------------------------------------------------------
+# Margins
+# ----------------------------------------------------------------------------
+set calibration [dict create \
+    bandwidth [dict create tt [dict create model_error 10 model_error_pct 2.0 extracted_shift -80 extracted_shift_pct -20.0]] \
+    noise     [dict create tt [dict create model_error -4 model_error_pct -3.0 extracted_shift -20 extracted_shift_pct -15.0]] \
+    gain      [dict create tt [dict create model_error -0.01 model_error_pct "" extracted_shift 0.5 extracted_shift_pct ""]]]
+
+# bandwidth (min) at 400 MHz: the model flatters by 2 % and the layout
+# takes 20 %: 8 + 80 MHz, and 3 sigma of 2 MHz
+test search-margin-min {a min row adds a flattering model error and a hurting shift} -body {
+    format %.3f [search::margin $calibration {bandwidth 2.0} bandwidth min tt 400.0]
+} -result 94.000
+
+# noise (max) at 150 nA: the model reads 3 % low, 4.5 nA; the shift lowers
+# noise and earns nothing
+test search-margin-max {a max row adds a low model error, not a helping shift} -body {
+    format %.3f [search::margin $calibration {} noise max tt 150.0]
+} -result 4.500
+
+test search-margin-db {a dB row takes its errors as they stand} -body {
+    format %.3f [search::margin $calibration {gain 0.1} gain min tt 60.0]
+} -result 0.300
+
+test search-misses {a row just inside its margin holds, one just past misses} -body {
+    set inside [dict create tt [dict create bandwidth [expr {150.0 / 0.78 + 0.01}]]]
+    set past [dict create tt [dict create bandwidth [expr {150.0 / 0.78 - 0.01}]]]
+    list [llength [search::misses $inside $limits $calibration {}]] \
+         [lindex [search::misses $past $limits $calibration {}] 0 0]
+} -result {0 bandwidth}
+
+test search-calibration-garbled {a garbled calibration file fails} -body {
+    set text [read_file [file join $root sizer calibration.csv]]
+    search::read_calibration [write calibration.csv [regsub {62\.\d+} $text 6x.1]]
+} -returnCodes error -match glob -result {*cannot read '6x.1'*}
+
+# ----------------------------------------------------------------------------
+# Caps and grids
+# ----------------------------------------------------------------------------
+test search-cap {the evaluation past the cap fails} -body {
+    search::reset
+    set search::counts(small) [expr {$search::small_cap - 1}]
+    search::count small
+    set code [catch {search::count small} message]
+    search::reset
+    list $code $message
+} -result {1 {search: the cap of 3000 small evaluations is reached}}
+
+test search-grid {the reduced grid keeps the points about 5 mA} -body {
+    set grid [model::dc_grid 61 161]
+    set reduced [search::reduced_grid $grid]
+    list [expr {[llength $reduced] < 80}] [expr {[lrange $grid end-2 end] eq [lrange $reduced end-2 end]}] \
+        [expr {[lindex $reduced 0] >= 1e-5}]
+} -result {1 1 1}
+
+# ----------------------------------------------------------------------------
+# Model with the device tables
+# ----------------------------------------------------------------------------
+set tables [file join $root build tables]
+set loads [corners::read_fixture [file join $root benches fixture.inc]]
+set context [dict merge $loads [dict create \
+    nmos [tables::open_mos $tables tt sg13_lv_nmos] pmos [tables::open_mos $tables tt sg13_lv_pmos] \
+    rppd [tables::load_rppd [file join $tables rppd.csv]] res typ vdd 1.2]]
+set contexts [dict create tt $context]
+set hand [sizing::read [file join $root tests cases sizing_valid.sizing]]
+
+# The closed form of RF, evaluated by the nodal model, lands on its target
+test search-rf {RF from the loaded gain gives the target gain} -body {
+    set length [search::rf_length $contexts $hand 58.0]
+    set sized [dict replace $hand rf_l $length]
+    set gain [dict get [lindex [search::small $context $sized] 0] gain]
+    list [expr {abs($gain - 58.0) < 0.2}] [expr {$length < [dict get $hand rf_l]}]
+} -result {1 1}
+
+# Mcomp's capacitances set the bandwidth, and the noise is integrated to
+# it: the same stack passes noise at 200 nA with the wide Mcomp only
+test search-noise-wider {a stack that passes noise only with the wider Mcomp} -body {
+    set stack [dict replace $hand rf_l 3.0]
+    set narrow [search::set_mos $stack mcomp 10 10 0.5]
+    set wide [search::set_mos $stack mcomp 40 10 0.5]
+    set figures [dict create tt [dict create noise [dict get [lindex [search::small $context $narrow] 0] noise]]]
+    set wide_figures [dict create tt [dict create noise [dict get [lindex [search::small $context $wide] 0] noise]]]
+    list [llength [search::misses $figures $limits {} {}]] [llength [search::misses $wide_figures $limits {} {}]]
+} -result {1 0}
+
+# The kit's coefficients, and the spread of the output at rest against the
+# 1.29 mV sigma of the 30 mismatch seeds of the sign-off of the hand sizing
+test search-sigma {the predicted spread of vout at rest} -body {
+    set coefficients [search::kit_mismatch [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]]
+    set spread [search::sigmas $context $hand [model::dc_grid 61 161] $coefficients]
+    list [dict get $coefficients nmos vth] [dict get $coefficients rppd] \
+        [expr {abs([dict get $spread vout] - 1.29e-3) < 0.15 * 1.29e-3}]
+} -result {0.0039 0.015 1}
+
+test search-kit-missing {a missing kit file fails} -body {
+    search::kit_mismatch [file join $folder nokit]
+} -returnCodes error -match glob -result {*cannot read*}
+
+# ----------------------------------------------------------------------------
+# A specification that no candidate meets
+# ----------------------------------------------------------------------------
+# 5 GHz of bandwidth: the closest candidate is written with its misses
+# (bandwidth, and noise and peaking, which grow with it), and the run fails while
+# they are not on the pending list
+set impossible [write limits.toml [string map {"min    = 150" "min    = 5000"} \
+    [read_file [file join $root signoff tia.limits.toml]]]]
+
+test search-infeasible {the closest candidate and its misses, with a failing exit} -body {
+    set out [file join $folder infeasible]
+    set code [catch {exec tclsh [file join $root sizer size.tcl] --limits $impossible \
+        --pending [write pending ""] --out $out} message]
+    set text [read_file [file join $out predictions.csv]]
+    list $code [file exists [file join $out tia.sizing]] [regexp {# missed: bandwidth at \S+ by} $text] \
+        [string match "*bandwidth*not in*" $message]
+} -result {1 1 1 1}
+
+test search-infeasible-listed {a listed miss lets the run pass} -body {
+    set out [file join $folder listed]
+    set code [catch {exec tclsh [file join $root sizer size.tcl] --limits $impossible \
+        --pending [write pending "tia:spec:bandwidth  5 GHz is out of reach\ntia:spec:noise  at 5 GHz\nstretch:peaking_low  at 5 GHz\n"] --out $out} message]
+    list $code [file exists [file join $out tia.sizing]]
+} -result {0 1}
+
+cleanupTests

@@ -22,8 +22,8 @@ The cell has four ports, listed below.
 Every bias voltage is made inside the cell, so the cell holds no ideal element. The abstract view
 is committed as `lef/tia.lef`, and the sign-off compares it with the one just built. Device sizes are
 kept in `sizer/tia.sizing`, which the netlist generator and the Magic layout script both read. The
-current sizing comes from a hand calculation ("Hand sizing of the tia" in doc/); the
-sizer's search will replace it.
+committed sizing still comes from a hand calculation ("Hand sizing of the tia" in doc/). The
+sizer's search (section 3) runs in CI, and its output is not yet the committed sizing.
 
 ## 2. Device tables
 
@@ -55,12 +55,23 @@ model of the whole cell, and writes build/size/predictions.csv with the document
 two-pole form and the refined model side by side, the worst corner of each row, and the rows it
 leaves to the sign-off. The prediction check (`make check-prediction`) compares the predictions
 with the schematic at every corner, and `make calibrate` keeps each row's model error and
-schematic-to-extracted shift in `sizer/calibration.csv` for the search's margins. The search that
-picks the sizes is not built yet. The files are listed below.
+schematic-to-extracted shift in `sizer/calibration.csv` for the search's margins.
+
+`tclsh sizer/size.tcl` (`make size`) searches for the sizing of least gate and rppd area that
+meets every predicted row at every corner with its margin, and writes build/size/tia.sizing and
+build/size/predictions.csv. It steps the stack (shared lengths of Mn1 and Mp1 and of Mn2 and Mp2,
+widths, the Mp1 to Mn1 ratio), takes RF from the gain row in closed form, and sizes Mcomp for
+each stack by a scan and a bisection of its finger count at five lengths before the
+small-signal rows are judged. Each margin is three sigma of the row's mismatch spread (from
+the kit's mismatch coefficients through the model's sensitivities), plus the model error and the
+extraction shift of `sizer/calibration.csv` where they hurt the row. A pulse proxy row holds
+Mcomp's Cgs at 5 mA plus the capacitance at `out`, over the supply current at rest, to 600 fF/mA.
+The files are listed below.
 
 | file | contents |
 |------|----------|
-| sizer/size.tcl | command line and predictions file |
+| sizer/size.tcl | command line, predictions file and sizing file |
+| sizer/search.tcl | the search, its margins, caps and mismatch sensitivities |
 | sizer/model.tcl | the cell's devices, DC solves, nodal model, noise and the two-pole form |
 | sizer/solve.tcl | linear, complex and Newton DC solves over table devices |
 | sizer/equations.tcl | equations (1) to (9) of the document |
@@ -81,12 +92,12 @@ Two commands do all set-up and work on a fresh machine, from the project's root.
 
 | command     | what it does |
 |-------------|--------------|
-| `make`      | device tables, predictions, netlist, layout and the whole sign-off (`signoff run signoff/tia.toml`) |
+| `make`      | device tables, the search, predictions of the committed sizing, netlist, layout and the whole sign-off (`signoff run signoff/tia.toml`) |
 | `make test` | unit tests, own checks and `make`; prints `signoff/pending` and ends with `N passed, N failed` |
 
-Further targets are `tables`, `evaluate`, `netlist`, `layout`, `signoff`, `check-guard` (the guard-ring
+Further targets are `tables`, `size`, `evaluate`, `netlist`, `layout`, `signoff`, `check-guard` (the guard-ring
 check), `check-prediction` (the sizer against the schematic), `calibrate` (renews
-`sizer/calibration.csv` after a whole sign-off) and `oppoint` (the operating point of the hand
+`sizer/calibration.csv` after a whole sign-off) and `oppoint` (the operating point of the committed
 sizing against the tables). `make tables` starts
 `JOBS` ngspice runs at once, by default as many as the machine has cores.
 CI runs `bash .ci/run`, which installs what the machine lacks and calls `make test`.

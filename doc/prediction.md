@@ -5,7 +5,7 @@
 The sizer predicts every figure of the tia at every corner from the device tables, the locked
 limits file and the stated loads of `benches/fixture.inc`. `tclsh sizer/size.tcl --evaluate
 SIZING` writes the predictions to build/size/predictions.csv, and `make evaluate` does so for
-the committed sizing. Each figure is given in three forms, listed in the following table.
+the committed sizing in build/evaluate. Each figure is given in three forms, listed in the following table.
 
 | form | what it is |
 |------|------------|
