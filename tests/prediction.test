@@ -89,6 +89,23 @@ test prediction-zero {a simulated 0 has no relative error} -body {
     prediction::error_of % 1.0 0.0
 } -returnCodes error -match glob -result {*simulated value of 0*}
 
+# A record without a document figure shows "-" in both document columns,
+# one with it shows the figure and its error
+test prediction-table-document {the document columns with and without a figure} -body {
+    set predictions [dict create]
+    set simulated [dict create tt [dict create]]
+    foreach {name predicted_figure simulated_figure unit kind tolerance} $prediction::compared {
+        dict set predictions $predicted_figure tt [dict create document 2.0 two_pole "" refined 1.0]
+        dict set simulated tt $simulated_figure 1.0
+    }
+    foreach {name predicted_figure simulated_figure unit kind} $prediction::reported {
+        dict set predictions $predicted_figure tt [dict create document "" two_pole "" refined 1.0]
+        dict set simulated tt $simulated_figure 1.0
+    }
+    set lines [split [prediction::table [prediction::compare $predictions $simulated tt] tt] \n]
+    list [lsearch -inline -glob $lines "| gain |*"] [lsearch -inline -glob $lines "| noise |*"]
+} -result {{| gain | dBohm | 1 | 1 | +0.00 dB | 1 dB | 2 | +1.00 dB | within |} {| noise | nA | 1 | 1 | +0.0 % | - | - | - | reported |}}
+
 # ----------------------------------------------------------------------------
 # Listed misses
 # ----------------------------------------------------------------------------

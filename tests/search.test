@@ -173,6 +173,22 @@ test search-kit-missing {a missing kit file fails} -body {
 } -returnCodes error -match glob -result {*cannot read*}
 
 # ----------------------------------------------------------------------------
+# Sizing file
+# ----------------------------------------------------------------------------
+# The comment lines of the written file, banner and rules included, are
+# those of the committed sizing apart from the generator line
+proc comment_lines {text} {
+    lsearch -all -inline -glob [lrange [split $text \n] 1 end] "#*"
+}
+
+test search-sizing-text {the written sizing keeps the committed header and rules} -body {
+    set path [file join $root sizer tia.sizing]
+    set committed [comment_lines [read_file $path]]
+    set written [comment_lines [search::sizing_text [sizing::read $path] "a test"]]
+    expr {$written eq $committed ? "same" : "written:\n[join $written \n]\ncommitted:\n[join $committed \n]"}
+} -result same
+
+# ----------------------------------------------------------------------------
 # A specification that no candidate meets
 # ----------------------------------------------------------------------------
 # 5 GHz of bandwidth: the closest candidate is written with its misses

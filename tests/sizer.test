@@ -502,6 +502,23 @@ test sizer-compare-missing {a figure missing from the run fails} -body {
     one_line { compare::corner_table $predictions {ac.zt_dbohm 62.11} tt }
 } -match glob -result {1 1 *no simulated ac.bw_mhz at tt*}
 
+# Every figure predicted as simulated but the supply, 1.15 mA against
+# 1.0 mA past its 10 % mark, and 1.05 mA under it
+proc supply_past {supply} {
+    set simulated [dict create ac.zt_dbohm 62.0 ac.bw_mhz 400.0 ac.peak_db 0.5 cin.cin_pf 1.7 \
+        noise.in_rms_na 120.0 dc.slope_min_ohm 14.0 dc.headroom_mv 200.0 op.idd_ma 1.0]
+    set predictions [dict create]
+    dict for {figure value} $simulated {
+        if {$figure eq "op.idd_ma"} { set value $supply }
+        dict set predictions $figure tt [dict create document "" two_pole "" refined $value]
+    }
+    lindex [compare::corner_table $predictions $simulated tt] 1
+}
+
+test sizer-compare-past {a figure past its mark is listed, one under it is not} -body {
+    list [supply_past 1.15] [supply_past 1.05]
+} -result {{{supply tt +15.0 %}} {}}
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------

@@ -78,6 +78,10 @@ class GuardRingTest(unittest.TestCase):
         self.verdict("gate_outside.gds", 1, "encloses 2 of 3 MOS gates",
                      "gate at (20.000, 5.000; 21.000, 7.000) um")
 
+    def test_larger_of_two_rings_named(self):
+        for case in ("two_rings_right.gds", "two_rings_left.gds"):
+            self.verdict(case, 1, "ring at (0.000, 0.000; 20.000, 14.000) um encloses 2 of 3 MOS gates")
+
     def test_side_without_contact_fails(self):
         self.verdict("bare_side.gds", 1, "no contact on its left side")
 

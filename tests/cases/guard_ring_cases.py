@@ -105,8 +105,8 @@ def span(low, high):
 
 
 def guard_ring(drawing, implant="pSD.drawing", activ_cuts=(), metal_cuts=(),
-               bare_sides=()):
-    outer = box(*RING_OUTER)
+               bare_sides=(), extent=RING_OUTER):
+    outer = box(*extent)
     inner = outer.enlarged(-round(RING_WIDTH / DBU), -round(RING_WIDTH / DBU))
     frame = db.Region(outer) - db.Region(inner)
 
@@ -123,6 +123,12 @@ def guard_ring(drawing, implant="pSD.drawing", activ_cuts=(), metal_cuts=(),
 def probe_gate(drawing, x):
     drawing.put(drawing.top, "Activ.drawing",   box(x, 5.0, x + 1.0, 7.0))
     drawing.put(drawing.top, "GatPoly.drawing", box(x, 4.6, x + 1.0, 7.4))
+
+
+def side_ring(drawing, left):
+    # A small closed ring around one probe gate, beside the main ring
+    guard_ring(drawing, extent=(left, 3.0, left + 6.0, 9.0))
+    probe_gate(drawing, left + 2.5)
 
 
 # ----------------------------------------------------------------------------
@@ -181,21 +187,38 @@ def bare_side(drawing):
     place_nmos(drawing)
 
 
+def two_rings_right(drawing):
+    # Two closed rings, each leaving gates outside: the main ring around the
+    # two NMOS gates and a small one around a third gate to its right
+    guard_ring(drawing)
+    place_nmos(drawing)
+    side_ring(drawing, 22.0)
+
+
+def two_rings_left(drawing):
+    # The same two rings with the small one to the left of the main ring
+    guard_ring(drawing)
+    place_nmos(drawing)
+    side_ring(drawing, -8.0)
+
+
 def no_gates(drawing):
     guard_ring(drawing)
 
 
 CASES = {
-    "closed":       closed,
-    "grid_gap":     grid_gap,
-    "metal_gap":    metal_gap,
-    "nplus_ring":   nplus_ring,
-    "nwell_ring":   nwell_ring,
-    "gate_inside":  gate_inside,
-    "gate_outside": gate_outside,
-    "poly_across":  poly_across,
-    "bare_side":    bare_side,
-    "no_gates":     no_gates,
+    "closed":          closed,
+    "grid_gap":        grid_gap,
+    "metal_gap":       metal_gap,
+    "nplus_ring":      nplus_ring,
+    "nwell_ring":      nwell_ring,
+    "gate_inside":     gate_inside,
+    "gate_outside":    gate_outside,
+    "poly_across":     poly_across,
+    "bare_side":       bare_side,
+    "two_rings_right": two_rings_right,
+    "two_rings_left":  two_rings_left,
+    "no_gates":        no_gates,
 }
 
 
