@@ -235,6 +235,32 @@ proc prediction::table {records corner} {
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
+# Printed lines other than figures, met or missed rows and the closing line
+proc prediction::complaints {printed} {
+    set pair {[a-z0-9_]+=[-+0-9.eE]+}
+    set figure "^\[a-z0-9_\]+ \[a-z0-9_\]+( \[a-z0-9_\]+=\[^\\s:\]+)*: ${pair}(, ${pair})*\$"
+    set complaints {}
+    foreach line [split $printed "\n"] {
+        if {$line eq "" || [regexp $figure $line]
+                || [regexp {^row [a-z0-9_]+, (met|missed) on the schematic: } $line]
+                || [string match "Not a sign-off. *" $line]} {
+            continue
+        }
+        lappend complaints $line
+    }
+    return $complaints
+}
+
+# A run is measured when it exits 0, or exits 1 with missed rows as its
+# only complaints; anything else gives the reason
+proc prediction::unmeasured {printed status} {
+    set complaints [complaints $printed]
+    if {[llength $complaints] > 0} { return [lindex $complaints 0] }
+    if {$status == 0} { return "" }
+    if {$status == 1 && [regexp -line {^row [a-z0-9_]+, missed on the schematic: } $printed]} { return "" }
+    return "exit status $status"
+}
+
 # One `signoff sim` a corner, each in its own folder, all at once; its
 # printed lines are kept beside the folder, which the command empties
 proc prediction::simulate {root folder corners} {
@@ -253,9 +279,13 @@ proc prediction::simulate {root folder corners} {
         set handle [open [file join $folder $corner.txt] w]
         puts -nonewline $handle $printed
         close $handle
-        if {[catch {close $pipe} message]} {
-            lappend failed "$corner ([lindex [split [string trim $printed] \n] end])"
+        set status 0
+        if {[catch {close $pipe} message options]} {
+            lassign [dict get $options -errorcode] kind - code
+            set status [expr {$kind eq "CHILDSTATUS" ? $code : $kind}]
         }
+        set reason [unmeasured $printed $status]
+        if {$reason ne ""} { lappend failed "$corner ($reason)" }
     }
     if {[llength $failed] > 0} {
         error "prediction: signoff sim failed at [join $failed {, }]"

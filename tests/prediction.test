@@ -189,6 +189,65 @@ test prediction-printed-garbled {a garbled printed figure fails} -body {
 } -returnCodes error -match glob -result {*cannot read 'cin_pf=1.7x77'*}
 
 # ----------------------------------------------------------------------------
+# Runs that miss a row
+# ----------------------------------------------------------------------------
+# Output and values file of `signoff sim` on the search's second sizing at
+# ff_rwcs with the dc bench at ngspice's default tolerances, where the
+# overload row missed, and of RF halved at ss_rbcs, where a measure failed
+set cases [file join $root tests cases]
+proc case_text {name} {
+    global cases
+    set handle [open [file join $cases $name] r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc every_figure {corner value} {
+    set predictions [dict create]
+    foreach {name predicted_figure simulated_figure unit kind tolerance} $prediction::compared {
+        dict set predictions $predicted_figure $corner [dict create document "" two_pole "" refined $value]
+    }
+    foreach {name predicted_figure simulated_figure unit kind} $prediction::reported {
+        dict set predictions $predicted_figure $corner [dict create document "" two_pole "" refined $value]
+    }
+    return $predictions
+}
+
+test prediction-run-missed {a run whose only complaint is a missed row gives the comparison} -body {
+    set printed [case_text sim_missed_row.txt]
+    set simulated [dict create ff_rwcs [prediction::simulated [file join $cases sim_missed_row_values.csv] \
+        [file join $cases sim_missed_row.txt] ff_rwcs]]
+    set records [prediction::compare [every_figure ff_rwcs 10.0] $simulated ff_rwcs]
+    foreach record $records {
+        if {[dict get $record figure] eq "overload"} { set overload $record }
+    }
+    list [prediction::unmeasured $printed 1] [llength $records] \
+        [dict get $overload simulated] [dict get $overload verdict]
+} -result {{} 10 9.06533 reported}
+
+test prediction-run-status {a missed row with another exit status, or exit 1 with no missed row, fails} -body {
+    set printed [case_text sim_missed_row.txt]
+    set met [string map {"missed on the schematic" "met on the schematic"} $printed]
+    list [prediction::unmeasured $printed 0] [prediction::unmeasured $printed 2] [prediction::unmeasured $met 1]
+} -result {{} {exit status 2} {exit status 1}}
+
+test prediction-run-error {a run with an error line fails, whatever its exit} -body {
+    set printed [case_text sim_error_line.txt]
+    list [prediction::unmeasured $printed 1] [prediction::unmeasured $printed 0]
+} -match glob -result {{ac ss_rbcs iph=5m: the measure f_3db found nothing*} {ac ss_rbcs iph=5m: the measure f_3db found nothing*}}
+
+test prediction-run-unread {an unread line fails} -body {
+    prediction::unmeasured "[case_text sim_missed_row.txt]dc ff_rwcs: slope_min_ohm=9.07 ohm\n" 1
+} -result {dc ff_rwcs: slope_min_ohm=9.07 ohm}
+
+test prediction-run-missing {a run whose values file lacks a figure fails} -body {
+    set simulated [dict create ff_rwcs [prediction::simulated [file join $cases sim_missing_figure_values.csv] \
+        [file join $cases sim_missed_row.txt] ff_rwcs]]
+    prediction::compare [every_figure ff_rwcs 10.0] $simulated ff_rwcs
+} -returnCodes error -result {prediction: no simulated overload at ff_rwcs}
+
+# ----------------------------------------------------------------------------
 # Missing corner or figure
 # ----------------------------------------------------------------------------
 test prediction-corner-missing {a corner with no simulation fails} -body {
