@@ -70,3 +70,15 @@ proc bench::run {deck cell folder} {
     }
     return $figures
 }
+
+# ----------------------------------------------------------------------------
+# Deck on a cell netlist at one corner
+# ----------------------------------------------------------------------------
+# As signoff assembles a schematic run: title, the corner's MOS and rppd
+# models, supply parameter and further lines, cell file, then the body.
+proc bench::corner_run {deck netlist folder mos res {lines ""}} {
+    set body [split [inline $deck] "\n"]
+    set text "[lindex $body 0]\n.lib cornerMOSlv.lib mos_$mos\n.lib cornerRES.lib res_$res\n.temp 27\n"
+    append text ".param vdd=1.2\n$lines.include $netlist\n[join [lrange $body 1 end] "\n"]"
+    simulate $text $folder
+}

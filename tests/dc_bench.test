@@ -65,6 +65,26 @@ test dc-headroom-2 {headroom to vss at the 5 mA point} -body {
 } -result 1
 
 # ----------------------------------------------------------------------------
+# Least slope against the small-signal transfer
+# ----------------------------------------------------------------------------
+# The search's second sizing at ff_rwcs, where the default tolerances left
+# the point at 4.625 mA 0.34 mV off its neighbours and the least slope at
+# 9.07 ohm; tf at the least slope's photocurrent must agree within 2 %.
+test dc-slope-tf {the least slope against tf v(out) Iph on a sizing of the search} -body {
+    set netlist [file join $folder second.spice]
+    exec tclsh [file join $bench::root netlist tia.tcl] \
+        [file join $bench::root tests cases sizing_second_search.sizing] $netlist
+    set dc [bench::corner_run benches/dc.sp $netlist [file join $folder second_dc] ff wcs]
+    set at [dict get $dc slope_at_ma]
+    set tf [bench::corner_run tests/cases/tf_out.sp $netlist [file join $folder second_tf] ff wcs \
+        ".param iph=${at}m\n"]
+    set off [expr {100.0 * ([dict get $dc slope_min_ohm] / [dict get $tf tf_ohm] - 1.0)}]
+    puts [format "      dc-slope-tf: least slope %.4f ohm at %g mA, tf %.4f ohm, %+.2f %%" \
+        [dict get $dc slope_min_ohm] $at [dict get $tf tf_ohm] $off]
+    expr {abs($off) <= 2.0}
+} -result 1
+
+# ----------------------------------------------------------------------------
 # Broken input
 # ----------------------------------------------------------------------------
 test dc-broken-1 {a netlist without the cell fails} -body {

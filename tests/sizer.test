@@ -276,10 +276,7 @@ test sizer-follower-op {Mcomp as a follower from 1.0 V into 4 mA within 1 mV of 
 test sizer-cell-op {the quiescent point of the hand sizing against the op bench} -body {
     set netlist [file join $folder cell.spice]
     exec tclsh [file join $root netlist tia.tcl] [file join $root tests cases sizing_valid.sizing] $netlist
-    set lines [split [bench::inline benches/op.sp] "\n"]
-    set text "[lindex $lines 0]\n.lib cornerMOSlv.lib mos_tt\n.lib cornerRES.lib res_typ\n.temp 27\n"
-    append text ".param vdd=1.2\n.include $netlist\n[join [lrange $lines 1 end] "\n"]"
-    set run [bench::simulate $text [file join $folder cell_op]]
+    set run [bench::corner_run benches/op.sp $netlist [file join $folder cell_op] tt typ]
     set context [dict create nmos $nmos pmos [tables::open_mos $tables_folder tt sg13_lv_pmos] \
         rppd [tables::load_rppd [file join $tables_folder rppd.csv]] res typ vdd 1.2 \
         c_pd 1e-12 c_esd 0.26e-12 c_pad 0.15e-12 c_load 1e-13]
