@@ -10,8 +10,9 @@ wrong. Figures said to come from the latest sign-off are the worst over the five
 ``signoff run signoff/tia.toml`` on the extracted layout with the supply straps dropped straight
 onto the vss track and the n-well tap strap. The following table gives one row for each entry of
 the design review of the plan (DR-1 to DR-9 and the lock repair after the first cell), one for
-each entry of its review of the sizer plan (SR-1 to SR-5), and one for each case of the second
-review of the plan (section 2).
+each entry of its review of the sizer plan (SR-1 to SR-5), one for each entry of the review of
+the sizer's first search (TR-1 to TR-11, section 3), and one for each case of the second review of
+the plan (section 2).
 
 .. list-table::
    :header-rows: 1
@@ -154,6 +155,83 @@ review of the plan (section 2).
        sizing", sections 6 and 7). On the hand sizing the model error is within 3.5 %, while the
        extraction shift is -18.5 to -21 % on bandwidth and -14.5 to -15.9 % on noise. The
        search that adds these to its margins stands in ``signoff/pending`` (row ``sizer``).
+   * - TR-1. The search's axes exclude the region that meets the pulse rows.
+     - high
+     - RF is tried at 1, 1.5, 2 and 2.5 times its least length, the cascodes get a width ratio of
+       their own, and the level of ``vbn`` becomes a variable.
+     - Open until the search is rebuilt on these axes. The search still pins RF at the gain row,
+       ties the cascodes to the input widths and keeps the hand sizing's bias branch, as the
+       pending row ``sizer`` states.
+   * - TR-2. The pulse proxy does not separate passing from failing sizings.
+     - high
+     - The proxy becomes the stack's small-signal gain at the 5 mA point, calibrated at three or
+       more stated sizings, and the pulse bench runs on the schematic of each winner at ss_rbcs,
+       ss_rwcs and ff_rwcs.
+     - Open until the search is rebuilt. The search still holds the capacitance proxy of
+       600 fF/mA, which passed the first sizing at 588 fF/mA with a 1.02 % lift.
+   * - TR-3. The least slope carries the convergence error of one point.
+     - high
+     - The dc, dc10 and dr benches solve every grid point to reltol = 1e-6 and vntol = 1 nV.
+     - Covered. ``tests/dc_bench.test`` (dc-slope-tf) holds the dc bench's least slope against
+       ``tf v(out) Iph`` at the same photocurrent within 2 % on the search's second sizing at
+       ff_rwcs: 14.834 against 14.833 ohm at 5 mA. The same deck at the default tolerances gave
+       9.065 ohm at 4.625 mA, where ``tf`` gives 15.876 ohm (-42.9 %). Section 3 gives the least
+       slope of the committed sizing before and after the change.
+   * - TR-4. Gate area does not predict the cell's area.
+     - medium
+     - The objective becomes the cell area predicted from the layout script's footprints, fitted
+       to the sign-off's area of two sizings and tested on a third.
+     - Open until the search is rebuilt. The search still minimises gate and rppd area.
+   * - TR-5. The RF and Mcomp faults patch one sizing's values.
+     - high
+     - ``tests/faults/rf_halved.patch`` and ``tests/faults/mcomp_tenth.patch`` patch the sizing
+       reader ``netlist/sizing.tcl``, which halves RF's length or divides Mcomp's finger count by
+       ten (keeping its finger width) after reading, for the netlist and the layout alike.
+     - Covered. The fault run of ``signoff run signoff/tia.toml`` catches both on the committed
+       sizing in CI, and caught both once outside CI on the search's first sizing (section 3).
+   * - TR-6. The prediction check stops on a sizing that misses a row on the schematic.
+     - medium
+     - ``checks/prediction.tcl`` takes the figures of a run that exits 1 when its only complaints
+       are missed rows and every expected figure is in its values file. Any other exit status,
+       any other printed complaint (a failed measure, a row not measured, an unread line) and a
+       missing figure fail the check.
+     - Covered. ``tests/prediction.test`` holds the printed lines and values file of the second
+       sizing's run at ff_rwcs (overload missed at 9.065 ohm) as a run that gives the comparison,
+       the same values without the overload figure as a failure, and a run of RF halved whose
+       5 mA AC measure found nothing as a failure. Section 3 gives the run of ``make calibrate``
+       on the second sizing.
+   * - TR-7. A long RF leaves the RF-halved fault uncaught.
+     - medium
+     - The sizer prints the predicted gain with RF halved, and where it still meets the row the
+       fault stands in ``signoff/pending`` as a listed miss with that figure. RF is never
+       shortened to keep the fault caught.
+     - Open until the search prints the gain with RF halved. The fault is caught on the committed
+       sizing (RF 5.2 um) and on the search's first sizing (RF 4.12 um). On its second sizing
+       (RF 5.71 um) RF halved still gave at least 57.48 dBohm after extraction, and the fault was
+       not caught (section 3.2).
+   * - TR-8. The pulse margin had no measured source.
+     - medium
+     - ``make calibrate`` writes each pulse row's shift from the verification's schematic figures
+       and the sign-off's extracted ones at the same corner and amplitude.
+     - Open until the search's pulse verification exists. ``sizer/calibration.csv`` holds no
+       pulse row.
+   * - TR-9. Each calibration round moved the sizing, and the loop had no end.
+     - medium
+     - Every error and shift of the calibration file is the worst over every sizing signed off so
+       far, and the loop of sizing, sign-off and calibration stops after at most three rounds.
+     - Open until the search is rebuilt. ``make calibrate`` still writes the errors and shifts of
+       the last sign-off alone.
+   * - TR-10. A verification miss did not change what the search looked for.
+     - medium
+     - A miss raises the proxy's least value at that corner above the missed candidate's proxy.
+     - Open until the search's pulse verification exists.
+   * - TR-11. The larger search space did not fit the caps.
+     - high
+     - Each combination is judged first on the small-signal rows, the supply and the proxy, and
+       only passing ones get the Mcomp scan in order of predicted area. The caps count over the
+       whole run, and a cap that is reached writes the closest candidate.
+     - Open until the search is rebuilt. The caps still count per round, and reaching one ends
+       the run with an error.
    * - Output during the light pulse (section 2.1). No row judged ``out`` while the light is on,
        and the return from 5 mA was never run.
      - high
@@ -278,3 +356,77 @@ ss_rwcs the load lowers the bandwidth from 362.6 to 345.2 MHz and raises the low
 from 0.48 to 0.72 dB (``signoff sim signoff/tia.toml ac --schematic --corner ss_rwcs``, with
 ``--at c_load=0`` for the bare output). The sizer's Cout will include C_LOAD, and the datasheet
 will state it. Both stand in ``signoff/pending``.
+
+3. Review of the sizer's first search
+-------------------------------------
+
+The review of the search's first sizings (TR-1 to TR-11) was answered in two parts. The repairs
+of TR-3, TR-5 and TR-6 below are built, and the rest wait for the rebuilt search. Two sizings of
+the search are named here. The first is the output of ``make size`` with the committed
+calibration (stack 90/0.25 um, cascodes 90/0.13 um, RF 1 x 4.12 um, Mcomp 300/0.13 um in 30
+fingers). The second is the output of ``make size`` after ``make calibrate`` on the first, with
+RF 5.71 um long and the rest unchanged; it is kept as ``tests/cases/sizing_second_search.sizing``.
+Both were made again in a scratch clone with the sizer as it stands, and gave the figures of the
+review (first sizing: least slope 9.875 ohm at ss_rbcs and a 1.22 % lift after extraction).
+
+3.1 Least slope to the circuit's precision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The dc, dc10 and dr benches now solve each grid point to reltol = 1e-6 and vntol = 1 nV. The
+following table gives the least slope of the committed sizing before and after the change. The
+schematic figures come from ``signoff sim signoff/tia.toml dc --schematic --corner NAME`` (before,
+in the prediction check of a CI run), the extracted ones from two whole sign-offs.
+
+========= ================= ================= ================= =================
+corner    schematic before  schematic after   extracted before  extracted after
+========= ================= ================= ================= =================
+tt        15.2059 ohm       15.2059 ohm       14.8366 ohm       14.8366 ohm
+ss_rwcs   13.5337 ohm       13.5337 ohm       13.1403 ohm       13.1403 ohm
+ss_rbcs   12.7203 ohm       12.7203 ohm       12.2922 ohm       12.2922 ohm
+ff_rwcs   16.5430 ohm       16.5430 ohm       16.1262 ohm       16.1261 ohm
+ff_rbcs   16.2780 ohm       16.2780 ohm       15.8368 ohm       15.8367 ohm
+========= ================= ================= ================= =================
+
+On this sizing every point had already converged, so the figures agree to the fifth digit and
+the committed calibration holds. The second sizing of the search is where the default
+tolerances strayed. Its dc bench at ff_rwcs gave 9.065 ohm at 4.625 mA before the change and
+14.834 ohm at 5 mA after it, and ``tf v(out) Iph`` gives 15.876 ohm at 4.625 mA and 14.833 ohm
+at 5 mA. The other four corners gave the same figure either way (11.235 to 14.862 ohm).
+
+3.2 Faults on every sizing
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The faults RF halved and Mcomp at one tenth now patch the sizing reader. The following table
+gives the result of the fault run of ``signoff run signoff/tia.toml`` on three sizings, the
+committed one in CI and the two of the search in scratch clones with the sizing copied over
+``sizer/tia.sizing``.
+
+=================== ================ ================ ===========================
+fault               committed sizing first sizing     second sizing
+=================== ================ ================ ===========================
+rf_halved           caught           caught           not caught, 57.48 dBohm
+mcomp_tenth         caught           not judged       caught
+mn1_drain_open      caught           caught           caught
+guard_ring_removed  caught           caught           caught
+cpad_dropped        caught           caught           caught
+=================== ================ ================ ===========================
+
+Every patch applied to every sizing. On the first sizing the overload row already fails without
+the fault (9.875 ohm at ss_rbcs after extraction), so the sign-off could not judge mcomp_tenth
+there. On the second sizing, with RF 5.71 um long, RF halved still met the gain row at every
+corner (57.48 dBohm at worst after extraction), which is the case of TR-7. A run of ``signoff run
+signoff/tia.toml --only faults`` on the first sizing without a whole sign-off before it ran the
+clean specification in one process and stopped at its 60-minute time-out, so both results come
+from whole sign-offs.
+
+3.3 Prediction check on a sizing that misses a row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the dc bench at its former tolerances, the second sizing's schematic missed the overload
+row at ff_rwcs (9.065 ohm), and ``signoff sim`` exited 1. The changed check took the figures of
+that run and passed, reporting 14.82 ohm predicted against 9.065 ohm simulated. With the
+changed benches, ``make calibrate`` on the second sizing ran to its end after a whole sign-off
+and wrote 35 rows. Its largest extraction shifts were -20.2 % of bandwidth at ff_rbcs, -14.1 %
+of noise at ss_rbcs and -8.3 % of least slope at ss_rbcs, against -21.0 %, -15.9 % and -3.4 %
+on the hand sizing.
+

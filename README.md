@@ -107,6 +107,8 @@ CI runs `bash .ci/run`, which installs what the machine lacks and calls `make te
 The sign-off is the `signoff` command, a required tool. It judges the cell against the locked
 specification `signoff/tia.limits.toml` at five corners after Magic RC extraction, and checks DRC,
 LVS, extraction, the LEF and the planted faults. Only a last line of `SIGNOFF PASS` is signed off.
+The faults "RF halved" and "Mcomp at one tenth" patch the sizing reader `netlist/sizing.tcl`,
+which the netlist generator and the layout script share, so they hold for every sizing.
 Every figure not yet met and every part not yet built stands in `signoff/pending` with its reason.
 
 ## 6. Tools

@@ -182,7 +182,16 @@ Noise, least slope, headroom, supply and peaking are reported without a toleranc
 and its error go to build/check/prediction.csv. A miss is keyed by figure, corner and the sign of
 the prediction, for example `prediction:bandwidth:ss_rbcs:high`, and must stand in
 `signoff/pending` under that key. The check fails on a miss that is not listed, on a listed key
-that does not miss, and on any corner or figure that a run did not give. `make test` runs it,
+that does not miss, and on any corner or figure that a run did not give.
+
+`signoff sim` exits 1 when a figure misses its row on the schematic, which is still a
+measurement. The check takes the figures of such a run when every line that it printed is a
+figure, a met or missed row or its closing line, and the values file holds every expected
+figure. Any other exit status, any other printed line (a measure that found nothing, a row not
+measured, a line that cannot be read) and a missing figure fail the check. On the search's second
+sizing, whose dc bench at ngspice's default tolerances missed the overload row at ff_rwcs with
+9.065 ohm, the check passed with that figure reported against 14.82 ohm predicted (`make
+check-prediction` in a scratch clone with the older dc bench). `make test` runs it,
 and the planted fault "C_PAD dropped from the sizer's Cin" must make it print
 `prediction:cin_fixture:tt:low, not in signoff/pending`.
 
