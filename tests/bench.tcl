@@ -74,8 +74,9 @@ proc bench::run {deck cell folder} {
 # ----------------------------------------------------------------------------
 # Deck on a cell netlist at one corner
 # ----------------------------------------------------------------------------
-# As signoff assembles a schematic run: title, the corner's MOS and rppd
-# models, supply parameter and further lines, cell file, then the body.
+# In the order of a schematic run of signoff, which also loads the kit's
+# other corner libraries: title, the corner's MOS and rppd models, supply
+# parameter and further lines, cell file, then the body.
 proc bench::corner_run {deck netlist folder mos res {lines ""}} {
     set body [split [inline $deck] "\n"]
     set text "[lindex $body 0]\n.lib cornerMOSlv.lib mos_$mos\n.lib cornerRES.lib res_$res\n.temp 27\n"
