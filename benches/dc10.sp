@@ -4,11 +4,6 @@ dc10 bench of the tia: least slope and headroom from 5 mA to 10 mA
 * ============================================================================
 .include benches/fixture.inc
 
-* Every grid point is solved to reltol 1e-6 and vntol 1 nV. At the default
-* reltol a point can stop about 1 mV from its solution, while a 50 uA central
-* difference at 12 ohm spans only 0.6 mV.
-.options reltol=1e-6 vntol=1n
-
 Vdd   vdd 0 {vdd}
 Xdut  in out vdd 0 tia
 Iph   in 0 DC 1u

@@ -3,6 +3,11 @@
 * ============================================================================
 * The deck that includes this defines the vector current, whose first and
 * last points only serve the central differences of their neighbours.
+
+* Every grid point is solved to reltol 1e-6 and vntol 1 nV. At the default
+* reltol a point can stop about 1 mV from its solution, while a 50 uA central
+* difference at 12 ohm spans only 0.6 mV.
+.options reltol=1e-6 vntol=1n
 .control
 let count = length(current)
 let output = vector(count)

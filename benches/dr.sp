@@ -4,11 +4,6 @@ dr bench of the tia: dynamic range over the noise current
 * ============================================================================
 .include benches/fixture.inc
 
-* Every grid point is solved to reltol 1e-6 and vntol 1 nV. At the default
-* reltol a point can stop about 1 mV from its solution, while a 50 uA central
-* difference at 12 ohm spans only 0.6 mV.
-.options reltol=1e-6 vntol=1n
-
 Vdd   vdd 0 {vdd}
 Xdut  in out vdd 0 tia
 Iph   in 0 DC 1u AC 1
