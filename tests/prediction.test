@@ -91,15 +91,26 @@ test prediction-zero {a simulated 0 has no relative error} -body {
 
 # A record without a document figure shows "-" in both document columns,
 # one with it shows the figure and its error
-test prediction-table-document {the document columns with and without a figure} -body {
+# Every figure predicted at one value, with the document's figure given to
+# the compared figures only
+proc every_figure {corner value {document ""}} {
     set predictions [dict create]
+    foreach {name predicted_figure simulated_figure unit kind tolerance} $prediction::compared {
+        dict set predictions $predicted_figure $corner [dict create document $document two_pole "" refined $value]
+    }
+    foreach {name predicted_figure simulated_figure unit kind} $prediction::reported {
+        dict set predictions $predicted_figure $corner [dict create document "" two_pole "" refined $value]
+    }
+    return $predictions
+}
+
+test prediction-table-document {the document columns with and without a figure} -body {
+    set predictions [every_figure tt 1.0 2.0]
     set simulated [dict create tt [dict create]]
     foreach {name predicted_figure simulated_figure unit kind tolerance} $prediction::compared {
-        dict set predictions $predicted_figure tt [dict create document 2.0 two_pole "" refined 1.0]
         dict set simulated tt $simulated_figure 1.0
     }
     foreach {name predicted_figure simulated_figure unit kind} $prediction::reported {
-        dict set predictions $predicted_figure tt [dict create document "" two_pole "" refined 1.0]
         dict set simulated tt $simulated_figure 1.0
     }
     set lines [split [prediction::table [prediction::compare $predictions $simulated tt] tt] \n]
@@ -201,17 +212,6 @@ proc case_text {name} {
     set text [read $handle]
     close $handle
     return $text
-}
-
-proc every_figure {corner value} {
-    set predictions [dict create]
-    foreach {name predicted_figure simulated_figure unit kind tolerance} $prediction::compared {
-        dict set predictions $predicted_figure $corner [dict create document "" two_pole "" refined $value]
-    }
-    foreach {name predicted_figure simulated_figure unit kind} $prediction::reported {
-        dict set predictions $predicted_figure $corner [dict create document "" two_pole "" refined $value]
-    }
-    return $predictions
 }
 
 test prediction-run-missed {a run whose only complaint is a missed row gives the comparison} -body {
