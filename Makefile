@@ -19,7 +19,7 @@ LEF     := build/layout/tia.lef
 
 .PHONY: all tables size evaluate netlist layout signoff test check-guard check-prediction calibrate oppoint clean
 
-all: tables size evaluate netlist layout signoff
+all: tables size netlist layout signoff
 
 # ----------------------------------------------------------------------------
 # Device tables
@@ -34,8 +34,9 @@ $(TABLES) &: tables/sweep.tcl
 # ----------------------------------------------------------------------------
 SIZED       := build/size/tia.sizing
 PREDICTIONS := build/evaluate/predictions.csv
-SIZER       := $(wildcard sizer/*.tcl) netlist/sizing.tcl signoff/tia.limits.toml \
-               benches/fixture.inc benches/dc.sp sizer/calibration.csv signoff/pending
+SIZER       := $(wildcard sizer/*.tcl) netlist/sizing.tcl netlist/tia.tcl signoff/tia.limits.toml \
+               signoff/tia.toml benches/fixture.inc benches/dc.sp benches/pulse.sp \
+               sizer/calibration.csv signoff/pending
 
 size: $(SIZED)
 
@@ -80,7 +81,8 @@ check-guard: layout
 check-prediction: $(TABLES) $(NETLIST)
 	tclsh checks/prediction.tcl $(SIZING)
 
-# Reads the values file of the last whole sign-off, which it does not run
+# Reads the values file of the last whole sign-off, which it does not run,
+# and runs the pulse bench on the schematic
 calibrate: check-prediction
 	tclsh sizer/calibrate.tcl --out sizer/calibration.csv
 

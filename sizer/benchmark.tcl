@@ -76,11 +76,11 @@ set searched [expr {([clock milliseconds] - $start) / 1000.0}]
 set handle [open [file join $folder search predictions.csv] r]
 set text [read $handle]
 close $handle
-if {![regexp -line {^# search: (\d+) rounds; small-signal evaluations (\d+).*DC transfers (\d+)} $text -> rounds small dc]} {
+if {![regexp -line {^# search: (\d+) rounds, \d+ with new sigmas; small-signal evaluations (\d+) .*DC solves (\d+) .*pulse verifications (\d+)} $text -> rounds small dc verified]} {
     puts stderr "benchmark: no count line in [file join $folder search predictions.csv]"
     exit 1
 }
 set ngspice [expr {$small * $simulated / [llength $corners]}]
-puts [format "sizer/size.tcl (search, %d rounds): %.1f s for %d small-signal evaluations and %d DC transfers" \
-    $rounds $searched $small $dc]
+puts [format "sizer/size.tcl (search, %d rounds): %.1f s for %d small-signal evaluations, %d DC solves and %d pulse verifications" \
+    $rounds $searched $small $dc $verified]
 puts [format "ngspice on as many candidates and corners: %.0f s; ratio %.0f" $ngspice [expr {$ngspice / $searched}]]

@@ -5,11 +5,30 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sizer corners.tcl]
+source [file join $root sizer verify.tcl]
+source [file join $root netlist sizing.tcl]
 
 namespace eval calibrate {
     variable rows {gain bandwidth noise overload headroom supply peaking_low}
+    # Pulse rows near their limits; ring and recovery sit orders of
+    # magnitude inside theirs, where the fifth digit of a repeated run moves
+    variable pulse_rows {pulse_dip pulse_overshoot pulse_rail pulse_lift pulse_undershoot}
     variable check_header {figure,corner,unit,simulated,refined,document,error,document_error,error_unit,tolerance,verdict}
-    variable header {row,corner,unit,refined,schematic,extracted,model_error,model_error_pct,extracted_shift,extracted_shift_pct}
+    variable header {sizing,row,corner,unit,amplitude,refined,schematic,extracted,model_error,model_error_pct,extracted_shift,extracted_shift_pct}
+    variable first_line "# Written by sizer/calibrate.tcl from the prediction check, the pulse bench on the schematic and the sign-off of each sizing; do not edit."
+}
+
+# Name of a sizing in the file: each device as w/l/nf, or w x l for rppd
+proc calibrate::label {sizing} {
+    set parts {}
+    foreach {name title} {mn1 Mn1 mp1 Mp1 mn2 Mn2 mp2 Mp2 rf RF mcomp Mcomp rbn Rbn mbn1 Mbn1 mbn2 Mbn2 mbp1 Mbp1 mbp2 Mbp2 rbp Rbp} {
+        if {[dict exists $sizing ${name}_nf]} {
+            lappend parts [format "%s %g/%g/%d" $title [dict get $sizing ${name}_w] [dict get $sizing ${name}_l] [dict get $sizing ${name}_nf]]
+        } else {
+            lappend parts [format "%s %gx%g" $title [dict get $sizing ${name}_w] [dict get $sizing ${name}_l]]
+        }
+    }
+    return [join $parts " "]
 }
 
 # ----------------------------------------------------------------------------
@@ -68,13 +87,32 @@ proc calibrate::read_signoff {path corners} {
     return $figures
 }
 
+# Extracted pulse figures of the sign-off as row, corner and amplitude
+proc calibrate::read_pulse_signoff {path rows corners} {
+    set names [lmap spec $rows { lindex $spec 0 }]
+    set figures [dict create]
+    foreach record [corners::read_values $path] {
+        lassign $record number row where value unit netlist
+        if {$row ni $names} { continue }
+        if {![regexp {^(\S+) amp=(\S+)$} $where -> corner amplitude]} {
+            error "calibrate: $path:$number: cannot read where '$where'"
+        }
+        if {$corner ni $corners} { continue }
+        if {$netlist ne "layout"} {
+            error "calibrate: $path:$number: a $netlist figure where the extracted layout was expected"
+        }
+        dict set figures $row $corner $amplitude $value
+    }
+    return $figures
+}
+
 # ----------------------------------------------------------------------------
 # Calibration
 # ----------------------------------------------------------------------------
 # Model error is refined minus schematic, the shift extracted minus
 # schematic, each in the row's unit and, outside dB rows, in percent of
 # the schematic figure
-proc calibrate::records {check signoff corners} {
+proc calibrate::records {label check signoff corners} {
     variable rows
     set records {}
     foreach row $rows {
@@ -100,18 +138,83 @@ proc calibrate::records {check signoff corners} {
                 set model_pct [format %.3f [expr {100.0 * $model / $schematic}]]
                 set shift_pct [format %.3f [expr {100.0 * $shift / $schematic}]]
             }
-            lappend records [list $row $corner $unit [format %.5g $refined] [format %.5g $schematic] \
+            lappend records [list $label $row $corner $unit "" [format %.5g $refined] [format %.5g $schematic] \
                 [format %.5g $extracted] [format %.4g $model] $model_pct [format %.4g $shift] $shift_pct]
         }
     }
     return $records
 }
 
+# Shift of each pulse row at each corner of the verification: at the
+# amplitude where the extracted figure is worst, extracted minus the
+# schematic figure there, in the row's unit
+proc calibrate::pulse_records {label schematic extracted rows} {
+    set records {}
+    dict for {corner by_amplitude} $schematic {
+        foreach spec $rows {
+            lassign $spec row figure sense limit
+            if {![dict exists $extracted $row $corner]} {
+                error "calibrate: the sign-off has no $row at $corner"
+            }
+            set worst ""
+            set at ""
+            dict for {amplitude value} [dict get $extracted $row $corner] {
+                if {$worst eq "" || ($sense eq "max" ? $value > $worst : $value < $worst)} {
+                    set worst $value
+                    set at $amplitude
+                }
+            }
+            if {![dict exists $by_amplitude $at $figure]} {
+                error "calibrate: the pulse bench has no $figure at $corner, $at"
+            }
+            set value [dict get $by_amplitude $at $figure]
+            lappend records [list $label $row $corner [expr {[string match *_mv $figure] ? "mV" : "%"}] $at "" \
+                [format %.5g $value] [format %.5g $worst] "" "" [format %.4g [expr {$worst - $value}]] ""]
+        }
+    }
+    return $records
+}
+
+# Records of the base file, with those of the sizing replaced
+proc calibrate::merge {base records label} {
+    set kept [lmap record $base { expr {[lindex $record 0] eq $label ? [continue] : $record} }]
+    return [concat $kept $records]
+}
+
+# Records of a calibration file, as lists in the order of the header
+proc calibrate::read_records {path} {
+    variable header
+    set lines [lines $path]
+    if {![string match "# Written by sizer/calibrate.tcl*" [lindex $lines 0]]} {
+        error "calibrate: $path is not a file of sizer/calibrate.tcl"
+    }
+    if {[lindex $lines 1] ne $header} {
+        error "calibrate: $path:2: header is not '$header'"
+    }
+    set records {}
+    set number 2
+    foreach line [lrange $lines 2 end] {
+        incr number
+        set fields [split $line ,]
+        if {[llength $fields] != 12} {
+            error "calibrate: $path:$number: [llength $fields] fields where 12"
+        }
+        foreach value [lrange $fields 6 7] {
+            if {![string is double -strict $value]} {
+                error "calibrate: $path:$number: cannot read '$value'"
+            }
+        }
+        lappend records $fields
+    }
+    return $records
+}
+
 proc calibrate::write {path records} {
     variable header
+    variable first_line
     file mkdir [file dirname $path]
     set handle [open $path w]
-    puts $handle "# Written by sizer/calibrate.tcl from the prediction check and the last sign-off; do not edit."
+    puts $handle $first_line
     puts $handle $header
     foreach record $records {
         puts $handle [join $record ,]
@@ -122,31 +225,12 @@ proc calibrate::write {path records} {
 # ----------------------------------------------------------------------------
 # Agreement of two calibration files
 # ----------------------------------------------------------------------------
-# Figures of each row and corner in a calibration file
+# Figures of each sizing, row and corner in a calibration file
 proc calibrate::read_calibration {path} {
-    variable header
-    set lines [lines $path]
-    if {![string match "# Written by sizer/calibrate.tcl*" [lindex $lines 0]]} {
-        error "calibrate: $path is not a file of sizer/calibrate.tcl"
-    }
-    if {[lindex $lines 1] ne $header} {
-        error "calibrate: $path:2: header is not '$header'"
-    }
     set figures [dict create]
-    set number 2
-    foreach line [lrange $lines 2 end] {
-        incr number
-        set fields [split $line ,]
-        if {[llength $fields] != 10} {
-            error "calibrate: $path:$number: [llength $fields] fields where 10"
-        }
-        lassign $fields row corner unit refined schematic extracted
-        foreach value [list $refined $schematic $extracted] {
-            if {![string is double -strict $value]} {
-                error "calibrate: $path:$number: cannot read '$value'"
-            }
-        }
-        dict set figures "$row $corner" [list $refined $schematic $extracted]
+    foreach record [read_records $path] {
+        lassign $record label row corner unit amplitude refined schematic extracted
+        dict set figures "$label: $row $corner" [list $refined $schematic $extracted]
     }
     return $figures
 }
@@ -162,7 +246,8 @@ proc calibrate::differences {committed written {tolerance 5e-4}} {
             continue
         }
         foreach a [dict get $committed $key] b $figures name {refined schematic extracted} {
-            if {abs($a - $b) > $tolerance * max(abs($a), abs($b))} {
+            if {$a eq "" && $b eq ""} { continue }
+            if {$a eq "" || $b eq "" || abs($a - $b) > $tolerance * max(abs($a), abs($b))} {
                 lappend found "$key: $name $a committed, $b written"
             }
         }
@@ -178,12 +263,16 @@ proc calibrate::differences {committed written {tolerance 5e-4}} {
 # ----------------------------------------------------------------------------
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set options [dict create \
+        --sizing  [file join $root sizer tia.sizing] \
         --check   [file join $root build check prediction.csv] \
         --signoff [file join $root build signoff tia spec values.csv] \
         --limits  [file join $root signoff tia.limits.toml] \
+        --config  [file join $root signoff tia.toml] \
+        --base    [file join $root sizer calibration.csv] \
+        --pulse   [file join $root build calibrate pulse] \
         --out     [file join $root sizer calibration.csv]]
     if {[llength $argv] % 2 != 0} {
-        puts stderr "usage: calibrate.tcl ?--check CSV? ?--signoff CSV? ?--limits TOML? ?--out CSV? ?--compare CSV?"
+        puts stderr "usage: calibrate.tcl ?--sizing FILE? ?--check CSV? ?--signoff CSV? ?--limits TOML? ?--config TOML? ?--base CSV? ?--pulse DIR? ?--out CSV? ?--compare CSV?"
         exit 2
     }
     foreach {option value} $argv {
@@ -214,13 +303,24 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set corners [lmap corner [dict get [corners::read_limits [dict get $options --limits]] corners] {
             dict get $corner name
         }]
+        set sizing_path [dict get $options --sizing]
+        set label [calibrate::label [sizing::read $sizing_path]]
+        set base [expr {[dict get $options --base] eq "none" ? {} : [calibrate::read_records [dict get $options --base]]}]
         set check [calibrate::read_check [dict get $options --check]]
         set signoff [calibrate::read_signoff [dict get $options --signoff] $corners]
-        set records [calibrate::records $check $signoff $corners]
+        set records [calibrate::records $label $check $signoff $corners]
+
+        # pulse bench on the schematic, against the extracted figures
+        set rows [lmap row [verify::rows [dict get $options --config]] {
+            expr {[lindex $row 0] in $calibrate::pulse_rows ? $row : [continue]}}]
+        set schematic [verify::run $root $sizing_path [dict get $options --pulse]]
+        set extracted [calibrate::read_pulse_signoff [dict get $options --signoff] $rows $verify::corners]
+        lappend records {*}[calibrate::pulse_records $label $schematic $extracted $rows]
+        set all [calibrate::merge $base $records $label]
     } message]} {
         puts stderr $message
         exit 1
     }
-    calibrate::write [dict get $options --out] $records
-    puts "calibrate: [llength $records] rows and corners, [dict get $options --out]"
+    calibrate::write [dict get $options --out] $all
+    puts "calibrate: [llength $records] rows and corners of $label; [llength $all] in [dict get $options --out]"
 }

@@ -4,24 +4,34 @@
 
 namespace eval search {
     # Candidate axes
-    variable stack_lengths   {0.13 0.18 0.25}
+    variable stack_lengths   {0.18 0.25 0.35 0.5}
     variable cascode_lengths {0.13}
-    variable stack_fingers   {9 12 15 18}
-    variable ratios          {1 1.5 2}
+    variable finger_widths   {5 10}
+    variable stack_widths    {40 60 80 100 120}
+    variable p_ratios        {0.5 0.75 1}
+    variable cascode_ratios  {1 2 3}
+    variable rbn_lengths     {16 8}
+    variable rf_factors      {1 1.5 2 2.5}
     variable comp_lengths    {0.13 0.18 0.25 0.35 0.5}
-    variable comp_fingers    {5 10 20 30 40}
-    variable stack_finger    5
+    variable comp_fingers    {3 5 10 20 30 40}
     variable comp_finger     10
     variable rf_width        1.0
     variable length_step     0.01
 
-    # Count caps: small-signal evaluations (one corner each) and DC
-    # transfers (one corner each, on either grid)
-    variable small_cap 3000
-    variable dc_cap    1200
+    # Widest Mcomp of the scan, which bounds the proxy from above before
+    # the scan
+    variable reference_comp  {40 0.13}
 
-    # Corners of the DC rows during the search
-    variable dc_corners {ss_rbcs}
+    # Count caps over the whole sizer run: small-signal evaluations and
+    # supplies (one corner each), DC solves (one corner each, on any grid)
+    # and pulse verifications
+    variable small_cap  3000
+    variable dc_cap     3000
+    variable verify_cap 4
+
+    # Corners of the DC rows during the scan, and of the pulse proxy
+    variable dc_corners    {ss_rbcs}
+    variable pulse_corners {ss_rbcs ss_rwcs ff_rwcs}
 
     # Rows the search holds, with their figure key in the model's figures
     variable rows {
@@ -32,17 +42,33 @@ namespace eval search {
         headroom    headroom  min
         supply      supply    max
         peaking_low peaking   max
-        pulse_proxy proxy     max
+        pulse_proxy proxy     min
+        pulse_tau   tau       max
     }
 
-    # Pulse proxy: Mcomp's Cgs at 5 mA plus the capacitance at out, over
-    # the supply current at rest (fF/mA). On the schematic at ss_rbcs and
-    # 5 mA, eight sizings gave a lift of 0.89 % at 709 fF/mA and 1.03 to
-    # 1.04 % at 705 and 893 fF/mA; 600 leaves room for the layout.
-    variable proxy_limit 600
+    # Least pulse proxy at each pulse corner: the gain from in to out of
+    # the inverter and cascodes at the 5 mA point. Its calibration points
+    # are listed in the sizing study; a verification miss raises it above
+    # the missed candidate's figure.
+    variable proxy_start {ss_rbcs 2.0 ss_rwcs 2.0 ff_rwcs 3.0}
+    variable proxy_least
+    array set proxy_least $proxy_start
+
+    # Greatest coupling time at each pulse corner: Mcomp's gate-source
+    # capacitance over the summed transconductance of Mn1 and Mp1 at the
+    # 5 mA point, in ps. A miss of the dip or the lift lowers it below the
+    # missed candidate's figure.
+    variable tau_start {ss_rbcs 20.0 ss_rwcs 20.0 ff_rwcs 11.0}
+    variable tau_most
+    array set tau_most $tau_start
 
     variable counts
-    array set counts {small 0 dc 0}
+    array set counts {small 0 dc 0 verify 0}
+    variable counting 1
+    variable stages
+    array set stages {stacks 0 supply 0 proxy 0 scanned 0 small 0}
+    variable memo
+    array set memo {}
 }
 
 # ----------------------------------------------------------------------------
@@ -50,9 +76,9 @@ namespace eval search {
 # ----------------------------------------------------------------------------
 proc search::count {kind} {
     variable counts
-    variable small_cap
-    variable dc_cap
-    set cap [expr {$kind eq "small" ? $small_cap : $dc_cap}]
+    variable counting
+    if {!$counting} { return }
+    set cap [set search::${kind}_cap]
     if {$counts($kind) >= $cap} {
         error "search: the cap of $cap $kind evaluations is reached"
     }
@@ -61,13 +87,39 @@ proc search::count {kind} {
 
 proc search::reset {} {
     variable counts
-    array set counts {small 0 dc 0}
+    variable stages
+    variable memo
+    variable proxy_least
+    variable proxy_start
+    variable tau_most
+    variable tau_start
+    array set tau_most $tau_start
+    array set counts {small 0 dc 0 verify 0}
+    array set stages {stacks 0 supply 0 proxy 0 scanned 0 small 0}
+    array unset memo
+    array set memo {}
+    array set proxy_least $proxy_start
+}
+
+# A figure computed once for each sizing, corner and kind; only the first
+# computation counts
+proc search::memo {kind corner sizing script} {
+    variable memo
+    set key [list $kind $corner [lsort -stride 2 -index 0 $sizing]]
+    if {![info exists memo($key)]} {
+        set memo($key) [uplevel 1 $script]
+    }
+    return $memo($key)
 }
 
 # ----------------------------------------------------------------------------
 # Candidates
 # ----------------------------------------------------------------------------
 proc search::area {sizing} {
+    return [footprint::area $sizing]
+}
+
+proc search::gate_area {sizing} {
     set total 0.0
     foreach key [dict keys $sizing *_w] {
         set name [string range $key 0 end-2]
@@ -83,31 +135,41 @@ proc search::set_mos {sizing name fingers finger length} {
     return $sizing
 }
 
-# Stacks in order of their gate area: Mn1 and Mp1 share a length, as do
-# Mn2 and Mp2, and each cascode repeats the width of its input device
+# Stacks: Mn1 and Mp1 share a length, as do Mn2 and Mp2; Mp1 is a ratio of
+# Mn1, and each cascode a ratio of its input device; Rbn sets the vbn level
 proc search::stacks {base} {
     variable stack_lengths
     variable cascode_lengths
-    variable stack_fingers
-    variable ratios
-    variable stack_finger
+    variable finger_widths
+    variable stack_widths
+    variable p_ratios
+    variable cascode_ratios
+    variable rbn_lengths
     set stacks {}
     foreach l1 $stack_lengths {
         foreach l2 $cascode_lengths {
-            foreach n $stack_fingers {
-                foreach ratio $ratios {
-                    set p [expr {max(1, int(round($ratio * $n)))}]
-                    set sizing $base
-                    set sizing [set_mos $sizing mn1 $n $stack_finger $l1]
-                    set sizing [set_mos $sizing mp1 $p $stack_finger $l1]
-                    set sizing [set_mos $sizing mn2 $n $stack_finger $l2]
-                    set sizing [set_mos $sizing mp2 $p $stack_finger $l2]
-                    lappend stacks [list [area $sizing] $sizing]
+            foreach finger $finger_widths {
+                foreach width $stack_widths {
+                    set n [expr {max(1, int(round($width / double($finger))))}]
+                    foreach ratio $p_ratios {
+                        set p [expr {max(1, int(round($ratio * $n)))}]
+                        foreach cascode $cascode_ratios {
+                            foreach rbn $rbn_lengths {
+                                set sizing $base
+                                set sizing [set_mos $sizing mn1 $n $finger $l1]
+                                set sizing [set_mos $sizing mp1 $p $finger $l1]
+                                set sizing [set_mos $sizing mn2 [expr {max(1, int(round($cascode * $n)))}] $finger $l2]
+                                set sizing [set_mos $sizing mp2 [expr {max(1, int(round($cascode * $p)))}] $finger $l2]
+                                dict set sizing rbn_l $rbn
+                                lappend stacks $sizing
+                            }
+                        }
+                    }
                 }
             }
         }
     }
-    return [lmap entry [lsort -real -index 0 $stacks] { lindex $entry 1 }]
+    return $stacks
 }
 
 # ----------------------------------------------------------------------------
@@ -140,16 +202,23 @@ proc search::margin {calibration sigmas row sense corner value} {
 # when every row holds
 proc search::misses {figures limits calibration sigmas} {
     variable rows
+    variable proxy_least
+    variable tau_most
     set found {}
     foreach {row key sense} $rows {
-        if {$row eq "pulse_proxy"} {
-            variable proxy_limit
-            set limit $proxy_limit
-        } else {
+        if {$row ni {pulse_proxy pulse_tau}} {
             set limit [dict get [corners::spec $limits $row] $sense]
         }
         dict for {corner values} $figures {
             if {![dict exists $values $key]} { continue }
+            if {$row eq "pulse_proxy"} {
+                if {![info exists proxy_least($corner)]} { continue }
+                set limit $proxy_least($corner)
+            }
+            if {$row eq "pulse_tau"} {
+                if {![info exists tau_most($corner)]} { continue }
+                set limit $tau_most($corner)
+            }
             set value [dict get $values $key]
             set margin [margin $calibration $sigmas $row $sense $corner $value]
             set short [expr {$sense eq "min" ? $limit + $margin - $value : $value + $margin - $limit}]
@@ -159,7 +228,31 @@ proc search::misses {figures limits calibration sigmas} {
     return $found
 }
 
-# Calibration file as row, corner and its entries
+# Sum of the shortfalls, each over its own limit, to rank failing candidates
+proc search::shortfall {found limits} {
+    variable proxy_least
+    variable tau_most
+    set total 0.0
+    foreach miss $found {
+        lassign $miss row corner short
+        if {$row eq "pulse_proxy"} {
+            set limit $proxy_least($corner)
+        } elseif {$row eq "pulse_tau"} {
+            set limit $tau_most($corner)
+        } elseif {$row eq "solve"} {
+            return Inf
+        } else {
+            set spec [corners::spec $limits $row]
+            set limit [dict get $spec [expr {[dict exists $spec min] ? "min" : "max"}]]
+        }
+        set total [expr {$total + $short / max(abs($limit), 1e-12)}]
+    }
+    return $total
+}
+
+# Calibration file as row, corner and its entries. A file holds one record
+# for each sizing signed off, row and corner; each error and shift taken
+# is the one that hurts the row most over every sizing.
 proc search::read_calibration {path} {
     if {![file readable $path]} { error "search: cannot read $path" }
     set handle [open $path r]
@@ -169,6 +262,9 @@ proc search::read_calibration {path} {
         error "search: $path is not a file of sizer/calibrate.tcl"
     }
     set columns [split [lindex $lines 1] ,]
+    foreach column {row corner unit model_error model_error_pct extracted_shift extracted_shift_pct} {
+        if {$column ni $columns} { error "search: $path has no column $column" }
+    }
     set calibration [dict create]
     set number 2
     foreach line [lrange $lines 2 end] {
@@ -179,14 +275,41 @@ proc search::read_calibration {path} {
         }
         set entry [dict create]
         foreach column $columns value $fields {
-            if {$column ni {row corner unit} && $value ne "" && ![string is double -strict $value]} {
+            if {$column ni {sizing row corner unit amplitude} && $value ne "" && ![string is double -strict $value]} {
                 error "search: $path:$number: cannot read '$value'"
             }
             dict set entry $column $value
         }
-        dict set calibration [dict get $entry row] [dict get $entry corner] $entry
+        set row [dict get $entry row]
+        set corner [dict get $entry corner]
+        if {![dict exists $calibration $row $corner]} {
+            dict set calibration $row $corner $entry
+            continue
+        }
+        set worst [dict get $calibration $row $corner]
+        set sense [sense $row]
+        foreach {name against} {model_error 1 extracted_shift -1} {
+            foreach suffix {"" _pct} {
+                set old [dict get $worst $name$suffix]
+                set new [dict get $entry $name$suffix]
+                if {$new eq ""} { continue }
+                if {$old eq ""} { dict set worst $name$suffix $new; continue }
+                set hurt_old [expr {$sense eq "min" ? $against * $old : -$against * $old}]
+                set hurt_new [expr {$sense eq "min" ? $against * $new : -$against * $new}]
+                if {$hurt_new > $hurt_old} { dict set worst $name$suffix $new }
+            }
+        }
+        dict set calibration $row $corner $worst
     }
     return $calibration
+}
+
+# Sense of a row of the calibration file
+proc search::sense {row} {
+    if {$row in {noise supply peaking_low pulse_dip pulse_lift pulse_undershoot pulse_overshoot pulse_ring pulse_recovery}} {
+        return max
+    }
+    return min
 }
 
 # ----------------------------------------------------------------------------
@@ -224,7 +347,7 @@ proc search::supply {context sizing} {
     return [expr {[model::supply $devices [model::voltages $bias $rest]] * 1e3}]
 }
 
-# Least slope and headroom over a grid at one corner
+# Least slope, headroom and pulse proxy over a grid at one corner
 proc search::dc {context sizing grid} {
     count dc
     set devices [model::devices $context $sizing]
@@ -232,17 +355,48 @@ proc search::dc {context sizing grid} {
     set rest [model::signal $context $devices $bias 0.0]
     set states [model::transfer $context $devices $bias $rest $grid]
     set dc [model::transfer_figures $grid [lmap state $states {lindex $state 1}] [dict get $context vdd]]
+    set at [lsearch -real -sorted -bisect $grid 5.0e-3]
+    set x [lindex $states $at]
     return [dict create slope [dict get $dc slope_min] headroom [expr {[dict get $dc headroom] * 1e3}] \
-        proxy [proxy $context $devices $bias $rest [lindex $states end-1]]]
+        proxy [proxy $context $devices $bias $x] tau [tau $context $devices $bias $x]]
 }
 
-# Pulse proxy in fF/mA from the rest point and the state at 5 mA
-proc search::proxy {context devices bias rest end} {
-    set quiescent [model::voltages $bias $rest]
-    set parameters [model::small_signal $devices $quiescent]
-    set comp [model::small_signal [model::pick $devices Mcomp] [model::voltages $bias $end]]
-    set capacitance [expr {[dict get $comp Mcomp cgs] + [model::cout $parameters $context]}]
-    return [expr {$capacitance * 1e15 / ([model::supply $devices $quiescent] * 1e3)}]
+# Pulse proxy and coupling time alone, from one warm-started solve to 5 mA
+proc search::proxy_solve {context sizing} {
+    count dc
+    set devices [model::devices $context $sizing]
+    set bias [model::bias $context $devices]
+    set rest [model::signal $context $devices $bias 0.0]
+    set states [model::transfer $context $devices $bias $rest {1e-6 1e-5 1e-4 1e-3 2e-3 3e-3 4e-3 5e-3}]
+    set x [lindex $states end]
+    return [dict create proxy [proxy $context $devices $bias $x] tau [tau $context $devices $bias $x]]
+}
+
+# Pulse proxy: gain from in to out of the inverter and cascodes with RF
+# across them, at the operating point of the state x; Mcomp, whose width
+# sets how much of the current RF still carries there, and the bias nodes
+# are left out of the small-signal network
+proc search::proxy {context devices bias x} {
+    set voltages [model::voltages $bias $x]
+    set parameters [model::small_signal [model::pick $devices {Mn1 Mn2 Mp1 Mp2 RF}] $voltages]
+    set nodes {out n1 p1 in}
+    lassign [model::matrices $parameters $context $nodes] conductance
+    set a {}
+    set b {}
+    for {set i 0} {$i < 3} {incr i} {
+        lappend a [lrange [lindex $conductance $i] 0 2]
+        lappend b [expr {-[lindex $conductance $i 3]}]
+    }
+    return [expr {-[lindex [solve::linear $a $b] 0]}]
+}
+
+# Coupling time in ps: Mcomp's gate-source capacitance over the summed
+# transconductance of Mn1 and Mp1, at the operating point of the state x
+proc search::tau {context devices bias x} {
+    set parameters [model::small_signal [model::pick $devices {Mn1 Mp1 Mcomp}] [model::voltages $bias $x]]
+    set gm [expr {[dict get $parameters Mn1 gm] + [dict get $parameters Mp1 gm]}]
+    if {$gm <= 0.0} { return Inf }
+    return [expr {[dict get $parameters Mcomp cgs] / $gm * 1e12}]
 }
 
 # The dc bench's grid thinned for the search: every second decade point
@@ -256,7 +410,8 @@ proc search::reduced_grid {grid} {
         if {$iph <= 1e-3 && $k % 2 == 0} { lappend reduced $iph }
         if {$iph > 1e-3 && $k % 8 == 0} { lappend reduced $iph }
     }
-    lappend reduced {*}[lrange $grid end-2 end]
+    set at [lsearch -real -sorted -bisect $grid 5.0e-3]
+    lappend reduced {*}[lrange $grid [expr {$at - 1}] [expr {$at + 1}]]
     return [lsort -real -unique $reduced]
 }
 
@@ -273,6 +428,7 @@ proc search::rf_length {contexts sizing target} {
     set zt [expr {pow(10.0, $target / 20.0)}]
     set longest 0.0
     dict for {corner context} $contexts {
+        count small
         set devices [model::devices $context $sizing]
         set bias [model::bias $context $devices]
         set rest [model::signal $context $devices $bias 0.0]
@@ -294,16 +450,44 @@ proc search::rf_length {contexts sizing target} {
     return [expr {ceil($longest / $length_step - 1e-9) * $length_step}]
 }
 
+# Predicted gain at every corner with RF at half its length, as the RF
+# fault draws it; the least over the corners with its corner
+proc search::rf_halved {contexts sizing} {
+    set halved [dict replace $sizing rf_l [expr {[dict get $sizing rf_l] / 2.0}]]
+    set least Inf
+    set at ""
+    dict for {corner context} $contexts {
+        set gain [dict get [lindex [small $context $halved 0] 0] gain]
+        if {$gain < $least} { set least $gain; set at $corner }
+    }
+    return [list $least $at]
+}
+
 # ----------------------------------------------------------------------------
 # Compression device
 # ----------------------------------------------------------------------------
-# DC rows at the search's corners with their margins; the figures too
+# DC rows and the proxy at the search's corners with their margins; the
+# figures too
 proc search::dc_rows {contexts sizing grid limits calibration sigmas} {
     variable dc_corners
     set figures [dict create]
+
+    # the proxies at 5 mA first, which spare the transfer of a failing width
+    foreach corner $dc_corners {
+        set code [catch {memo proxy $corner $sizing { proxy_solve [dict get $contexts $corner] $sizing }} result]
+        if {$code} {
+            if {[string match "search: the cap*" $result]} { error $result }
+            return [list [list [list solve $corner Inf]] $figures]
+        }
+        dict set figures $corner $result
+    }
+    set found [misses $figures $limits $calibration $sigmas]
+    if {[llength $found] > 0} { return [list $found $figures] }
+
     foreach corner $dc_corners {
         # a transfer that does not solve rejects the candidate
-        if {[catch {dc [dict get $contexts $corner] $sizing $grid} result]} {
+        set code [catch {memo reduced $corner $sizing { dc [dict get $contexts $corner] $sizing $grid }} result]
+        if {$code} {
             if {[string match "search: the cap*" $result]} { error $result }
             return [list [list [list solve $corner Inf]] $figures]
         }
@@ -318,14 +502,15 @@ proc search::dc_rows {contexts sizing grid limits calibration sigmas} {
 # scan never skips a coarse step. Returns the passing counts of the scan
 # in order, the first refined by the bisection, or an empty list when the
 # length has no window.
-proc search::comp_window {contexts sizing length grid limits calibration sigmas {limit Inf}} {
+proc search::comp_window {contexts sizing length grid limits calibration sigmas {room Inf} {start 1}} {
     variable comp_fingers
     variable comp_finger
-    set below 0
+    set below [expr {$start - 1}]
     set passing {}
-    foreach fingers $comp_fingers {
-        if {$fingers * $comp_finger * $length > $limit} { break }
+    set coarse [lsort -integer -unique [concat $start [lmap n $comp_fingers { expr {$n > $start ? $n : [continue]} }]]]
+    foreach fingers $coarse {
         set trial [set_mos $sizing mcomp $fingers $comp_finger $length]
+        if {$room < Inf && [area $trial] >= $room} { break }
         if {[llength [lindex [dc_rows $contexts $trial $grid $limits $calibration $sigmas] 0]] == 0} {
             lappend passing $fingers
         } elseif {[llength $passing] == 0} {
@@ -347,114 +532,259 @@ proc search::comp_window {contexts sizing length grid limits calibration sigmas 
     return [lsort -integer -unique [list $high {*}$passing]]
 }
 
+# Least Mcomp finger count at one length whose pulse proxy holds at the
+# DC corners, by bisection, since the proxy grows with Mcomp's width;
+# with the coupling time there. Returns {} when the widest fails.
+proc search::proxy_floor {contexts sizing length limits calibration sigmas} {
+    variable comp_fingers
+    variable comp_finger
+    variable dc_corners
+    set low 0
+    set high [lindex $comp_fingers end]
+    set figures {}
+    while {1} {
+        set middle [expr {$figures eq "" ? $high : ($low + $high) / 2}]
+        set trial [set_mos $sizing mcomp $middle $comp_finger $length]
+        set found {}
+        set all [dict create]
+        foreach corner $dc_corners {
+            set code [catch {memo proxy $corner $trial { proxy_solve [dict get $contexts $corner] $trial }} result]
+            if {$code} {
+                if {[string match "search: the cap*" $result]} { error $result }
+                set found solve
+                break
+            }
+            dict set all $corner [dict create proxy [dict get $result proxy]]
+            dict set all_tau $corner [dict create tau [dict get $result tau]]
+        }
+        if {$found eq ""} { set found [misses $all $limits $calibration $sigmas] }
+        if {$figures eq ""} {
+            if {[llength $found] > 0} { return {} }
+            set figures $all_tau
+            continue
+        }
+        if {[llength $found] > 0} { set low $middle } else { set high $middle; set figures $all_tau }
+        if {$high - $low <= 1} { break }
+    }
+    set trial [set_mos $sizing mcomp $high $comp_finger $length]
+    foreach corner $dc_corners {
+        dict set figures $corner [dict create tau [dict get [memo proxy $corner $trial {}] tau]]
+    }
+    return [list $high [expr {[llength [misses $figures $limits $calibration $sigmas]] == 0}]]
+}
+
 # Small-signal rows of a candidate at every corner
 proc search::small_rows {contexts sizing limits calibration sigmas} {
     set figures [dict create]
     dict for {corner context} $contexts {
-        dict set figures $corner [lindex [small $context $sizing] 0]
+        dict set figures $corner [memo small $corner $sizing { lindex [small $context $sizing] 0 }]
     }
     return [list [misses $figures $limits $calibration $sigmas] $figures]
+}
+
+# Pulse proxy with the widest Mcomp at the pulse corners, the binding
+# corner first; stops at the first miss. The coupling time is left to the
+# scan, since the widest Mcomp gives its greatest figure.
+proc search::proxy_rows {contexts sizing limits calibration sigmas} {
+    variable pulse_corners
+    set figures [dict create]
+    foreach corner $pulse_corners {
+        set code [catch {memo proxy $corner $sizing { proxy_solve [dict get $contexts $corner] $sizing }} value]
+        if {$code} {
+            if {[string match "search: the cap*" $value]} { error $value }
+            return [list [list [list solve $corner Inf]] $figures]
+        }
+        dict set figures $corner [dict create proxy [dict get $value proxy]]
+        set found [misses $figures $limits $calibration $sigmas]
+        if {[llength $found] > 0} { return [list $found $figures] }
+    }
+    return [list {} $figures]
 }
 
 # ----------------------------------------------------------------------------
 # Search
 # ----------------------------------------------------------------------------
-# Every stack in order of area; for each, RF from the gain row, then at
-# each Mcomp length the least width that passes the DC rows, then wider
-# passing widths until the small-signal rows hold too. A candidate whose
-# stack and Mcomp already exceed the best area found is not evaluated.
-# Returns the passing candidates (area, sizing) in order of area, and the
-# closest failing one with its misses.
-proc search::run {contexts base grid limits calibration sigmas {log stdout}} {
+# Every combination of stack, finger width, ratios, vbn level and RF length
+# in order of its least area (Mcomp at its least). Each is judged first on
+# the supply and the pulse proxy with the reference Mcomp; passing ones get
+# the Mcomp scan at each length, and the small-signal rows on every passing
+# width in order until they hold. A combination whose least area reaches
+# the best area found ends the search. The excluded sizings (a miss on the
+# full grid or in the pulse bench) are passed over. Returns the passing
+# candidates (area, sizing) in order of area, the closest failing one with
+# its misses, and the cap that ended the search or "".
+proc search::run {contexts base grid limits calibration sigmas {excluded {}} {log stdout}} {
     variable comp_lengths
     variable comp_finger
-    variable dc_corners
+    variable comp_fingers
+    variable rf_factors
+    variable reference_comp
+    variable stages
     set dc_grid [reduced_grid $grid]
     set gain_spec [corners::spec $limits gain]
-    set passed {}
-    set best Inf
-    set closest {}
-    set closest_short Inf
-    foreach stack [stacks $base] {
-        if {[area $stack] >= $best} { break }
+    set target [dict get $gain_spec min]
+    set corner [lindex [dict keys $contexts] 0]
+    set target [expr {$target + [margin $calibration $sigmas gain min $corner $target] + 0.05}]
+    set least_comp [lindex $comp_fingers 0]
 
-        # supply at rest does not depend on RF or Mcomp beyond their leakage
-        set quiescent [dict create]
-        dict for {corner context} $contexts {
-            dict set quiescent $corner [dict create supply [supply $context $stack]]
+    set state [dict create passed {} best Inf closest {} closest_short Inf capped "" last {}]
+    set code [catch {
+        # combinations in order of their least area
+        set combinations {}
+        foreach stack [stacks $base] {
+            set least [set_mos [dict replace $stack rf_l 1.0] mcomp $least_comp $comp_finger [lindex $comp_lengths 0]]
+            lappend combinations [list [area $least] $stack]
         }
-        if {[llength [misses $quiescent $limits $calibration $sigmas]] > 0} { continue }
+        set combinations [lsort -real -index 0 $combinations]
 
-        # the pulse proxy without Mcomp's Cgs at 5 mA bounds it from below
-        set bound [dict create]
-        foreach corner $dc_corners {
-            set context [dict get $contexts $corner]
-            set devices [model::devices $context $stack]
-            set bias [model::bias $context $devices]
-            set rest [model::voltages $bias [model::signal $context $devices $bias 0.0]]
-            set parameters [model::small_signal $devices $rest]
-            dict set bound $corner proxy [expr {[model::cout $parameters $context] * 1e15
-                                                / ([model::supply $devices $rest] * 1e3)}]
-        }
-        if {[llength [misses $bound $limits $calibration $sigmas]] > 0} { continue }
+        foreach entry $combinations {
+            lassign $entry least stack
+            if {$least >= [dict get $state best]} { break }
+            incr stages(stacks)
 
-        set target [dict get $gain_spec min]
-        set target [expr {$target + [margin $calibration $sigmas gain min [lindex [dict keys $contexts] 0] $target] + 0.05}]
-        set scale 1.0
-        for {set round 0} {$round < 4} {incr round} {
-            set length [rf_length $contexts $stack $target]
-            if {$length == Inf} { break }
-            set length [expr {ceil($length * $scale / 0.01 - 1e-9) * 0.01}]
-            set sized [dict replace $stack rf_l [format %g $length] rf_w 1.0]
-            set gain_short 0.0
-            set noise_ratio 1.0
-            foreach l $comp_lengths {
-                set room [expr {$best - [area $sized]}]
-                set window [comp_window $contexts $sized $l $dc_grid $limits $calibration $sigmas $room]
-                if {[llength $window] == 0} {
-                    puts $log [format "  %s, Mcomp L %g: no window" [stack_text $stack] $l]
+            # supply at rest, which RF and Mcomp do not move
+            set quiescent [dict create]
+            dict for {name context} $contexts {
+                if {$name ne "ff_rbcs"} { continue }
+                dict set quiescent $name [dict create supply [memo supply $name $stack { supply $context $stack }]]
+            }
+            if {[llength [set found [misses $quiescent $limits $calibration $sigmas]]] > 0} {
+                state_closest state $stack $found $limits
+                continue
+            }
+            incr stages(supply)
+
+            set least_length [memo rf all $stack { rf_length $contexts $stack $target }]
+            if {$least_length == Inf} { continue }
+            foreach factor $rf_factors {
+                set length [expr {ceil($least_length * $factor / 0.01 - 1e-9) * 0.01}]
+                set sized [dict replace $stack rf_l [format %g $length] rf_w 1.0]
+                set reference [set_mos $sized mcomp [lindex $reference_comp 0] $comp_finger [lindex $reference_comp 1]]
+                dict set state last $reference
+                lassign [proxy_rows $contexts $reference $limits $calibration $sigmas] found
+                if {[llength $found] > 0} {
+                    state_closest state $reference $found $limits
                     continue
                 }
-                foreach fingers $window {
-                    set candidate [set_mos $sized mcomp $fingers $comp_finger $l]
-                    if {[area $candidate] >= $best} { break }
-                    lassign [small_rows $contexts $candidate $limits $calibration $sigmas] found figures
-                    if {[llength $found] == 0} {
-                        set best [area $candidate]
-                        lappend passed [list $best $candidate]
-                        puts $log [format "  pass %.1f um2: stack %s, RF %g um, Mcomp %d x %g um / %g um" \
-                            $best [stack_text $candidate] $length $fingers $comp_finger $l]
-                        break
-                    }
-                    set short [expr {[tcl::mathop::+ {*}[lmap miss $found {lindex $miss 2}]]}]
-                    if {$short < $closest_short} {
-                        set closest_short $short
-                        set closest [list [area $candidate] $candidate $found]
-                    }
-                    foreach miss $found {
-                        lassign $miss row corner short
-                        if {$row eq "gain"} { set gain_short [expr {max($gain_short, $short)}] }
-                        if {$row eq "noise"} {
-                            set noise [dict get $figures $corner noise]
-                            set noise_ratio [expr {max($noise_ratio, ($noise + $short) / $noise)}]
-                        }
-                    }
-                }
+                incr stages(proxy)
+                scan_comp state $contexts $sized $dc_grid $limits $calibration $sigmas $excluded $log
             }
-            if {$best < Inf || ($gain_short == 0.0 && $noise_ratio == 1.0)} { break }
-            # noise falls about as 1 / RF, since 4kT / RF is integrated to a
-            # bandwidth that also falls as 1 / RF
-            set target [expr {$target + $gain_short}]
-            set scale [expr {$scale * $noise_ratio * 1.05}]
+        }
+    } message]
+    if {$code} {
+        if {![string match "search: the cap*" $message]} { return -code error $message }
+        dict set state capped $message
+        puts $log "  $message; the search ends there"
+        if {[dict get $state closest] eq "" && [dict get $state last] ne ""} {
+            set last [dict get $state last]
+            dict set state closest [list [area $last] $last [list [list unjudged all Inf]]]
         }
     }
-    return [list [lsort -real -index 0 $passed] $closest]
+    return [list [lsort -real -index 0 [dict get $state passed]] [dict get $state closest] [dict get $state capped]]
+}
+
+# Mcomp scan of one combination: at each length the window, then the
+# small-signal rows on each passing width until they hold
+proc search::scan_comp {stateName contexts sized grid limits calibration sigmas excluded log} {
+    upvar 1 $stateName state
+    variable comp_lengths
+    variable comp_finger
+    variable stages
+    incr stages(scanned)
+    foreach l $comp_lengths {
+        # the coupling time grows with the length at equal proxy, so a
+        # length whose proxy floor fails it ends the scan
+        set floor [proxy_floor $contexts $sized $l $limits $calibration $sigmas]
+        if {$floor eq ""} { continue }
+        lassign $floor start coupled
+        if {!$coupled} { break }
+        set window [comp_window $contexts $sized $l $grid $limits $calibration $sigmas [dict get $state best] $start]
+        if {[llength $window] == 0} { continue }
+        foreach fingers $window {
+            set candidate [set_mos $sized mcomp $fingers $comp_finger $l]
+            set area [area $candidate]
+            if {$area >= [dict get $state best]} { break }
+            if {[lsort -stride 2 -index 0 $candidate] in $excluded} { continue }
+            incr stages(small)
+            lassign [small_rows $contexts $candidate $limits $calibration $sigmas] found figures
+            if {[llength $found] == 0} {
+                dict set state best $area
+                dict lappend state passed [list $area $candidate]
+                puts $log [format "  pass %.1f um2: %s" $area [candidate_text $candidate]]
+                break
+            }
+            state_closest state $candidate $found $limits
+        }
+    }
+}
+
+# Every row at every corner on the full grid: small-signal figures, the
+# DC rows and the proxies at 5 mA
+proc search::full {contexts sizing grid} {
+    set full [dict create]
+    dict for {corner context} $contexts {
+        set figures [memo small $corner $sizing { lindex [small $context $sizing] 0 }]
+        dict set full $corner [dict merge $figures [memo full $corner $sizing { dc $context $sizing $grid }]]
+    }
+    return $full
+}
+
+# A script whose evaluations count against no cap: the sigmas and the
+# gain with RF halved, which judge the winner and rank nothing
+proc search::uncounted {script} {
+    variable counting
+    set counting 0
+    set code [catch {uplevel 1 $script} result]
+    set counting 1
+    return -code $code $result
+}
+
+# After a pulse miss at a corner, the proxy's least value there rises
+# above the missed candidate's proxy, and after a dip or lift miss the
+# coupling time's greatest value falls below its figure. Returns the
+# lines that say so.
+proc search::after_miss {full missed} {
+    variable proxy_least
+    variable tau_most
+    set lines {}
+    foreach corner [lsort -unique [lmap miss $missed {lindex $miss 1}]] {
+        set rows [lmap miss $missed { expr {[lindex $miss 1] eq $corner ? [lindex $miss 0] : [continue]} }]
+        set proxy [dict get $full $corner proxy]
+        if {![info exists proxy_least($corner)] || $proxy_least($corner) <= $proxy} {
+            set proxy_least($corner) [expr {$proxy * 1.02}]
+            lappend lines [format "proxy at %s at least %.4g, above the missed %.4g" $corner $proxy_least($corner) $proxy]
+        }
+        if {[lsearch -regexp $rows {^pulse_(dip|lift)$}] >= 0} {
+            set tau [dict get $full $corner tau]
+            if {![info exists tau_most($corner)] || $tau_most($corner) >= $tau} {
+                set tau_most($corner) [expr {$tau * 0.98}]
+                lappend lines [format "coupling time at %s at most %.4g ps, below the missed %.4g ps" $corner $tau_most($corner) $tau]
+            }
+        }
+    }
+    return $lines
+}
+
+# Closest failing candidate so far
+proc search::state_closest {stateName sizing found limits} {
+    upvar 1 $stateName state
+    set short [shortfall $found $limits]
+    if {$short < [dict get $state closest_short]} {
+        dict set state closest_short $short
+        dict set state closest [list [area $sizing] $sizing $found]
+    }
 }
 
 proc search::stack_text {sizing} {
-    format "Mn1 %g/%g, Mp1 %g/%g, cascodes L %g" \
-        [dict get $sizing mn1_w] [dict get $sizing mn1_l] [dict get $sizing mp1_w] \
-        [dict get $sizing mp1_l] [dict get $sizing mn2_l]
+    format "Mn1 %g/%g, Mp1 %g/%g, Mn2 %g/%g, Mp2 %g/%g in %g um fingers, Rbn %g um" \
+        [dict get $sizing mn1_w] [dict get $sizing mn1_l] [dict get $sizing mp1_w] [dict get $sizing mp1_l] \
+        [dict get $sizing mn2_w] [dict get $sizing mn2_l] [dict get $sizing mp2_w] [dict get $sizing mp2_l] \
+        [expr {[dict get $sizing mn1_w] / [dict get $sizing mn1_nf]}] [dict get $sizing rbn_l]
+}
+
+proc search::candidate_text {sizing} {
+    format "%s, RF %g um, Mcomp %g/%g in %d" [stack_text $sizing] [dict get $sizing rf_l] \
+        [dict get $sizing mcomp_w] [dict get $sizing mcomp_l] [dict get $sizing mcomp_nf]
 }
 
 # ----------------------------------------------------------------------------

@@ -4,7 +4,7 @@
 # ============================================================================
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {tables solve model equations corners search} {
+foreach file {tables solve model equations corners footprint search verify} {
     source [file join $root sizer $file.tcl]
 }
 source [file join $root netlist sizing.tcl]
@@ -12,6 +12,7 @@ source [file join $root netlist sizing.tcl]
 set options [dict create \
     --tables   [file join $root build tables] \
     --limits   [file join $root signoff tia.limits.toml] \
+    --config   [file join $root signoff tia.toml] \
     --fixture  [file join $root benches fixture.inc] \
     --dc-bench [file join $root benches dc.sp] \
     --out      [file join $root build size] \
@@ -175,56 +176,130 @@ foreach corner [dict get $limits corners] {
 # ----------------------------------------------------------------------------
 # Search
 # ----------------------------------------------------------------------------
-# Rounds of the search, each with the sigmas of the last winner, until the
-# winner repeats. The winner is judged again on the full grid at every
-# corner; one that misses there gives way to the next passing candidate.
+# Rounds of the search: the winner is judged on the full grid at every
+# corner, its sigmas join the margins while they move the winner (three
+# rounds at most), and the pulse bench runs on its schematic. A candidate
+# that misses on the full grid or in the pulse bench is passed over, and a
+# pulse miss moves the proxy's limit at that corner past its figure.
+proc sigma_rows {spread} {
+    dict create gain [dict get $spread gain] bandwidth [dict get $spread bandwidth] \
+        noise [dict get $spread noise] overload [dict get $spread slope] \
+        headroom [dict get $spread headroom] supply [dict get $spread supply]
+}
+
+proc key {sizing} { lsort -stride 2 -index 0 $sizing }
+
 set header {}
 set missed {}
+set checks {}
+set records {}
+set verify_time 0.0
 if {$sizing_path eq ""} {
     if {[catch {
+        set pulse_rows [verify::rows [dict get $options --config]]
+        search::reset
         set sigmas [dict create]
-        set previous {}
+        set excluded {}
         set rounds 0
-        set totals [dict create small 0 dc 0]
-        while {$rounds < 4} {
+        set sigma_rounds 0
+        set previous {}
+        set winner {}
+        set capped ""
+        while {1} {
             incr rounds
-            search::reset
-            lassign [search::run $contexts [search::base] $grid $limits $calibration $sigmas] passed closest
+            lassign [search::run $contexts [search::base] $grid $limits $calibration $sigmas $excluded] passed closest capped
             set winner {}
             foreach entry $passed {
                 set candidate [lindex $entry 1]
-                set full [dict create]
-                dict for {name context} $contexts {
-                    set small_figures [lindex [search::small $context $candidate] 0]
-                    dict set full $name [dict merge $small_figures [search::dc $context $candidate $grid]]
+                # after a cap, the full grid only says what the written candidate misses
+                if {$capped eq ""} {
+                    set full [search::full $contexts $candidate $grid]
+                } else {
+                    set full [search::uncounted { search::full $contexts $candidate $grid }]
                 }
-                if {[llength [search::misses $full $limits $calibration $sigmas]] == 0} {
+                set found [search::misses $full $limits $calibration $sigmas]
+                if {[llength $found] == 0} {
                     set winner $candidate
                     break
                 }
+                lappend excluded [key $candidate]
+                lappend checks [format "full grid: %s missed %s" [search::candidate_text $candidate] \
+                    [join [lmap miss $found {format "%s at %s by %.4g" {*}$miss}] {, }]]
+                if {[search::shortfall $found $limits] < [search::shortfall [lindex $closest 2] $limits] || $closest eq ""} {
+                    set closest [list [search::area $candidate] $candidate $found]
+                }
             }
-            foreach kind {small dc} { dict incr totals $kind $search::counts($kind) }
-            if {$winner eq ""} {
-                if {$closest eq ""} { error "no candidate was evaluated; the stacks fail the supply or pulse proxy rows at rest" }
-                lassign $closest - winner missed
-                set spread [search::sigmas [dict get $contexts tt] $winner $grid $coefficients]
+            if {$capped ne "" && $winner ne ""} {
+                set closest [list [search::area $winner] $winner {{pulse_verification all 0}}]
+                set winner {}
+            }
+            if {$capped ne "" || [llength $passed] == 0} { break }
+            if {$winner eq ""} { continue }
+
+            # sigmas of the winner, while they move it
+            set spread [search::uncounted { search::sigmas [dict get $contexts tt] $winner $grid $coefficients }]
+            if {$winner ne $previous && $sigma_rounds < 3} {
+                incr sigma_rounds
+                set previous $winner
+                set sigmas [sigma_rows $spread]
+                if {[llength [search::misses $full $limits $calibration $sigmas]] > 0} { continue }
+            }
+
+            # pulse bench on the schematic
+            if {$search::counts(verify) >= $search::verify_cap} {
+                set capped "search: the cap of $search::verify_cap pulse verifications is reached"
                 break
             }
-            set spread [search::sigmas [dict get $contexts tt] $winner $grid $coefficients]
-            dict set sigmas gain      [dict get $spread gain]
-            dict set sigmas bandwidth [dict get $spread bandwidth]
-            dict set sigmas noise     [dict get $spread noise]
-            dict set sigmas overload  [dict get $spread slope]
-            dict set sigmas headroom  [dict get $spread headroom]
-            dict set sigmas supply    [dict get $spread supply]
-            if {$winner eq $previous} { break }
-            set previous $winner
+            search::count verify
+            set number $search::counts(verify)
+            set folder [file join $out verify $number]
+            file mkdir $folder
+            set candidate_path [file join $folder tia.sizing]
+            set handle [open $candidate_path w]
+            puts -nonewline $handle [search::sizing_text $winner "sizer/size.tcl, pulse verification $number"]
+            close $handle
+            set verify_start [clock milliseconds]
+            set pulse_figures [verify::run $root $candidate_path [file join $folder runs]]
+            set verify_time [expr {$verify_time + ([clock milliseconds] - $verify_start) / 1000.0}]
+            set records [verify::judge $pulse_figures $pulse_rows $calibration]
+            set pulse_missed [verify::misses $records]
+            lappend checks [format "pulse verification %d: %s: %s" $number [search::candidate_text $winner] \
+                [expr {[llength $pulse_missed] == 0 ? "every pulse row met" : [join [lmap miss $pulse_missed {
+                    format "%s %.4g at %s, %s" [lindex $miss 0] [lindex $miss 3] [lindex $miss 1] [lindex $miss 2]}] {, }]}]]
+            if {[llength $pulse_missed] == 0} { break }
+            foreach line [search::after_miss $full $pulse_missed] { lappend checks "  $line" }
+            lappend excluded [key $winner]
+            set closest [list [search::area $winner] $winner [lmap miss $pulse_missed {
+                list [lindex $miss 0] [lindex $miss 1] [lindex $miss 5]}]]
+            set winner {}
+        }
+        if {$winner eq ""} {
+            if {$closest eq ""} { error "no candidate was evaluated; every stack fails the supply or the pulse proxy" }
+            lassign $closest - winner missed
+            # every row of the written candidate, not only those of the stage that stopped it
+            set full [search::uncounted { search::full $contexts $winner $grid }]
+            set judged [search::misses $full $limits $calibration $sigmas]
+            set missed [concat $judged [lmap miss $missed {
+                expr {[lsearch -index 0 $judged [lindex $miss 0]] >= 0 && [lindex $miss 1] ne "all" ? [continue] : $miss}}]]
+            set spread [search::uncounted { search::sigmas [dict get $contexts tt] $winner $grid $coefficients }]
         }
         set sizing $winner
-        lappend header "# search: $rounds rounds; small-signal evaluations [dict get $totals small]\
-            (cap $search::small_cap a round), DC transfers [dict get $totals dc] (cap $search::dc_cap a round)"
+        lassign [search::uncounted { search::rf_halved $contexts $sizing }] halved halved_at
+        set gain_limit [dict get [corners::spec $limits gain] min]
+
+        lappend header "# search: $rounds rounds, $sigma_rounds with new sigmas; small-signal evaluations\
+            $search::counts(small) (cap $search::small_cap), DC solves $search::counts(dc) (cap $search::dc_cap),\
+            pulse verifications $search::counts(verify) (cap $search::verify_cap), over the whole run"
+        lappend header "# combinations judged: [join [lmap stage {stacks supply proxy scanned small} {
+            format "%s %d" $stage $search::stages($stage)}] {, }]"
+        if {$capped ne ""} { lappend header "# $capped; the closest candidate is written" }
         lappend header "# sigmas at tt: [join [lmap {row value} $sigmas {format "%s %.4g" $row $value}] {, }];\
             output_spread [format %.4g [dict get $spread vout]] V"
+        lappend header "# least proxy: [join [lmap corner $search::pulse_corners {format "%s %.4g" $corner $search::proxy_least($corner)}] {, }];\
+            greatest coupling time: [join [lmap corner $search::pulse_corners {format "%s %.4g ps" $corner $search::tau_most($corner)}] {, }]"
+        lappend header [format "# RF halved: least predicted gain %.2f dBohm at %s against the %g dBohm row%s" $halved $halved_at \
+            $gain_limit [expr {$halved >= $gain_limit ? ", which it still meets" : ""}]]
+        foreach line $checks { lappend header "# $line" }
         foreach miss $missed {
             lassign $miss row corner short
             lappend header [format "# missed: %s at %s by %.4g" $row $corner $short]
@@ -234,6 +309,7 @@ if {$sizing_path eq ""} {
     }
 }
 
+set searched [clock milliseconds]
 set names {}
 set evaluations [dict create]
 if {[catch {
@@ -245,7 +321,8 @@ if {[catch {
     fail $message
 }
 set load_time [expr {($loaded - $start) / 1000.0}]
-set elapsed [expr {([clock milliseconds] - $loaded) / 1000.0}]
+set elapsed [expr {([clock milliseconds] - $searched) / 1000.0}]
+set search_time [expr {($searched - $loaded) / 1000.0}]
 
 # ----------------------------------------------------------------------------
 # Report
@@ -359,7 +436,9 @@ if {$sizing_path eq ""} {
     file rename -force $sized.tmp $sized
     puts "size: [lindex $header 0]"
     puts "size: [lindex $header 1]"
-    puts [format "size: %.2f um2 of gate and rppd, %s" [search::area $sizing] $sized]
+    puts [format "size: search in %.1f s, of which %.1f s in the pulse bench" $search_time $verify_time]
+    foreach line [lrange $header 2 end] { puts "size: $line" }
+    puts [format "size: %.1f um2 predicted cell area, %s" [search::area $sizing] $sized]
 
     # a missed row must stand in the pending list, as tia:spec:ROW,
     # stretch:ROW or sizer:ROW

@@ -307,14 +307,14 @@ test calibrate-hand {model error and shift by hand, with their signs} -body {
     set calibrate::rows {gain bandwidth}
     set check [calibrate::read_check [write check.csv $check_text]]
     set signoff [calibrate::read_signoff [write signoff.csv $signoff_text] {tt ff_rbcs}]
-    calibrate::records $check $signoff {tt ff_rbcs}
-} -result {{gain tt dBohm 62.109 62.111 62.587 -0.002 {} 0.4764 {}} {gain ff_rbcs dBohm 61.347 61.35 61.861 -0.003 {} 0.511 {}} {bandwidth tt MHz 431.51 432.98 347.53 -1.47 -0.340 -85.45 -19.735} {bandwidth ff_rbcs MHz 511.04 513.02 405.35 -1.98 -0.386 -107.7 -20.987}}
+    calibrate::records S $check $signoff {tt ff_rbcs}
+} -result {{S gain tt dBohm {} 62.109 62.111 62.587 -0.002 {} 0.4764 {}} {S gain ff_rbcs dBohm {} 61.347 61.35 61.861 -0.003 {} 0.511 {}} {S bandwidth tt MHz {} 431.51 432.98 347.53 -1.47 -0.340 -85.45 -19.735} {S bandwidth ff_rbcs MHz {} 511.04 513.02 405.35 -1.98 -0.386 -107.7 -20.987}}
 
 test calibrate-corner-check {a corner missing from the check fails} -body {
     set calibrate::rows {gain bandwidth}
     set check [calibrate::read_check [write check.csv $check_text]]
     set signoff [calibrate::read_signoff [write signoff.csv "${signoff_text}gain,ss_rbcs,61.28,dBohm,layout\nbandwidth,ss_rbcs,306.5,MHz,layout\n"] {tt ss_rbcs ff_rbcs}]
-    calibrate::records $check $signoff {tt ss_rbcs ff_rbcs}
+    calibrate::records S $check $signoff {tt ss_rbcs ff_rbcs}
 } -returnCodes error -result {calibrate: the prediction check has no gain at ss_rbcs}
 
 test calibrate-corner-signoff {a corner missing from the sign-off fails} -body {
@@ -322,7 +322,7 @@ test calibrate-corner-signoff {a corner missing from the sign-off fails} -body {
     set check [calibrate::read_check [write check.csv $check_text]]
     set lines [lsearch -all -inline -not [split $signoff_text \n] *ff_rbcs*]
     set signoff [calibrate::read_signoff [write signoff.csv [join $lines \n]] {tt ff_rbcs}]
-    calibrate::records $check $signoff {tt ff_rbcs}
+    calibrate::records S $check $signoff {tt ff_rbcs}
 } -returnCodes error -result {calibrate: the sign-off has no gain at ff_rbcs}
 
 test calibrate-check-missing {a missing check table fails} -body {
@@ -356,10 +356,11 @@ test calibrate-signoff-schematic {a schematic figure in the sign-off fails} -bod
 # ----------------------------------------------------------------------------
 # Agreement of two calibration files
 # ----------------------------------------------------------------------------
-set calibration_text "# Written by sizer/calibrate.tcl from the prediction check and the last sign-off; do not edit.
-row,corner,unit,refined,schematic,extracted,model_error,model_error_pct,extracted_shift,extracted_shift_pct
-overload,ff_rwcs,ohm,16.536,16.543,16.1268,-0.0073,-0.044,-0.4162,-2.516
-gain,tt,dBohm,62.109,62.111,62.587,-0.002,,0.4764,
+set calibration_text "# Written by sizer/calibrate.tcl from the prediction check, the pulse bench on the schematic and the sign-off of each sizing; do not edit.
+sizing,row,corner,unit,amplitude,refined,schematic,extracted,model_error,model_error_pct,extracted_shift,extracted_shift_pct
+S,overload,ff_rwcs,ohm,,16.536,16.543,16.1268,-0.0073,-0.044,-0.4162,-2.516
+S,gain,tt,dBohm,,62.109,62.111,62.587,-0.002,,0.4764,
+S,pulse_lift,ss_rbcs,%,5m,,0.77474,0.98,,,0.2053,
 "
 
 proc calibration_with {old new} {
@@ -378,13 +379,60 @@ test calibrate-agree {a move inside the tolerance agrees, one past it does not, 
 
 test calibrate-agree-rows {a row in one file only differs} -body {
     set committed [calibrate::read_calibration [write committed.csv $calibration_text]]
-    set fewer [calibrate::read_calibration [write fewer.csv [join [lrange [split $calibration_text \n] 0 2] \n]]]
+    set fewer [calibrate::read_calibration [write fewer.csv [join [lreplace [split $calibration_text \n] 3 3] \n]]]
     list [calibrate::differences $committed $fewer] [calibrate::differences $fewer $committed]
-} -result {{{gain tt: not written}} {{gain tt: not in the committed file}}}
+} -result {{{S: gain tt: not written}} {{S: gain tt: not in the committed file}}}
 
 test calibrate-agree-garbled {a garbled calibration file fails} -body {
     calibration_with 62.587 62.5#7
 } -returnCodes error -match glob -result {*written.csv:4: cannot read '62.5#7'*}
+
+# A pulse record has no refined figure; one that gains one differs
+test calibrate-agree-pulse {a pulse record without a refined figure agrees with itself only} -body {
+    set committed [calibrate::read_calibration [write committed.csv $calibration_text]]
+    list [calibrate::differences $committed [calibration_with 5m,,0.77474 5m,,0.77474]] \
+         [llength [calibrate::differences $committed [calibration_with 5m,,0.77474 5m,0.8,0.77474]]]
+} -result {{} 1}
+
+# ----------------------------------------------------------------------------
+# Pulse records and the merge of sizings
+# ----------------------------------------------------------------------------
+set pulse_rows {{pulse_lift lift_pct max 1} {pulse_rail rail_mv min 50}}
+
+# The extracted worst picks the amplitude, in either order of the two
+proc pulse_case {first second} {
+    global pulse_rows
+    set schematic [dict create ss_rbcs [dict create 2m {lift_pct 0.30 rail_mv 140} 5m {lift_pct 0.77 rail_mv 110}]]
+    set extracted [dict create \
+        pulse_lift [dict create ss_rbcs [dict create 2m [lindex $first 0] 5m [lindex $second 0]]] \
+        pulse_rail [dict create ss_rbcs [dict create 2m [lindex $first 1] 5m [lindex $second 1]]]]
+    lmap record [calibrate::pulse_records S $schematic $extracted $pulse_rows] { lrange $record 1 end }
+}
+
+test calibrate-pulse-worst {the amplitude of the worst extracted figure, in both orders} -body {
+    list [pulse_case {0.35 150} {0.98 120}] [pulse_case {0.99 100} {0.98 120}]
+} -result {{{pulse_lift ss_rbcs % 5m {} 0.77 0.98 {} {} 0.21 {}} {pulse_rail ss_rbcs mV 5m {} 110 120 {} {} 10 {}}} {{pulse_lift ss_rbcs % 2m {} 0.3 0.99 {} {} 0.69 {}} {pulse_rail ss_rbcs mV 2m {} 140 100 {} {} -40 {}}}}
+
+test calibrate-pulse-missing {a corner the sign-off lacks fails} -body {
+    set schematic [dict create ff_rwcs [dict create 5m {lift_pct 0.3 rail_mv 200}]]
+    calibrate::pulse_records S $schematic [dict create pulse_lift {ss_rbcs {5m 0.9}}] $pulse_rows
+} -returnCodes error -result {calibrate: the sign-off has no pulse_lift at ff_rwcs}
+
+test calibrate-pulse-where {a garbled place of a pulse figure fails} -body {
+    calibrate::read_pulse_signoff [write pulse.csv "row,where,value,unit,netlist\npulse_lift,ss_rbcs 5m,0.9,%,layout\n"] $pulse_rows ss_rbcs
+} -returnCodes error -match glob -result {*cannot read where 'ss_rbcs 5m'*}
+
+test calibrate-pulse-read {pulse figures by row, corner and amplitude; other corners left out} -body {
+    calibrate::read_pulse_signoff [write pulse.csv "row,where,value,unit,netlist\npulse_lift,ss_rbcs amp=5m,0.9,%,layout\npulse_lift,tt amp=5m,0.5,%,layout\ngain,tt,62,dBohm,layout\n"] $pulse_rows ss_rbcs
+} -result {pulse_lift {ss_rbcs {5m 0.9}}}
+
+test calibrate-merge {the records of the sizing are replaced, others kept} -body {
+    calibrate::merge {{A gain tt 1} {B gain tt 2} {A noise tt 3}} {{A gain tt 9}} A
+} -result {{B gain tt 2} {A gain tt 9}}
+
+test calibrate-label {a sizing's name in the file} -body {
+    calibrate::label [sizing::read [file join $root tests cases sizing_valid.sizing]]
+} -match glob -result {Mn1 30/0.13/6 Mp1 30/0.13/6 *RF 1x5.2 Mcomp 400/0.5/40 *}
 
 test calibrate-agree-missing {a missing calibration file fails} -body {
     calibrate::read_calibration [file join $folder no_calibration.csv]

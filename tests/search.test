@@ -11,10 +11,11 @@ set env(PDK) ihp-sg13g2
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 file delete -force $folder
 file mkdir $folder
-foreach file {tables solve model equations corners search} {
+foreach file {tables solve model equations corners footprint search} {
     source [file join $root sizer $file.tcl]
 }
 source [file join $root netlist sizing.tcl]
+source [file join $root tests bench.tcl]
 
 proc read_file {path} {
     set handle [open $path r]
@@ -159,6 +160,24 @@ test search-noise-wider {a stack that passes noise only with the wider Mcomp} -b
     list [llength [search::misses $figures $limits {} {}]] [llength [search::misses $wide_figures $limits {} {}]]
 } -result {1 0}
 
+# A cap reached inside the search ends it with the closest candidate and
+# the cap's message, not with an error
+test search-cap-closest {a reached cap returns the closest candidate} -body {
+    search::reset
+    set saved [list $search::dc_cap $search::pulse_corners $search::dc_corners]
+    set search::dc_cap 5
+    set search::pulse_corners {tt}
+    set search::dc_corners {tt}
+    array set search::proxy_least {tt 0.0}
+    array set search::tau_most {tt 1000.0}
+    set code [catch {search::run $contexts [search::base] [model::dc_grid 61 161] $limits {} {} {} [open /dev/null w]} result]
+    lassign $saved search::dc_cap search::pulse_corners search::dc_corners
+    search::reset
+    lassign $result passed closest capped
+    # 66: the 33 keys and values of a sizing
+    list $code $capped [llength [lindex $closest 1]] [expr {$search::counts(dc) == 0}]
+} -result {0 {search: the cap of 5 dc evaluations is reached} 66 1}
+
 # The kit's coefficients, and the spread of the output at rest against the
 # 1.29 mV sigma of the 30 mismatch seeds of the sign-off of the hand sizing
 test search-sigma {the predicted spread of vout at rest} -body {
@@ -171,6 +190,95 @@ test search-sigma {the predicted spread of vout at rest} -body {
 test search-kit-missing {a missing kit file fails} -body {
     search::kit_mismatch [file join $folder nokit]
 } -returnCodes error -match glob -result {*cannot read*}
+
+# ----------------------------------------------------------------------------
+# Pulse proxy
+# ----------------------------------------------------------------------------
+# The hand sizing at ss_rbcs and 5 mA: the proxy against |v(out)/v(in)| of
+# an AC run at 1 kHz, and the coupling time against Mcomp's Cgs over the
+# gm of Mn1 and Mp1 from the same operating point
+test search-proxy-ngspice {proxy and coupling time within 5 % of an AC and op run} -body {
+    set slow [dict merge $context [dict create nmos [tables::open_mos $tables ss sg13_lv_nmos] \
+        pmos [tables::open_mos $tables ss sg13_lv_pmos] res bcs]]
+    set devices [model::devices $slow $hand]
+    set bias [model::bias $slow $devices]
+    set rest [model::signal $slow $devices $bias 0.0]
+    set x [lindex [model::transfer $slow $devices $bias $rest {1e-6 1e-5 1e-4 1e-3 2e-3 3e-3 4e-3 5e-3}] end]
+    set netlist [file join $folder proxy tia.spice]
+    file mkdir [file dirname $netlist]
+    exec tclsh [file join $root netlist tia.tcl] [file join $root tests cases sizing_valid.sizing] $netlist
+    set run [bench::corner_run tests/cases/proxy_gain.sp $netlist [file join $folder proxy run] ss bcs]
+    set proxy [search::proxy $slow $devices $bias $x]
+    set tau [search::tau $slow $devices $bias $x]
+    puts [format "      proxy %.4f against %.4f, coupling time %.2f against %.2f ps" \
+        $proxy [dict get $run proxy] $tau [dict get $run tau_ps]]
+    list [expr {abs($proxy / [dict get $run proxy] - 1.0) < 0.05}] [expr {abs($tau / [dict get $run tau_ps] - 1.0) < 0.05}]
+} -result {1 1}
+
+# A pulse miss raises the least proxy above the candidate's figure, and a
+# lift miss also lowers the greatest coupling time below its figure
+test search-after-miss {limits move past the missed candidate, each by its rows} -body {
+    search::reset
+    set full [dict create ss_rbcs {proxy 2.5 tau 18.0} ss_rwcs {proxy 1.5 tau 25.0}]
+    search::after_miss $full {{pulse_lift ss_rbcs 5m 1.1 0 0.1} {pulse_undershoot ss_rwcs 5m 16 0 1}}
+    set result [list $search::proxy_least(ss_rbcs) $search::tau_most(ss_rbcs) \
+        $search::proxy_least(ss_rwcs) $search::tau_most(ss_rwcs)]
+    search::reset
+    set result
+} -result {2.55 17.64 2.0 20.0}
+
+# The proxy floor stands on a table: the proxy is a tenth of the finger
+# count and the coupling time the count itself
+proc with_floor {least most script} {
+    rename search::proxy_solve search::proxy_solve_model
+    proc search::proxy_solve {context sizing} {
+        set n [dict get $sizing mcomp_nf]
+        return [dict create proxy [expr {$n / 10.0}] tau [expr {double($n)}]]
+    }
+    search::reset
+    set search::proxy_least(ss_rbcs) $least
+    set search::tau_most(ss_rbcs) $most
+    set code [catch {uplevel 1 $script} result]
+    rename search::proxy_solve {}
+    rename search::proxy_solve_model search::proxy_solve
+    search::reset
+    return -code $code $result
+}
+
+test search-floor {the least count that meets the proxy, with the coupling time there} -body {
+    set contexts_slow [dict create ss_rbcs {}]
+    list [with_floor 2.0 20.0 { search::proxy_floor $contexts_slow [search::base] 0.13 $limits {} {} }] \
+         [with_floor 2.05 20.0 { search::proxy_floor $contexts_slow [search::base] 0.13 $limits {} {} }] \
+         [with_floor 2.0 19.5 { search::proxy_floor $contexts_slow [search::base] 0.13 $limits {} {} }] \
+         [with_floor 4.5 99 { search::proxy_floor $contexts_slow [search::base] 0.13 $limits {} {} }]
+} -result {{20 1} {21 0} {20 0} {}}
+
+# ----------------------------------------------------------------------------
+# Worst of several sizings in the calibration file
+# ----------------------------------------------------------------------------
+proc calibration_pair {first second} {
+    set lines [list "# Written by sizer/calibrate.tcl for search.test" \
+        "sizing,row,corner,unit,amplitude,refined,schematic,extracted,model_error,model_error_pct,extracted_shift,extracted_shift_pct"]
+    foreach record [list $first $second] {
+        lassign $record name model shift
+        lappend lines "$name,bandwidth,tt,MHz,,400,400,300,$model,$model,$shift,$shift"
+        lappend lines "$name,noise,tt,nA,,100,100,90,[expr {-$model}],[expr {-$model}],$shift,$shift"
+        lappend lines "$name,pulse_lift,ss_rbcs,%,5m,,0.8,0.9,,,[expr {$shift / -100.0}],"
+    }
+    search::read_calibration [write pair.csv [join $lines \n]\n]
+}
+
+test search-calibration-worst {the hurting error and shift over two sizings, in both orders} -body {
+    set pairs {}
+    foreach order {{{A 1.0 -20.0} {B 3.0 -10.0}} {{B 3.0 -10.0} {A 1.0 -20.0}}} {
+        set calibration [calibration_pair {*}$order]
+        lappend pairs [list [dict get $calibration bandwidth tt model_error_pct] \
+            [dict get $calibration bandwidth tt extracted_shift_pct] \
+            [dict get $calibration noise tt model_error_pct] \
+            [dict get $calibration pulse_lift ss_rbcs extracted_shift]]
+    }
+    set pairs
+} -result {{3.0 -20.0 -3.0 0.2} {3.0 -20.0 -3.0 0.2}}
 
 # ----------------------------------------------------------------------------
 # Sizing file

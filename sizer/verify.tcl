@@ -1,0 +1,202 @@
+# ============================================================================
+# verify.tcl  pulse bench on the schematic of a candidate
+# ============================================================================
+
+namespace eval verify {
+    variable corners    {ss_rbcs ss_rwcs ff_rwcs}
+    variable amplitudes {10u 20u 50u 100u 200u 500u 1m 2m 5m}
+    variable deck       benches/pulse.sp
+    variable jobs       2
+}
+
+# ----------------------------------------------------------------------------
+# Pulse rows of the sign-off configuration
+# ----------------------------------------------------------------------------
+# Every [[spec]] whose figure is pulse.NAME, as name, figure, sense and limit
+proc verify::rows {path} {
+    if {![file readable $path]} { error "verify: cannot read $path" }
+    set handle [open $path r]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set rows {}
+    set entry {}
+    set in_spec 0
+    foreach line [concat $lines {{[[end]]}}] {
+        set line [string trim $line]
+        if {[regexp {^\[\[(\w+)\]\]$} $line -> section]} {
+            if {[dict exists $entry figure] && [string match pulse.* [dict get $entry figure]]} {
+                set sense [expr {[dict exists $entry max] ? "max" : "min"}]
+                if {![dict exists $entry $sense] || ![string is double -strict [dict get $entry $sense]]} {
+                    error "verify: $path: pulse row [dict get $entry name] has no limit"
+                }
+                lappend rows [list [dict get $entry name] [string range [dict get $entry figure] 6 end] \
+                    $sense [dict get $entry $sense]]
+            }
+            set entry {}
+            set in_spec [expr {$section eq "spec"}]
+            continue
+        }
+        if {$in_spec && [regexp {^(name|figure|min|max)\s*=\s*"?([^"]*)"?\s*$} $line -> key value]} {
+            dict set entry $key $value
+        }
+    }
+    if {[llength $rows] == 0} { error "verify: $path has no pulse row" }
+    return $rows
+}
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+# Deck text as a schematic run of the sign-off reads it: title, the
+# corner's MOS and rppd libraries, supply, cell, then the bench body with
+# its amplitude
+proc verify::deck_text {root netlist corner amplitude} {
+    variable deck
+    set path [file join $root $deck]
+    if {![file readable $path]} { error "verify: cannot read $path" }
+    set handle [open $path r]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    lassign [split $corner _] mos res
+    set res [expr {$res eq "" ? "typ" : [string range $res 1 end]}]
+    set body {}
+    set found 0
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.param\s+amp\s*=} $line]} {
+            set line ".param amp = $amplitude"
+            set found 1
+        } elseif {[regexp {^\.include\s+(\S+)} $line -> included]} {
+            set line ".include [file join $root $included]"
+        } elseif {$line eq ".control"} {
+            set line ".control\nset num_threads=1"
+        }
+        lappend body $line
+    }
+    if {!$found} { error "verify: $path sets no amp" }
+    return [join [list [lindex $lines 0] ".lib cornerMOSlv.lib mos_$mos" ".lib cornerRES.lib res_$res" \
+        ".temp 27" ".param vdd=1.2" ".include $netlist" {*}$body] "\n"]\n
+}
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+# Every corner and amplitude in a run folder of its own, two ngspice runs
+# at a time, one thread each. Returns a dict corner amplitude figure value.
+proc verify::run {root sizing_path folder} {
+    variable corners
+    variable amplitudes
+    variable jobs
+    global env
+    file delete -force $folder
+    file mkdir $folder
+    set netlist [file join $folder tia.spice]
+    if {[catch {exec tclsh [file join $root netlist tia.tcl] $sizing_path $netlist 2>@1} message]} {
+        error "verify: netlist/tia.tcl failed: $message"
+    }
+    set spiceinit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file readable $spiceinit]} { error "verify: cannot read $spiceinit" }
+    set runs {}
+    foreach corner $corners {
+        foreach amplitude $amplitudes {
+            set run [file join $folder ${corner}_$amplitude]
+            file mkdir $run
+            set handle [open [file join $run run.sp] w]
+            puts -nonewline $handle [deck_text $root $netlist $corner $amplitude]
+            close $handle
+            file copy -force $spiceinit $run
+            lappend runs $run
+        }
+    }
+    set list [file join $folder runs.txt]
+    set handle [open $list w]
+    puts $handle [join $runs "\n"]
+    close $handle
+    catch {exec sh -c {xargs -P "$2" -I @ sh -c 'cd "@" && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b run.sp > out.txt 2>&1; echo $? > status.txt' < "$1"} \
+        sh $list $jobs 2>@1}
+
+    set figures [dict create]
+    foreach corner $corners {
+        foreach amplitude $amplitudes {
+            set run [file join $folder ${corner}_$amplitude]
+            dict set figures $corner $amplitude [read_run $run]
+        }
+    }
+    return $figures
+}
+
+# Figures of one run; a failed run, an error line or a figure that is not a
+# number fails
+proc verify::read_run {run} {
+    foreach name {out.txt status.txt} {
+        if {![file readable [file join $run $name]]} { error "verify: $run has no $name" }
+    }
+    set handle [open [file join $run status.txt] r]
+    set status [string trim [read $handle]]
+    close $handle
+    set handle [open [file join $run out.txt] r]
+    set output [read $handle]
+    close $handle
+    if {$status ne "0" || [regexp -nocase -line {^.*error.*$} $output line]} {
+        error "verify: ngspice failed in $run"
+    }
+    set figures [dict create]
+    foreach line [split $output "\n"] {
+        if {[regexp {^\s*(\w+_(?:pct|mv))\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value]} { error "verify: $run: cannot read '$line'" }
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# ----------------------------------------------------------------------------
+# Verdict
+# ----------------------------------------------------------------------------
+# Each pulse row at each corner: the worst figure over the amplitudes, its
+# amplitude, and the shortfall after the calibrated extraction shift where
+# that shift hurts the row. Returns a list of records
+# {row corner amplitude value margin short}; short > 0 is a miss.
+proc verify::judge {figures rows calibration} {
+    set records {}
+    dict for {corner by_amplitude} $figures {
+        foreach spec $rows {
+            lassign $spec row figure sense limit
+            set worst ""
+            set at ""
+            dict for {amplitude values} $by_amplitude {
+                if {![dict exists $values $figure]} {
+                    error "verify: no $figure at $corner, $amplitude"
+                }
+                set value [dict get $values $figure]
+                if {$worst eq "" || ($sense eq "max" ? $value > $worst : $value < $worst)} {
+                    set worst $value
+                    set at $amplitude
+                }
+            }
+            set margin 0.0
+            if {[dict exists $calibration $row $corner]} {
+                set shift [dict get $calibration $row $corner extracted_shift]
+                set hurt [expr {$sense eq "max" ? $shift : -$shift}]
+                if {$hurt > 0.0} { set margin $hurt }
+            }
+            set short [expr {$sense eq "max" ? $worst + $margin - $limit : $limit + $margin - $worst}]
+            lappend records [list $row $corner $at $worst $margin $short]
+        }
+    }
+    return $records
+}
+
+proc verify::misses {records} {
+    lmap record $records { if {[lindex $record 5] > 0.0} { set record } else { continue } }
+}
+
+# Lines of the verification file
+proc verify::text {records generator} {
+    set lines [list "# Written by $generator; do not edit." "row,corner,amplitude,schematic,margin,shortfall,verdict"]
+    foreach record $records {
+        lassign $record row corner amplitude value margin short
+        lappend lines [join [list $row $corner $amplitude [format %.5g $value] [format %.4g $margin] \
+            [format %.4g $short] [expr {$short > 0.0 ? "missed" : "met"}]] ,]
+    }
+    return [join $lines "\n"]\n
+}
