@@ -6,8 +6,8 @@ Design review of the tia
 
 Severity is high when a binding row or the whole flow fails, medium when a figure is wrong or
 unguarded but the flow stands, and low when only the verdict of a stretch row or a report is
-wrong. Figures said to come from the latest sign-off are the worst over the five corners of
-``signoff run signoff/tia.toml`` on the extracted layout with the supply straps dropped straight
+wrong. Figures said to come from the latest sign-off are those of the hand sizing, the worst over
+the five corners of ``signoff run signoff/tia.toml`` on the extracted layout with the supply straps dropped straight
 onto the vss track and the n-well tap strap. The following table gives one row for each entry of
 the design review of the plan (DR-1 to DR-9 and the lock repair after the first cell), one for
 each entry of its review of the sizer plan (SR-1 to SR-5), one for each entry of the review of
@@ -159,16 +159,23 @@ the plan (section 2).
      - high
      - RF is tried at 1, 1.5, 2 and 2.5 times its least length, the cascodes get a width ratio of
        their own, and the level of ``vbn`` becomes a variable.
-     - Open until the search is rebuilt on these axes. The search still pins RF at the gain row,
-       ties the cascodes to the input widths and keeps the hand sizing's bias branch, as the
-       pending row ``sizer`` states.
+     - Covered. ``sizer/search.tcl`` steps RF at 1, 1.5, 2 and 2.5 times its least length, the
+       cascodes at 1, 2 and 3 times their input device, Mp1 at 0.5, 0.75 and 1 times Mn1, and Rbn
+       at 16 and 8 um (``vbn`` 0.996 and 1.058 V at ss_rbcs). Its winner (RF 6.83 um, 1.65 times
+       its least length, Rbn 8 um) met every binding and pulse row at all five corners after
+       extraction ("Sizing of the tia", section 2). The cascode length stays at 0.13 um, because
+       every cascode of the passing sizings of that study's section 4 is at 0.13 um.
    * - TR-2. The pulse proxy does not separate passing from failing sizings.
      - high
      - The proxy becomes the stack's small-signal gain at the 5 mA point, calibrated at three or
        more stated sizings, and the pulse bench runs on the schematic of each winner at ss_rbcs,
        ss_rwcs and ff_rwcs.
-     - Open until the search is rebuilt. The search still holds the capacitance proxy of
-       600 fF/mA, which passed the first sizing at 588 fF/mA with a 1.02 % lift.
+     - Covered, with a second proxy. On 17 sizings run on the schematic at ss_rbcs and 5 mA the
+       gain alone did not separate passing from failing sizings when Mcomp was wide and the stack
+       weak (2.0 and a 2.45 % lift), so Mcomp's Cgs over the gm of Mn1 and Mp1 (the coupling
+       time) is held too. Both are calibrated on those 17 sizings ("Sizing of the tia", section 4).
+       ``tests/search.test`` (search-proxy-ngspice) holds both against an AC and an operating
+       point run of the hand sizing within 5 % (1.399 against 1.417, and 340.5 against 339.0 ps).
    * - TR-3. The least slope carries the convergence error of one point.
      - high
      - The dc, dc10 and dr benches solve every grid point to reltol = 1e-6 and vntol = 1 nV.
@@ -181,7 +188,11 @@ the plan (section 2).
      - medium
      - The objective becomes the cell area predicted from the layout script's footprints, fitted
        to the sign-off's area of two sizings and tested on a third.
-     - Open until the search is rebuilt. The search still minimises gate and rppd area.
+     - Covered. ``sizer/footprint.tcl`` predicts the area from the layout script's own geometry.
+       With one fitted constant (the implant overhang, 0.03 um) it gives 1321.60 and 2104.33 um2
+       on the two sign-off areas and 1479.12 um2 on a third sizing measured at 1479.1 um2
+       (``tests/footprint.test``). It predicted the sized cell at 1623.0 um2, and the sign-off
+       measured 1623 um2.
    * - TR-5. The RF and Mcomp faults patch one sizing's values.
      - high
      - ``tests/faults/rf_halved.patch`` and ``tests/faults/mcomp_tenth.patch`` patch the sizing
@@ -205,56 +216,71 @@ the plan (section 2).
      - The sizer prints the predicted gain with RF halved, and where it still meets the row the
        fault stands in ``signoff/pending`` as a listed miss with that figure. RF is never
        shortened to keep the fault caught.
-     - Open until the search prints the gain with RF halved. The fault is caught on the committed
-       sizing (RF 5.2 um) and on the search's first sizing (RF 4.12 um). On its second sizing
-       (RF 5.71 um) RF halved still gave at least 57.48 dBohm after extraction, and the fault was
-       not caught (section 3.2).
+     - Covered as a listed miss. The predictions file prints the least gain with RF halved
+       (57.94 dBohm at ss_rbcs for the sized cell). The fault run of the sign-off gave 58.71 dBohm
+       at ss_rbcs after extraction, so the fault is not caught, and it stands in
+       ``signoff/pending`` as ``tia:faults:rf_halved`` with that figure.
    * - TR-8. The pulse margin had no measured source.
      - medium
      - ``make calibrate`` writes each pulse row's shift from the verification's schematic figures
        and the sign-off's extracted ones at the same corner and amplitude.
-     - Open until the search's pulse verification exists. ``sizer/calibration.csv`` holds no
-       pulse row.
+     - Covered. ``make calibrate`` runs the pulse bench on the schematic at ss_rbcs, ss_rwcs and
+       ff_rwcs and writes, for the dip, overshoot, rail, lift and undershoot rows, the shift at the
+       amplitude where the extracted figure is worst. ``tests/prediction.test``
+       (calibrate-pulse-worst) holds the choice of amplitude in both orders.
    * - TR-9. Each calibration round moved the sizing, and the loop had no end.
      - medium
      - Every error and shift of the calibration file is the worst over every sizing signed off so
        far, and the loop of sizing, sign-off and calibration stops after at most three rounds.
-     - Open until the search is rebuilt. ``make calibrate`` still writes the errors and shifts of
-       the last sign-off alone.
+     - Covered. ``sizer/calibration.csv`` holds one record for each sizing signed off (the hand
+       sizing, the search's first sizing and the sized cell), and the search takes the error and
+       shift that hurt each row most (``tests/search.test``, search-calibration-worst, in both
+       orders). One calibration round reached the fixed point: the search with the three
+       sizings' records returned the sizing just signed off.
    * - TR-10. A verification miss did not change what the search looked for.
      - medium
      - A miss raises the proxy's least value at that corner above the missed candidate's proxy.
-     - Open until the search's pulse verification exists.
+     - Covered. ``search::after_miss`` raises the least proxy at the missed corner to 1.02 times
+       the candidate's figure, and after a dip or lift miss lowers the greatest coupling time to
+       0.98 times its figure (``tests/search.test``, search-after-miss). The sized cell passed its
+       first verification, so the rule did not act in the committed run.
    * - TR-11. The larger search space did not fit the caps.
      - high
      - Each combination is judged first on the small-signal rows, the supply and the proxy, and
        only passing ones get the Mcomp scan in order of predicted area. The caps count over the
        whole run, and a cap that is reached writes the closest candidate.
-     - Open until the search is rebuilt. The caps still count per round, and reaching one ends
-       the run with an error.
+     - Covered. The caps count over the whole run, and a cap that is reached returns the closest
+       candidate (``tests/search.test``, search-cap-closest, and search-infeasible, which reaches
+       the DC cap with a 5 GHz bandwidth row). The committed run judged 224 stacks, 140 of which
+       passed the supply and the proxy and got the Mcomp scan, with 1,349 small-signal
+       evaluations and 1,951 DC solves.
    * - Output during the light pulse (section 2.1). No row judged ``out`` while the light is on,
        and the return from 5 mA was never run.
      - high
      - None adopted. A faster amplifier shrinks the three misses, but the trial of section 2.1
        left two of them unmet and came close to the supply limit.
-     - Partly covered. ``benches/pulse.sp`` feeds seven own rows in ``signoff/tia.toml``, and
-       ``tests/pulse_bench.test`` tests its figures on stand-ins. Four rows were met in the latest sign-off.
-       pulse_dip (1.78 %), pulse_lift (17.3 %) and pulse_undershoot (42.7 %) miss at 5 mA and
-       stand in ``signoff/pending``.
+     - Covered by the sized cell. ``benches/pulse.sp`` feeds seven own rows in
+       ``signoff/tia.toml``, and ``tests/pulse_bench.test`` tests its figures on stand-ins. On the
+       hand sizing pulse_dip (1.78 %), pulse_lift (17.3 %) and pulse_undershoot (42.7 %) missed
+       at 5 mA. The sized cell meets all seven at five corners after extraction, with at most a
+       0.33 % dip, a 0.82 % lift and a 13.5 % undershoot ("Sizing of the tia", section 2).
    * - Loop stability between 11 uA and 5 mA (section 2.2). Only 1 uA and 5 mA were run in AC.
      - medium
      - None adopted. A damping network at ``out`` removed the 5 mA peaking, but it roughly
        halved the low-current bandwidth and grew the dip.
      - The stretch row peaking_sweep of ``signoff/tia.toml`` judges nine photocurrents. It missed
-       from 200 uA up in the latest sign-off (9.09 dB at ss_rbcs, 5 mA) and stands in
-       ``signoff/pending``. The pulse ring and recovery rows hold the ringing.
+       from 200 uA up in the latest sign-off (9.09 dB at ss_rbcs, 5 mA), and on the sized cell
+       from 500 uA up (6.61 dB at ff_rwcs, 5 mA). It stands in ``signoff/pending``. The pulse
+       ring and recovery rows hold the ringing.
    * - Binding rows with mismatch (section 2.3). The only mismatch row was the spread of the
        quiescent output, a stretch row.
      - medium
      - Six own rows judge the binding figures over the 30 fixed seeds at tt, every seed against
        the locked limit.
      - Covered by the six ``*_mismatch`` rows in ``signoff/tia.toml``, all met in the latest
-       sign-off. The sizer's margin of three sigma of the mismatch spread is pending.
+       sign-off and on the sized cell. The sizer holds three sigma of each row's predicted spread
+       as part of its margin. "Sizing of the tia", section 5, compares the predicted sigmas with
+       the 30 seeds.
    * - Load at the output (section 2.4). No bench loaded ``out``, where the comparator of the
        next release connects.
      - medium

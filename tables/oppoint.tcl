@@ -69,12 +69,13 @@ proc read_oppoint {path} {
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
-if {[llength $argv] != 2} {
-    puts stderr "usage: oppoint.tcl LOG TABLE_FOLDER"
+if {[llength $argv] < 2 || [llength $argv] > 3} {
+    puts stderr "usage: oppoint.tcl LOG TABLE_FOLDER ?SIZING?"
     exit 2
 }
-lassign $argv log_path table_folder
-if {[catch {sizing::read [file join $root sizer tia.sizing]} size]} { fail $size }
+lassign $argv log_path table_folder sizing_path
+if {$sizing_path eq ""} { set sizing_path [file join $root sizer tia.sizing] }
+if {[catch {sizing::read $sizing_path} size]} { fail $size }
 set oppoint [read_oppoint $log_path]
 
 # ----------------------------------------------------------------------------

@@ -314,10 +314,13 @@ test search-infeasible {the closest candidate and its misses, with a failing exi
         [string match "*bandwidth*not in*" $message]
 } -result {1 1 1 1}
 
+# Every row is judged on the written candidate, so the closest one of the
+# search (a near miss of the proxy before its Mcomp scan) also misses the
+# overload and the coupling time; all its misses are listed here
 test search-infeasible-listed {a listed miss lets the run pass} -body {
     set out [file join $folder listed]
     set code [catch {exec tclsh [file join $root sizer size.tcl] --limits $impossible \
-        --pending [write pending "tia:spec:bandwidth  5 GHz is out of reach\ntia:spec:noise  at 5 GHz\nstretch:peaking_low  at 5 GHz\n"] --out $out} message]
+        --pending [write pending "tia:spec:bandwidth  5 GHz is out of reach\ntia:spec:noise  at 5 GHz\nstretch:peaking_low  at 5 GHz\ntia:spec:overload  at 5 GHz\nsizer:pulse_proxy  at 5 GHz\nsizer:pulse_tau  at 5 GHz\n"] --out $out} message]
     list $code [file exists [file join $out tia.sizing]]
 } -result {0 1}
 

@@ -383,9 +383,11 @@ test tables-sweep-small {the small grid rebuilds the committed small tables} -bo
 # ----------------------------------------------------------------------------
 # The stand-in log puts every device on a grid point of the small tables,
 # with each figure 10 % above the table, so every row must read -9.09 %.
+# The stand-in log holds the devices of the hand sizing
 proc oppoint {log} {
     global root small
-    set status [catch {exec tclsh [file join $root tables oppoint.tcl] $log $small} message]
+    set status [catch {exec tclsh [file join $root tables oppoint.tcl] $log $small \
+        [file join $root tests cases sizing_valid.sizing]} message]
     list $status $message
 }
 

@@ -22,8 +22,9 @@ The cell has four ports, listed below.
 Every bias voltage is made inside the cell, so the cell holds no ideal element. The abstract view
 is committed as `lef/tia.lef`, and the sign-off compares it with the one just built. Device sizes are
 kept in `sizer/tia.sizing`, which the netlist generator and the Magic layout script both read. The
-committed sizing still comes from a hand calculation ("Hand sizing of the tia" in doc/). The
-sizer's search (section 3) runs in CI, and its output is not yet the committed sizing.
+committed sizing is the output of the sizer's search (section 3), and the sign-off holds it equal
+to the one that `make size` writes. "Sizing of the tia" in doc/ compares it with the earlier hand
+sizing ("Hand sizing of the tia").
 
 ## 2. Device tables
 
@@ -57,29 +58,41 @@ leaves to the sign-off. The prediction check (`make check-prediction`) compares 
 with the schematic at every corner, and `make calibrate` keeps each row's model error and
 schematic-to-extracted shift in `sizer/calibration.csv` for the search's margins.
 
-`tclsh sizer/size.tcl` (`make size`) searches for the sizing of least gate and rppd area that
-meets every predicted row at every corner with its margin, and writes build/size/tia.sizing and
-build/size/predictions.csv. It steps the stack (shared lengths of Mn1 and Mp1 and of Mn2 and Mp2,
-widths, the Mp1 to Mn1 ratio), takes RF from the gain row in closed form, and sizes Mcomp for
-each stack by a scan and a bisection of its finger count at five lengths before the
-small-signal rows are judged. Each margin is three sigma of the row's mismatch spread (from
-the kit's mismatch coefficients through the model's sensitivities), plus the model error and the
-extraction shift of `sizer/calibration.csv` where they hurt the row. A pulse proxy row holds
-Mcomp's Cgs at 5 mA plus the capacitance at `out`, over the supply current at rest, to 600 fF/mA.
+`tclsh sizer/size.tcl` (`make size`) searches for the sizing of least cell area that meets every
+predicted row at every corner with its margin, and writes build/size/tia.sizing and
+build/size/predictions.csv. The area is the footprint that `layout/tia.tcl` draws, predicted by
+`sizer/footprint.tcl`. The search steps the stack (a shared length of Mn1 and Mp1, the cascodes
+at 0.13 um, finger widths of 5 and 10 um, the Mn1 width, the Mp1 to Mn1 ratio and the cascode to
+input ratio), the level of `vbn` (the length of Rbn) and RF at 1, 1.5, 2 and 2.5 times the least
+length that meets the gain row, and sizes Mcomp for each combination by a bisection on the pulse
+proxy, a scan and a bisection of its finger count at five lengths. Each margin is three sigma of
+the row's mismatch spread (from the kit's mismatch coefficients through the model's
+sensitivities), plus the model error and the extraction shift of `sizer/calibration.csv` where
+they hurt the row. Two pulse proxies at 5 mA rank the candidates: the gain from `in` to `out` of
+the inverter and cascodes with RF across them, and the coupling time (Mcomp's Cgs over the gm of
+Mn1 and Mp1). The winner is judged on the full DC grid at five corners, and the pulse bench then
+runs on its schematic at ss_rbcs, ss_rwcs and ff_rwcs (`sizer/verify.tcl`, 27 runs, two at a time);
+a miss moves the proxy's limit past the missed candidate and the search goes on, for at most four
+verifications. The caps (3,000 small-signal evaluations, 3,000 DC solves, four verifications) count
+over the whole run, and a cap that is reached writes the closest candidate with the rows it misses.
+The predictions file states the counts, the proxies' limits, the sigmas and the gain that the model
+predicts with RF halved.
 The files are listed below.
 
 | file | contents |
 |------|----------|
 | sizer/size.tcl | command line, predictions file and sizing file |
-| sizer/search.tcl | the search, its margins, caps and mismatch sensitivities |
+| sizer/search.tcl | the search, its margins, caps, proxies and mismatch sensitivities |
+| sizer/footprint.tcl | cell area as `layout/tia.tcl` places the devices |
+| sizer/verify.tcl | the pulse bench on the schematic of a candidate, and its verdict |
 | sizer/model.tcl | the cell's devices, DC solves, nodal model, noise and the two-pole form |
 | sizer/solve.tcl | linear, complex and Newton DC solves over table devices |
 | sizer/equations.tcl | equations (1) to (9) of the document |
 | sizer/corners.tcl | corners and limits, the stated loads, the worst corner of a row |
 | sizer/tables.tcl | table loading and interpolation |
 | sizer/compare.tcl | predicted against simulated figures, as tables |
-| sizer/calibrate.tcl | writes sizer/calibration.csv from the prediction check and the last sign-off |
-| sizer/calibration.csv | model error and extraction shift of each row at each corner (generated, committed) |
+| sizer/calibrate.tcl | adds the records of the committed sizing to sizer/calibration.csv from the prediction check, the pulse bench and the last sign-off |
+| sizer/calibration.csv | model error and extraction shift of each row at each corner, one record for each sizing signed off; the search takes the worst (generated, committed) |
 | checks/prediction.tcl | the prediction check: gain, bandwidth and Cin against `signoff sim` on the schematic |
 | sizer/benchmark.tcl | wall time of one evaluation against `signoff sim`, with the comparison (not a test) |
 
@@ -92,12 +105,12 @@ Two commands do all set-up and work on a fresh machine, from the project's root.
 
 | command     | what it does |
 |-------------|--------------|
-| `make`      | device tables, the search, predictions of the committed sizing, netlist, layout and the whole sign-off (`signoff run signoff/tia.toml`) |
+| `make`      | device tables, the search, netlist, layout and the whole sign-off (`signoff run signoff/tia.toml`) |
 | `make test` | unit tests, own checks and `make`; prints `signoff/pending` and ends with `N passed, N failed` |
 
 Further targets are `tables`, `size`, `evaluate`, `netlist`, `layout`, `signoff`, `check-guard` (the guard-ring
-check), `check-prediction` (the sizer against the schematic), `calibrate` (renews
-`sizer/calibration.csv` after a whole sign-off) and `oppoint` (the operating point of the committed
+check), `check-prediction` (the sizer against the schematic), `calibrate` (adds the
+committed sizing's records to `sizer/calibration.csv` after a whole sign-off) and `oppoint` (the operating point of the committed
 sizing against the tables). `make tables` starts
 `JOBS` ngspice runs at once, by default as many as the machine has cores.
 CI runs `bash .ci/run`, which installs what the machine lacks and calls `make test`.

@@ -215,18 +215,25 @@ against a stand-in of 0.2 pF to `vss` and 0.1 pF across an inverting gain of 10,
 
 ## 7. Calibration of the margins
 
-`make calibrate` runs the prediction check and writes `sizer/calibration.csv` from its table and
-from the values file of the last whole sign-off (build/signoff/tia/spec/values.csv, extracted
-layout). For gain, bandwidth, noise, overload (least slope), headroom, supply and peaking_low at
-each corner, the file gives the refined, schematic and extracted figures, the model error
-(refined minus schematic) and the extraction shift (extracted minus schematic), in the row's unit
-and, outside the dB rows, in percent of the schematic figure. The search adds both to the three
-sigma of each row's margin. `make test` writes the same file from its own sign-off to
+`make calibrate` runs the prediction check and the pulse bench on the schematic of the committed
+sizing, and adds that sizing's records to `sizer/calibration.csv`, beside the records of every
+sizing signed off before it. The extracted figures come from the values file of the last whole
+sign-off (build/signoff/tia/spec/values.csv). For gain, bandwidth, noise, overload (least slope),
+headroom, supply and peaking_low at each corner, a record gives the refined, schematic and
+extracted figures, the model error (refined minus schematic) and the extraction shift (extracted
+minus schematic), in the row's unit and, outside the dB rows, in percent of the schematic figure.
+For pulse_dip, pulse_overshoot, pulse_rail, pulse_lift and pulse_undershoot at ss_rbcs, ss_rwcs
+and ff_rwcs, a record gives the schematic and extracted figures and the shift at the amplitude
+where the extracted figure is worst. The search takes, for each row and corner, the error and the
+shift that hurt the row most over every sizing in the file, and adds them to the three sigma of
+each row's margin. `make test` writes the file again from its own sign-off to
 build/check/calibration.csv and fails if a refined, schematic or extracted figure differs from the
-committed one by more than 0.05 %, or a row or corner is in one file only. The tolerance is there
+committed one by more than 0.05 %, or a record is in one file only. The tolerance is there
 because two whole sign-offs of the same cell differed in the fifth digit (a least slope of 16.1268
-against 16.1264 ohm at ff_rwcs, in the values files of two CI runs). The shifts of the
-hand sizing, from the committed file, are summarised below.
+against 16.1264 ohm at ff_rwcs, in the values files of two CI runs). The pulse ring and recovery
+are left out, because they sit orders of magnitude inside their limits, where a repeated run
+moves the fifth digit. The shifts of the hand sizing, from the committed file, are summarised
+below.
 
 | row | model error | extraction shift |
 |-----|-------------|------------------|
@@ -243,6 +250,25 @@ the bandwidth is about a fifth lower, and the noise, integrated to that lower ba
 with it. Which of the extracted capacitances cause the drop has not been traced net by net. A
 sizing that the search held at a bandwidth margin of a few percent would miss after extraction
 unless this shift is in its margin.
+
+The sigmas of the sizer's margins are predicted at tt from the kit's mismatch coefficients
+through the model's sensitivities. The following table compares them on the sized cell with the
+standard deviation of the 30 seeds of each mismatch row of its sign-off in the CI run of the
+commit that made it the committed sizing.
+
+| figure | predicted sigma | 30 seeds | ratio |
+|---|---|---|---|
+| gain (dB) | 0.0511 | 0.0483 | 1.06 |
+| bandwidth (MHz) | 2.535 | 1.809 | 1.40 |
+| noise (nA) | 0.692 | 0.681 | 1.02 |
+| overload (ohm) | 0.0216 | 0.0227 | 0.95 |
+| headroom (mV) | 0.736 | 0.769 | 0.96 |
+| supply (mA) | 0.00447 | 0.00494 | 0.91 |
+| output at rest (mV) | 0.548 | 0.614 | 0.89 |
+
+A standard deviation from 30 seeds has a relative error of about 13 %, so every figure but the
+bandwidth agrees within that. The predicted bandwidth sigma is 40 % high, so its margin is larger
+than it need be.
 
 ## 8. Limits of the model
 

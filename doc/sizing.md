@@ -1,0 +1,177 @@
+# Sizing of the tia
+
+## 1. The sized cell
+
+The committed sizing is the output of `make size` (`tclsh sizer/size.tcl`), which searches for
+the least cell area that meets every predicted row at every corner with its margin, and then runs
+the pulse bench on the winner's schematic. The table below compares it with the hand sizing that
+it replaces. Widths and lengths are in um, and w is the total width over nf fingers.
+
+| device | hand sizing | sized cell |
+|--------|-------------|------------|
+| Mn1 | 30/0.13, 6 fingers | 100/0.25, 10 fingers |
+| Mp1 | 30/0.13, 6 fingers | 80/0.25, 8 fingers |
+| Mn2 | 30/0.13, 6 fingers | 100/0.13, 10 fingers |
+| Mp2 | 30/0.13, 6 fingers | 80/0.13, 8 fingers |
+| RF (rppd) | 1 x 5.2 | 1 x 6.83 |
+| Mcomp | 400/0.5, 40 fingers | 270/0.13, 27 fingers |
+| Rbn (rppd) | 0.5 x 16 | 0.5 x 8 |
+| bias devices, Rbp | as the hand sizing | unchanged |
+
+The stack is wider and longer than the hand sizing, so that the amplifier keeps its gain near the
+5 mA point, where `out` is close to `vdd`. Mcomp is short, so that its gate-source capacitance
+couples little of the fast edges at `in` into `out`. RF is 1.65 times the least length that meets
+the gain row, and the shorter Rbn raises `vbn` from 0.996 to 1.058 V at ss_rbcs.
+
+## 2. Rows after extraction
+
+The figures below come from the whole sign-off (`signoff run signoff/tia.toml`) of each cell on
+its extracted layout. The sized cell's figures are those of the CI run of the commit that made it
+the committed sizing, and the hand sizing's are those of the CI run of the commit before. The
+following table gives every locked binding row with a figure at each corner.
+
+| row | limit | cell | tt | ss_rwcs | ss_rbcs | ff_rwcs | ff_rbcs |
+|---|---|---|---|---|---|---|---|
+| gain (dBohm) | min 56 | sized | 65.16 | 65.94 | 64.26 | 65.93 | 64.26 |
+| gain (dBohm) | min 56 | hand | 62.59 | 63.07 | 61.28 | 63.52 | 61.86 |
+| bandwidth (MHz) | min 150 | sized | 376.8 | 365.0 | 407.7 | 332.1 | 378.4 |
+| bandwidth (MHz) | min 150 | hand | 347.5 | 281.3 | 306.5 | 362.6 | 405.4 |
+| noise (nA) | max 200 | sized | 86.2 | 84.6 | 99.8 | 74.0 | 87.0 |
+| noise (nA) | max 200 | hand | 108.4 | 96.4 | 113.8 | 102.1 | 120.1 |
+| overload (ohm) | min 10 | sized | 14.03 | 11.98 | 11.83 | 15.03 | 15.00 |
+| overload (ohm) | min 10 | hand | 14.84 | 13.14 | 12.29 | 16.13 | 15.84 |
+| headroom (mV) | min 50 | sized | 213.2 | 153.4 | 160.6 | 273.1 | 277.5 |
+| headroom (mV) | min 50 | hand | 221.3 | 201.8 | 220.6 | 248.2 | 256.3 |
+| supply (mA) | max 2.5 | sized | 1.390 | 0.942 | 0.949 | 1.932 | 1.949 |
+| supply (mA) | max 2.5 | hand | 0.493 | 0.262 | 0.267 | 0.800 | 0.815 |
+| peaking_low (dB) | max 1 | sized | 0.07 | 0.22 | 0.21 | 0.01 | 0.00 |
+| peaking_low (dB) | max 1 | hand | 0.32 | 0.42 | 0.37 | 0.16 | 0.19 |
+| dynamic_range (dB) | min 90 | sized | 98.4 | 96.9 | 95.4 | 100.7 | 99.2 |
+| dynamic_range (dB) | min 90 | hand | 96.6 | 96.3 | 94.3 | 98.6 | 96.9 |
+
+Both cells settle without ringing (settling_low and settling_high are 0 % at every corner). The
+area row (at most 2500 um2) reads 1623.0 um2 for the sized cell against 1321.6 um2 for the hand
+sizing, and the output spread over 30 mismatch seeds at tt is 0.61 mV against 1.29 mV (at most
+20 mV). The six mismatch rows of the sized cell hold at every seed. The footprint model of the
+sizer predicted the sized cell at 1623.0 um2.
+
+The margins of the sized cell, each taken at the row's worst corner as a share of the limit, are
+18 % on overload (11.83 ohm at ss_rbcs), 50 % on noise (99.8 nA at ss_rbcs), 22 % on supply
+(1.949 mA at ff_rbcs), 121 % on bandwidth (332.1 MHz at ff_rwcs), 8.26 dB on gain (64.26 dBohm
+at ss_rbcs and ff_rbcs), 207 % on headroom (153.4 mV at ss_rwcs) and 35 % on area. The sized
+cell draws 2.4 to 3.6 times the hand sizing's supply current, depending on the corner. It spends that current on the
+amplifier's gain near 5 mA, which the pulse rows need.
+
+The following table gives the seven pulse rows, each the worst over the nine amplitudes from
+10 uA to 5 mA at each corner.
+
+| row | limit | cell | tt | ss_rwcs | ss_rbcs | ff_rwcs | ff_rbcs |
+|---|---|---|---|---|---|---|---|
+| pulse_dip (%) | max 1 | sized | 0.225 | 0.327 | 0.325 | 0.184 | 0.178 |
+| pulse_dip (%) | max 1 | hand | 0.491 | 1.61 | 1.78 | 0.209 | 0.212 |
+| pulse_overshoot (%) | max 15 | sized | 12.0 | 10.7 | 11.3 | 13.2 | 13.4 |
+| pulse_overshoot (%) | max 15 | hand | 9.2 | 9.91 | 9.46 | 9.89 | 9.71 |
+| pulse_ring (%) | max 1 | sized | 0 | 0 | 0 | 0 | 0 |
+| pulse_ring (%) | max 1 | hand | 0 | 0 | 0 | 0 | 0 |
+| pulse_rail (mV) | min 50 | sized | 167.8 | 127.5 | 135.4 | 216.7 | 221.3 |
+| pulse_rail (mV) | min 50 | hand | 183.7 | 133.5 | 149.4 | 222.6 | 230.9 |
+| pulse_lift (%) | max 1 | sized | 0.502 | 0.784 | 0.825 | 0.349 | 0.357 |
+| pulse_lift (%) | max 1 | hand | 9.17 | 15.9 | 17.3 | 5.07 | 5.26 |
+| pulse_undershoot (%) | max 15 | sized | 11.3 | 13.5 | 13.0 | 9.83 | 8.98 |
+| pulse_undershoot (%) | max 15 | hand | 38.7 | 37.4 | 32.6 | 42.7 | 38.2 |
+| pulse_recovery (%) | max 1 | sized | 0.00024 | 0.00015 | 0.00023 | 0.00014 | 0.00023 |
+| pulse_recovery (%) | max 1 | hand | 0.00040 | 0.00008 | 0.00002 | 0.00031 | 0.00024 |
+
+The sized cell meets every pulse row at every corner. The tightest are the lift (0.825 % at
+ss_rbcs, 5 mA), the undershoot (13.5 % at ss_rwcs, 5 mA) and the overshoot (13.4 % at ff_rbcs).
+
+The stretch rows overload_10ma (5.26 ohm at ss_rbcs against at least 10 ohm), peaking_high
+(6.61 dB at ff_rwcs against at most 1 dB) and peaking_sweep (6.61 dB at ff_rwcs, 5 mA) still miss
+and stand in `signoff/pending`.
+
+## 3. Faults on the sized cell
+
+Of the five planted faults, four are caught on the sized cell. With RF halved (1 x 3.415 um) the
+gain row still holds, with 58.71 dBohm at ss_rbcs after extraction, against the sizer's
+prediction of 57.94 dBohm at the same corner. The fault stands in `signoff/pending` as a listed
+miss, because RF is not shortened to catch it. Mcomp at one tenth (3 fingers) fails the overload
+row and is caught.
+
+## 4. Pulse proxies
+
+The pulse bench takes about 2.5 s of ngspice for each corner and amplitude, so the search ranks
+candidates by two figures of the model at the 5 mA point of its DC solve. The proxy is the gain
+from `in` to `out` of the inverter and cascodes with RF across them, at the operating point that
+Mcomp leaves them. Because Mcomp carries most of the current at 5 mA, the proxy rises with Mcomp's
+width. The coupling time is Mcomp's gate-source capacitance over the summed gm of Mn1 and Mp1.
+It grows with Mcomp's width and length and falls with the stack's strength.
+
+The table below gives the proxies and the pulse bench at ss_rbcs for the 17 sizings of
+`study/proxy/`, from one run of `tclsh study/proxy_points.tcl`. The lift, the dip and the
+undershoot are at 5 mA, and the overshoot is the worst of 20, 50 and 100 uA. Trials a to l vary
+the stack width, the Mp1 and cascode ratios, the stack length, RF and Mcomp around the region that
+the first search missed. Narrow Mcomp and weak stack are the winners of two earlier forms of the
+search, which held the coupling time alone and the gain alone.
+
+| sizing | proxy | coupling time (ps) | dip (%) | lift (%) | undershoot (%) | overshoot (%) |
+|---|---|---|---|---|---|---|
+| hand | 1.399 | 340.5 | 5.273 | 22.319 | 37.99 | 11.55 |
+| first search | 1.471 | 23.4 | 0.405 | 1.021 | 13.55 | 13.72 |
+| second search | 1.637 | 22.7 | 0.380 | 0.911 | 14.28 | 13.70 |
+| narrow Mcomp | 1.373 | 18.9 | 0.223 | 0.793 | 15.59 | 16.13 |
+| weak stack | 2.014 | 63.3 | 1.192 | 2.452 | 13.98 | 9.62 |
+| trial a | 2.527 | 16.4 | 0.182 | 0.531 | 10.45 | 13.50 |
+| trial b (Mcomp 0.18 um) | 2.559 | 16.4 | 0.115 | 0.600 | 14.98 | 16.67 |
+| trial c | 2.258 | 14.0 | 0.152 | 0.458 | 8.26 | 12.55 |
+| trial d | 2.114 | 19.2 | 0.220 | 0.621 | 10.12 | 13.31 |
+| trial e | 2.315 | 16.9 | 0.192 | 0.582 | 10.37 | 12.36 |
+| trial f | 2.313 | 17.5 | 0.243 | 0.685 | 12.28 | 13.24 |
+| trial g | 2.349 | 19.3 | 0.218 | 0.633 | 11.18 | 13.76 |
+| trial h | 2.115 | 16.4 | 0.118 | 0.417 | 8.77 | 12.27 |
+| trial i | 2.644 | 16.1 | 0.177 | 0.508 | 10.54 | 12.73 |
+| trial j | 3.141 | 19.5 | 0.240 | 0.591 | 8.68 | 11.09 |
+| trial k | 1.799 | 13.2 | 0.113 | 0.477 | 12.70 | 16.42 |
+| trial l | 2.625 | 16.0 | 0.150 | 0.460 | 9.82 | 12.61 |
+
+Every sizing with a proxy of at least 2.0 and a coupling time of at most 20 ps met the lift with
+0.2 points to spare and the undershoot and overshoot rows, except trial b, whose Mcomp is
+0.18 um long (15.0 % undershoot, 16.7 % overshoot). Of the failing sizings, narrow Mcomp and
+trial k fail on the proxy, weak stack on the coupling time, and the hand sizing and the two
+first search sizings on both. The search therefore starts with a least proxy of 2.0 at ss_rbcs
+and ss_rwcs, a greatest coupling time of 20 ps there, and 3.0 and 11 ps at ff_rwcs, where the
+amplifier is faster. The ff_rwcs values rest on fewer points: the first search sizing (3.86,
+10.7 ps) and narrow Mcomp (3.53, 8.6 ps) met every pulse row there on the schematic, and weak stack
+(5.8) missed the lift by 0.08 points. The proxies only rank. Trial b shows that they can pass a
+sizing that the pulse bench fails, which the verification of the winner catches.
+
+## 5. Margins and calibration
+
+Each row is held with three sigma of its mismatch spread, the model's error at that corner and
+the shift from schematic to extracted netlist, each where it hurts the row. `sizer/calibration.csv`
+holds one record for each sizing signed off so far (the hand sizing, the search's first sizing
+and the sized cell), and the search takes the worst error and shift over them. The pulse rows
+take the shift of the verification corners at the amplitude where the extracted figure is worst.
+The lift's largest shift is +0.20 points at ss_rbcs (the search's first sizing, 1.021 % on the
+schematic and 1.218 % extracted), while the sized cell moved by +0.05 points (0.775 % and 0.825 %).
+
+The loop of sizing, sign-off and calibration took one round. The search was run with the hand
+sizing's and the first sizing's records, the winner was signed off outside CI, and `make
+calibrate` added its records. The search then returned the same sizing, so the committed sizing
+is a fixed point of the loop.
+
+The sigmas that the sizer predicts at tt agree with the standard deviations of the 30 mismatch
+seeds of the sized cell within 11 %, apart from the bandwidth's, which is 40 % high ("Prediction
+of the hand sizing", section 7).
+
+## 6. The search run
+
+The committed run of `make size` judged 224 stacks in order of their least area. All of them
+passed the supply at ff_rbcs, 140 combinations of stack and RF passed the proxy with the widest
+Mcomp and got the Mcomp scan, and one candidate reached the small-signal rows and passed them.
+It used 1,349 small-signal evaluations and 1,951 DC solves (caps of 3,000 each) and one of its
+four pulse verifications. The sigmas of the winner were then added to the margins, and the
+winner still held. The run's figures are in the header of build/size/predictions.csv.
+
+One run of `tclsh sizer/size.tcl` on this machine reported 84.9 s for the search, of which 37.8 s
+were the 27 pulse runs (two at a time), after 8.9 s of loading the tables. The CI run of the same
+commit reported 72.8 s for the search, of which 29.8 s were the pulse runs.
