@@ -87,6 +87,8 @@ proc verify::run {root sizing_path folder} {
     variable amplitudes
     variable jobs
     global env
+    # ngspice runs inside each run folder, so every path it reads is absolute
+    set folder [file normalize $folder]
     file delete -force $folder
     file mkdir $folder
     set netlist [file join $folder tia.spice]

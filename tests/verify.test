@@ -52,6 +52,19 @@ test verify-deck {corner libraries, amplitude and one thread in the deck} -body 
         [regexp -line {^set num_threads=1$} $text] [regexp -line "^\\.include [file join $root benches fixture.inc]\$" $text]
 } -result {1 1 1 0 1 1}
 
+# A relative run folder still gives the decks an absolute netlist path
+test verify-run-relative {a relative folder runs from any folder} -body {
+    cd $root
+    set sizing [file join $root tests cases sizing_valid.sizing]
+    set verify::corners {tt}
+    set verify::amplitudes {10u}
+    set figures [verify::run $root $sizing [file join build test verify relative]]
+    dict exists $figures tt 10u lift_pct
+} -cleanup {
+    set verify::corners {ss_rbcs ss_rwcs ff_rwcs}
+    set verify::amplitudes {10u 20u 50u 100u 200u 500u 1m 2m 5m}
+} -result 1
+
 test verify-deck-tt {the typical corner takes the typical resistors} -body {
     regexp -line {^\.lib cornerRES\.lib res_typ$} [verify::deck_text $root /x/tia.spice tt 5m]
 } -result 1
