@@ -174,4 +174,14 @@ winner still held. The run's figures are in the header of build/size/predictions
 
 One run of `tclsh sizer/size.tcl` on this machine reported 84.9 s for the search, of which 37.8 s
 were the 27 pulse runs (two at a time), after 8.9 s of loading the tables. The CI run of the same
-commit reported 72.8 s for the search, of which 29.8 s were the pulse runs.
+commit reported 72.8 s for the search, of which 29.8 s were the pulse runs. Pinned to two cores
+(`taskset -c 6,7 tclsh sizer/benchmark.tcl`, one run), the whole `tclsh sizer/size.tcl` took
+75.9 s, inside the 2 minutes that the search may take on two cores.
+
+The DC cap of 3,000 solves was sized from these runs. In the CI run the search without its pulse
+runs took 43 s (72.8 s less 29.8 s) for 1,951 DC solves, most of them the short warm-started solve
+to 5 mA, and 1,349 small-signal evaluations, so the caps bound that part near a minute and leave
+room for the 27 pulse runs. The same benchmark run gives the ratio against ngspice. The
+five benches (op, ac, noise, dc and cin) of one sizing at five corners took 13.8 s in `signoff
+sim`, so ngspice on the search's 1,349 small-signal evaluations, one corner each, would take
+about 3,736 s, 49 times the whole search. That estimate counts no DC solve of the search.
