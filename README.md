@@ -115,6 +115,11 @@ sizing against the tables). `make tables` starts
 `JOBS` ngspice runs at once, by default as many as the machine has cores.
 CI runs `bash .ci/run`, which installs what the machine lacks and calls `make test`.
 
+To place the cell in an xschem top level, add the `xschem/` folder to `XSCHEM_LIBRARY_PATH` (as
+`xschem/xschemrc` does) and instantiate `tia.sym`. The symbol has the ports in, out, vdd and vss,
+and its netlist includes `build/netlist/tia.spice`, which `make netlist` writes. `xschem/tia_top.sch`
+is a wrapper that places it with a pin on each port.
+
 ## 5. Sign-off
 
 The sign-off is the `signoff` command, a required tool. It judges the cell against the locked
@@ -134,6 +139,7 @@ The following tools must be on the machine.
 | ngspice 45 | benches and device tables, with the kit's OSDI models |
 | Magic 8.3 | layout from the kit's device generators, extraction |
 | Netgen | LVS, run by signoff |
+| xschem 3.4 | symbol and wrapper of the cell (`xschem/`), netlisted in batch by `tests/xschem.test` |
 | KLayout with its Python module ($PYTHON_EXE) | EXTBlock step, guard-ring check, DRC run by signoff |
 | tclsh 8.6 | netlist generator, table sweep and lookup, sizer, tcltest suites |
 | IHP SG13G2 kit in $PDK_ROOT | models, device generators, rule decks |
