@@ -17,7 +17,8 @@ NETLIST := build/netlist/tia.spice
 GDS     := build/layout/tia.gds
 LEF     := build/layout/tia.lef
 
-.PHONY: all tables size evaluate netlist layout signoff test check-guard check-prediction calibrate oppoint clean
+.PHONY: all tables size evaluate netlist layout signoff test check-guard check-prediction calibrate oppoint \
+        characterise datasheet clean
 
 all: tables size netlist layout signoff
 
@@ -85,6 +86,19 @@ check-prediction: $(TABLES) $(NETLIST)
 # and runs the pulse bench on the schematic
 calibrate: check-prediction
 	tclsh sizer/calibrate.tcl --out sizer/calibration.csv
+
+# ----------------------------------------------------------------------------
+# Characterisation and datasheet
+# ----------------------------------------------------------------------------
+# Dense sweeps on the extracted cell at the five corners, and their plots
+characterise: netlist layout
+	rm -rf build/characterise
+	signoff sim signoff/tia.toml char_dc char_ac char_noise char_pulse --samples 0 --out build/characterise
+	tclsh doc/plots.tcl build/characterise/spec doc/figures
+
+# Fills the electrical table from the last whole sign-off, which it does not run
+datasheet:
+	tclsh doc/electrical.tcl build/signoff/tia/spec/values.csv signoff/tia.toml signoff/pending doc/datasheet.md
 
 clean:
 	rm -rf build

@@ -110,8 +110,10 @@ Two commands do all set-up and work on a fresh machine, from the project's root.
 
 Further targets are `tables`, `size`, `evaluate`, `netlist`, `layout`, `signoff`, `check-guard` (the guard-ring
 check), `check-prediction` (the sizer against the schematic), `calibrate` (adds the
-committed sizing's records to `sizer/calibration.csv` after a whole sign-off) and `oppoint` (the operating point of the committed
-sizing against the tables). `make tables` starts
+committed sizing's records to `sizer/calibration.csv` after a whole sign-off), `oppoint` (the operating point of the committed
+sizing against the tables), `characterise` (dense sweeps on the extracted cell at the five
+corners, and the plots of doc/figures) and `datasheet` (fills the electrical table of
+doc/datasheet.md from the last whole sign-off). `make tables` starts
 `JOBS` ngspice runs at once, by default as many as the machine has cores.
 CI runs `bash .ci/run`, which installs what the machine lacks and calls `make test`.
 
