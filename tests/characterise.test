@@ -55,6 +55,33 @@ test characterise-supply {supply at rest and at 5 mA within 3 % of the model} -b
          [expr {abs([dict get $run idd_5ma_ma] / $modelled_light - 1.0) < 0.03}]
 } -result {1 1}
 
+# The noise density of the characterisation, integrated from 10 kHz to the
+# -3 dB point of the noise bench by the trapezoid rule on its 20 points a
+# decade, against the noise bench's own integral on the schematic at tt
+test characterise-noise {the integrated density within 3 % of the noise bench} -body {
+    set netlist [file join $folder tia.spice]
+    exec tclsh [file join $root netlist tia.tcl] [file join $root sizer tia.sizing] $netlist
+    set bench [bench::corner_run benches/noise.sp $netlist [file join $folder noise] tt typ]
+    bench::corner_run benches/char_noise.sp $netlist [file join $folder char_noise] tt typ
+    set points [lindex [plots::read_pairs [file join $folder char_noise char_noise.txt]] 0]
+    set stop [expr {[dict get $bench bw_mhz] * 1e6}]
+    set total 0.0
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        lassign $a f1 d1
+        lassign $b f2 d2
+        if {$f1 >= $stop} { break }
+        if {$f2 > $stop} {
+            set d2 [expr {$d1 + ($d2 - $d1) * ($stop - $f1) / ($f2 - $f1)}]
+            set f2 $stop
+        }
+        set total [expr {$total + 0.5 * ($d1 * $d1 + $d2 * $d2) * 1e-24 * ($f2 - $f1)}]
+    }
+    set integrated [expr {sqrt($total) * 1e9}]
+    puts [format "      integrated density %.2f nA against the noise bench's %.2f nA to %.1f MHz" \
+        $integrated [dict get $bench in_rms_na] [dict get $bench bw_mhz]]
+    expr {abs($integrated / [dict get $bench in_rms_na] - 1.0) < 0.03}
+} -result 1
+
 # ----------------------------------------------------------------------------
 # Plot data
 # ----------------------------------------------------------------------------

@@ -106,8 +106,11 @@ density at 1 MHz.
 | ff_rbcs | 1.949 | 6.335 | 64.26 | 23.52 | 3.64 | 0.977 |
 
 The transimpedance at 1 uA from the characterisation agrees with the gain row of the sign-off
-within 0.01 dB at every corner. On the schematic at tt the supply at 5 mA (5.945 mA) agrees
-with the sizer's table model within 0.02 % (`tests/characterise.test`).
+within 0.01 dB at every corner, and the output at 10 mA with the headroom_10ma row (1.087 V at
+ss_rwcs is 113 mV from `vdd`). `tests/characterise.test` compares two more figures on the
+schematic at tt: the supply at 5 mA (5.945 mA) agrees with the sizer's table model within 0.02 %,
+and the noise density, integrated to the -3 dB point, gives 99.57 nA against the noise bench's
+99.09 nA.
 
 ## 5. Plots
 
