@@ -161,10 +161,11 @@ the plan (section 2).
        their own, and the level of ``vbn`` becomes a variable.
      - Covered. ``sizer/search.tcl`` steps RF at 1, 1.5, 2 and 2.5 times its least length, the
        cascodes at 1, 2 and 3 times their input device, Mp1 at 0.5, 0.75 and 1 times Mn1, and Rbn
-       at 16 and 8 um (``vbn`` 0.996 and 1.058 V at ss_rbcs). Its winner (RF 6.83 um, 1.65 times
-       its least length, Rbn 8 um) met every binding and pulse row at all five corners after
-       extraction ("Sizing of the tia", section 2). The cascode length stays at 0.13 um, because
-       every cascode of the passing sizings of that study's section 4 is at 0.13 um.
+       at 16 and 8 um (``vbn`` 0.996 and 1.058 V at ss_rbcs). Its winner (RF 6.83 um, 2.5 times
+       its least length of 2.73 um, Rbn 8 um) met every binding and pulse row at all five corners
+       after extraction ("Sizing of the tia", section 2). The cascode length stays at 0.13 um
+       without a measurement that justifies it, because every sizing of that study's section 4
+       has 0.13 um cascodes. This stands in ``signoff/pending`` as ``cascode_length``.
    * - TR-2. The pulse proxy does not separate passing from failing sizings.
      - high
      - The proxy becomes the stack's small-signal gain at the 5 mA point, calibrated at three or

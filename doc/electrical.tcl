@@ -14,36 +14,6 @@ namespace eval electrical {
 # ----------------------------------------------------------------------------
 # Rows
 # ----------------------------------------------------------------------------
-# Every [[spec]] of a TOML file and the files it includes, in order, as
-# dicts of name, figure, min, max, unit, about, stretch and samples
-proc electrical::rows {path} {
-    if {![file readable $path]} { error "electrical: cannot read $path" }
-    set handle [open $path r]
-    set lines [split [read $handle] "\n"]
-    close $handle
-    set rows {}
-    set entry {}
-    set in_spec 0
-    foreach line [concat $lines {{[[end]]}}] {
-        set line [string trim $line]
-        if {[regexp {^include\s*=\s*"([^"]+)"} $line -> included]} {
-            lappend rows {*}[rows [file join [file dirname [file dirname $path]] $included]]
-            continue
-        }
-        if {[regexp {^\[\[(\w+)\]\]$} $line -> section]} {
-            if {$in_spec} { lappend rows $entry }
-            set entry [dict create stretch false samples 0 unit "" about ""]
-            set in_spec [expr {$section eq "spec"}]
-            continue
-        }
-        if {$in_spec && [regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
-            if {[regexp {^"(.*)"$} $value -> text]} { set value $text }
-            dict set entry $key $value
-        }
-    }
-    return $rows
-}
-
 # Pending keys of the sign-off's list
 proc electrical::pending {path} {
     if {![file readable $path]} { error "electrical: cannot read $path" }
@@ -144,7 +114,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     lassign $argv values_path config_path pending_path datasheet_path
     if {[catch {
-        set lines [electrical::table [electrical::rows $config_path] [corners::read_values $values_path] \
+        set lines [electrical::table [corners::read_specs $config_path] [corners::read_values $values_path] \
             [electrical::pending $pending_path]]
         set handle [open $datasheet_path r]
         set text [read $handle]

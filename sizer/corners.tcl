@@ -82,6 +82,37 @@ proc corners::read_limits {path} {
         specs [lmap spec $specs {check_spec $path $spec}]]
 }
 
+# Every [[spec]] of a sign-off configuration and of the files it includes,
+# in order, as dicts of its keys with quotes taken off; stretch and samples
+# default to false and 0. Include paths count from the project's root.
+proc corners::read_specs {path} {
+    if {![file readable $path]} { error "specs: cannot read $path" }
+    set handle [open $path r]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set specs {}
+    set entry {}
+    set in_spec 0
+    foreach line [concat $lines {{[[end]]}}] {
+        set line [string trim $line]
+        if {[regexp {^include\s*=\s*"([^"]+)"} $line -> included]} {
+            lappend specs {*}[read_specs [file join [file dirname [file dirname $path]] $included]]
+            continue
+        }
+        if {[regexp {^\[\[(\w+)\]\]$} $line -> section]} {
+            if {$in_spec} { lappend specs $entry }
+            set entry [dict create stretch false samples 0 unit "" about ""]
+            set in_spec [expr {$section eq "spec"}]
+            continue
+        }
+        if {$in_spec && [regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+            if {[regexp {^"(.*)"$} $value -> text]} { set value $text }
+            dict set entry $key $value
+        }
+    }
+    return $specs
+}
+
 proc corners::check_corner {path corner} {
     variable processes
     variable resistors

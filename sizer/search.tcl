@@ -105,11 +105,27 @@ proc search::reset {} {
 # computation counts
 proc search::memo {kind corner sizing script} {
     variable memo
-    set key [list $kind $corner [lsort -stride 2 -index 0 $sizing]]
+    set key [list $kind $corner [key $sizing]]
     if {![info exists memo($key)]} {
         set memo($key) [uplevel 1 $script]
     }
     return $memo($key)
+}
+
+# A sizing in one order of its keys, to compare and to look up
+proc search::key {sizing} {
+    lsort -stride 2 -index 0 $sizing
+}
+
+# One memoised solve into the variable named. A solve that fails returns
+# 0 and rejects the candidate; a reached cap ends the search.
+proc search::solved {kind corner sizing script resultName} {
+    upvar 1 $resultName result
+    if {[catch {uplevel 1 [list search::memo $kind $corner $sizing $script]} result]} {
+        if {[string match "search: the cap*" $result]} { error $result }
+        return 0
+    }
+    return 1
 }
 
 # ----------------------------------------------------------------------------
@@ -361,14 +377,20 @@ proc search::dc {context sizing grid} {
         proxy [proxy $context $devices $bias $x] tau [tau $context $devices $bias $x]]
 }
 
-# Pulse proxy and coupling time alone, from one warm-started solve to 5 mA
-proc search::proxy_solve {context sizing} {
-    count dc
+# Devices, bias and signal state at 5 mA, from a solve warm-started
+# through seven points; also the rest state
+proc search::five_ma {context sizing} {
     set devices [model::devices $context $sizing]
     set bias [model::bias $context $devices]
     set rest [model::signal $context $devices $bias 0.0]
-    set states [model::transfer $context $devices $bias $rest {1e-6 1e-5 1e-4 1e-3 2e-3 3e-3 4e-3 5e-3}]
-    set x [lindex $states end]
+    set x [lindex [model::transfer $context $devices $bias $rest {1e-6 1e-5 1e-4 1e-3 2e-3 3e-3 4e-3 5e-3}] end]
+    return [list $devices $bias $x $rest]
+}
+
+# Pulse proxy and coupling time alone, from one solve to 5 mA
+proc search::proxy_solve {context sizing} {
+    count dc
+    lassign [five_ma $context $sizing] devices bias x
     return [dict create proxy [proxy $context $devices $bias $x] tau [tau $context $devices $bias $x]]
 }
 
@@ -474,9 +496,7 @@ proc search::dc_rows {contexts sizing grid limits calibration sigmas} {
 
     # the proxies at 5 mA first, which spare the transfer of a failing width
     foreach corner $dc_corners {
-        set code [catch {memo proxy $corner $sizing { proxy_solve [dict get $contexts $corner] $sizing }} result]
-        if {$code} {
-            if {[string match "search: the cap*" $result]} { error $result }
+        if {![solved proxy $corner $sizing { proxy_solve [dict get $contexts $corner] $sizing } result]} {
             return [list [list [list solve $corner Inf]] $figures]
         }
         dict set figures $corner $result
@@ -485,10 +505,7 @@ proc search::dc_rows {contexts sizing grid limits calibration sigmas} {
     if {[llength $found] > 0} { return [list $found $figures] }
 
     foreach corner $dc_corners {
-        # a transfer that does not solve rejects the candidate
-        set code [catch {memo reduced $corner $sizing { dc [dict get $contexts $corner] $sizing $grid }} result]
-        if {$code} {
-            if {[string match "search: the cap*" $result]} { error $result }
+        if {![solved reduced $corner $sizing { dc [dict get $contexts $corner] $sizing $grid } result]} {
             return [list [list [list solve $corner Inf]] $figures]
         }
         dict set figures $corner $result
@@ -534,43 +551,45 @@ proc search::comp_window {contexts sizing length grid limits calibration sigmas 
 
 # Least Mcomp finger count at one length whose pulse proxy holds at the
 # DC corners, by bisection, since the proxy grows with Mcomp's width;
-# with the coupling time there. Returns {} when the widest fails.
+# with whether the coupling time holds there. Returns {} when the widest
+# count fails.
 proc search::proxy_floor {contexts sizing length limits calibration sigmas} {
     variable comp_fingers
     variable comp_finger
-    variable dc_corners
     set low 0
     set high [lindex $comp_fingers end]
-    set figures {}
-    while {1} {
-        set middle [expr {$figures eq "" ? $high : ($low + $high) / 2}]
-        set trial [set_mos $sizing mcomp $middle $comp_finger $length]
-        set found {}
-        set all [dict create]
-        foreach corner $dc_corners {
-            set code [catch {memo proxy $corner $trial { proxy_solve [dict get $contexts $corner] $trial }} result]
-            if {$code} {
-                if {[string match "search: the cap*" $result]} { error $result }
-                set found solve
-                break
-            }
-            dict set all $corner [dict create proxy [dict get $result proxy]]
-            dict set all_tau $corner [dict create tau [dict get $result tau]]
+    lassign [proxy_judge $contexts [set_mos $sizing mcomp $high $comp_finger $length] \
+        $limits $calibration $sigmas] passes coupled
+    if {!$passes} { return {} }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        lassign [proxy_judge $contexts [set_mos $sizing mcomp $middle $comp_finger $length] \
+            $limits $calibration $sigmas] passes middle_coupled
+        if {$passes} {
+            set high $middle
+            set coupled $middle_coupled
+        } else {
+            set low $middle
         }
-        if {$found eq ""} { set found [misses $all $limits $calibration $sigmas] }
-        if {$figures eq ""} {
-            if {[llength $found] > 0} { return {} }
-            set figures $all_tau
-            continue
-        }
-        if {[llength $found] > 0} { set low $middle } else { set high $middle; set figures $all_tau }
-        if {$high - $low <= 1} { break }
     }
-    set trial [set_mos $sizing mcomp $high $comp_finger $length]
+    return [list $high $coupled]
+}
+
+# Whether a candidate meets the pulse proxy at the DC corners, and whether
+# it meets the coupling time there
+proc search::proxy_judge {contexts sizing limits calibration sigmas} {
+    variable dc_corners
+    set proxies [dict create]
+    set times [dict create]
     foreach corner $dc_corners {
-        dict set figures $corner [dict create tau [dict get [memo proxy $corner $trial {}] tau]]
+        if {![solved proxy $corner $sizing { proxy_solve [dict get $contexts $corner] $sizing } result]} {
+            return {0 0}
+        }
+        dict set proxies $corner [dict create proxy [dict get $result proxy]]
+        dict set times $corner [dict create tau [dict get $result tau]]
     }
-    return [list $high [expr {[llength [misses $figures $limits $calibration $sigmas]] == 0}]]
+    list [expr {[llength [misses $proxies $limits $calibration $sigmas]] == 0}] \
+        [expr {[llength [misses $times $limits $calibration $sigmas]] == 0}]
 }
 
 # Small-signal rows of a candidate at every corner
@@ -589,9 +608,7 @@ proc search::proxy_rows {contexts sizing limits calibration sigmas} {
     variable pulse_corners
     set figures [dict create]
     foreach corner $pulse_corners {
-        set code [catch {memo proxy $corner $sizing { proxy_solve [dict get $contexts $corner] $sizing }} value]
-        if {$code} {
-            if {[string match "search: the cap*" $value]} { error $value }
+        if {![solved proxy $corner $sizing { proxy_solve [dict get $contexts $corner] $sizing } value]} {
             return [list [list [list solve $corner Inf]] $figures]
         }
         dict set figures $corner [dict create proxy [dict get $value proxy]]
@@ -704,7 +721,7 @@ proc search::scan_comp {stateName contexts sized grid limits calibration sigmas 
             set candidate [set_mos $sized mcomp $fingers $comp_finger $l]
             set area [area $candidate]
             if {$area >= [dict get $state best]} { break }
-            if {[lsort -stride 2 -index 0 $candidate] in $excluded} { continue }
+            if {[key $candidate] in $excluded} { continue }
             incr stages(small)
             lassign [small_rows $contexts $candidate $limits $calibration $sigmas] found figures
             if {[llength $found] == 0} {

@@ -187,8 +187,6 @@ proc sigma_rows {spread} {
         headroom [dict get $spread headroom] supply [dict get $spread supply]
 }
 
-proc key {sizing} { lsort -stride 2 -index 0 $sizing }
-
 set header {}
 set missed {}
 set checks {}
@@ -222,7 +220,7 @@ if {$sizing_path eq ""} {
                     set winner $candidate
                     break
                 }
-                lappend excluded [key $candidate]
+                lappend excluded [search::key $candidate]
                 lappend checks [format "full grid: %s missed %s" [search::candidate_text $candidate] \
                     [join [lmap miss $found {format "%s at %s by %.4g" {*}$miss}] {, }]]
                 if {[search::shortfall $found $limits] < [search::shortfall [lindex $closest 2] $limits] || $closest eq ""} {
@@ -236,13 +234,15 @@ if {$sizing_path eq ""} {
             if {$capped ne "" || [llength $passed] == 0} { break }
             if {$winner eq ""} { continue }
 
-            # sigmas of the winner, while they move it
-            set spread [search::uncounted { search::sigmas [dict get $contexts tt] $winner $grid $coefficients }]
-            if {$winner ne $previous && $sigma_rounds < 3} {
-                incr sigma_rounds
+            # sigmas of each new winner join the margins, for three rounds at most
+            if {$winner ne $previous} {
+                set spread [search::uncounted { search::sigmas [dict get $contexts tt] $winner $grid $coefficients }]
                 set previous $winner
-                set sigmas [sigma_rows $spread]
-                if {[llength [search::misses $full $limits $calibration $sigmas]] > 0} { continue }
+                if {$sigma_rounds < 3} {
+                    incr sigma_rounds
+                    set sigmas [sigma_rows $spread]
+                    if {[llength [search::misses $full $limits $calibration $sigmas]] > 0} { continue }
+                }
             }
 
             # pulse bench on the schematic
@@ -268,7 +268,7 @@ if {$sizing_path eq ""} {
                     format "%s %.4g at %s, %s" [lindex $miss 0] [lindex $miss 3] [lindex $miss 1] [lindex $miss 2]}] {, }]}]]
             if {[llength $pulse_missed] == 0} { break }
             foreach line [search::after_miss $full $pulse_missed] { lappend checks "  $line" }
-            lappend excluded [key $winner]
+            lappend excluded [search::key $winner]
             set closest [list [search::area $winner] $winner [lmap miss $pulse_missed {
                 list [lindex $miss 0] [lindex $miss 1] [lindex $miss 5]}]]
             set winner {}
@@ -279,8 +279,8 @@ if {$sizing_path eq ""} {
             # every row of the written candidate, not only those of the stage that stopped it
             set full [search::uncounted { search::full $contexts $winner $grid }]
             set judged [search::misses $full $limits $calibration $sigmas]
-            set missed [concat $judged [lmap miss $missed {
-                expr {[lsearch -index 0 $judged [lindex $miss 0]] >= 0 && [lindex $miss 1] ne "all" ? [continue] : $miss}}]]
+            set judged_rows [lmap miss $judged { lindex $miss 0 }]
+            set missed [concat $judged [lmap miss $missed { expr {[lindex $miss 0] in $judged_rows ? [continue] : $miss} }]]
             set spread [search::uncounted { search::sigmas [dict get $contexts tt] $winner $grid $coefficients }]
         }
         set sizing $winner

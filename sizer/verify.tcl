@@ -14,31 +14,15 @@ namespace eval verify {
 # ----------------------------------------------------------------------------
 # Every [[spec]] whose figure is pulse.NAME, as name, figure, sense and limit
 proc verify::rows {path} {
-    if {![file readable $path]} { error "verify: cannot read $path" }
-    set handle [open $path r]
-    set lines [split [read $handle] "\n"]
-    close $handle
     set rows {}
-    set entry {}
-    set in_spec 0
-    foreach line [concat $lines {{[[end]]}}] {
-        set line [string trim $line]
-        if {[regexp {^\[\[(\w+)\]\]$} $line -> section]} {
-            if {[dict exists $entry figure] && [string match pulse.* [dict get $entry figure]]} {
-                set sense [expr {[dict exists $entry max] ? "max" : "min"}]
-                if {![dict exists $entry $sense] || ![string is double -strict [dict get $entry $sense]]} {
-                    error "verify: $path: pulse row [dict get $entry name] has no limit"
-                }
-                lappend rows [list [dict get $entry name] [string range [dict get $entry figure] 6 end] \
-                    $sense [dict get $entry $sense]]
-            }
-            set entry {}
-            set in_spec [expr {$section eq "spec"}]
-            continue
+    foreach spec [corners::read_specs $path] {
+        if {![dict exists $spec figure] || ![string match pulse.* [dict get $spec figure]]} { continue }
+        set sense [expr {[dict exists $spec max] ? "max" : "min"}]
+        if {![dict exists $spec $sense] || ![string is double -strict [dict get $spec $sense]]} {
+            error "verify: $path: pulse row [dict get $spec name] has no limit"
         }
-        if {$in_spec && [regexp {^(name|figure|min|max)\s*=\s*"?([^"]*)"?\s*$} $line -> key value]} {
-            dict set entry $key $value
-        }
+        lappend rows [list [dict get $spec name] [string range [dict get $spec figure] 6 end] \
+            $sense [dict get $spec $sense]]
     }
     if {[llength $rows] == 0} { error "verify: $path has no pulse row" }
     return $rows

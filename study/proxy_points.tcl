@@ -28,10 +28,7 @@ puts "sizing,proxy,tau_ps,dip_pct,lift_pct,undershoot_pct,overshoot_pct"
 foreach path [lsort [glob [file join $root study proxy *.sizing]]] {
     set name [file rootname [file tail $path]]
     set sizing [sizing::read $path]
-    set devices [model::devices $context $sizing]
-    set bias [model::bias $context $devices]
-    set rest [model::signal $context $devices $bias 0.0]
-    set x [lindex [model::transfer $context $devices $bias $rest {1e-6 1e-5 1e-4 1e-3 2e-3 3e-3 4e-3 5e-3}] end]
+    lassign [search::five_ma $context $sizing] devices bias x
 
     set figures [dict get [verify::run $root $path [file join $folder $name]] $corner]
     set overshoot [tcl::mathfunc::max {*}[lmap amplitude {20u 50u 100u} {

@@ -11,7 +11,7 @@ set env(PDK) ihp-sg13g2
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 file delete -force $folder
 file mkdir $folder
-foreach file {tables solve model equations corners} {
+foreach file {tables solve model equations corners footprint search} {
     source [file join $root sizer $file.tcl]
 }
 source [file join $root netlist sizing.tcl]
@@ -43,10 +43,7 @@ test characterise-supply {supply at rest and at 5 mA within 3 % of the model} -b
     set context [dict merge [corners::read_fixture [file join $root benches fixture.inc]] [dict create \
         nmos [tables::open_mos $tables tt sg13_lv_nmos] pmos [tables::open_mos $tables tt sg13_lv_pmos] \
         rppd [tables::load_rppd [file join $tables rppd.csv]] res typ vdd 1.2]]
-    set devices [model::devices $context $sizing]
-    set bias [model::bias $context $devices]
-    set rest [model::signal $context $devices $bias 0.0]
-    set x [lindex [model::transfer $context $devices $bias $rest {1e-6 1e-5 1e-4 1e-3 2e-3 3e-3 4e-3 5e-3}] end]
+    lassign [search::five_ma $context $sizing] devices bias x rest
     set modelled_rest [expr {[model::supply $devices [model::voltages $bias $rest]] * 1e3}]
     set modelled_light [expr {[model::supply $devices [model::voltages $bias $x]] * 1e3}]
     puts [format "      supply at rest %.4f mA against %.4f, at 5 mA %.4f mA against %.4f" \

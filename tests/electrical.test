@@ -33,7 +33,7 @@ proc values {lines} {
 # Rows of the configuration
 # ----------------------------------------------------------------------------
 test electrical-rows {the locked rows come first, then the own rows} -body {
-    set names [lmap row [electrical::rows [file join $root signoff tia.toml]] { dict get $row name }]
+    set names [lmap row [corners::read_specs [file join $root signoff tia.toml]] { dict get $row name }]
     list [lindex $names 0] [expr {"pulse_lift" in $names}] [expr {"overload_cold" in $names}]
 } -result {gain 1 1}
 

@@ -200,10 +200,7 @@ test search-kit-missing {a missing kit file fails} -body {
 test search-proxy-ngspice {proxy and coupling time within 5 % of an AC and op run} -body {
     set slow [dict merge $context [dict create nmos [tables::open_mos $tables ss sg13_lv_nmos] \
         pmos [tables::open_mos $tables ss sg13_lv_pmos] res bcs]]
-    set devices [model::devices $slow $hand]
-    set bias [model::bias $slow $devices]
-    set rest [model::signal $slow $devices $bias 0.0]
-    set x [lindex [model::transfer $slow $devices $bias $rest {1e-6 1e-5 1e-4 1e-3 2e-3 3e-3 4e-3 5e-3}] end]
+    lassign [search::five_ma $slow $hand] devices bias x
     set netlist [file join $folder proxy tia.spice]
     file mkdir [file dirname $netlist]
     exec tclsh [file join $root netlist tia.tcl] [file join $root tests cases sizing_valid.sizing] $netlist

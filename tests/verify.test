@@ -12,6 +12,7 @@ set env(PDK) ihp-sg13g2
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 file delete -force $folder
 file mkdir $folder
+source [file join $root sizer corners.tcl]
 source [file join $root sizer verify.tcl]
 
 proc write {name text} {

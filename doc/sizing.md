@@ -20,7 +20,7 @@ it replaces. Widths and lengths are in um, and w is the total width over nf fing
 
 The stack is wider and longer than the hand sizing, so that the amplifier keeps its gain near the
 5 mA point, where `out` is close to `vdd`. Mcomp is short, so that its gate-source capacitance
-couples little of the fast edges at `in` into `out`. RF is 1.65 times the least length that meets
+couples little of the fast edges at `in` into `out`. RF is 2.5 times the least length (2.73 um) that meets
 the gain row, and the shorter Rbn raises `vbn` from 0.996 to 1.058 V at ss_rbcs.
 
 ## 2. Rows after extraction
