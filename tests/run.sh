@@ -12,22 +12,29 @@ passed=0
 failed=0
 missed=0
 
+# ----------------------------------------------------------------------------
+# CPU time and ngspice runs of each step
+# ----------------------------------------------------------------------------
+source tests/usage.sh
+count_ngspice build/test || exit 1
+start_usage build/test
+
 # A failing case named as tests:NAME in the pending list is a listed miss.
 listed() {
     grep -qE "^tests:$1([[:space:]]|$)" signoff/pending
 }
 
 record() {
-    local name=$1 status=$2
+    local name=$1 status=$2 spent=${3:-}
     if [ "$status" -eq 0 ]; then
         passed=$((passed + 1))
-        echo "PASS  $name"
+        echo "PASS  $name${spent:+  $spent}"
     elif listed "$name"; then
         missed=$((missed + 1))
-        echo "MISS  $name (listed in signoff/pending)"
+        echo "MISS  $name (listed in signoff/pending)${spent:+  $spent}"
     else
         failed=$((failed + 1))
-        echo "FAIL  $name"
+        echo "FAIL  $name${spent:+  $spent}"
     fi
 }
 
@@ -37,7 +44,8 @@ step() {
     "$@" > "build/test/$name.out" 2>&1
     local status=$?
     [ "$status" -eq 0 ] || tail -n 20 "build/test/$name.out"
-    record "$name" "$status"
+    usage
+    record "$name" "$status" "$spent"
 }
 
 # ----------------------------------------------------------------------------
@@ -58,10 +66,11 @@ grep -vE "^(tclsh|make)" build/test/check-prediction.out
 # ----------------------------------------------------------------------------
 for suite in tests/*.test; do
     output=$(tclsh "$suite" 2>&1)
+    usage
     summary=$(printf '%s\n' "$output" | grep -E "Total[[:space:]]+[0-9]+" | tail -n 1)
     if [ -z "$summary" ]; then
         printf '%s\n' "$output" | tail -n 20
-        record "$(basename "$suite")" 1
+        record "$(basename "$suite")" 1 "$spent"
         continue
     fi
     total=$(echo "$summary" | awk '{for (i = 1; i < NF; i++) if ($i == "Total") print $(i + 1)}')
@@ -74,7 +83,7 @@ for suite in tests/*.test; do
     skipped=$(echo "$summary" | awk '{for (i = 1; i < NF; i++) if ($i == "Skipped") print $(i + 1)}')
     for ((i = 0; i < skipped; i++)); do record "$(basename "$suite"):skipped" 1; done
     for ((i = 0; i < total - count - skipped; i++)); do record "$(basename "$suite")" 0 > /dev/null; done
-    echo "      $(basename "$suite"): $((total - count - skipped)) of $total passed"
+    echo "      $(basename "$suite"): $((total - count - skipped)) of $total passed  $spent"
 done
 
 # ----------------------------------------------------------------------------
@@ -83,10 +92,11 @@ done
 # Counts come from unittest's closing lines, names of misses from its
 # FAIL and ERROR headers; a skipped case counts as failed.
 output=$("$PYTHON_EXE" -m unittest tests/test_guard_ring.py 2>&1)
+usage
 ran=$(printf '%s\n' "$output" | sed -n 's/^Ran \([0-9][0-9]*\) tests\{0,1\} in .*/\1/p' | tail -n 1)
 if [ -z "$ran" ] || [ "$ran" -eq 0 ]; then
     printf '%s\n' "$output" | tail -n 20
-    record test_guard_ring.py 1
+    record test_guard_ring.py 1 "$spent"
 else
     misses=$(printf '%s\n' "$output" | sed -n 's/^\(FAIL\|ERROR\): \([A-Za-z_0-9]*\) .*/\2/p')
     skipped=$(printf '%s\n' "$output" | sed -n 's/.*skipped=\([0-9][0-9]*\).*/\1/p' | tail -n 1)
@@ -95,7 +105,7 @@ else
     for name in $misses; do record "$name" 1; done
     for ((i = 0; i < skipped; i++)); do record "test_guard_ring.py:skipped" 1; done
     for ((i = 0; i < ran - count - skipped; i++)); do record test_guard_ring.py 0 > /dev/null; done
-    echo "      test_guard_ring.py: $((ran - count - skipped)) of $ran passed"
+    echo "      test_guard_ring.py: $((ran - count - skipped)) of $ran passed  $spent"
 fi
 
 step check-guard make check-guard
@@ -104,7 +114,9 @@ step check-guard make check-guard
 # Sign-off
 # ----------------------------------------------------------------------------
 make signoff 2>&1 | tee build/test/signoff.out
-record signoff "${PIPESTATUS[0]}"
+status=${PIPESTATUS[0]}
+usage
+record signoff "$status" "$spent"
 
 # ----------------------------------------------------------------------------
 # Calibration of the sizer's margins from this sign-off
@@ -123,5 +135,11 @@ echo "signoff/pending:"
 cat signoff/pending
 echo
 [ "$missed" -eq 0 ] || echo "$missed listed misses"
+if [ "$cpu_total" = garbled ]; then
+    echo "total CPU time unreadable, $runs_total ngspice runs"
+    failed=$((failed + 1))
+else
+    echo "total $(minutes "$cpu_total") CPU-minutes, $runs_total ngspice runs"
+fi
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
