@@ -254,16 +254,19 @@ proc mos_table {folder grid model label} {
     set blocks {}
     set block {}
     set names {}
+    # Each line is read as a Tcl list, which splits on white space
     while {[gets $handle line] >= 0} {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} { continue }
-        if {![string is double -strict [lindex $fields 0]]} {
+        if {[catch {llength $line} count]} {
+            fail "$folder: a line that does not split into fields"
+        }
+        if {$count == 0} { continue }
+        if {![string is double -strict [lindex $line 0]]} {
             if {[llength $block] > 0} { lappend blocks [list $names $block] }
-            set names $fields
+            set names [lrange $line 0 end]
             set block {}
             continue
         }
-        lappend block $fields
+        lappend block $line
     }
     close $handle
     if {[llength $block] > 0} { lappend blocks [list $names $block] }
@@ -301,8 +304,8 @@ proc mos_table {folder grid model label} {
     }
 
     # Rows of each block by Vsb, Vds and Vgs
-    set points [dict create]
     set index 0
+    set width [llength $names]
     foreach vsb [dict get $grid vsb] {
         foreach vds [dict get $grid vds] {
             foreach segment [dict get $grid vgs] {
@@ -319,49 +322,61 @@ proc mos_table {folder grid model label} {
                     if {abs(abs([lindex $row 0]) - $vgs) > 1e-6} {
                         fail "$folder: sweep value [lindex $row 0] where $vgs was meant"
                     }
-                    if {[llength $row] != [llength $names]} {
+                    if {[llength $row] != $width} {
                         fail "$folder: a short data line at Vgs $vgs"
                     }
-                    dict set points $vsb $vds $vgs $row
+                    set point($vsb,$vds,$vgs) $row
                 }
             }
         }
     }
 
-    # Rows by finger width, length, Vsb, Vgs and Vds
+    # Rows by finger width, length, Vsb, Vgs and Vds. Each per-um figure is
+    # the slope between the two instances; Cgs and Cgd take their overlap
+    # parts first, and the edged figures keep the remainder at the low count.
     set lines [list "# Written by tables/sweep.tcl --grid $grid_name at mos_$label; do not edit." \
         "# $model w=n*fw l=L ng=n for n in [join $finger_counts { and }], 27 C; slopes per um of total width, edges per device" \
         $mos_header]
     set per_um {ids gm gmb gds cgs cgd cgb cjd cjs sid}
+    set overlaps {cgs cgsol cgd cgdol}
+    set edge_places [lmap figure $edged {lsearch -exact $per_um $figure}]
+    set line_format "%s,%s,%s,%s,%s,[join [lrepeat [expr {[llength $per_um] + [llength $edged]}] %.6e] ,],%.6f,%.6f"
     foreach fw [dict get $grid fw] {
         set span [expr {($high - $low) * $fw}]
+        set low_width [expr {$low * $fw}]
         foreach l [dict get $grid l] {
             set at_low  [dict get $places $fw $l $low]
             set at_high [dict get $places $fw $l $high]
+            set low_columns  [lmap figure $per_um { dict get $at_low $figure }]
+            set high_columns [lmap figure $per_um { dict get $at_high $figure }]
+            set low_overlaps {}
+            set high_overlaps {}
+            foreach {intrinsic overlap} $overlaps {
+                set place [lsearch -exact $per_um $intrinsic]
+                lappend low_overlaps  $place [dict get $at_low $overlap]
+                lappend high_overlaps $place [dict get $at_high $overlap]
+            }
+            set vth_column  [dict get $at_low vth]
+            set vdss_column [dict get $at_low vdss]
             foreach vsb [dict get $grid vsb] {
                 foreach segment [dict get $grid vgs] {
                     foreach vgs [segment_values $segment] {
                         foreach vds [dict get $grid vds] {
-                            set row [dict get $points $vsb $vds $vgs]
-                            foreach figure $figures {
-                                set a($figure) [lindex $row [dict get $at_low $figure]]
-                                set b($figure) [lindex $row [dict get $at_high $figure]]
+                            set row $point($vsb,$vds,$vgs)
+                            set a [lmap k $low_columns { lindex $row $k }]
+                            set b [lmap k $high_columns { lindex $row $k }]
+                            foreach {place k} $low_overlaps {
+                                lset a $place [expr {[lindex $a $place] + [lindex $row $k]}]
                             }
-                            foreach pair {{cgs cgsol} {cgd cgdol}} {
-                                lassign $pair intrinsic overlap
-                                set a($intrinsic) [expr {$a($intrinsic) + $a($overlap)}]
-                                set b($intrinsic) [expr {$b($intrinsic) + $b($overlap)}]
+                            foreach {place k} $high_overlaps {
+                                lset b $place [expr {[lindex $b $place] + [lindex $row $k]}]
                             }
-                            set fields [list $fw $l $vsb $vgs $vds]
-                            foreach figure $per_um {
-                                set slope($figure) [expr {($b($figure) - $a($figure)) / $span}]
-                                lappend fields [format %.6e $slope($figure)]
-                            }
-                            foreach figure $edged {
-                                lappend fields [format %.6e [expr {$a($figure) - $low * $fw * $slope($figure)}]]
-                            }
-                            lappend fields [format %.6f $a(vth)] [format %.6f $a(vdss)]
-                            lappend lines [join $fields ,]
+                            set slopes [lmap x $a y $b { expr {($y - $x) / $span} }]
+                            set edges [lmap place $edge_places {
+                                expr {[lindex $a $place] - $low_width * [lindex $slopes $place]}
+                            }]
+                            lappend lines [format $line_format $fw $l $vsb $vgs $vds {*}$slopes {*}$edges \
+                                [lindex $row $vth_column] [lindex $row $vdss_column]]
                         }
                     }
                 }
