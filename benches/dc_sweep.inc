@@ -16,15 +16,56 @@ let supply = vector(count)
 * ----------------------------------------------------------------------------
 * Sweep
 * ----------------------------------------------------------------------------
+* A run of three or more equally spaced grid points is one dc sweep, which
+* starts each point from the solution before it and needs a few iterations
+* where a cold operating point needs many. Any other point is an operating
+* point of its own. The swept values must be the grid's.
 let k = 0
 while k < count
-  let step = current[k]
-  alter Iph dc = $&step
-  op
-  let const.output[k] = v(out)
-  let const.supply[k] = v(vdd)
-  destroy
-  let k = k + 1
+  let last = k
+  if k < count - 2
+    let spacing = current[k + 1] - current[k]
+    let last = k + 1
+    let more = 1
+    while more > 0
+      let more = 0
+      if last < count - 1
+        if abs(current[last + 1] - current[last] - spacing) < 1e-9 * abs(spacing)
+          let last = last + 1
+          let more = 1
+        end
+      end
+    end
+  end
+  if last - k >= 2
+    let first_current = current[k]
+    let last_current = current[last]
+    dc Iph $&first_current $&last_current $&spacing
+    let run_points = last - k + 1
+    if length(v(out)) <> run_points
+      echo "Error: the dc sweep from grid point $&k gave the wrong number of points"
+    end
+    let swept = "i-sweep"
+    let j = 0
+    while j < run_points
+      if abs(swept[j] - current[k + j]) > 1e-9 * abs(spacing)
+        echo "Error: the dc sweep missed the grid at point $&k"
+      end
+      let const.output[k + j] = v(out)[j]
+      let const.supply[k + j] = v(vdd)[j]
+      let j = j + 1
+    end
+    destroy
+    let k = last + 1
+  else
+    let step = current[k]
+    alter Iph dc = $&step
+    op
+    let const.output[k] = v(out)
+    let const.supply[k] = v(vdd)
+    destroy
+    let k = k + 1
+  end
 end
 setplot const
 
