@@ -18,6 +18,8 @@ set options [dict create \
     --out      [file join $root build size] \
     --calibration [file join $root sizer calibration.csv] \
     --pending  [file join $root signoff pending] \
+    --small-cap $search::small_cap \
+    --dc-cap   $search::dc_cap \
     --models   [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] \
                    ihp-sg13g2 libs.tech ngspice models]]
 
@@ -68,6 +70,15 @@ set sized [file join $out tia.sizing]
 file delete -force $predictions
 if {$sizing_path eq ""} { file delete -force $sized }
 if {$problem ne ""} { fail $problem }
+
+# The caps are counts of evaluations over the whole run
+foreach {option variable} {--small-cap small_cap --dc-cap dc_cap} {
+    set cap [dict get $options $option]
+    if {![string is integer -strict $cap] || $cap < 1} {
+        fail "$option takes a whole number of at least 1, not '$cap'"
+    }
+    set search::$variable $cap
+}
 
 # ----------------------------------------------------------------------------
 # Inputs

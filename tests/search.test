@@ -224,6 +224,17 @@ test search-after-miss {limits move past the missed candidate, each by its rows}
     set result
 } -result {2.55 17.64 2.0 20.0}
 
+# A limit that the missed candidate meets exactly still moves past it
+test search-after-miss-equal {a lift miss at the greatest coupling time lowers it} -body {
+    search::reset
+    set search::tau_most(ss_rbcs) 20.0
+    set search::proxy_least(ss_rbcs) 2.5
+    search::after_miss [dict create ss_rbcs {proxy 2.5 tau 20.0}] {{pulse_lift ss_rbcs 5m 1.1 0 0.1}}
+    set result [list $search::tau_most(ss_rbcs) $search::proxy_least(ss_rbcs)]
+    search::reset
+    set result
+} -result {19.6 2.55}
+
 # The proxy floor stands on a table: the proxy is a tenth of the finger
 # count and the coupling time the count itself
 proc with_floor {least most script} {
@@ -298,18 +309,25 @@ test search-sizing-text {the written sizing keeps the committed header and rules
 # ----------------------------------------------------------------------------
 # 5 GHz of bandwidth: the closest candidate is written with its misses
 # (bandwidth, and noise and peaking, which grow with it), and the run fails while
-# they are not on the pending list
+# they are not on the pending list. Both runs stop at caps of 300
+# evaluations, a tenth of make size's, because a whole search to the full
+# caps takes over a CPU-minute and make size has already run one.
 set impossible [write limits.toml [string map {"min    = 150" "min    = 5000"} \
     [read_file [file join $root signoff tia.limits.toml]]]]
 
 test search-infeasible {the closest candidate and its misses, with a failing exit} -body {
     set out [file join $folder infeasible]
     set code [catch {exec tclsh [file join $root sizer size.tcl] --limits $impossible \
-        --pending [write pending ""] --out $out} message]
+        --pending [write pending ""] --out $out --small-cap 300 --dc-cap 300} message]
     set text [read_file [file join $out predictions.csv]]
     list $code [file exists [file join $out tia.sizing]] [regexp {# missed: bandwidth at \S+ by} $text] \
         [string match "*bandwidth*not in*" $message]
 } -result {1 1 1 1}
+
+test search-cap-option {a cap that is not a whole number fails before the search} -body {
+    set code [catch {exec tclsh [file join $root sizer size.tcl] --dc-cap 3e2 --out [file join $folder cap]} message]
+    list $code $message
+} -result {1 {size: --dc-cap takes a whole number of at least 1, not '3e2'}}
 
 # Every row is judged on the written candidate, so the closest one of the
 # search (a near miss of the proxy before its Mcomp scan) also misses the
@@ -317,7 +335,8 @@ test search-infeasible {the closest candidate and its misses, with a failing exi
 test search-infeasible-listed {a listed miss lets the run pass} -body {
     set out [file join $folder listed]
     set code [catch {exec tclsh [file join $root sizer size.tcl] --limits $impossible \
-        --pending [write pending "tia:spec:bandwidth  5 GHz is out of reach\ntia:spec:noise  at 5 GHz\nstretch:peaking_low  at 5 GHz\ntia:spec:overload  at 5 GHz\nsizer:pulse_proxy  at 5 GHz\nsizer:pulse_tau  at 5 GHz\n"] --out $out} message]
+        --pending [write pending "tia:spec:bandwidth  5 GHz is out of reach\ntia:spec:noise  at 5 GHz\nstretch:peaking_low  at 5 GHz\ntia:spec:overload  at 5 GHz\nsizer:pulse_proxy  at 5 GHz\nsizer:pulse_tau  at 5 GHz\n"] --out $out \
+        --small-cap 300 --dc-cap 300} message]
     list $code [file exists [file join $out tia.sizing]]
 } -result {0 1}
 
