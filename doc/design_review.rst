@@ -11,8 +11,10 @@ the five corners of ``signoff run signoff/tia.toml`` on the extracted layout wit
 onto the vss track and the n-well tap strap. The following table gives one row for each entry of
 the design review of the plan (DR-1 to DR-9 and the lock repair after the first cell), one for
 each entry of its review of the sizer plan (SR-1 to SR-5), one for each entry of the review of
-the sizer's first search (TR-1 to TR-11, section 3), and one for each case of the second review of
-the plan (section 2).
+the sizer's first search (TR-1 to TR-11, section 3), one for each case of the second review of
+the plan (section 2), one for each entry of the review of the comparator plan and the crossing
+repair (CR-1 to CR-6, section 4), and one for each entry of the second look at the sized cell
+(ST-1 to ST-3).
 
 .. list-table::
    :header-rows: 1
@@ -289,6 +291,77 @@ the plan (section 2).
      - Covered for the benches and the sizer. ``benches/fixture.inc`` places C_LOAD in every
        bench, so every dynamic row is judged with it, and the sizer reads it from there into its
        Cout. The datasheet statement is pending.
+
+   * - CR-1. A three-sigma margin on the offset row leaves no sizing of the comparator.
+     - high
+     - No comparator row is judged on every seed, so no corner row takes a three-sigma margin. The
+       offset row holds the systematic offset with the model error and the extraction shift, and
+       the offset_sigma row holds the predicted sigma with its calibrated model error.
+     - Open. The comparator is not built yet; it stands in ``signoff/pending`` as
+       ``comparator``. The rows come with the issue "The comparator from a hand sizing, through
+       Magic layout and a whole signoff run in CI", and the margins with the issue "The sizer's
+       comparator model, its evaluate mode and prediction check, with the sizer split by block
+       and mismatch sigmas that carry the per-instance draws".
+   * - CR-2. The sigma model leaves out the per-instance length and width draws.
+     - medium
+     - The sigma model adds the kit's per-instance dl and dw through each device's sensitivity to
+       L and W, for both blocks, and the netlist writes each input device of the comparator as
+       the instances that the layout draws.
+     - Open. The TIA's sigmas still carry the area terms alone ("Sizing of the tia", section 5).
+       The repair comes with the issue "The sizer's comparator model, its evaluate mode and
+       prediction check, with the sizer split by block and mismatch sigmas that carry the
+       per-instance draws".
+   * - CR-3. The trip-point sweep cannot see the half-width fault.
+     - high
+     - The offset bench sweeps 300 mV either side of ``vth`` in 1 mV steps, then 2 mV in 0.05 mV
+       steps, so a large offset is printed and fails the row by value.
+     - Open. The offset bench comes with the issue "The comparator from a hand sizing, through
+       Magic layout and a whole signoff run in CI".
+   * - CR-4. The thresholds did not fit the TIA's signal or the pair's headroom.
+     - high
+     - The comparator's rows hold for thresholds from 0.38 to 0.55 V, the sizer keeps the tail in
+       saturation with 50 mV to spare at 0.55 V, and the receiver bench sets its threshold 10 mV
+       above the TIA's rest level of the same run.
+     - Open. The thresholds are in the locked ``signoff/comparator.limits.toml``; the benches
+       and the sizer's tail rule come with the comparator's issues named under CR-1.
+   * - CR-5. The CI budget did not close on two cores.
+     - high
+     - Each step of ``make test`` prints its CPU-minutes and ngspice runs, and the total stands
+       before the closing line. The TIA's steps are cut by counts with the signed-off figures
+       unchanged within their benches' precision (section 4).
+     - Covered for the TIA. ``tests/run.sh`` prints the figures of each step, and
+       ``tests/usage.test`` holds the CPU time against a hand sum and against a process's own
+       rusage. Section 4 gives the figures of each step before and after the cuts and every
+       row's worst figure in both runs.
+   * - CR-6. The drafted comparator limits could not be met together.
+     - high
+     - The locked limits are those that a simple design meets with margin (delay 1.5 ns,
+       dispersion 1.0 ns, recovery 2.5 ns, offset and its sigma 3 mV), with the walk as a stretch
+       row.
+     - Covered for the lock. ``signoff/comparator.limits.toml`` is the lock's copy, unchanged,
+       and the lock check of ``signoff run signoff/tia.toml`` compares it. No configuration
+       includes it until the comparator's issue.
+   * - ST-1. No row sees the loop's margin.
+     - high
+     - A loop-gain check on the extracted cell with own rows (phase margin at least 45 degrees,
+       gain margin at least 10 dB, 1 uA to 5 mA, five corners), which the sizer predicts and
+       holds.
+     - Open. The check comes with the issue "Stability of the compression regime measured: a
+       loop-gain check on the extracted cell, its own rows, and the sizer's prediction of the
+       margins".
+   * - ST-2. Two pulse rows miss at the crossings.
+     - high
+     - pulse_lift at ss and -40 C and pulse_undershoot at ff, 125 C and 1.08 V become own rows
+       beside overload_cold, and the sizer mends all three in one new sizing.
+     - Open. overload_cold stands in ``signoff/pending``; the two pulse rows and the new sizing
+       come with the issue "The crossings mended by the sizer: tables at -40 C and 125 C, every
+       own row's condition judged, and one new sizing that meets the crossing and stability
+       rows".
+   * - ST-3. Mn2 does not cascode at rest.
+     - medium
+     - The search reaches lower ``vbn`` levels, and the sizer's model shows Mn2's region in its
+       predictions.
+     - Open. It comes with the issue named under ST-2.
 
 2. Second review of the plan
 ----------------------------

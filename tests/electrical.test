@@ -25,6 +25,13 @@ set noise    [dict create name noise figure noise.in_rms_na max 200 unit nA stre
 set peaking  [dict create name peaking_high figure ac_high.peak_db max 1 unit dB stretch true samples 0]
 set spread   [dict create name gain_mismatch figure ac.zt_dbohm min 56 unit dBohm stretch false samples 30]
 
+proc read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 proc values {lines} {
     corners::read_values [write values.csv "row,where,value,unit,netlist\n[join $lines \n]\n"]
 }
@@ -96,5 +103,38 @@ test electrical-schematic {a schematic figure fails} -body {
 test electrical-marks {a datasheet without the marks fails} -body {
     electrical::fill "no marks here\n" {a b}
 } -returnCodes error -result {electrical: the datasheet has no marks for the table}
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+# A configuration of one row, a datasheet with the marks and an empty list
+set one_row [write one_row.toml "\[\[spec\]\]\nname   = \"gain\"\nfigure = \"ac.zt_dbohm\"\nmin    = 56\nunit   = \"dBohm\"\n"]
+set no_pending [write no_pending ""]
+
+proc run_fill {values datasheet} {
+    global root one_row no_pending
+    set code [catch {exec tclsh [file join $root doc electrical.tcl] $values $one_row $no_pending $datasheet} message]
+    list $code $message
+}
+
+test electrical-command-marks {a datasheet without its marks exits non-zero and says so} -body {
+    set sheet [write no_marks.md "# Datasheet\n\nno marks here\n"]
+    lassign [run_fill [write good.csv "row,where,value,unit,netlist\ngain,tt,62.5,dBohm,layout\n"] $sheet] code message
+    list $code [string match "*has no marks*" $message] [read_file $sheet] [file exists $sheet.tmp]
+} -result [list 1 1 "# Datasheet\n\nno marks here\n" 0]
+
+test electrical-command-outside {a binding row past its limit exits 1 and leaves no file behind} -body {
+    set text "# Datasheet\n\n$electrical::start_mark\nold table\n$electrical::end_mark\n"
+    set sheet [write marked.md $text]
+    lassign [run_fill [write past.csv "row,where,value,unit,netlist\ngain,tt,55.99,dBohm,layout\n"] $sheet] code message
+    list $code [string match "*gain reads 55.99 against min 56, outside its row*" $message] \
+        [expr {[read_file $sheet] eq $text}] [file exists $sheet.tmp]
+} -result {1 1 1 0}
+
+test electrical-command-fill {a values file inside every limit fills the table} -body {
+    set sheet [write filled.md "# Datasheet\n\n$electrical::start_mark\nold table\n$electrical::end_mark\n"]
+    lassign [run_fill [write inside.csv "row,where,value,unit,netlist\ngain,tt,62.5,dBohm,layout\n"] $sheet] code message
+    list $code [string match "*| gain | * | 62.5 |*" [read_file $sheet]] [file exists $sheet.tmp]
+} -result {0 1 0}
 
 cleanupTests
