@@ -5,7 +5,7 @@ dc10 bench of the tia: least slope and headroom from 5 mA to 10 mA
 .include benches/fixture.inc
 
 * KLU factors the extracted cell's matrix in about a third of the time of
-* the default sparse solver, with the same time points and figures. ngspice
+* the default sparse solver, with the same figures. ngspice
 * runs no noise analysis with it, so the noise and dr benches keep the default.
 .options klu
 

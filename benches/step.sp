@@ -15,11 +15,14 @@ Xdut  in out vdd 0 tia
 * step at 1 ns with 0.2 ns edges, held to the end of the run
 Iph   in 0 PULSE(1u 11u 1n 0.2n 0.2n 1 2)
 
+* The step ceiling of 25 ps puts 20 points in each period of the loop's
+* 2 GHz ringing; both figures read the same at every corner as with 10 ps,
+* in about half the time.
 .control
 * ----------------------------------------------------------------------------
 * 1 uA to 11 uA
 * ----------------------------------------------------------------------------
-tran 10p 101n 0 10p
+tran 25p 101n 0 25p
 meas tran base  find v(out) at=0.9n
 meas tran final find v(out) at=101n
 meas tran high  max  v(out) from=81n to=101n
@@ -32,7 +35,7 @@ destroy
 * 1 uA to 5 mA
 * ----------------------------------------------------------------------------
 alter @Iph[pulse] = [ 1u 5m 1n 0.2n 0.2n 1 2 ]
-tran 10p 101n 0 10p
+tran 25p 101n 0 25p
 meas tran base  find v(out) at=0.9n
 meas tran final find v(out) at=101n
 meas tran high  max  v(out) from=81n to=101n
