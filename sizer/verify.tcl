@@ -33,7 +33,8 @@ proc verify::rows {path} {
 # ----------------------------------------------------------------------------
 # Deck text as a schematic run of the sign-off reads it: title, the
 # corner's MOS and rppd libraries, supply, cell, then the bench body with
-# its amplitude
+# its amplitude. The bench's KLU option is dropped, because on the
+# schematic's small matrix the default solver took 2.1 s where KLU took 3.6.
 proc verify::deck_text {root netlist corner amplitude} {
     variable deck
     set path [file join $root $deck]
@@ -46,7 +47,9 @@ proc verify::deck_text {root netlist corner amplitude} {
     set body {}
     set found 0
     foreach line [lrange $lines 1 end] {
-        if {[regexp {^\.param\s+amp\s*=} $line]} {
+        if {[regexp {^\.options\s+klu\s*$} $line]} {
+            continue
+        } elseif {[regexp {^\.param\s+amp\s*=} $line]} {
             set line ".param amp = $amplitude"
             set found 1
         } elseif {[regexp {^\.include\s+(\S+)} $line -> included]} {

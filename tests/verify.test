@@ -66,6 +66,11 @@ test verify-run-relative {a relative folder runs from any folder} -body {
     set verify::amplitudes {10u 20u 50u 100u 200u 500u 1m 2m 5m}
 } -result 1
 
+test verify-deck-solver {the schematic deck keeps the default solver} -body {
+    set text [verify::deck_text $root /x/tia.spice tt 5m]
+    list [regexp -line {^\.options klu$} $text] [regexp -line {^tran } $text]
+} -result {0 1}
+
 test verify-deck-tt {the typical corner takes the typical resistors} -body {
     regexp -line {^\.lib cornerRES\.lib res_typ$} [verify::deck_text $root /x/tia.spice tt 5m]
 } -result 1
