@@ -254,7 +254,7 @@ repair (CR-1 to CR-6, section 4), and one for each entry of the second look at t
        whole run, and a cap that is reached writes the closest candidate.
      - Covered. The caps count over the whole run, and a cap that is reached returns the closest
        candidate (``tests/search.test``, search-cap-closest, and search-infeasible, which reaches
-       the DC cap with a 5 GHz bandwidth row). The committed run judged 224 stacks, 140 of which
+       the small-signal cap with a 5 GHz bandwidth row, both caps set to 300 for the test). The committed run judged 224 stacks, 140 of which
        passed the supply and the proxy and got the Mcomp scan, with 1,349 small-signal
        evaluations and 1,951 DC solves.
    * - Output during the light pulse (section 2.1). No row judged ``out`` while the light is on,

@@ -85,8 +85,26 @@ test dc-slope-tf {the least slope against tf v(out) Iph on a sizing of the searc
 } -result 1
 
 # ----------------------------------------------------------------------------
+# Runs of the grid
+# ----------------------------------------------------------------------------
+# Lone points (operating points of their own), a geometric run and a linear
+# run on out = 1.2 V - 1 kohm x Iph: every central difference is -1000 ohm,
+# and the least distance from a rail is the 10 mV below vdd at 10 uA.
+test dc-runs {lone points, a geometric and a linear run on a resistor} -body {
+    set figures [bench::run tests/cases/dc_mixed_grid.sp tests/cases/dc_resistor.spice $folder/mixed]
+    list [dict get $figures points] \
+         [near [dict get $figures slope_min_ohm] -1000 0.01] \
+         [near [dict get $figures headroom_mv] 10.0 0.001] \
+         [near [dict get $figures vout_end_v] 0.5 1e-6]
+} -result {10 1 1 1}
+
+# ----------------------------------------------------------------------------
 # Broken input
 # ----------------------------------------------------------------------------
+test dc-broken-grid {a deck that sets no grid fails} -body {
+    bench::run tests/cases/dc_no_grid.sp tests/cases/dc_resistor.spice $folder/no_grid
+} -returnCodes error -match glob -result {ngspice failed*}
+
 test dc-broken-1 {a netlist without the cell fails} -body {
     bench::run benches/dc.sp tests/cases/dc_no_cell.spice $folder/broken
 } -returnCodes error -match glob -result {ngspice failed*}

@@ -75,6 +75,7 @@ runs on its schematic at ss_rbcs, ss_rwcs and ff_rwcs (`sizer/verify.tcl`, 27 ru
 a miss moves the proxy's limit past the missed candidate and the search goes on, for at most four
 verifications. The caps (3,000 small-signal evaluations, 3,000 DC solves, four verifications) count
 over the whole run, and a cap that is reached writes the closest candidate with the rows it misses.
+The options `--small-cap` and `--dc-cap` set the first two caps to other counts.
 The predictions file states the counts, the proxies' limits, the sigmas and the gain that the model
 predicts with RF halved.
 The files are listed below.
@@ -107,6 +108,10 @@ Two commands do all set-up and work on a fresh machine, from the project's root.
 |-------------|--------------|
 | `make`      | device tables, the search, netlist, layout and the whole sign-off (`signoff run signoff/tia.toml`) |
 | `make test` | unit tests, own checks and `make`; prints `signoff/pending` and ends with `N passed, N failed` |
+
+Each step of `make test` prints its CPU-minutes (user plus system time of every process it
+started) and its count of ngspice runs on its own line, and the total of both stands on the line
+before the closing count.
 
 Further targets are `tables`, `size`, `evaluate`, `netlist`, `layout`, `signoff`, `check-guard` (the guard-ring
 check), `check-prediction` (the sizer against the schematic), `calibrate` (adds the
