@@ -530,3 +530,149 @@ and wrote 35 rows. Its largest extraction shifts were -20.2 % of bandwidth at ff
 of noise at ss_rbcs and -8.3 % of least slope at ss_rbcs, against -21.0 %, -15.9 % and -3.4 %
 on the hand sizing.
 
+
+4. CI budget on two cores
+-------------------------
+
+The repair of CR-5 cuts the TIA's steps by counts and keeps every signed-off figure. Each step of
+``make test`` now prints its CPU-minutes (the user and system time of every process that it
+started, read with the shell's ``times``) and its count of ngspice runs (counted by a shim ahead
+of ngspice on PATH), and the total of both stands before the closing line. Two runs of ``bash
+.ci/run`` on clean clones with an empty HOME are compared below.
+
+- Before: commit b3bc89b (the sized cell of b81a351 with the per-step figures added), pinned to
+  four cores (``taskset -c 0-3``) while other simulations ran on the other four cores of the
+  machine.
+- After: commit ee42f42, pinned to two cores (``taskset -c 0,1``) with nothing else heavy
+  running. It took 16 min 25 s of wall time and 28.60 CPU-minutes (user 1666 s, system 50 s),
+  against the 60 minutes of the plan and the 45 minutes and 70 CPU-minutes asked of the TIA.
+
+On this machine the same code took up to 25 % more CPU time in one run than in another (the
+sizer's loading of the tables took 9.1 s in one run and 11.6 s in another), so a figure below
+that spread says nothing. The machine of the review took 121 CPU-minutes for the commit that
+took 70.45 here.
+
+4.1 Cuts
+~~~~~~~~
+
+The cuts are listed below. None drops a row, a corner, a seed, a fault or a point of a grid.
+
+- The dc, dc10 and dr benches solve each run of three or more grid points with equal steps or
+  equal ratios as one dc sweep of the index of a grid source, which starts each point from the
+  solution before it. Before, each of the 221, 101 or 321 points was a cold operating point. The
+  tolerances (reltol 1e-6, vntol 1 nV) and the points are unchanged, and the sweep's currents are
+  checked against the grid.
+- The step bench runs at a time-step ceiling of 25 ps in place of 10 ps, so each of its two
+  transients has 40 % of the time points.
+- The pulse, step, dc and dc10 benches factor the matrix with KLU. This is not a cut of a count:
+  the time points are the same (20,520 in the pulse run at ss_rbcs and 5 mA) and the Newton
+  iterations nearly so (41,257 against 41,207), while the factor time fell from 17.9 to 5.1 s. The
+  noise and dr benches keep the default solver, because ngspice runs no noise analysis with KLU.
+  The sizer's pulse verification drops the option on the schematic, where KLU took 3.6 s against
+  2.1 s.
+- The table sweep reads each data line as a Tcl list and writes each row with one format; the
+  seven tables are byte for byte those of the former code (compared in full for two of them, and
+  for the small grid by ``tests/tables.test``).
+- The two searches of ``tests/search.test`` on the impossible limits stop at caps of 300
+  evaluations in place of 3,000, because ``make size`` has already run a whole search.
+
+4.2 CPU-minutes by step
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The following table gives each step of the two runs, with its count of ngspice runs. The steps
+not named took under 0.1 CPU-minute in both. The after run has two more ngspice runs, those of
+the two new cases of ``tests/dc_bench.test``.
+
+====================== ============ ============ ============
+step                   before       after        ngspice runs
+====================== ============ ============ ============
+tables                 1.44         1.15         9
+size                   1.80         2.14         27
+evaluate               0.16         0.16         0
+check-prediction       0.82         0.62         75
+search.test            3.00         1.02         1
+sizer.test             0.25         0.20         3
+table_points.test      0.10         0.06         12
+signoff                61.60        21.87        412
+calibration            0.91         1.07         27
+total                  70.45        28.60        607, 609
+====================== ============ ============ ============
+
+The sign-off's share of the total fell from 87 to 76 %. Against the budget of section 8.1 of
+the architecture the after run gives 1.15 of 4 CPU-minutes for the tables, 2.14 of 6 for the
+sizers, 0.01 of 2 for the netlist and layout, 0.62 of 6 for the prediction checks, 21.87 of 45
+for the TIA's sign-off and 2.86 of 15 for the unit tests and own checks. The following table
+gives the sign-off's benches, from the times of their run folders (one core each).
+
+========= ===== ===================== =====================
+bench     runs  before (s, each run)  after (s, each run)
+========= ===== ===================== =====================
+pulse     45    1584.5 (35.2)         983.5 (21.9)
+dc        37    1292.4 (34.9)         48.7 (1.3)
+dr        5     260.8 (52.2)          15.4 (3.1)
+step      5     166.8 (33.4)          43.7 (8.7)
+dc10      5     81.5 (16.3)           3.4 (0.7)
+ac        80    49.8 (0.6)            52.6 (0.7)
+noise     35    52.6 (1.5)            46.7 (1.3)
+op        35    13.0 (0.4)            12.7 (0.4)
+========= ===== ===================== =====================
+
+4.3 Figures before and after
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+All 609 figures of ``spec/values.csv`` were compared between the two runs. Every figure of the
+dc, dc10, dr, step, op and ac benches at 1 uA is the same as printed. The others moved by at
+most 2e-4 percentage points (pulse_overshoot), 7e-5 dB (peaking_high) and 1e-4 nA
+(noise_mismatch). The noise and ac_high benches were not changed at all. Their moves come from
+the extracted netlist: both two-core runs extracted the same resistors and capacitors as both
+four-core runs, under other node names, which order the matrix otherwise. A four-core run of the cuts without the geometric
+sweep and the step ceiling (commit 831e2c3), whose extracted netlist was that of the before run,
+moved no figure but pulse_recovery, by 2.2e-7 percentage points. The following table gives the
+worst figure of each row of the specification in both runs.
+
+================== =========== =========== ===== ==============
+row                before      after       unit  where
+================== =========== =========== ===== ==============
+gain               64.2633     64.2633     dBohm ss_rbcs
+bandwidth          332.082     332.082     MHz   ff_rwcs
+noise              99.7915     99.7915     nA    ss_rbcs
+overload           11.8282     11.8282     ohm   ss_rbcs
+headroom           153.382     153.382     mV    ss_rwcs
+supply             1.94944     1.94944     mA    ff_rbcs
+area               1623.013    1623.013    um2   cell
+settling_low       0           0           %     every corner
+settling_high      0           0           %     every corner
+overload_10ma      5.26022     5.26022     ohm   ss_rbcs
+headroom_10ma      113.001     113.001     mV    ss_rwcs
+dynamic_range      95.3612     95.3612     dB    ss_rbcs
+peaking_low        0.21994     0.21994     dB    ss_rwcs
+peaking_high       6.60778     6.60771     dB    ff_rwcs
+output_spread      0.000614129 0.000614129 V     tt, 30 seeds
+gain_mismatch      65.0961     65.0961     dBohm tt, seed 19
+bandwidth_mismatch 371.027     371.027     MHz   tt, seed 13
+noise_mismatch     87.0889     87.0889     nA    tt, seed 12
+overload_mismatch  13.9887     13.9887     ohm   tt, seed 28
+headroom_mismatch  211.333     211.333     mV    tt, seed 28
+supply_mismatch    1.40172     1.40172     mA    tt, seed 1
+peaking_sweep      6.60778     6.60771     dB    ff_rwcs, 5 mA
+overload_cold      9.25032     9.25032     ohm   ss_rbcs, -40 C
+pulse_dip          0.326483    0.3265      %     ss_rwcs, 5 mA
+pulse_overshoot    13.3648     13.3647     %     ff_rbcs, 2 mA
+pulse_ring         0           0           %     every corner
+pulse_rail         127.508     127.508     mV    ss_rwcs, 5 mA
+pulse_lift         0.824944    0.824944    %     ss_rbcs, 5 mA
+pulse_undershoot   13.4954     13.4954     %     ss_rwcs, 5 mA
+pulse_recovery     0.00024381  0.000243835 %     tt, 10 uA
+================== =========== =========== ===== ==============
+
+4.4 Precision of the cut benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each point of the dc benches is solved to reltol 1e-6, about 0.7 uV at ``out``. On the extracted
+cell at ss_rbcs the warm-started sweep left ``out`` at most 0.50 uV from a cold solve at reltol
+1e-10 in the geometric run and 1.6 nV in the linear run, where the cold operating points had
+been within 10 pV. The least slope was 11.828186 ohm at 5 mA in all three. The step bench's
+figures are 0 at every corner with either ceiling. The pulse bench keeps its time points; a 5 ps
+ceiling in place of 10 ps moved its dip by 0.015 and its lift by 0.006 percentage points at
+ss_rbcs and 5 mA, so the bench is good to about 0.02 percentage points, a hundred times the
+largest move above.
