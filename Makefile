@@ -17,8 +17,8 @@ NETLIST := build/netlist/tia.spice
 GDS     := build/layout/tia.gds
 LEF     := build/layout/tia.lef
 
-.PHONY: all tables size evaluate netlist layout signoff test check-guard check-prediction calibrate oppoint \
-        characterise datasheet clean
+.PHONY: all tables size evaluate netlist layout signoff test check-guard check-prediction check-stability \
+        calibrate oppoint characterise datasheet clean
 
 all: tables size netlist layout signoff
 
@@ -82,8 +82,14 @@ check-guard: layout
 check-prediction: $(TABLES) $(NETLIST)
 	tclsh checks/prediction.tcl $(SIZING)
 
-# Reads the values file of the last whole sign-off, which it does not run,
-# and runs the pulse bench on the schematic
+# Loop margins of the extracted netlist of the last whole sign-off, which
+# it does not run
+check-stability:
+	tclsh checks/stability.tcl --jobs $(JOBS)
+
+# Reads the values file of the last whole sign-off and the stability
+# check's table, which it does not run, and runs the pulse bench on the
+# schematic
 calibrate: check-prediction
 	tclsh sizer/calibrate.tcl --out sizer/calibration.csv
 

@@ -7,6 +7,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 foreach file {corners compare} {
     source [file join $root sizer $file.tcl]
 }
+source [file join $root checks stability.tcl]
 
 namespace eval prediction {
     # Figures held to a tolerance: name, predicted figure, simulated figure
@@ -27,6 +28,8 @@ namespace eval prediction {
         headroom    dc.headroom_mv     headroom            mV     %
         supply      op.idd_ma          supply              mA     %
         peaking_low ac.peak_db         peaking_low         dB     dB
+        loop_phase_margin stability.pm_deg loop_phase_margin deg deg
+        loop_gain_margin  stability.gm_db  loop_gain_margin  dB  dB
     }
 
     variable benches {ac cin op noise dc}
@@ -95,10 +98,10 @@ proc prediction::predicted {path} {
 # Comparison
 # ----------------------------------------------------------------------------
 # Error of a prediction relative to the simulated value: a difference in
-# dB, or a percentage of the simulated value
+# dB or degrees, or a percentage of the simulated value
 proc prediction::error_of {kind predicted simulated} {
     if {$predicted eq ""} { return "" }
-    if {$kind eq "dB"} { return [expr {$predicted - $simulated}] }
+    if {$kind in {dB deg}} { return [expr {$predicted - $simulated}] }
     if {$simulated == 0} { error "prediction: a simulated value of 0 has no relative error" }
     return [expr {100.0 * ($predicted / $simulated - 1.0)}]
 }
@@ -211,7 +214,25 @@ proc prediction::show {record field} {
     set value [dict get $record $field]
     if {$value eq ""} { return "-" }
     if {[dict get $record error_unit] eq "dB"} { return [format "%+.2f dB" $value] }
+    if {[dict get $record error_unit] eq "deg"} { return [format "%+.1f deg" $value] }
     return [format "%+.1f %%" $value]
+}
+
+# Least loop margins of each corner from the stability check's records
+# over the photocurrents that its rows judge
+proc prediction::loop_margins {records corners} {
+    set figures [dict create]
+    foreach corner $corners {
+        set mine [lmap record $records { expr {[dict get $record corner] eq $corner ? $record : [continue]} }]
+        foreach {row figure} {loop_phase_margin pm loop_gain_margin gm} {
+            set worst [stability::worst $mine $figure $stability::currents]
+            if {[llength [dict get $worst unmeasured]] > 0} {
+                error "prediction: the stability check gives no $figure at [join [dict get $worst unmeasured] {, }]"
+            }
+            dict set figures $corner $row [dict get $worst value]
+        }
+    }
+    return $figures
 }
 
 proc prediction::table {records corner} {
@@ -325,6 +346,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             dict set simulated $corner [prediction::simulated \
                 [file join $folder sim $corner spec values.csv] [file join $folder sim $corner.txt] $corner]
         }
+        lassign [stability::check $root [file join $root build netlist tia.spice] \
+            [dict get [corners::read_limits signoff/tia.limits.toml] corners] \
+            [file join $root $folder stability schematic] [llength $corners]] - loop_records
+        stability::write [file join $folder stability schematic stability.csv] $loop_records
+        dict for {corner margins} [prediction::loop_margins $loop_records $corners] {
+            dict set simulated $corner [dict merge [dict get $simulated $corner] $margins]
+        }
         set records [prediction::compare $predictions $simulated $corners]
         set result [prediction::verdict $records $listed]
     } message]} {
@@ -332,6 +360,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 1
     }
     prediction::write $output $records
+    puts "loop margins of the schematic, checks/stability.tcl\n"
+    puts "[join [stability::table $loop_records] \n]\n"
     foreach corner $corners {
         puts "$corner\n\n[prediction::table $records $corner]\n"
     }

@@ -7,15 +7,16 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sizer corners.tcl]
 source [file join $root sizer verify.tcl]
 source [file join $root netlist sizing.tcl]
+source [file join $root checks stability.tcl]
 
 namespace eval calibrate {
-    variable rows {gain bandwidth noise overload headroom supply peaking_low}
+    variable rows {gain bandwidth noise overload headroom supply peaking_low loop_phase_margin loop_gain_margin}
     # Pulse rows near their limits; ring and recovery sit orders of
     # magnitude inside theirs, where the fifth digit of a repeated run moves
     variable pulse_rows {pulse_dip pulse_overshoot pulse_rail pulse_lift pulse_undershoot}
     variable check_header {figure,corner,unit,simulated,refined,document,error,document_error,error_unit,tolerance,verdict}
     variable header {sizing,row,corner,unit,amplitude,refined,schematic,extracted,model_error,model_error_pct,extracted_shift,extracted_shift_pct}
-    variable first_line "# Written by sizer/calibrate.tcl from the prediction check, the pulse bench on the schematic and the sign-off of each sizing; do not edit."
+    variable first_line "# Written by sizer/calibrate.tcl from the prediction check, the pulse bench on the schematic, the sign-off and the stability check of each sizing; do not edit."
 }
 
 # Name of a sizing in the file: each device as w/l/nf, or w x l for rppd
@@ -83,6 +84,24 @@ proc calibrate::read_signoff {path corners} {
             error "calibrate: $path:$number: a $netlist figure where the extracted layout was expected"
         }
         dict set figures $row $where $value
+    }
+    return $figures
+}
+
+# Least loop margins of each corner on the extracted cell, from the table
+# of the stability check after the sign-off
+proc calibrate::read_stability {path corners} {
+    set records [stability::read_table $path]
+    set figures [dict create]
+    foreach corner $corners {
+        set mine [lmap record $records { expr {[dict get $record corner] eq $corner ? $record : [continue]} }]
+        foreach {row figure} {loop_phase_margin pm loop_gain_margin gm} {
+            set worst [stability::worst $mine $figure $stability::currents]
+            if {[llength [dict get $worst unmeasured]] > 0} {
+                error "calibrate: $path gives no $figure at [join [dict get $worst unmeasured] {, }]"
+            }
+            dict set figures $row $corner [dict get $worst value]
+        }
     }
     return $figures
 }
@@ -270,9 +289,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         --config  [file join $root signoff tia.toml] \
         --base    [file join $root sizer calibration.csv] \
         --pulse   [file join $root build calibrate pulse] \
+        --stability [file join $root build check stability extracted stability.csv] \
         --out     [file join $root sizer calibration.csv]]
     if {[llength $argv] % 2 != 0} {
-        puts stderr "usage: calibrate.tcl ?--sizing FILE? ?--check CSV? ?--signoff CSV? ?--limits TOML? ?--config TOML? ?--base CSV? ?--pulse DIR? ?--out CSV? ?--compare CSV?"
+        puts stderr "usage: calibrate.tcl ?--sizing FILE? ?--check CSV? ?--signoff CSV? ?--limits TOML? ?--config TOML? ?--base CSV? ?--pulse DIR? ?--stability CSV? ?--out CSV? ?--compare CSV?"
         exit 2
     }
     foreach {option value} $argv {
@@ -308,6 +328,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set base [expr {[dict get $options --base] eq "none" ? {} : [calibrate::read_records [dict get $options --base]]}]
         set check [calibrate::read_check [dict get $options --check]]
         set signoff [calibrate::read_signoff [dict get $options --signoff] $corners]
+        set signoff [dict merge $signoff [calibrate::read_stability [dict get $options --stability] $corners]]
         set records [calibrate::records $label $check $signoff $corners]
 
         # pulse bench on the schematic, against the extracted figures

@@ -5,6 +5,7 @@
 package provide cabsize::model 1.0
 package require cabsize::tables
 package require cabsize::solve
+source [file join [file dirname [file dirname [file normalize [info script]]]] checks stability.tcl]
 
 namespace eval model {
     # Devices as netlist/tia.tcl writes them: name, kind, d g s b or a b body
@@ -465,6 +466,65 @@ proc model::noise {matrices nodes parameters f_stop} {
 }
 
 # ----------------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------------
+# Loop gain at f with the loop broken at the gates of Mn1 and Mp1, as the
+# stability check breaks it: their gates move to a node of their own, tied
+# to in by a source whose current is one more unknown. One solve injects
+# 1 V in that source, the other 1 A into in; the stability check's formula
+# takes the two.
+proc model::loop_gain {parameters context f {nodes {}}} {
+    variable ac_nodes
+    if {$nodes eq ""} { set nodes $ac_nodes }
+    set nodes [list {*}$nodes gate]
+    foreach name {Mn1 Mp1} {
+        if {![dict exists $parameters $name]} { error "model: no $name to break the loop at" }
+        dict set parameters $name g gate
+    }
+    lassign [matrices $parameters $context $nodes] g c
+    set w [expr {2.0 * acos(-1.0) * $f}]
+    set n [llength $nodes]
+    set x [lsearch -exact $nodes in]
+    set y [lsearch -exact $nodes gate]
+    set ar {}
+    set ai {}
+    for {set i 0} {$i < $n} {incr i} {
+        set row_r [lindex $g $i]
+        set row_i [lmap value [lindex $c $i] { expr {$w * $value} }]
+        lappend row_r [expr {$i == $x ? 1.0 : ($i == $y ? -1.0 : 0.0)}]
+        lappend row_i 0.0
+        lappend ar $row_r
+        lappend ai $row_i
+    }
+    set constraint [lrepeat [expr {$n + 1}] 0.0]
+    lset constraint $x -1.0
+    lset constraint $y 1.0
+    lappend ar $constraint
+    lappend ai [lrepeat [expr {$n + 1}] 0.0]
+    set zero [lrepeat [expr {$n + 1}] 0.0]
+
+    set voltage $zero
+    lset voltage $n 1.0
+    lassign [solve::complex $ar $ai $voltage $zero] vr vi
+    set current $zero
+    lset current $x 1.0
+    lassign [solve::complex $ar $ai $current $zero] cr ci
+    return [stability::loop_gain [list [lindex $vr $x] [lindex $vi $x]] [list [lindex $vr $y] [lindex $vi $y]] \
+        [list [lindex $cr $n] [lindex $ci $n]] 1.0]
+}
+
+# Phase and gain margin over the stability check's sweep
+proc model::loop_margins {parameters context} {
+    set frequencies {}
+    set steps [expr {int(round(log10($stability::stop / $stability::start) * $stability::points))}]
+    for {set k 0} {$k <= $steps} {incr k} {
+        lappend frequencies [expr {$stability::start * pow(10.0, double($k) / $stability::points)}]
+    }
+    set gains [lmap f $frequencies { loop_gain $parameters $context $f }]
+    return [stability::margins $frequencies $gains]
+}
+
+# ----------------------------------------------------------------------------
 # Two-pole form
 # ----------------------------------------------------------------------------
 # Nodes in and out only: Gm of the inverter, the cascode output resistance,
@@ -565,6 +625,22 @@ proc model::evaluate {context sizing grid} {
     set outputs [lmap state $states {lindex $state 1}]
     dict set result dc [transfer_figures $grid $outputs $vdd]
     dict set result outputs $outputs
+
+    # loop margins at the stability check's photocurrents
+    set loop [dict create]
+    foreach iph $stability::currents {
+        set current [corners::spice_number $iph]
+        set index -1
+        set k 0
+        foreach point $grid {
+            if {abs($point / $current - 1.0) < 1e-9} { set index $k; break }
+            incr k
+        }
+        if {$index < 0} { error "model: $iph is not a point of the DC grid" }
+        set point [voltages $bias [lindex $states $index]]
+        dict set loop $iph [loop_margins [small_signal $devices $point] $context]
+    }
+    dict set result loop $loop
 
     # Mcomp at the 5 mA point, for r_Comp
     set end [voltages $bias [lindex $states end-1]]

@@ -418,6 +418,37 @@ foreach spec [dict get $limits specs] {
     lappend lines [join [list $row $figure $unit "worst $at" "" "" [number $value] $limit $verdict] ,]
     puts [format "  %-16s %s at %s: %s %s (%s)" $row $verdict $at [number $value] $unit $limit]
 }
+# Loop margins of the stability check's own rows at each photocurrent, the
+# least of each corner, and the worst corner
+foreach {row key figure least unit} {
+    loop_phase_margin pm stability.pm_deg 45 deg
+    loop_gain_margin  gm stability.gm_db  10 dB
+} {
+    set results [dict create]
+    foreach name $names {
+        set worst ""
+        dict for {iph margins} [dict get $evaluations $name result loop] {
+            set value [dict get $margins $key]
+            if {$value eq ""} { continue }
+            lappend lines [join [list $row $figure $unit "$name iph=$iph" "" "" [number $value] "min $least" \
+                [expr {$value >= $least ? "met" : "missed"}]] ,]
+            if {$worst eq "" || $value < $worst} { set worst $value }
+        }
+        if {$worst eq ""} { continue }
+        dict set results $name $worst
+        lappend lines [join [list $row $figure $unit $name "" "" [number $worst] "min $least" \
+            [expr {$worst >= $least ? "met" : "missed"}]] ,]
+    }
+    set at ""
+    dict for {name value} $results {
+        if {$at eq "" || $value < [dict get $results $at]} { set at $name }
+    }
+    if {$at eq ""} { continue }
+    set value [dict get $results $at]
+    set verdict [expr {$value >= $least ? "met" : "missed"}]
+    lappend lines [join [list $row $figure $unit "worst $at" "" "" [number $value] "min $least" $verdict] ,]
+    puts [format "  %-16s %s at %s: %s %s (min %g, judged by checks/stability.tcl)" $row $verdict $at [number $value] $unit $least]
+}
 foreach {row figure unit key_document key_two key_refined} $figures {
     if {$row ni {cin cin_fixture}} { continue }
     foreach name $names {

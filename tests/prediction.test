@@ -28,7 +28,8 @@ proc verdict_of {name predicted simulated} {
     set figures {gain ac.zt_dbohm gain bandwidth ac.bw_mhz bandwidth cin cin.cin_pf cin.cin_pf
                  cin_fixture cin.cin_fixture_pf cin.cin_fixture_pf cin_cell cin.cell_pf cin.cell_pf
                  noise noise.in_rms_na noise overload dc.slope_min_ohm overload
-                 headroom dc.headroom_mv headroom supply op.idd_ma supply peaking_low ac.peak_db peaking_low}
+                 headroom dc.headroom_mv headroom supply op.idd_ma supply peaking_low ac.peak_db peaking_low
+                 loop_phase_margin stability.pm_deg loop_phase_margin loop_gain_margin stability.gm_db loop_gain_margin}
     set predictions [dict create]
     set simulated_values [dict create]
     foreach {figure predicted_figure simulated_figure} $figures {
@@ -74,9 +75,14 @@ test prediction-cin-cell {cell part of Cin within 20 %} -body {
          [verdict_of cin_cell 0.2401 0.3] [verdict_of cin_cell 0.2399 0.3]
 } -result {within miss:high within miss:low}
 
-test prediction-reported {noise, slope, headroom, supply and peaking are only reported} -body {
-    lmap name {noise overload headroom supply peaking_low} { verdict_of $name 2.0 1.0 }
-} -result {reported reported reported reported reported}
+test prediction-reported {noise, slope, headroom, supply, peaking and loop margins are only reported} -body {
+    lmap name {noise overload headroom supply peaking_low loop_phase_margin loop_gain_margin} { verdict_of $name 2.0 1.0 }
+} -result {reported reported reported reported reported reported reported}
+
+# 46.77 deg predicted against 42.86 simulated is +3.91 deg, not a percentage
+test prediction-loop-error {loop margins take their error as a difference} -body {
+    list [format %.2f [prediction::error_of deg 46.77 42.86]] [format %.2f [prediction::error_of dB 14.6 11.12]]
+} -result {3.91 3.48}
 
 # Dropping C_PAD takes 0.15 pF from 1.41 pF: -10.6 %, a miss on the fixture
 # part, while the whole Cin moves by 8.6 % and stays within
@@ -218,13 +224,16 @@ test prediction-run-missed {a run whose only complaint is a missed row gives the
     set printed [case_text sim_missed_row.txt]
     set simulated [dict create ff_rwcs [prediction::simulated [file join $cases sim_missed_row_values.csv] \
         [file join $cases sim_missed_row.txt] ff_rwcs]]
+    # the loop margins come from the stability check, not from this run
+    dict set simulated ff_rwcs loop_phase_margin 42.6
+    dict set simulated ff_rwcs loop_gain_margin 11.2
     set records [prediction::compare [every_figure ff_rwcs 10.0] $simulated ff_rwcs]
     foreach record $records {
         if {[dict get $record figure] eq "overload"} { set overload $record }
     }
     list [prediction::unmeasured $printed 1] [llength $records] \
         [dict get $overload simulated] [dict get $overload verdict]
-} -result {{} 10 9.06533 reported}
+} -result {{} 12 9.06533 reported}
 
 test prediction-run-status {a missed row with another exit status, or exit 1 with no missed row, fails} -body {
     set printed [case_text sim_missed_row.txt]
@@ -324,6 +333,32 @@ test calibrate-corner-signoff {a corner missing from the sign-off fails} -body {
     set signoff [calibrate::read_signoff [write signoff.csv [join $lines \n]] {tt ff_rbcs}]
     calibrate::records S $check $signoff {tt ff_rbcs}
 } -returnCodes error -result {calibrate: the sign-off has no gain at ff_rbcs}
+
+# Loop margins of the stability check's table: the least of each corner
+# over 1 uA to 5 mA, the 10 mA point left out, in both orders of the lines
+set stability_lines {
+    {tt,1u,75.0,3.8e8,41.0,1.9e10}
+    {tt,1m,40.0,1.9e9,12.6,4.1e9}
+    {tt,5m,58.5,2.3e9,9.2,4.8e9}
+    {tt,10m,30.0,1.8e9,5.0,5.2e9}
+    {ff_rbcs,1m,38.8,2.1e9,13.1,4.8e9}
+    {ff_rbcs,5m,47.6,2.9e9,8.3,5.3e9}
+}
+test calibrate-stability {least margins of each corner from the stability table, in both orders} -body {
+    set forward [calibrate::read_stability [write forward.csv "$stability::header\n[join $stability_lines \n]\n"] {tt ff_rbcs}]
+    set backward [calibrate::read_stability [write backward.csv "$stability::header\n[join [lreverse $stability_lines] \n]\n"] {tt ff_rbcs}]
+    list [dict get $forward loop_phase_margin tt] [dict get $forward loop_gain_margin tt] \
+        [dict get $forward loop_phase_margin ff_rbcs] [dict get $forward loop_gain_margin ff_rbcs] \
+        [expr {$forward eq $backward}]
+} -result {40.0 9.2 38.8 8.3 1}
+
+test calibrate-stability-garbled {a garbled margin in the stability table fails} -body {
+    calibrate::read_stability [write garbled_stability.csv "$stability::header\ntt,1m,4x.0,1.9e9,12.6,4.1e9\n"] {tt}
+} -returnCodes error -match glob -result {*cannot read '4x.0'}
+
+test calibrate-stability-unmeasured {a corner without a gain margin fails} -body {
+    calibrate::read_stability [write unmeasured.csv "$stability::header\ntt,1m,40.0,1.9e9,,\ntt,5m,58.5,2.3e9,9.2,4.8e9\n"] {tt}
+} -returnCodes error -match glob -result {*gives no gm at tt 1m}
 
 test calibrate-check-missing {a missing check table fails} -body {
     calibrate::read_check [file join $folder no_check.csv]

@@ -119,6 +119,12 @@ usage
 record signoff "$status" "$spent"
 
 # ----------------------------------------------------------------------------
+# Loop margins of the extracted cell of this sign-off
+# ----------------------------------------------------------------------------
+step stability make check-stability
+grep -E "^(\||loop broken|stability:)" build/test/stability.out
+
+# ----------------------------------------------------------------------------
 # Calibration of the sizer's margins from this sign-off
 # ----------------------------------------------------------------------------
 # The committed file must agree with the one that this run writes; after a

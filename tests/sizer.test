@@ -330,6 +330,40 @@ test sizer-loaded-gain {the low-frequency gain is ro (Gm RF - 1) / (1 + Gm ro)} 
     near [model::zt $matrices {in out} 1e3] $hand 1e-6
 } -result 1
 
+# The ideal inverter broken at its gate, which draws no current, so the
+# loop gain is gm (gf + s Cf) / ((go + gf + s (Cout + Cf)) (gf + s (Cin + Cf))
+# - (gf + s Cf)^2); Mp1 is there with no gm, since the break takes both
+test sizer-loop-hand {loop gain of the ideal inverter against its closed form} -body {
+    set network [dict replace $ideal Mp1 [dict create kind mos d out g in s vss b vss gm 0.0 gds 0.0 gmb 0.0 \
+        cgs 0.0 cgd 0.0 cgb 0.0 cjd 0.0 cjs 0.0 sid 0.0]]
+    set misses {}
+    dict with form {
+        foreach f {1e3 1e7 3e8 2e9} {
+            set w [expr {2.0 * acos(-1.0) * $f}]
+            set numerator [list [expr {$gm * $gf}] [expr {$gm * $w * $cf}]]
+            set a [list [expr {$go + $gf}] [expr {$w * ($cout + $cf)}]]
+            set b [list $gf [expr {$w * ($cin + $cf)}]]
+            set c [list $gf [expr {$w * $cf}]]
+            set product [stability::times $a $b]
+            set square [stability::times $c $c]
+            set closed [stability::over $numerator [list [expr {[lindex $product 0] - [lindex $square 0]}] \
+                [expr {[lindex $product 1] - [lindex $square 1]}]]]
+            set nodal [model::loop_gain $network $ideal_loads $f {in out}]
+            foreach x $nodal y $closed {
+                if {abs($x - $y) > 1e-9 * hypot(1.0, hypot([lindex $closed 0], [lindex $closed 1]))} {
+                    lappend misses "$f: $nodal against $closed"
+                    break
+                }
+            }
+        }
+    }
+    set misses
+} -result {}
+
+test sizer-loop-no-mp1 {a network without Mp1 cannot be broken} -body {
+    model::loop_gain $ideal $ideal_loads 1e6 {in out}
+} -returnCodes error -result {model: no Mp1 to break the loop at}
+
 # R2 of 1 kohm from out to ground with 1 pF at out: one pole at 159.15 MHz
 # and no peaking; RF of 1 ohm only carries the current to out
 test sizer-bandwidth-hand {the -3 dB point of one pole against 1 / (2 pi R C)} -body {
@@ -590,7 +624,7 @@ test sizer-cli-evaluate {an evaluation of the committed sizing} -body {
         lassign [split $line ,] row figure unit corner document two_pole refined limit verdict
         if {[string match "worst *" $corner]} {
             dict set worst $row [list [lindex $corner 1] $refined $limit]
-        } elseif {$corner ne "all"} {
+        } elseif {$corner ne "all" && ![string match "* iph=*" $corner]} {
             dict lappend values $row $refined
         }
     }
@@ -603,6 +637,6 @@ test sizer-cli-evaluate {an evaluation of the committed sizing} -body {
         if {$pick != $value} { lappend wrong "$row worst $value where $pick" }
     }
     list $first [lsort [dict keys $worst]] $wrong
-} -result {1 {bandwidth gain headroom noise overload peaking_low supply} {}}
+} -result {1 {bandwidth gain headroom loop_gain_margin loop_phase_margin noise overload peaking_low supply} {}}
 
 cleanupTests
