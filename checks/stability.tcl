@@ -272,14 +272,13 @@ proc stability::probe {count kind} {
     return [list $ports $lines $control]
 }
 
-# One run on the tia: the corner's models, the stated loads, the cell with
-# its probes and the photocurrent; kind is voltage or current
-proc stability::deck {root corner iph kind count cell} {
+# Title, the corner's models, the stated loads, the cell file, the supply
+# and the photocurrent, with AC 1 for a run of the transimpedance
+proc stability::preamble {root corner iph title cell {ac 0}} {
     global env
     set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     set res [expr {[dict exists $corner res] ? [dict get $corner res] : "typ"}]
-    lassign [probe $count $kind] ports probes control
-    set lines [list "loop gain of the tia, [dict get $corner name], $iph, $kind injected" \
+    return [list $title \
         ".lib [file join $models cornerMOSlv.lib] mos_[dict get $corner process]" \
         ".lib [file join $models cornerRES.lib] res_$res" \
         ".temp [dict get $corner temp]" \
@@ -287,9 +286,14 @@ proc stability::deck {root corner iph kind count cell} {
         ".include [file join $root benches fixture.inc]" \
         ".include $cell" \
         "Vdd vdd 0 {vdd}" \
-        "Iph in 0 DC $iph" \
-        "Xdut in out vdd 0 [join $ports] tia_probed" \
-        {*}$probes ".control" {*}$control ".endc" ".end"]
+        "Iph in 0 DC $iph AC $ac"]
+}
+
+# One run of the probe on the tia; kind is voltage or current
+proc stability::deck {root corner iph kind count cell} {
+    lassign [probe $count $kind] ports probes control
+    set lines [preamble $root $corner $iph "loop gain of the tia, [dict get $corner name], $iph, $kind injected" $cell]
+    lappend lines "Xdut in out vdd 0 [join $ports] tia_probed" {*}$probes ".control" {*}$control ".endc" ".end"
     return [join $lines "\n"]\n
 }
 

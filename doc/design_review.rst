@@ -346,9 +346,15 @@ repair (CR-1 to CR-6, section 4), and one for each entry of the second look at t
      - A loop-gain check on the extracted cell with own rows (phase margin at least 45 degrees,
        gain margin at least 10 dB, 1 uA to 5 mA, five corners), which the sizer predicts and
        holds.
-     - Open. The check comes with the issue "Stability of the compression regime measured: a
-       loop-gain check on the extracted cell, its own rows, and the sizer's prediction of the
-       margins".
+     - Covered by the check, with both rows missed and listed. ``checks/stability.tcl`` (``make
+       check-stability``, in CI after the sign-off) gives 38.7 degrees at ff_rwcs and 1 mA and
+       8.2 dB at ff_rwcs and 5 mA on the extracted cell, which stand in ``signoff/pending``.
+       ``tests/stability.test`` holds it to the closed forms of a two-pole and a three-pole loop,
+       broken at a control input and at the output. The sizer predicts both margins and the
+       prediction check reports them against the schematic ("Sizing of the tia", section 7). The
+       search does not hold them yet; that is open until the issue "The crossings mended by the
+       sizer: tables at -40 C and 125 C, every own row's condition judged, and one new sizing
+       that meets the crossing and stability rows".
    * - ST-2. Two pulse rows miss at the crossings.
      - high
      - pulse_lift at ss and -40 C and pulse_undershoot at ff, 125 C and 1.08 V become own rows

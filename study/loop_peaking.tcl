@@ -1,0 +1,77 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# loop_peaking.tcl  the 5 mA peaking against |1 + T| and held gates
+# ============================================================================
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root checks stability.tcl]
+if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
+
+set corner_name [expr {[llength $argv] > 0 ? [lindex $argv 0] : "ff_rwcs"}]
+set iph 5m
+set checked [file join $root build check stability extracted]
+set folder [file join $root build study loop_peaking $corner_name]
+
+# ----------------------------------------------------------------------------
+# |1 + T| from the stability check's two runs of the extracted cell
+# ----------------------------------------------------------------------------
+set handle [open [file join $checked probed.spice] r]
+set count [regexp -all -line {^Vtie} [read $handle]]
+close $handle
+lassign [stability::point_gain [file join $checked ${corner_name}_${iph}_voltage] \
+    [file join $checked ${corner_name}_${iph}_current] $count] frequencies gains
+set least ""
+foreach f $frequencies gain $gains {
+    set size [expr {hypot(1.0 + [lindex $gain 0], [lindex $gain 1])}]
+    if {$least eq "" || $size < [lindex $least 1]} { set least [list $f $size] }
+}
+
+# ----------------------------------------------------------------------------
+# Transimpedance with the gates tied to in, and with them held still
+# ----------------------------------------------------------------------------
+# Held gates take their DC level from in through 1 Gohm and sit on 1 F, so
+# that they do not move at any frequency of the sweep.
+set corner {}
+foreach entry [dict get [corners::read_limits [file join $root signoff tia.limits.toml]] corners] {
+    if {[dict get $entry name] eq $corner_name} { set corner $entry }
+}
+if {$corner eq ""} { error "loop_peaking: no corner $corner_name" }
+file delete -force $folder
+set runs {}
+foreach kind {tied held} {
+    set lines [stability::preamble $root $corner $iph "transimpedance, gates $kind" \
+        [file join $checked probed.spice] 1]
+    set ports {}
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend ports x$k g$k
+        if {$kind eq "tied"} {
+            lappend lines "Vtied$k x$k g$k 0"
+        } else {
+            lappend lines "Rheld$k x$k g$k 1g" "Cheld$k g$k 0 1"
+        }
+    }
+    lappend lines "Xdut in out vdd 0 [join $ports] tia_probed" ".control" "set num_threads=1" \
+        "set wr_singlescale" "set wr_vecnames" "ac dec 40 1e6 1e11" "let zt = v(out)" \
+        "wrdata probe.dat zt" "echo probe finished" ".endc" ".end"
+    set run [file join $folder $kind]
+    file mkdir $run
+    set handle [open [file join $run run.sp] w]
+    puts $handle [join $lines "\n"]
+    close $handle
+    lappend runs $run
+}
+stability::run_all $runs 2 [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+
+puts [format "%s, %s: |1 + T| least %.3f at %.2f GHz" $corner_name $iph [lindex $least 1] [expr {[lindex $least 0] / 1e9}]]
+foreach run $runs {
+    lassign [stability::read_run $run {zt}] frequencies responses
+    set values [lmap zt [dict get $responses zt] { expr {hypot([lindex $zt 0], [lindex $zt 1])} }]
+    set reference [lindex $values 0]
+    set peak $reference
+    set at [lindex $frequencies 0]
+    foreach f $frequencies value $values {
+        if {$value > $peak} { set peak $value; set at $f }
+    }
+    puts [format "%s, %s, gates %s: %.2f dB above the 1 MHz value at %.2f GHz" $corner_name $iph \
+        [file tail $run] [expr {20.0 * log10($peak / $reference)}] [expr {$at / 1e9}]]
+}

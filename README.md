@@ -92,9 +92,10 @@ The files are listed below.
 | sizer/corners.tcl | corners and limits, the stated loads, the worst corner of a row |
 | sizer/tables.tcl | table loading and interpolation |
 | sizer/compare.tcl | predicted against simulated figures, as tables |
-| sizer/calibrate.tcl | adds the records of the committed sizing to sizer/calibration.csv from the prediction check, the pulse bench and the last sign-off |
+| sizer/calibrate.tcl | adds the records of the committed sizing to sizer/calibration.csv from the prediction check, the pulse bench, the last sign-off and the stability check |
 | sizer/calibration.csv | model error and extraction shift of each row at each corner, one record for each sizing signed off; the search takes the worst (generated, committed) |
-| checks/prediction.tcl | the prediction check: gain, bandwidth and Cin against `signoff sim` on the schematic |
+| checks/prediction.tcl | the prediction check: gain, bandwidth and Cin against `signoff sim` on the schematic, with the other figures and the loop margins reported |
+| checks/stability.tcl | the stability check: loop gain broken at the input gates, phase and gain margins (section 5) |
 | sizer/benchmark.tcl | wall time of one evaluation against `signoff sim`, with the comparison (not a test) |
 
 "Prediction of the hand sizing" in doc/ compares the predictions with the schematic at every
@@ -114,7 +115,8 @@ started) and its count of ngspice runs on its own line, and the total of both st
 before the closing count.
 
 Further targets are `tables`, `size`, `evaluate`, `netlist`, `layout`, `signoff`, `check-guard` (the guard-ring
-check), `check-prediction` (the sizer against the schematic), `calibrate` (adds the
+check), `check-prediction` (the sizer against the schematic), `check-stability` (the loop margins
+of the extracted cell of the last whole sign-off), `calibrate` (adds the
 committed sizing's records to `sizer/calibration.csv` after a whole sign-off), `oppoint` (the operating point of the committed
 sizing against the tables), `characterise` (dense sweeps on the extracted cell at the five
 corners, and the plots of doc/figures) and `datasheet` (fills the electrical table of
@@ -135,6 +137,24 @@ LVS, extraction, the LEF and the planted faults. Only a last line of `SIGNOFF PA
 The faults "RF halved" and "Mcomp at one tenth" patch the sizing reader `netlist/sizing.tcl`,
 which the netlist generator and the layout script share, so they hold for every sizing.
 Every figure not yet met and every part not yet built stands in `signoff/pending` with its reason.
+
+### 5.1 Loop margins
+
+The compression regime must stay stable from 1 uA to 5 mA, which no row of the sign-off sees,
+because the loop's ringing dies within a few nanoseconds. The stability check (`make
+check-stability`, `checks/stability.tcl`) copies the extracted netlist of the last whole sign-off,
+breaks the loop at the gate of every finger of Mn1 and Mp1, and runs Tian's two-run probe
+(a series voltage, then a shunt current) at the five corners and at 1 uA, 100 uA, 1 mA, 5 mA and
+10 mA, one ngspice run and one folder each. It reports the phase margin, the gain margin and the
+crossover frequency of each point, and judges the two own rows below on the worst of 1 uA to
+5 mA (10 mA is printed only). A miss passes only while `signoff/pending` lists it as
+`stability:ROW`. It runs in CI after the sign-off, and the prediction check runs it on the
+schematic to compare the sizer's predicted margins.
+
+| row | figure | limit |
+|-----|--------|-------|
+| loop_phase_margin | least phase margin, 1 uA to 5 mA, five corners | at least 45 deg |
+| loop_gain_margin | least gain margin, 1 uA to 5 mA, five corners | at least 10 dB |
 
 ## 6. Tools
 

@@ -185,3 +185,75 @@ room for the 27 pulse runs. The same benchmark run gives the ratio against ngspi
 five benches (op, ac, noise, dc and cin) of one sizing at five corners took 13.8 s in `signoff
 sim`, so ngspice on the search's 1,349 small-signal evaluations, one corner each, would take
 about 3,736 s, 49 times the whole search. That estimate counts no DC solve of the search.
+
+## 7. Loop margins and the peaking at 5 mA
+
+The stability check (`make check-stability`) breaks the loop at the gates of the 18 fingers of
+Mn1 and Mp1 of the extracted cell, and at the two gates of the schematic, and runs Tian's two-run
+probe at each corner and photocurrent. The sizer's nodal model breaks it at the same gates with the
+same formula. The table below gives the phase margin and the gain margin (degrees / dB) of the
+CI run of commit 7b6a7ce: the extracted cell from `make check-stability`, the schematic from the
+prediction check, and the predictions from its `sizer/size.tcl --evaluate`. A gain margin of
+none means that the phase does not reach -180 degrees below 100 GHz. The model does not reach
+10 mA, where its DC grid ends.
+
+| corner | iph | extracted | schematic | predicted |
+|--------|-----|-----------|-----------|-----------|
+| tt | 1u | 75.0 / 41.0 | 69.1 / 43.2 | 69.9 / none |
+| tt | 100u | 68.3 / 40.2 | 65.5 / 42.6 | 66.6 / none |
+| tt | 1m | 40.0 / 12.6 | 42.9 / 18.0 | 46.8 / 32.6 |
+| tt | 5m | 58.5 / 9.2 | 58.1 / 11.1 | 63.4 / 14.6 |
+| tt | 10m | 86.3 / 10.0 | 82.5 / 10.6 | - |
+| ss_rwcs | 1u | 69.7 / 41.9 | 64.5 / 44.3 | 65.4 / none |
+| ss_rwcs | 100u | 64.7 / 41.4 | 62.2 / 43.6 | 63.3 / none |
+| ss_rwcs | 1m | 43.3 / 12.3 | 45.0 / 15.7 | 48.7 / 23.0 |
+| ss_rwcs | 5m | 78.6 / 10.5 | 75.7 / 11.3 | 80.4 / 13.9 |
+| ss_rwcs | 10m | 151.0 / 12.3 | 141.5 / 11.7 | - |
+| ss_rbcs | 1u | 69.2 / 41.9 | 64.1 / 44.4 | 65.1 / none |
+| ss_rbcs | 100u | 61.9 / 41.2 | 59.3 / 43.6 | 60.3 / none |
+| ss_rbcs | 1m | 43.5 / 12.6 | 45.3 / 16.1 | 49.1 / 23.9 |
+| ss_rbcs | 5m | 79.4 / 10.7 | 76.4 / 11.5 | 81.2 / 14.1 |
+| ss_rbcs | 10m | 158.8 / 12.6 | 147.1 / 12.0 | - |
+| ff_rwcs | 1u | 81.0 / 41.0 | 73.9 / 42.2 | 74.9 / none |
+| ff_rwcs | 100u | 72.4 / 40.1 | 69.6 / 41.7 | 70.7 / none |
+| ff_rwcs | 1m | 38.7 / 12.7 | 42.6 / 20.5 | 46.2 / none |
+| ff_rwcs | 5m | 47.6 / 8.2 | 49.4 / 11.2 | 55.0 / 15.7 |
+| ff_rwcs | 10m | 63.6 / 8.4 | 62.3 / 10.1 | - |
+| ff_rbcs | 1u | 80.2 / 41.0 | 73.4 / 42.3 | 74.3 / none |
+| ff_rbcs | 100u | 71.5 / 39.8 | 68.0 / 41.8 | 69.1 / none |
+| ff_rbcs | 1m | 38.8 / 13.1 | 42.7 / 21.2 | 46.3 / none |
+| ff_rbcs | 5m | 47.6 / 8.3 | 49.4 / 11.3 | 55.1 / 15.8 |
+| ff_rbcs | 10m | 63.8 / 8.5 | 62.4 / 10.1 | - |
+
+The phase margin misses the 45 degree row at 1 mA at every corner after extraction (38.7
+degrees at worst), and the gain margin misses the 10 dB row at 5 mA at tt, ff_rwcs and ff_rbcs
+(8.2 dB at worst). Both stand in `signoff/pending`. The crossover frequencies of the model agree
+with the schematic within 3 % (1.89 against 1.90 GHz at ss_rwcs and 1 mA), but the model's phase
+lags less at high frequency: its worst phase margin of each corner is 3.6 to 3.9 degrees above
+the schematic's and its worst gain margin 2.5 to 4.5 dB above, and where its phase reaches -180
+degrees below 100 GHz it does so at 1.1 to 2.2 times the schematic's frequency. The model holds
+each capacitance as a two-terminal capacitor, with no transcapacitance, which is a likely cause
+of the missing lag; that was not tested. `make calibrate` keeps these errors, and the
+extraction shifts (-1.7 to -3.9 degrees and -0.8 to -3.0 dB), in `sizer/calibration.csv`. The
+search does not hold the two rows yet, because the cell misses the phase margin on the schematic
+already, and holding them would move it off the committed sizing; the cell is sized again with
+the crossing rows.
+
+The peaking at 5 mA (peaking_high, 6.61 dB at ff_rwcs) comes from the loop's closeness to
+instability. `tclsh study/loop_peaking.tcl CORNER` takes |1 + T| from the stability check's runs
+and runs the transimpedance of the probed cell twice, once with the gates tied to `in` and once
+with them held still (on 1 F, biased from `in` through 1 Gohm). The table below gives its figures
+at 5 mA, run in the clone of the same CI run on its extracted cell.
+
+| corner | least of abs(1 + T) | gates tied to in | gates held still |
+|--------|---------------------|------------------|------------------|
+| ff_rwcs | 0.487 at 4.22 GHz | 6.63 dB at 3.76 GHz | 2.32 dB at 2.00 GHz |
+| tt | 0.543 at 3.55 GHz | 5.78 dB at 3.16 GHz | 3.69 dB at 2.11 GHz |
+| ss_rbcs | 0.621 at 3.16 GHz | 5.07 dB at 2.66 GHz | 3.81 dB at 2.11 GHz |
+
+With the gates tied the runs repeat the sign-off's peaking (6.61, 5.78 and 5.07 dB). With the
+gates held still the amplifier is out of the loop, and what is left, the follower Mcomp from
+`out` to `in` with RF, the input capacitance and the load, still rises by 2.3 to 3.8 dB near
+2 GHz. Closing the loop adds the factor 1 / abs(1 + T), 6.2 dB at ff_rwcs, near 4 GHz. The review
+of the sized cell found a rise of 5.6 dB near 2.4 GHz with the gates held; with the gates held as
+here, their capacitance leaves `in` along with them, which lowers that figure.
