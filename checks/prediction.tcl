@@ -155,15 +155,7 @@ proc prediction::key {record} {
 
 # Keys of the pending rows that list a prediction miss
 proc prediction::listed {path} {
-    if {![file readable $path]} { error "prediction: cannot read $path" }
-    set handle [open $path r]
-    set keys {}
-    foreach line [split [read $handle] "\n"] {
-        set key [lindex [split [string trim $line]] 0]
-        if {[string match prediction:* $key]} { lappend keys $key }
-    }
-    close $handle
-    return $keys
+    lmap key [corners::pending_keys $path] { expr {[string match prediction:* $key] ? $key : [continue]} }
 }
 
 # Misses, listed misses and pending rows under which nothing misses
@@ -216,23 +208,6 @@ proc prediction::show {record field} {
     if {[dict get $record error_unit] eq "dB"} { return [format "%+.2f dB" $value] }
     if {[dict get $record error_unit] eq "deg"} { return [format "%+.1f deg" $value] }
     return [format "%+.1f %%" $value]
-}
-
-# Least loop margins of each corner from the stability check's records
-# over the photocurrents that its rows judge
-proc prediction::loop_margins {records corners} {
-    set figures [dict create]
-    foreach corner $corners {
-        set mine [lmap record $records { expr {[dict get $record corner] eq $corner ? $record : [continue]} }]
-        foreach {row figure} {loop_phase_margin pm loop_gain_margin gm} {
-            set worst [stability::worst $mine $figure $stability::currents]
-            if {[llength [dict get $worst unmeasured]] > 0} {
-                error "prediction: the stability check gives no $figure at [join [dict get $worst unmeasured] {, }]"
-            }
-            dict set figures $corner $row [dict get $worst value]
-        }
-    }
-    return $figures
 }
 
 proc prediction::table {records corner} {
@@ -350,7 +325,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             [dict get [corners::read_limits signoff/tia.limits.toml] corners] \
             [file join $root $folder stability schematic] [llength $corners]] - loop_records
         stability::write [file join $folder stability schematic stability.csv] $loop_records
-        dict for {corner margins} [prediction::loop_margins $loop_records $corners] {
+        dict for {corner margins} [stability::least $loop_records $corners] {
             dict set simulated $corner [dict merge [dict get $simulated $corner] $margins]
         }
         set records [prediction::compare $predictions $simulated $corners]

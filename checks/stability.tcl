@@ -23,6 +23,7 @@ namespace eval stability {
     variable header {corner,iph,pm_deg,fc_hz,gm_db,f180_hz}
 }
 source [file join $stability::root sizer corners.tcl]
+source [file join $stability::root sizer verify.tcl]
 
 # ----------------------------------------------------------------------------
 # Complex numbers as lists of real and imaginary part
@@ -159,6 +160,25 @@ proc stability::worst {records figure judged} {
     if {$worst eq ""} { error "stability: no record gives $figure" }
     dict set worst unmeasured $unmeasured
     return $worst
+}
+
+# Least margin of each row at each corner, as corner, row and value; a
+# judged point without the figure fails
+proc stability::least {records corners} {
+    variable rows
+    variable currents
+    set figures [dict create]
+    foreach corner $corners {
+        set mine [lmap record $records { expr {[dict get $record corner] eq $corner ? $record : [continue]} }]
+        foreach {row figure least unit} $rows {
+            set worst [worst $mine $figure $currents]
+            if {[llength [dict get $worst unmeasured]] > 0} {
+                error "stability: the check gives no $figure at [join [dict get $worst unmeasured] {, }]"
+            }
+            dict set figures $corner $row [dict get $worst value]
+        }
+    }
+    return $figures
 }
 
 # ----------------------------------------------------------------------------
@@ -305,12 +325,7 @@ proc stability::run_all {folders jobs spiceinit} {
     foreach folder $folders {
         file copy -force $spiceinit $folder
     }
-    set list [file join [file dirname [lindex $folders 0]] runs.txt]
-    set handle [open $list w]
-    puts $handle [join $folders "\n"]
-    close $handle
-    catch {exec sh -c {xargs -P "$2" -I @ sh -c 'cd "@" && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b run.sp > out.txt 2>&1; echo $? > status.txt' < "$1"} \
-        sh $list $jobs 2>@1}
+    verify::run_folders $folders $jobs
 }
 
 # Columns of probe.dat as complex responses over frequency; a failed run,
@@ -516,16 +531,6 @@ proc stability::verdicts {records pending} {
     return [list $failed $lines]
 }
 
-proc stability::pending {path} {
-    if {![file readable $path]} { error "stability: cannot read $path" }
-    set handle [open $path r]
-    set keys {}
-    foreach line [split [read $handle] "\n"] {
-        if {[string trim $line] ne ""} { lappend keys [lindex [split [string trim $line]] 0] }
-    }
-    close $handle
-    return $keys
-}
 
 # ----------------------------------------------------------------------------
 # Command line
@@ -560,7 +565,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set corners [dict get [corners::read_limits [dict get $options --limits]] corners]
         lassign [stability::check $root [file normalize [dict get $options --netlist]] $corners $folder $jobs] count records
         stability::write [file join $folder stability.csv] $records
-        lassign [stability::verdicts $records [stability::pending [dict get $options --pending]]] failed verdicts
+        lassign [stability::verdicts $records [corners::pending_keys [dict get $options --pending]]] failed verdicts
     } message]} {
         puts stderr $message
         exit 1

@@ -14,17 +14,6 @@ namespace eval electrical {
 # ----------------------------------------------------------------------------
 # Rows
 # ----------------------------------------------------------------------------
-# Pending keys of the sign-off's list
-proc electrical::pending {path} {
-    if {![file readable $path]} { error "electrical: cannot read $path" }
-    set handle [open $path r]
-    set keys {}
-    foreach line [split [read $handle] "\n"] {
-        if {[string trim $line] ne ""} { lappend keys [lindex [split [string trim $line]] 0] }
-    }
-    close $handle
-    return $keys
-}
 
 # ----------------------------------------------------------------------------
 # Table
@@ -115,7 +104,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     lassign $argv values_path config_path pending_path datasheet_path
     if {[catch {
         set lines [electrical::table [corners::read_specs $config_path] [corners::read_values $values_path] \
-            [electrical::pending $pending_path]]
+            [corners::pending_keys $pending_path]]
         set handle [open $datasheet_path r]
         set text [read $handle]
         close $handle

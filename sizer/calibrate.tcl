@@ -91,17 +91,9 @@ proc calibrate::read_signoff {path corners} {
 # Least loop margins of each corner on the extracted cell, from the table
 # of the stability check after the sign-off
 proc calibrate::read_stability {path corners} {
-    set records [stability::read_table $path]
     set figures [dict create]
-    foreach corner $corners {
-        set mine [lmap record $records { expr {[dict get $record corner] eq $corner ? $record : [continue]} }]
-        foreach {row figure} {loop_phase_margin pm loop_gain_margin gm} {
-            set worst [stability::worst $mine $figure $stability::currents]
-            if {[llength [dict get $worst unmeasured]] > 0} {
-                error "calibrate: $path gives no $figure at [join [dict get $worst unmeasured] {, }]"
-            }
-            dict set figures $row $corner [dict get $worst value]
-        }
+    dict for {corner margins} [stability::least [stability::read_table $path] $corners] {
+        dict for {row value} $margins { dict set figures $row $corner $value }
     }
     return $figures
 }

@@ -200,6 +200,18 @@ proc corners::spice_number {text} {
     return [expr {$mantissa * [dict get $scales $suffix]}]
 }
 
+# Keys of the pending list, the first word of each line that is not blank
+proc corners::pending_keys {path} {
+    if {![file readable $path]} { error "pending: cannot read $path" }
+    set handle [open $path r]
+    set keys {}
+    foreach line [split [read $handle] "\n"] {
+        if {[string trim $line] ne ""} { lappend keys [lindex [split [string trim $line]] 0] }
+    }
+    close $handle
+    return $keys
+}
+
 proc corners::read_fixture {path} {
     variable loads
     if {![file readable $path]} {

@@ -96,12 +96,7 @@ proc verify::run {root sizing_path folder} {
             lappend runs $run
         }
     }
-    set list [file join $folder runs.txt]
-    set handle [open $list w]
-    puts $handle [join $runs "\n"]
-    close $handle
-    catch {exec sh -c {xargs -P "$2" -I @ sh -c 'cd "@" && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b run.sp > out.txt 2>&1; echo $? > status.txt' < "$1"} \
-        sh $list $jobs 2>@1}
+    run_folders $runs $jobs
 
     set figures [dict create]
     foreach corner $corners {
@@ -111,6 +106,18 @@ proc verify::run {root sizing_path folder} {
         }
     }
     return $figures
+}
+
+# ngspice on run.sp in each folder, jobs at a time, one thread each; the
+# output goes to out.txt and the exit status to status.txt, which the
+# readers judge
+proc verify::run_folders {folders jobs} {
+    set list [file join [file dirname [lindex $folders 0]] runs.txt]
+    set handle [open $list w]
+    puts $handle [join $folders "\n"]
+    close $handle
+    catch {exec sh -c {xargs -P "$2" -I @ sh -c 'cd "@" && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b run.sp > out.txt 2>&1; echo $? > status.txt' < "$1"} \
+        sh $list $jobs 2>@1}
 }
 
 # Figures of one run; a failed run, an error line or a figure that is not a

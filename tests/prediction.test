@@ -358,7 +358,7 @@ test calibrate-stability-garbled {a garbled margin in the stability table fails}
 
 test calibrate-stability-unmeasured {a corner without a gain margin fails} -body {
     calibrate::read_stability [write unmeasured.csv "$stability::header\ntt,1m,40.0,1.9e9,,\ntt,5m,58.5,2.3e9,9.2,4.8e9\n"] {tt}
-} -returnCodes error -match glob -result {*gives no gm at tt 1m}
+} -returnCodes error -match glob -result {*the check gives no gm at tt 1m}
 
 test calibrate-check-missing {a missing check table fails} -body {
     calibrate::read_check [file join $folder no_check.csv]
