@@ -331,19 +331,9 @@ proc stability::run_all {folders jobs spiceinit} {
 # Columns of probe.dat as complex responses over frequency; a failed run,
 # an error line, a missing end mark or a garbled line fails
 proc stability::read_run {folder names} {
-    foreach name {out.txt status.txt probe.dat} {
-        if {![file readable [file join $folder $name]]} { error "stability: $folder has no $name" }
-    }
-    set handle [open [file join $folder status.txt] r]
-    set status [string trim [read $handle]]
-    close $handle
-    set handle [open [file join $folder out.txt] r]
-    set output [read $handle]
-    close $handle
-    if {$status ne "0" || [regexp -nocase -line {^.*\merror\M.*$} $output]
-            || ![regexp -line {^probe finished$} $output]} {
-        error "stability: ngspice failed in $folder"
-    }
+    set output [verify::run_output $folder stability]
+    if {![regexp -line {^probe finished$} $output]} { error "stability: the run in $folder stopped before its end" }
+    if {![file readable [file join $folder probe.dat]]} { error "stability: $folder has no probe.dat" }
     set handle [open [file join $folder probe.dat] r]
     set lines [split [string trim [read $handle]] "\n"]
     close $handle

@@ -120,21 +120,28 @@ proc verify::run_folders {folders jobs} {
         sh $list $jobs 2>@1}
 }
 
+# Printed output of a folder that run_folders ran; a missing file, a
+# non-zero exit or a line that names an error fails, the message led by who
+proc verify::run_output {folder who} {
+    foreach name {out.txt status.txt} {
+        if {![file readable [file join $folder $name]]} { error "$who: $folder has no $name" }
+    }
+    set handle [open [file join $folder status.txt] r]
+    set status [string trim [read $handle]]
+    close $handle
+    set handle [open [file join $folder out.txt] r]
+    set output [read $handle]
+    close $handle
+    if {$status ne "0" || [regexp -nocase -line {^.*error.*$} $output]} {
+        error "$who: ngspice failed in $folder"
+    }
+    return $output
+}
+
 # Figures of one run; a failed run, an error line or a figure that is not a
 # number fails
 proc verify::read_run {run} {
-    foreach name {out.txt status.txt} {
-        if {![file readable [file join $run $name]]} { error "verify: $run has no $name" }
-    }
-    set handle [open [file join $run status.txt] r]
-    set status [string trim [read $handle]]
-    close $handle
-    set handle [open [file join $run out.txt] r]
-    set output [read $handle]
-    close $handle
-    if {$status ne "0" || [regexp -nocase -line {^.*error.*$} $output line]} {
-        error "verify: ngspice failed in $run"
-    }
+    set output [run_output $run verify]
     set figures [dict create]
     foreach line [split $output "\n"] {
         if {[regexp {^\s*(\w+_(?:pct|mv))\s*=\s*(\S+)\s*$} $line -> name value]} {
