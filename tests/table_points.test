@@ -97,6 +97,20 @@ test points-pmos {a 30 um, 6-finger PMOS at Vsb 0.6 V within 2 % of an operating
     beyond points-pmos [differences $pmos $run {id ids gm gm gds gds gmb gmb} 5 0.13 6 0.6 0.6 0.6] 2
 } -result {}
 
+# The same form at L 0.15 and 0.20 um
+foreach {device model l} {
+    nmos sg13_lv_nmos 0.15
+    nmos sg13_lv_nmos 0.20
+    pmos sg13_lv_pmos 0.15
+    pmos sg13_lv_pmos 0.20
+} {
+    test points-$device-$l "a 30 um, 6-finger [string toupper $device] of L $l um at Vsb 0.6 V within 2 % of an operating point" -body {
+        set table [expr {$device eq "nmos" ? $nmos : $pmos}]
+        set run [device_op ${device}_$l $model 30 $l 6 0.6 0.6 0.6]
+        beyond points-$device-$l [differences $table $run {id ids gm gm gds gds gmb gmb} 5 $l 6 0.6 0.6 0.6] 2
+    } -result {}
+}
+
 # Cgd as -dQg/dVd: the imaginary part of the gate current under a 1 V AC
 # drive on the drain, gate and source held by their sources. At 0.1 V of
 # drain voltage the intrinsic part is a fifth of the whole, so a wrong sign

@@ -39,12 +39,13 @@ committed.
 | CORNER_sg13_lv_nmos.csv, CORNER_sg13_lv_pmos.csv | tt, ff and ss from cornerMOSlv.lib: per um of width Id, gm, gmb, gds, Cgs (cgs plus cgsol), Cgd (cgd plus cgdol), Cgb, drain and source junction capacitance and drain thermal noise, the parts of the five capacitances that do not grow with the finger count, Vth and Vdsat |
 | rppd.csv | res_typ, res_bcs and res_wcs from cornerRES.lib: sheet resistance, end resistance, body capacitance per um2 and end capacitance, at widths 0.5, 1 and 2 um |
 
-The grid runs over finger widths of 0.5, 1, 2, 4, 5 and 10 um, lengths of 0.13 to 4 um, Vsb of 0,
-0.3, 0.6 and 0.9 V, Vgs from 0 to 1.2 V (12.5 mV steps to 0.3 V, then 25 mV) and nine values of Vds
-from 25 mV to 1.2 V. Each point is swept on instances of two and four fingers of the netlist's form
-(w, l, ng), so that a device of any finger count is n fw times the per-um figure plus the
-remainder. `sizer/tables.tcl` looks figures up at a grid finger width and length and interpolates
-in Vsb, Vgs and Vds. Any lookup off the grid, and any bad table, ends with a one-line error.
+The grid runs over finger widths of 0.5, 1, 2, 4, 5 and 10 um, lengths of 0.13, 0.15, 0.18, 0.2,
+0.25, 0.35, 0.5, 1, 2 and 4 um, Vsb of 0, 0.3, 0.6 and 0.9 V, Vgs from 0 to 1.2 V (12.5 mV steps to
+0.3 V, then 25 mV) and nine values of Vds from 25 mV to 1.2 V. Each point is swept on instances of
+two and four fingers of the netlist's form (w, l, ng), so that a device of any finger count is n fw
+times the per-um figure plus the remainder. `sizer/tables.tcl` looks figures up at a grid finger
+width and length and interpolates in Vsb, Vgs and Vds. Any lookup off the grid, and any bad table,
+ends with a one-line error.
 
 ## 3. Sizer
 
