@@ -106,6 +106,11 @@ test search-misses {a row just inside its margin holds, one just past misses} -b
          [lindex [search::misses $past $limits $calibration {}] 0 0]
 } -result {0 bandwidth}
 
+# 15 MHz short of the 150 MHz least bandwidth is a tenth of the limit
+test search-shortfall {a miss counts over the least value of its row} -body {
+    format %.6f [search::shortfall [list [list bandwidth tt 15.0]] $limits]
+} -result 0.100000
+
 test search-calibration-garbled {a garbled calibration file fails} -body {
     set text [read_file [file join $root sizer calibration.csv]]
     search::read_calibration [write calibration.csv [regsub {62\.\d+} $text 6x.1]]
