@@ -283,17 +283,17 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         --pulse   [file join $root build calibrate pulse] \
         --stability [file join $root build check stability extracted stability.csv] \
         --out     [file join $root sizer calibration.csv]]
-    if {[llength $argv] % 2 != 0} {
-        puts stderr "usage: calibrate.tcl ?--sizing FILE? ?--check CSV? ?--signoff CSV? ?--limits TOML? ?--config TOML? ?--base CSV? ?--pulse DIR? ?--stability CSV? ?--out CSV? ?--compare CSV?"
-        exit 2
-    }
     foreach {option value} $argv {
         if {![dict exists $options $option] && $option ne "--compare"} {
             puts stderr "calibrate: unknown option $option"
             exit 2
         }
-        dict set options $option $value
     }
+    if {[llength $argv] % 2 != 0} {
+        puts stderr "calibrate: option [lindex $argv end] has no value"
+        exit 2
+    }
+    set options [dict merge $options $argv]
     if {[dict exists $options --compare]} {
         if {[catch {
             set found [calibrate::differences \

@@ -473,4 +473,22 @@ test calibrate-agree-missing {a missing calibration file fails} -body {
     calibrate::read_calibration [file join $folder no_calibration.csv]
 } -returnCodes error -match glob -result {*cannot read*}
 
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+# Exit status and message of calibrate.tcl
+proc calibrate_run {args} {
+    global root
+    set code [catch {exec tclsh [file join $root sizer calibrate.tcl] {*}$args} message options]
+    set status [expr {$code == 0 ? 0 : [lindex [dict get $options -errorcode] end]}]
+    list $status $message
+}
+
+# The sizing is missing as well, so a run that reads past the options stops
+# at once
+test calibrate-options {an option without its value, and an unknown option, exit 2 with one line} -body {
+    set missing [file join $folder no.sizing]
+    list [calibrate_run --sizing $missing --out] [calibrate_run --sizing $missing --bogus x]
+} -result {{2 {calibrate: option --out has no value}} {2 {calibrate: unknown option --bogus}}}
+
 cleanupTests
