@@ -98,6 +98,17 @@ test dc-runs {lone points, a geometric and a linear run on a resistor} -body {
          [near [dict get $figures vout_end_v] 0.5 1e-6]
 } -result {10 1 1 1}
 
+# A linear run from 0 A, where the grid check compares the swept current
+# with zero: every central difference is -1000 ohm, and the least distance
+# from a rail is the 100 mV below vdd at 0.1 mA.
+test dc-runs-zero {a linear run that starts at 0 A on a resistor} -body {
+    set figures [bench::run tests/cases/dc_zero_grid.sp tests/cases/dc_resistor.spice $folder/zero]
+    list [dict get $figures points] \
+         [near [dict get $figures slope_min_ohm] -1000 0.01] \
+         [near [dict get $figures headroom_mv] 100.0 0.001] \
+         [near [dict get $figures vout_end_v] 0.8 1e-6]
+} -result {4 1 1 1}
+
 # ----------------------------------------------------------------------------
 # Broken input
 # ----------------------------------------------------------------------------
