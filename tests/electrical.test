@@ -44,6 +44,14 @@ test electrical-rows {the locked rows come first, then the own rows} -body {
     list [lindex $names 0] [expr {"pulse_lift" in $names}] [expr {"overload_cold" in $names}]
 } -result {gain 1 1}
 
+test electrical-rows-corners {the gain row of the configuration is judged at five corners, with no seeds} -body {
+    foreach row [corners::read_specs [file join $root signoff tia.toml]] {
+        if {[dict get $row name] eq "gain"} { set configured $row }
+    }
+    set line [lindex [electrical::table [list $configured] [values {gain,tt,62.5,dBohm,layout}] {}] 2]
+    string trim [lindex [split $line |] 2]
+} -result {five corners}
+
 # ----------------------------------------------------------------------------
 # Least, typical and greatest
 # ----------------------------------------------------------------------------
