@@ -39,6 +39,7 @@ proc verify::deck_text {root netlist corner amplitude} {
     variable deck
     set path [file join $root $deck]
     if {![file readable $path]} { error "verify: cannot read $path" }
+    if {![file readable $netlist]} { error "verify: cannot read $netlist" }
     set handle [open $path r]
     set lines [split [read $handle] "\n"]
     close $handle
@@ -74,6 +75,7 @@ proc verify::run {root sizing_path folder} {
     variable amplitudes
     variable jobs
     global env
+    if {![file readable $sizing_path]} { error "verify: cannot read $sizing_path" }
     # ngspice runs inside each run folder, so every path it reads is absolute
     set folder [file normalize $folder]
     file delete -force $folder

@@ -46,12 +46,23 @@ test verify-rows-missing {a missing configuration fails} -body {
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
+set netlist [write tia.spice ".subckt tia in out vdd vss\n.ends tia\n"]
+
 test verify-deck {corner libraries, amplitude and one thread in the deck} -body {
-    set text [verify::deck_text $root /x/tia.spice ss_rwcs 200u]
+    set text [verify::deck_text $root $netlist ss_rwcs 200u]
     list [regexp -line {^\.lib cornerMOSlv\.lib mos_ss$} $text] [regexp -line {^\.lib cornerRES\.lib res_wcs$} $text] \
         [regexp -line {^\.param amp = 200u$} $text] [regexp -line {^\.param amp = 5m$} $text] \
         [regexp -line {^set num_threads=1$} $text] [regexp -line "^\\.include [file join $root benches fixture.inc]\$" $text]
 } -result {1 1 1 0 1 1}
+
+test verify-deck-netlist {a missing netlist fails} -body {
+    verify::deck_text $root [file join $folder no.spice] tt 5m
+} -returnCodes error -result "verify: cannot read [file join $folder no.spice]"
+
+test verify-deck-bench {a root without the pulse bench fails} -body {
+    file mkdir [file join $folder bare]
+    verify::deck_text [file join $folder bare] $netlist tt 5m
+} -returnCodes error -result "verify: cannot read [file join $folder bare benches pulse.sp]"
 
 # A relative run folder still gives the decks an absolute netlist path
 test verify-run-relative {a relative folder runs from any folder} -body {
@@ -66,13 +77,17 @@ test verify-run-relative {a relative folder runs from any folder} -body {
     set verify::amplitudes {10u 20u 50u 100u 200u 500u 1m 2m 5m}
 } -result 1
 
+test verify-run-sizing {a missing sizing fails} -body {
+    verify::run $root [file join $folder no.sizing] [file join $folder no_sizing]
+} -returnCodes error -result "verify: cannot read [file join $folder no.sizing]"
+
 test verify-deck-solver {the schematic deck keeps the default solver} -body {
-    set text [verify::deck_text $root /x/tia.spice tt 5m]
+    set text [verify::deck_text $root $netlist tt 5m]
     list [regexp -line {^\.options klu$} $text] [regexp -line {^tran } $text]
 } -result {0 1}
 
 test verify-deck-tt {the typical corner takes the typical resistors} -body {
-    regexp -line {^\.lib cornerRES\.lib res_typ$} [verify::deck_text $root /x/tia.spice tt 5m]
+    regexp -line {^\.lib cornerRES\.lib res_typ$} [verify::deck_text $root $netlist tt 5m]
 } -result 1
 
 # ----------------------------------------------------------------------------
