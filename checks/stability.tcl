@@ -14,13 +14,19 @@ namespace eval stability {
     variable stop   1e11
     variable points 40
 
+    # Transimpedance with the input gates held still: first frequency, and
+    # the greatest rise above it, the peaking of a second-order loop at 45
+    # degrees of phase margin
+    variable held_start 1e6
+    variable held_limit 2.3
+
     # Own rows: name, figure, least value, unit
     variable rows {
         loop_phase_margin  pm  45  deg
         loop_gain_margin   gm  10  dB
     }
 
-    variable header {corner,iph,pm_deg,fc_hz,gm_db,f180_hz}
+    variable header {corner,iph,pm_deg,fc_hz,gm_db,f180_hz,peak_db,fpeak_hz,last_db,fall_db,held_db,held_hz}
 }
 source [file join $stability::root sizer corners.tcl]
 source [file join $stability::root sizer verify.tcl]
@@ -94,15 +100,18 @@ proc stability::bode {gains} {
 
 # Phase margin at every crossing of 0 dB and gain margin at every crossing
 # of -180 degrees (or -540 and so on), each interpolated in log frequency;
-# the least of each is kept. A loop that never crosses 0 dB fails; one whose
-# phase never reaches -180 degrees gets no gain margin ("").
+# the least of each is kept. Beside them: the greatest loop gain and its
+# frequency, the loop gain at the last frequency, and its fall over the
+# last decade where it falls at every step of that decade (else ""). A
+# loop that stays above 0 dB fails; one that stays below gets no phase
+# margin (""), and one whose phase never reaches -180 degrees no gain
+# margin. The held-gates rise is filled by the check where it runs it.
 proc stability::margins {frequencies gains} {
-    variable start
     if {[llength $frequencies] < 2 || [llength $frequencies] != [llength $gains]} {
         error "stability: [llength $frequencies] frequencies for [llength $gains] loop gains"
     }
     lassign [bode $gains] magnitudes phases
-    set result [dict create pm "" fc "" gm "" f180 ""]
+    set result [dict create pm "" fc "" gm "" f180 "" held "" held_hz ""]
     for {set k 0} {$k < [llength $frequencies] - 1} {incr k} {
         set f0 [lindex $frequencies $k]
         set f1 [lindex $frequencies [expr {$k + 1}]]
@@ -130,41 +139,116 @@ proc stability::margins {frequencies gains} {
             }
         }
     }
-    if {[dict get $result pm] eq ""} {
-        set side [expr {[lindex $magnitudes 0] < 0.0 ? "below" : "above"}]
-        error [format "stability: the loop gain stays %s 0 dB from %g to %g Hz, so it has no crossover" \
-            $side [lindex $frequencies 0] [lindex $frequencies end]]
+
+    # greatest loop gain
+    set peak 0
+    for {set k 1} {$k < [llength $magnitudes]} {incr k} {
+        if {[lindex $magnitudes $k] > [lindex $magnitudes $peak]} { set peak $k }
+    }
+    dict set result peak [lindex $magnitudes $peak]
+    dict set result fpeak [lindex $frequencies $peak]
+
+    # fall over the last decade
+    set top [lindex $frequencies end]
+    set first [llength $frequencies]
+    while {$first > 0 && [lindex $frequencies [expr {$first - 1}]] >= $top / 10.0 * (1.0 - 1e-9)} { incr first -1 }
+    set fall ""
+    if {$first > 0 && $first < [llength $frequencies] - 1} {
+        set fall [expr {[lindex $magnitudes $first] - [lindex $magnitudes end]}]
+        for {set k $first} {$k < [llength $magnitudes] - 1} {incr k} {
+            if {[lindex $magnitudes [expr {$k + 1}]] >= [lindex $magnitudes $k]} { set fall ""; break }
+        }
+    }
+    dict set result last [lindex $magnitudes end]
+    dict set result fall $fall
+
+    if {[dict get $result pm] eq "" && [lindex $magnitudes 0] >= 0.0} {
+        error [format "stability: the loop gain stays above 0 dB from %g to %g Hz, so it has no crossover" \
+            [lindex $frequencies 0] [lindex $frequencies end]]
     }
     return $result
+}
+
+# Rise of a transimpedance above its value at the first frequency, in dB,
+# and the frequency of its greatest value
+proc stability::rise {frequencies responses} {
+    set values [lmap zt $responses { expr {hypot([lindex $zt 0], [lindex $zt 1])} }]
+    set reference [lindex $values 0]
+    if {$reference == 0.0} { error "stability: a transimpedance of zero at [lindex $frequencies 0] Hz" }
+    set peak $reference
+    set at [lindex $frequencies 0]
+    foreach f $frequencies value $values {
+        if {$value > $peak} { set peak $value; set at $f }
+    }
+    return [list [expr {20.0 * log10($peak / $reference)}] $at]
 }
 
 # ----------------------------------------------------------------------------
 # Worst of each row
 # ----------------------------------------------------------------------------
-# Records are dicts with corner, iph and the margins. The least figure over
-# the judged photocurrents; a record without the figure leaves it unmeasured.
+# Figure of a record for the row of pm or gm, and how it was found: the
+# margin itself (measured); for a phase that never reaches -180 degrees,
+# the loop gain at the last frequency below 0 dB, a bound that holds only
+# while the loop gain keeps falling past the sweep, so only where it falls
+# over the last decade (bound); for a loop gain below 0 dB at every
+# frequency, the held-gates rise, judged on its own (held); or nothing
+# (unmeasured).
+proc stability::figure {record figure} {
+    set value [dict get $record $figure]
+    if {$value ne ""} { return [list $value measured] }
+    if {$figure eq "gm"} {
+        if {[dict get $record fall] ne ""} { return [list [expr {-[dict get $record last]}] bound] }
+        return [list "" unmeasured]
+    }
+    if {[dict get $record held] ne ""} { return [list "" held] }
+    return [list "" unmeasured]
+}
+
+# Records are dicts with corner, iph and the figures of margins. The least
+# measured or bound figure over the judged photocurrents, with the points
+# left unmeasured and the held-gates rises of the points without a
+# crossover, each as corner, iph and rise
 proc stability::worst {records figure judged} {
     set worst {}
     set unmeasured {}
+    set held {}
     foreach record $records {
         if {[dict get $record iph] ni $judged} { continue }
-        set value [dict get $record $figure]
-        if {$value eq ""} {
-            lappend unmeasured "[dict get $record corner] [dict get $record iph]"
-            continue
-        }
-        if {$worst eq "" || $value < [dict get $worst value]} {
-            set worst [dict create value $value corner [dict get $record corner] iph [dict get $record iph]]
+        lassign [figure $record $figure] value how
+        set point "[dict get $record corner] [dict get $record iph]"
+        if {$how eq "unmeasured"} {
+            lappend unmeasured $point
+        } elseif {$how eq "held"} {
+            lappend held [list {*}$point [dict get $record held]]
+        } elseif {$worst eq "" || $value < [dict get $worst value]} {
+            set worst [dict create value $value how $how corner [dict get $record corner] iph [dict get $record iph]]
         }
     }
-    if {$worst eq ""} { error "stability: no record gives $figure" }
+    if {$worst eq ""} {
+        if {[llength $held] == 0 && [llength $unmeasured] == 0} { error "stability: no record gives $figure" }
+        set worst [dict create value "" how none corner "" iph ""]
+    }
     dict set worst unmeasured $unmeasured
+    dict set worst held $held
     return $worst
 }
 
-# Least margin of each row at each corner, as corner, row and value; a
-# judged point without the figure fails
-proc stability::least {records corners} {
+# Whether the worst of a row meets its least value: no point unmeasured,
+# and every held-gates rise at most its limit
+proc stability::meets {worst least} {
+    variable held_limit
+    if {[llength [dict get $worst unmeasured]] > 0} { return 0 }
+    if {[dict get $worst value] ne "" && [dict get $worst value] < $least} { return 0 }
+    foreach point [dict get $worst held] {
+        if {[lindex $point 2] > $held_limit} { return 0 }
+    }
+    return 1
+}
+
+# Least margin of each row at each corner, as corner, row and value. A
+# corner whose judged points give no figure for a row has none; with
+# strict, a judged point left unmeasured fails.
+proc stability::least {records corners {strict 1}} {
     variable rows
     variable currents
     set figures [dict create]
@@ -172,10 +256,10 @@ proc stability::least {records corners} {
         set mine [lmap record $records { expr {[dict get $record corner] eq $corner ? $record : [continue]} }]
         foreach {row figure least unit} $rows {
             set worst [worst $mine $figure $currents]
-            if {[llength [dict get $worst unmeasured]] > 0} {
+            if {$strict && [llength [dict get $worst unmeasured]] > 0} {
                 error "stability: the check gives no $figure at [join [dict get $worst unmeasured] {, }]"
             }
-            dict set figures $corner $row [dict get $worst value]
+            if {[dict get $worst value] ne ""} { dict set figures $corner $row [dict get $worst value] }
         }
     }
     return $figures
@@ -317,6 +401,26 @@ proc stability::deck {root corner iph kind count cell} {
     return [join $lines "\n"]\n
 }
 
+# The transimpedance with every broken gate held still: each gate takes its
+# DC level from its x node through 1 Gohm and sits on 1 F, so that it does
+# not move at any frequency of the sweep, while the rest of the cell, the
+# follower and RF among it, moves freely
+proc stability::held_deck {root corner iph count cell} {
+    variable held_start
+    variable stop
+    variable points
+    set lines [preamble $root $corner $iph "transimpedance of the tia, [dict get $corner name], $iph, input gates held" $cell 1]
+    set ports {}
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend ports x$k g$k
+        lappend lines "Rheld$k x$k g$k 1g" "Cheld$k g$k 0 1"
+    }
+    lappend lines "Xdut in out vdd 0 [join $ports] tia_probed" ".control" "set num_threads=1" \
+        "set wr_singlescale" "set wr_vecnames" "ac dec $points $held_start $stop" "let zt = v(out)" \
+        "wrdata probe.dat zt" "echo probe finished" ".endc" ".end"
+    return [join $lines "\n"]\n
+}
+
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
@@ -428,25 +532,84 @@ proc stability::check {root netlist corners folder jobs} {
         }
         lappend records [dict merge [dict create corner $name iph $iph] $margins]
     }
+
+    # held gates at each judged point whose loop gain stays below 0 dB
+    set held {}
+    set index 0
+    foreach record $records {
+        if {[dict get $record pm] eq "" && [dict get $record iph] in $currents} {
+            foreach entry $corners {
+                if {[dict get $entry name] eq [dict get $record corner]} { set corner $entry }
+            }
+            set run [file join $folder [dict get $record corner]_[dict get $record iph]_held]
+            file mkdir $run
+            set handle [open [file join $run run.sp] w]
+            puts -nonewline $handle [held_deck $root $corner [dict get $record iph] $count $cell]
+            close $handle
+            lappend held $index $run
+        }
+        incr index
+    }
+    if {[llength $held] > 0} {
+        run_all [dict values $held] $jobs $spiceinit
+        foreach {index run} $held {
+            lassign [read_run $run {zt}] frequencies responses
+            lassign [rise $frequencies [dict get $responses zt]] value at
+            set record [lindex $records $index]
+            dict set record held $value
+            dict set record held_hz $at
+            lset records $index $record
+        }
+    }
     return [list $count $records]
 }
 
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
-proc stability::number {value format} {
+proc stability::number {value format {unit ""}} {
     if {$value eq ""} { return "none" }
-    return [format $format $value]
+    return [string trim "[format $format $value] $unit"]
+}
+
+proc stability::frequency {value} {
+    if {$value eq ""} { return "none" }
+    foreach {scale unit} {1e9 GHz 1e6 MHz 1e3 kHz 1 Hz} {
+        if {$value >= $scale} { break }
+    }
+    return [format "%.3g %s" [expr {$value / $scale}] $unit]
+}
+
+# Note of a point without a crossover of 0 dB or of -180 degrees
+proc stability::note {record} {
+    variable held_limit
+    set notes {}
+    dict with record {
+        if {$pm eq ""} {
+            set text [format "below 0 dB, greatest %.1f dB at %s" $peak [frequency $fpeak]]
+            if {$held ne ""} {
+                append text [format ", held gates rise %.2f dB at %s" $held [frequency $held_hz]]
+            }
+            lappend notes $text
+        }
+        if {$gm eq ""} {
+            set text [format "no -180 deg, %.1f dB at the last frequency" $last]
+            append text [expr {$fall eq "" ? ", not falling" : [format ", falling %.1f dB over the last decade" $fall]}]
+            lappend notes $text
+        }
+    }
+    return [expr {[llength $notes] == 0 ? "-" : [join $notes "; "]}]
 }
 
 proc stability::table {records} {
-    set lines [list "| corner | iph | phase margin | crossover | gain margin | at -180 deg |" \
-        "|--------|-----|--------------|-----------|-------------|-------------|"]
+    set lines [list "| corner | iph | phase margin | crossover | gain margin | at -180 deg | note |" \
+        "|--------|-----|--------------|-----------|-------------|-------------|------|"]
     foreach record $records {
+        set note [note $record]
         dict with record {
-            lappend lines [format "| %s | %s | %s deg | %s GHz | %s dB | %s GHz |" $corner $iph \
-                [number $pm %.1f] [number [expr {$fc eq "" ? "" : $fc / 1e9}] %.3g] \
-                [number $gm %.1f] [number [expr {$f180 eq "" ? "" : $f180 / 1e9}] %.3g]]
+            lappend lines [format "| %s | %s | %s | %s | %s | %s | %s |" $corner $iph \
+                [number $pm %.1f deg] [number [expr {$fc eq "" ? "" : $fc / 1e9}] %.3g GHz] \
+                [number $gm %.1f dB] [number [expr {$f180 eq "" ? "" : $f180 / 1e9}] %.3g GHz] $note]
         }
     }
     return $lines
@@ -457,7 +620,7 @@ proc stability::write {path records} {
     set lines [list $header]
     foreach record $records {
         dict with record {
-            lappend lines [join [list $corner $iph $pm $fc $gm $f180] ,]
+            lappend lines [join [list $corner $iph $pm $fc $gm $f180 $peak $fpeak $last $fall $held $held_hz] ,]
         }
     }
     set handle [open $path.tmp w]
@@ -474,20 +637,28 @@ proc stability::read_table {path} {
     set lines [split [string trim [read $handle]] "\n"]
     close $handle
     if {[lindex $lines 0] ne $header} { error "stability: $path:1: header is not '$header'" }
+    set names [lrange [split $header ,] 2 end]
+    set keys {pm fc gm f180 peak fpeak last fall held held_hz}
     set records {}
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
         set fields [split $line ,]
-        if {[llength $fields] != 6} { error "stability: $path:$number: [llength $fields] fields where 6" }
-        lassign $fields corner iph pm fc gm f180
-        foreach value [list $pm $fc] {
-            if {![string is double -strict $value]} { error "stability: $path:$number: cannot read '$value'" }
+        if {[llength $fields] != [llength $names] + 2} {
+            error "stability: $path:$number: [llength $fields] fields where [expr {[llength $names] + 2}]"
         }
-        foreach value [list $gm $f180] {
+        set record [dict create corner [lindex $fields 0] iph [lindex $fields 1]]
+        foreach key $keys value [lrange $fields 2 end] {
+            if {$value eq "" && $key in {peak fpeak last}} { error "stability: $path:$number: no $key" }
             if {$value ne "" && ![string is double -strict $value]} { error "stability: $path:$number: cannot read '$value'" }
+            dict set record $key $value
         }
-        lappend records [dict create corner $corner iph $iph pm $pm fc $fc gm $gm f180 $f180]
+        if {([dict get $record pm] eq "") != ([dict get $record fc] eq "")
+                || ([dict get $record gm] eq "") != ([dict get $record f180] eq "")
+                || ([dict get $record held] eq "") != ([dict get $record held_hz] eq "")} {
+            error "stability: $path:$number: a margin without its frequency"
+        }
+        lappend records $record
     }
     if {[llength $records] == 0} { error "stability: $path holds no point" }
     return $records
@@ -498,18 +669,28 @@ proc stability::read_table {path} {
 proc stability::verdicts {records pending} {
     variable rows
     variable currents
+    variable held_limit
     set lines {}
     set failed 0
     foreach {row figure least unit} $rows {
         set worst [worst $records $figure $currents]
         set value [dict get $worst value]
-        set missed [expr {$value < $least || [llength [dict get $worst unmeasured]] > 0}]
-        set text [format "%s: worst %.1f %s at %s, %s (at least %g %s)" $row $value $unit \
-            [dict get $worst corner] [dict get $worst iph] $least $unit]
+        if {$value eq ""} {
+            set text "$row: no crossover at any judged point"
+        } else {
+            set text [format "%s: worst %.1f %s at %s, %s" $row $value $unit [dict get $worst corner] [dict get $worst iph]]
+            if {[dict get $worst how] eq "bound"} { append text ", a bound from the loop gain at the last frequency" }
+        }
+        append text [format " (at least %g %s)" $least $unit]
+        foreach point [dict get $worst held] {
+            lassign $point corner iph rise
+            append text [format ", no crossover at %s %s with the held gates rising %.2f dB (at most %g dB)" \
+                $corner $iph $rise $held_limit]
+        }
         if {[llength [dict get $worst unmeasured]] > 0} {
             append text ", not measured at [join [dict get $worst unmeasured] {, }]"
         }
-        if {!$missed} {
+        if {[meets $worst $least]} {
             lappend lines "$text: met"
         } elseif {"stability:$row" in $pending} {
             lappend lines "$text: missed, listed in signoff/pending"
@@ -520,7 +701,6 @@ proc stability::verdicts {records pending} {
     }
     return [list $failed $lines]
 }
-
 
 # ----------------------------------------------------------------------------
 # Command line

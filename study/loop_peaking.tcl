@@ -29,34 +29,27 @@ foreach f $frequencies gain $gains {
 # ----------------------------------------------------------------------------
 # Transimpedance with the gates tied to in, and with them held still
 # ----------------------------------------------------------------------------
-# Held gates take their DC level from in through 1 Gohm and sit on 1 F, so
-# that they do not move at any frequency of the sweep.
-set corner {}
-foreach entry [dict get [corners::read_limits [file join $root signoff tia.limits.toml]] corners] {
-    if {[dict get $entry name] eq $corner_name} { set corner $entry }
-}
-if {$corner eq ""} { error "loop_peaking: no corner $corner_name" }
-file delete -force $folder
 set runs {}
 foreach kind {tied held} {
-    set lines [stability::preamble $root $corner $iph "transimpedance, gates $kind" \
-        [file join $checked probed.spice] 1]
-    set ports {}
-    for {set k 1} {$k <= $count} {incr k} {
-        lappend ports x$k g$k
-        if {$kind eq "tied"} {
+    set cell [file join $checked probed.spice]
+    if {$kind eq "held"} {
+        set text [stability::held_deck $root $corner $iph $count $cell]
+    } else {
+        set lines [stability::preamble $root $corner $iph "transimpedance, gates tied" $cell 1]
+        set ports {}
+        for {set k 1} {$k <= $count} {incr k} {
+            lappend ports x$k g$k
             lappend lines "Vtied$k x$k g$k 0"
-        } else {
-            lappend lines "Rheld$k x$k g$k 1g" "Cheld$k g$k 0 1"
         }
+        lappend lines "Xdut in out vdd 0 [join $ports] tia_probed" ".control" "set num_threads=1" \
+            "set wr_singlescale" "set wr_vecnames" "ac dec $stability::points $stability::held_start $stability::stop" \
+            "let zt = v(out)" "wrdata probe.dat zt" "echo probe finished" ".endc" ".end"
+        set text [join $lines "\n"]\n
     }
-    lappend lines "Xdut in out vdd 0 [join $ports] tia_probed" ".control" "set num_threads=1" \
-        "set wr_singlescale" "set wr_vecnames" "ac dec 40 1e6 1e11" "let zt = v(out)" \
-        "wrdata probe.dat zt" "echo probe finished" ".endc" ".end"
     set run [file join $folder $kind]
     file mkdir $run
     set handle [open [file join $run run.sp] w]
-    puts $handle [join $lines "\n"]
+    puts -nonewline $handle $text
     close $handle
     lappend runs $run
 }
@@ -65,13 +58,7 @@ stability::run_all $runs 2 [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspic
 puts [format "%s, %s: |1 + T| least %.3f at %.2f GHz" $corner_name $iph [lindex $least 1] [expr {[lindex $least 0] / 1e9}]]
 foreach run $runs {
     lassign [stability::read_run $run {zt}] frequencies responses
-    set values [lmap zt [dict get $responses zt] { expr {hypot([lindex $zt 0], [lindex $zt 1])} }]
-    set reference [lindex $values 0]
-    set peak $reference
-    set at [lindex $frequencies 0]
-    foreach f $frequencies value $values {
-        if {$value > $peak} { set peak $value; set at $f }
-    }
+    lassign [stability::rise $frequencies [dict get $responses zt]] rise at
     puts [format "%s, %s, gates %s: %.2f dB above the 1 MHz value at %.2f GHz" $corner_name $iph \
-        [file tail $run] [expr {20.0 * log10($peak / $reference)}] [expr {$at / 1e9}]]
+        [file tail $run] $rise [expr {$at / 1e9}]]
 }
