@@ -32,6 +32,9 @@ namespace eval prediction {
         loop_gain_margin  stability.gm_db  loop_gain_margin  dB  dB
     }
 
+    # Reported figures that a corner can lack
+    variable optional {loop_phase_margin loop_gain_margin}
+
     variable benches {ac cin op noise dc}
     variable header {figure,corner,unit,simulated,refined,document,error,document_error,error_unit,tolerance,verdict}
 }
@@ -112,17 +115,27 @@ proc prediction::judge {error tolerance} {
     return [expr {$error > 0 ? "miss:high" : "miss:low"}]
 }
 
+# A loop margin that the check or the model finds at no point of a corner
+# is reported as missing, never as a figure
 proc prediction::record {name corner unit kind tolerance predictions simulated predicted_figure simulated_figure} {
+    variable optional
+    set missing [expr {$tolerance eq "" && $name in $optional}]
     if {![dict exists $simulated $corner $simulated_figure]} {
-        error "prediction: no simulated $name at $corner"
+        if {!$missing} { error "prediction: no simulated $name at $corner" }
+        dict set simulated $corner $simulated_figure ""
     }
     if {![dict exists $predictions $predicted_figure $corner]} {
-        error "prediction: no predicted $name at $corner"
+        if {!$missing} { error "prediction: no predicted $name at $corner" }
+        dict set predictions $predicted_figure $corner [dict create document "" two_pole "" refined ""]
     }
     set sim [dict get $simulated $corner $simulated_figure]
     set forms [dict get $predictions $predicted_figure $corner]
     set refined [dict get $forms refined]
     set document [dict get $forms document]
+    if {$sim eq ""} {
+        return [dict create figure $name corner $corner unit $unit simulated "" refined $refined \
+            document $document error "" document_error "" error_unit $kind tolerance "" verdict reported]
+    }
     set error [error_of $kind $refined $sim]
     set verdict [expr {$tolerance eq "" ? "reported" : [judge $error $tolerance]}]
     return [dict create figure $name corner $corner unit $unit simulated $sim refined $refined \
@@ -175,12 +188,46 @@ proc prediction::verdict {records listed} {
     return [dict create misses $misses unlisted $unlisted stale $stale]
 }
 
+# Points of the loop where the model and the schematic disagree on whether
+# a margin exists: a crossing of 0 dB or of -180 degrees that one of them
+# finds and the other does not. These are reported as misses and gate
+# nothing, because the model's phase is known to lag the schematic's.
+proc prediction::crossings {predictions records} {
+    set lines {}
+    foreach record $records {
+        if {[dict get $record iph] ni $stability::currents} { continue }
+        set where "[dict get $record corner] iph=[dict get $record iph]"
+        foreach {row key figure unit other text} {
+            loop_phase_margin pm stability.pm_deg deg stability.held_db     "held gates rise"
+            loop_gain_margin  gm stability.gm_db  dB  stability.gm_bound_db "bound"
+        } {
+            set simulated [dict get $record $key]
+            set predicted [expr {[dict exists $predictions $figure $where] ?
+                [dict get $predictions $figure $where refined] : ""}]
+            if {($simulated eq "") == ($predicted eq "")} { continue }
+            set model [expr {$predicted eq "" ? "no crossing" : [format "%.1f %s" $predicted $unit]}]
+            if {[dict exists $predictions $other $where]} {
+                append model [format " (%s %.1f dB)" $text [dict get $predictions $other $where refined]]
+            }
+            set schematic [expr {$simulated eq "" ? "no crossing" : [format "%.1f %s" $simulated $unit]}]
+            lappend lines "crossing miss: $row at [dict get $record corner] [dict get $record iph],\
+                predicted $model, schematic $schematic"
+        }
+    }
+    return $lines
+}
+
 # ----------------------------------------------------------------------------
 # Outputs
 # ----------------------------------------------------------------------------
 proc prediction::text {value {format %.5g}} {
     if {$value eq ""} { return "" }
     return [format $format $value]
+}
+
+proc prediction::figure {value} {
+    if {$value eq ""} { return "none" }
+    return [text $value %.4g]
 }
 
 proc prediction::write {path records} {
@@ -221,7 +268,7 @@ proc prediction::table {records corner} {
         set document [dict get $record document]
         lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s |" \
             [dict get $record figure] [dict get $record unit] \
-            [text [dict get $record simulated] %.4g] [text [dict get $record refined] %.4g] \
+            [figure [dict get $record simulated]] [figure [dict get $record refined]] \
             [show $record error] $tolerance [expr {$document eq "" ? "-" : [text $document %.4g]}] \
             [show $record document_error] [dict get $record verdict]]
     }
@@ -325,7 +372,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             [dict get [corners::read_limits signoff/tia.limits.toml] corners] \
             [file join $root $folder stability schematic] [llength $corners]] - loop_records
         stability::write [file join $folder stability schematic stability.csv] $loop_records
-        dict for {corner margins} [stability::least $loop_records $corners] {
+        dict for {corner margins} [stability::least $loop_records $corners 0] {
             dict set simulated $corner [dict merge [dict get $simulated $corner] $margins]
         }
         set records [prediction::compare $predictions $simulated $corners]
@@ -337,6 +384,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     prediction::write $output $records
     puts "loop margins of the schematic, checks/stability.tcl\n"
     puts "[join [stability::table $loop_records] \n]\n"
+    foreach line [prediction::crossings $predictions $loop_records] { puts $line }
     foreach corner $corners {
         puts "$corner\n\n[prediction::table $records $corner]\n"
     }

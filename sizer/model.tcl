@@ -513,15 +513,49 @@ proc model::loop_gain {parameters context f {nodes {}}} {
         [list [lindex $cr $n] [lindex $ci $n]] 1.0]
 }
 
-# Phase and gain margin over the stability check's sweep
-proc model::loop_margins {parameters context} {
+# Frequencies from start to the stability check's last, at its points a
+# decade
+proc model::loop_frequencies {start} {
     set frequencies {}
-    set steps [expr {int(round(log10($stability::stop / $stability::start) * $stability::points))}]
+    set steps [expr {int(round(log10($stability::stop / $start) * $stability::points))}]
     for {set k 0} {$k <= $steps} {incr k} {
-        lappend frequencies [expr {$stability::start * pow(10.0, double($k) / $stability::points)}]
+        lappend frequencies [expr {$start * pow(10.0, double($k) / $stability::points)}]
     }
-    set gains [lmap f $frequencies { loop_gain $parameters $context $f }]
-    return [stability::margins $frequencies $gains]
+    return $frequencies
+}
+
+# Phase and gain margin over the stability check's sweep; where the loop
+# gain stays below 0 dB, the rise of the transimpedance with the input
+# gates held, as the check measures it
+proc model::loop_margins {parameters context {nodes {}}} {
+    set frequencies [loop_frequencies $stability::start]
+    set gains [lmap f $frequencies { loop_gain $parameters $context $f $nodes }]
+    set margins [stability::margins $frequencies $gains]
+    if {[dict get $margins pm] eq ""} {
+        lassign [held_rise $parameters $context $nodes] rise at
+        dict set margins held $rise
+        dict set margins held_hz $at
+    }
+    return $margins
+}
+
+# Rise of the transimpedance above its value at the check's first held
+# frequency with the gates of Mn1 and Mp1 on AC ground, and its frequency
+proc model::held_rise {parameters context {nodes {}}} {
+    variable ac_nodes
+    if {$nodes eq ""} { set nodes $ac_nodes }
+    foreach name {Mn1 Mp1} {
+        if {![dict exists $parameters $name]} { error "model: no $name to hold" }
+        dict set parameters $name g held
+    }
+    set matrices [matrices $parameters $context $nodes]
+    set frequencies [loop_frequencies $stability::held_start]
+    set responses [lmap f $frequencies {
+        lassign [response $matrices $nodes $f in] xr xi
+        set k [lsearch -exact $nodes out]
+        list [lindex $xr $k] [lindex $xi $k]
+    }]
+    return [stability::rise $frequencies $responses]
 }
 
 # ----------------------------------------------------------------------------

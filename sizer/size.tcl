@@ -419,33 +419,61 @@ foreach spec [dict get $limits specs] {
     puts [format "  %-16s %s at %s: %s %s (%s)" $row $verdict $at [number $value] $unit $limit]
 }
 # Loop margins of the stability check's own rows at each photocurrent, the
-# least of each corner, and the worst corner
+# least of each corner, and the worst corner, judged as the check judges
+# them. A bound on the gain margin and a held-gates rise stand under figure
+# names of their own; a point with neither figure is a comment line.
 foreach {row key figure least unit} {
     loop_phase_margin pm stability.pm_deg 45 deg
     loop_gain_margin  gm stability.gm_db  10 dB
 } {
     set results [dict create]
+    set worsts [dict create]
     foreach name $names {
-        set worst ""
+        set records {}
         dict for {iph margins} [dict get $evaluations $name result loop] {
-            set value [dict get $margins $key]
-            if {$value eq ""} { continue }
-            lappend lines [join [list $row $figure $unit "$name iph=$iph" "" "" [number $value] "min $least" \
-                [expr {$value >= $least ? "met" : "missed"}]] ,]
-            if {$worst eq "" || $value < $worst} { set worst $value }
+            set record [dict merge [dict create corner $name iph $iph] $margins]
+            lappend records $record
+            lassign [stability::figure $record $key] value how
+            set where "$name iph=$iph"
+            switch $how {
+                measured {
+                    lappend lines [join [list $row $figure $unit $where "" "" [number $value] "min $least" \
+                        [expr {$value >= $least ? "met" : "missed"}]] ,]
+                }
+                bound {
+                    lappend lines [join [list $row stability.gm_bound_db dB $where "" "" [number $value] "min $least" \
+                        [expr {$value >= $least ? "met" : "missed"}]] ,]
+                }
+                held {
+                    set rise [dict get $record held]
+                    lappend lines [join [list $row stability.held_db dB $where "" "" [number $rise] \
+                        "max $stability::held_limit" [expr {$rise <= $stability::held_limit ? "met" : "missed"}]] ,]
+                }
+                default {
+                    lappend lines "# $row at $where: [stability::note $record], so it is not measured"
+                }
+            }
         }
-        if {$worst eq ""} { continue }
-        dict set results $name $worst
-        lappend lines [join [list $row $figure $unit $name "" "" [number $worst] "min $least" \
-            [expr {$worst >= $least ? "met" : "missed"}]] ,]
+        set worst [stability::worst $records $key $stability::currents]
+        dict set worsts $name $worst
+        if {[dict get $worst value] eq ""} { continue }
+        dict set results $name [dict get $worst value]
+        lappend lines [join [list $row $figure $unit $name "" "" [number [dict get $worst value]] "min $least" \
+            [expr {[stability::meets $worst $least] ? "met" : "missed"}]] ,]
     }
     set at ""
     dict for {name value} $results {
         if {$at eq "" || $value < [dict get $results $at]} { set at $name }
     }
-    if {$at eq ""} { continue }
+    set verdict met
+    dict for {name worst} $worsts {
+        if {![stability::meets $worst $least]} { set verdict missed }
+    }
+    if {$at eq ""} {
+        puts [format "  %-16s %s, no figure at any corner (judged by checks/stability.tcl)" $row $verdict]
+        continue
+    }
     set value [dict get $results $at]
-    set verdict [expr {$value >= $least ? "met" : "missed"}]
     lappend lines [join [list $row $figure $unit "worst $at" "" "" [number $value] "min $least" $verdict] ,]
     puts [format "  %-16s %s at %s: %s %s (min %g, judged by checks/stability.tcl)" $row $verdict $at [number $value] $unit $least]
 }

@@ -268,6 +268,53 @@ test prediction-figure-missing {a corner with no predicted figure fails} -body {
     prediction::compare [dict create] [dict create tt [dict create gain 62.0]] tt
 } -returnCodes error -match glob -result {*no predicted gain at tt*}
 
+# ----------------------------------------------------------------------------
+# Loop points without a crossing
+# ----------------------------------------------------------------------------
+# A point of the stability table: margins given, no other crossing figure
+proc loop_point {corner iph args} {
+    dict merge [dict create corner $corner iph $iph pm 60.0 fc 1e9 gm 20.0 f180 5e9 peak 30.0 fpeak 1e3 \
+        last -60.0 fall 40.0 held "" held_hz ""] $args
+}
+
+test prediction-loop-none {a loop margin that one side lacks at a corner is reported, not compared} -body {
+    set predictions [every_figure tt 50.0]
+    dict unset predictions stability.pm_deg tt
+    set simulated [dict create tt [dict create]]
+    foreach {name predicted_figure simulated_figure unit kind tolerance} $prediction::compared {
+        dict set simulated tt $simulated_figure 50.0
+    }
+    foreach {name predicted_figure simulated_figure unit kind} $prediction::reported {
+        if {$name ne "loop_gain_margin"} { dict set simulated tt $simulated_figure 50.0 }
+    }
+    set records [prediction::compare $predictions $simulated tt]
+    set lines [split [prediction::table $records tt] \n]
+    list [lsearch -inline -glob $lines "| loop_phase_margin |*"] [lsearch -inline -glob $lines "| loop_gain_margin |*"]
+} -result {{| loop_phase_margin | deg | 50 | none | - | - | - | - | reported |} {| loop_gain_margin | dB | none | 50 | - | - | - | - | reported |}}
+
+test prediction-loop-schematic {a schematic point with no -180 degree crossing and no falling loop gain is left out, and the check goes on} -body {
+    set records [list [loop_point tt 1u gm "" f180 "" fall ""] [loop_point tt 1m gm 18.0] [loop_point tt 5m gm 11.0]]
+    set figures [stability::least $records tt 0]
+    list [dict get $figures tt loop_gain_margin] [catch {stability::least $records tt}]
+} -result {11.0 1}
+
+test prediction-crossings {a gain margin that the model misses and the schematic finds is a miss with both figures} -body {
+    set form {document "" two_pole ""}
+    set predictions [dict create \
+        stability.pm_deg [dict create "tt iph=1u" [dict merge $form {refined 69.9}] "tt iph=1m" [dict merge $form {refined 46.8}]] \
+        stability.gm_db [dict create "tt iph=1m" [dict merge $form {refined 32.6}]] \
+        stability.gm_bound_db [dict create "tt iph=1u" [dict merge $form {refined 58.9}]]]
+    set records [list [loop_point tt 1u pm 69.1 gm 43.2] [loop_point tt 1m pm 42.9 gm 18.0] \
+        [loop_point tt 10m pm 82.5 gm 10.6]]
+    prediction::crossings $predictions $records
+} -result {{crossing miss: loop_gain_margin at tt 1u, predicted no crossing (bound 58.9 dB), schematic 43.2 dB}}
+
+test prediction-crossings-schematic {a phase margin that the schematic lacks and the model finds is a miss too} -body {
+    set predictions [dict create stability.pm_deg [dict create "tt iph=5m" {document "" two_pole "" refined 55.0}] \
+        stability.gm_db [dict create "tt iph=5m" {document "" two_pole "" refined 15.0}]]
+    prediction::crossings $predictions [list [loop_point tt 5m pm "" fc "" held 1.2 held_hz 2e9 gm 12.0]]
+} -result {{crossing miss: loop_phase_margin at tt 5m, predicted 55.0 deg, schematic no crossing}}
+
 test prediction-predicted {the cell part of a predictions file} -body {
     set path [write predictions.csv [join {
         "# Written by sizer/size.tcl --evaluate test; do not edit."
@@ -337,12 +384,12 @@ test calibrate-corner-signoff {a corner missing from the sign-off fails} -body {
 # Loop margins of the stability check's table: the least of each corner
 # over 1 uA to 5 mA, the 10 mA point left out, in both orders of the lines
 set stability_lines {
-    {tt,1u,75.0,3.8e8,41.0,1.9e10}
-    {tt,1m,40.0,1.9e9,12.6,4.1e9}
-    {tt,5m,58.5,2.3e9,9.2,4.8e9}
-    {tt,10m,30.0,1.8e9,5.0,5.2e9}
-    {ff_rbcs,1m,38.8,2.1e9,13.1,4.8e9}
-    {ff_rbcs,5m,47.6,2.9e9,8.3,5.3e9}
+    {tt,1u,75.0,3.8e8,41.0,1.9e10,32.6,1e3,-60.8,29.7,,}
+    {tt,1m,40.0,1.9e9,12.6,4.1e9,30.1,1e3,-61.0,30.2,,}
+    {tt,5m,58.5,2.3e9,9.2,4.8e9,22.4,1e3,-63.5,31.0,,}
+    {tt,10m,30.0,1.8e9,5.0,5.2e9,12.0,1e3,-66.0,32.0,,}
+    {ff_rbcs,1m,38.8,2.1e9,13.1,4.8e9,29.5,1e3,-60.1,29.9,,}
+    {ff_rbcs,5m,47.6,2.9e9,8.3,5.3e9,21.8,1e3,-62.0,30.4,,}
 }
 test calibrate-stability {least margins of each corner from the stability table, in both orders} -body {
     set forward [calibrate::read_stability [write forward.csv "$stability::header\n[join $stability_lines \n]\n"] {tt ff_rbcs}]
@@ -353,11 +400,11 @@ test calibrate-stability {least margins of each corner from the stability table,
 } -result {40.0 9.2 38.8 8.3 1}
 
 test calibrate-stability-garbled {a garbled margin in the stability table fails} -body {
-    calibrate::read_stability [write garbled_stability.csv "$stability::header\ntt,1m,4x.0,1.9e9,12.6,4.1e9\n"] {tt}
+    calibrate::read_stability [write garbled_stability.csv "$stability::header\ntt,1m,4x.0,1.9e9,12.6,4.1e9,30.1,1e3,-61.0,30.2,,\n"] {tt}
 } -returnCodes error -match glob -result {*cannot read '4x.0'}
 
-test calibrate-stability-unmeasured {a corner without a gain margin fails} -body {
-    calibrate::read_stability [write unmeasured.csv "$stability::header\ntt,1m,40.0,1.9e9,,\ntt,5m,58.5,2.3e9,9.2,4.8e9\n"] {tt}
+test calibrate-stability-unmeasured {a point without a gain margin or a falling loop gain fails} -body {
+    calibrate::read_stability [write unmeasured.csv "$stability::header\ntt,1m,40.0,1.9e9,,,30.1,1e3,-61.0,,,\ntt,5m,58.5,2.3e9,9.2,4.8e9,22.4,1e3,-63.5,31.0,,\n"] {tt}
 } -returnCodes error -match glob -result {*the check gives no gm at tt 1m}
 
 test calibrate-check-missing {a missing check table fails} -body {

@@ -360,6 +360,43 @@ test sizer-loop-hand {loop gain of the ideal inverter against its closed form} -
     set misses
 } -result {}
 
+# With gm of 10 uS the loop gain of the ideal inverter stays below 0 dB,
+# and with go of 5 mS and a follower of 20 mS the held network peaks.
+# Held, the gates leave RF, Mcomp (gm gc from out onto in, Cgs as Cf), go
+# and Cout at out and Cin at in: v(out) = (gf + s Cf) / (A D - B (gf + s Cf))
+# with A = gf + gc + s (Cin + Cf), B = gf + gc + s Cf and
+# D = go + gf + s (Cout + Cf).
+test sizer-loop-held {a loop below 0 dB gets the held-gates rise of its closed form} -body {
+    set network [dict replace $ideal Mp1 [dict create kind mos d out g in s vss b vss gm 0.0 gds 0.0 gmb 0.0 \
+        cgs 0.0 cgd 0.0 cgb 0.0 cjd 0.0 cjs 0.0 sid 0.0]]
+    dict set network Mn1 gm 1e-5
+    dict set network Mn1 gds 5e-3
+    dict set network Mcomp gm 20e-3
+    set margins [model::loop_margins $network $ideal_loads {in out}]
+    set frequencies {}
+    set responses {}
+    set gc 20e-3
+    set held_form [dict replace $form go 5e-3]
+    dict with held_form {
+        foreach f [model::loop_frequencies $stability::held_start] {
+            set w [expr {2.0 * acos(-1.0) * $f}]
+            set a [list [expr {$gf + $gc}] [expr {$w * ($cin + $cf)}]]
+            set b [list [expr {$gf + $gc}] [expr {$w * $cf}]]
+            set c [list $gf [expr {$w * $cf}]]
+            set d [list [expr {$go + $gf}] [expr {$w * ($cout + $cf)}]]
+            set product [stability::times $a $d]
+            set cross [stability::times $b $c]
+            lappend frequencies $f
+            lappend responses [stability::over $c [list [expr {[lindex $product 0] - [lindex $cross 0]}] \
+                [expr {[lindex $product 1] - [lindex $cross 1]}]]]
+        }
+    }
+    lassign [stability::rise $frequencies $responses] rise at
+    puts [format "      held gates rise %.4f dB at %.3g Hz, closed form %.4f dB at %.3g Hz" \
+        [dict get $margins held] [dict get $margins held_hz] $rise $at]
+    list [dict get $margins pm] [near [dict get $margins held] $rise 1e-6] [expr {[dict get $margins held] > 0.1}]
+} -result {{} 1 1}
+
 test sizer-loop-no-mp1 {a network without Mp1 cannot be broken} -body {
     model::loop_gain $ideal $ideal_loads 1e6 {in out}
 } -returnCodes error -result {model: no Mp1 to break the loop at}
