@@ -13,8 +13,9 @@ the design review of the plan (DR-1 to DR-9 and the lock repair after the first 
 each entry of its review of the sizer plan (SR-1 to SR-5), one for each entry of the review of
 the sizer's first search (TR-1 to TR-11, section 3), one for each case of the second review of
 the plan (section 2), one for each entry of the review of the comparator plan and the crossing
-repair (CR-1 to CR-6, section 4), and one for each entry of the second look at the sized cell
-(ST-1 to ST-3).
+repair (CR-1 to CR-6, section 4), one for each entry of the second look at the sized cell
+(ST-1 to ST-3), and one for each entry of the review of the stability check that this release
+takes up (ST-4 to ST-10 and ST-15).
 
 .. list-table::
    :header-rows: 1
@@ -368,6 +369,79 @@ repair (CR-1 to CR-6, section 4), and one for each entry of the second look at t
      - The search reaches lower ``vbn`` levels, and the sizer's model shows Mn2's region in its
        predictions.
      - Open. It comes with the issue named under ST-2.
+   * - ST-4. The stability check fails a loop that is stable at every frequency.
+     - high
+     - A point whose loop gain stays below 0 dB over the sweep is printed with its greatest loop
+       gain and that frequency and never ends the check. At a judged photocurrent it meets the
+       phase-margin row only under the rule of ST-10. A loop gain above 0 dB over the sweep, a
+       probe that did not run, an unreadable output and a missing point still fail.
+     - Covered. In ``tests/stability.test``, ``stability-no-crossover`` expects the printed
+       result on a stand-in whose loop gain is 0.5, ``stability-check-printed`` runs the whole
+       check on a stand-in whose loop gain falls to about -50 dB at 10 mA (printed only) and
+       passes, ``stability-margins-above`` fails a loop gain of 2 at every frequency, and
+       ``stability-run-garbled`` and ``stability-netlist-missing`` fail an unreadable probe file
+       and a missing netlist.
+   * - ST-5. The 1 mA phase margin and the cold slope pull against each other.
+     - high
+     - The search steps the lengths of Mn1, Mp1 and Mcomp, the cascode ratio and ``vbn``
+       together, with both rows held with their margins.
+     - Open until the issue "The crossings mended by the sizer: tables at -40 C and 125 C, every own row's condition judged, and one new sizing that meets the crossing and stability rows".
+   * - ST-6. A crossing row with no corners of its own stops the sizer.
+     - high
+     - A crossing row names its own corners, each with a table, and the stability check runs at
+       each crossing that an own row names.
+     - Open until the issue "The crossings mended by the sizer: tables at -40 C and 125 C, every own row's condition judged, and one new sizing that meets the crossing and stability rows". overload_cold already names its corners. The stability
+       check still runs at the five corners only, listed as ``crossing:loop_margins``.
+   * - ST-7. The table grid cannot reach the lengths that ST-5 measured.
+     - medium
+     - The MOS tables add L of 0.15 and 0.20 um at every corner.
+     - Covered. ``tables/sweep.tcl`` sweeps both lengths at tt, ff and ss. In
+       ``tests/table_points.test``, ``points-nmos-0.15``, ``points-nmos-0.20``,
+       ``points-pmos-0.15`` and ``points-pmos-0.20`` hold a 30 um, 6-finger device at each new
+       length against a separate operating-point run within 2 %. ``make tables JOBS=2`` pinned to
+       two cores took 1.14 CPU-minutes before and 1.50 after, against the step's budget of 4. The
+       search's steps are unchanged, and ``make size`` still writes the committed sizing.
+   * - ST-8. The model's gain margin is missing where the schematic has one.
+     - medium
+     - The gain margin is the least over every crossing of -180 degrees modulo 360. The
+       prediction check prints a point where the model finds no crossing and the schematic does
+       as a miss, and the search runs the stability check on its winner's schematic.
+     - Covered for the prediction check. ``prediction-crossings`` and
+       ``prediction-crossings-schematic`` in ``tests/prediction.test`` hold the printed misses in
+       both directions. On the committed cell the check prints twelve of them (1 uA and 100 uA at
+       every corner, 1 mA at ff_rwcs and ff_rbcs), which gate nothing and stand in
+       ``signoff/pending`` as ``sizer:loop_crossings``. The search part is open until the issue
+       "The crossings mended by the sizer: tables at -40 C and 125 C, every own row's condition judged, and one new sizing that meets the crossing and stability rows".
+   * - ST-9. The crossing pulse rows had no verification and no shift.
+     - high
+     - The pulse verification and the prediction check also run at each crossing row's corners
+       and condition, and the calibration keeps each crossing's error and shift apart.
+     - Open until the issue "The crossings mended by the sizer: tables at -40 C and 125 C, every own row's condition judged, and one new sizing that meets the crossing and stability rows".
+   * - ST-10. A loop gain below 0 dB does not prove that the cell cannot ring.
+     - high
+     - A point whose loop gain stays below 0 dB meets the phase-margin row only if the
+       transimpedance with the input gates held still rises by at most 2.3 dB. The check runs
+       that bench at such judged points, and the sizer's model computes the same rise.
+     - Covered. ``stability-check-held-met`` and ``stability-check-held-missed`` run the whole
+       check on stand-ins whose held transimpedance rises 2.005 and 2.517 dB (closed forms 2.001
+       and 2.513 dB) and meet and miss the row. ``stability-verdict-held`` holds 2.29 dB as met,
+       2.31 dB and a point with no held run as missed. ``sizer-loop-held`` in
+       ``tests/sizer.test`` holds the model's rise to its closed form.
+   * - ST-15. The probe's best point misses after extraction, and the check cannot judge it.
+     - high
+     - A point whose phase does not reach -180 degrees in the sweep meets the gain-margin row
+       only where its loop gain at the last frequency lies at least the limit below 0 dB and
+       falls over the last decade; the prediction check reports such a point and goes on. The
+       search takes the extraction shifts of each sized cell into its margins, with Mcc and
+       wider supply straps.
+     - Covered for the check. ``stability-margins-bound`` and ``stability-margins-rising`` hold
+       the loop gain at the last frequency and its fall against a two-pole form, with and
+       without three zeros that make it rise. ``stability-verdict-bound`` holds 10.01 dB below
+       0 dB as met and 9.99 dB as missed. ``prediction-loop-schematic`` and
+       ``prediction-loop-none`` show that the prediction check goes on past a point with no
+       figure, while ``calibrate-stability-unmeasured`` keeps the calibration failing on it. The
+       sizing part is open until the issue "The compensation capacitor Mcc at out: netlist,
+       layout, footprint and model, ready for the search" and the issue "The crossings mended by the sizer: tables at -40 C and 125 C, every own row's condition judged, and one new sizing that meets the crossing and stability rows".
 
 2. Second review of the plan
 ----------------------------

@@ -157,6 +157,28 @@ schematic to compare the sizer's predicted margins.
 | loop_phase_margin | least phase margin, 1 uA to 5 mA, five corners | at least 45 deg |
 | loop_gain_margin | least gain margin, 1 uA to 5 mA, five corners | at least 10 dB |
 
+The phase is kept continuous from 1 kHz, and the gain margin is the least over every crossing of
+-180 degrees modulo 360. Two kinds of point have no such crossing, and the check judges them as
+follows.
+
+| point | printed | judged |
+|-------|---------|--------|
+| loop gain below 0 dB over the whole sweep | greatest loop gain and its frequency | meets loop_phase_margin only if the transimpedance with the input gates held still rises at most 2.3 dB above its 1 MHz value (the peaking of a second-order loop at 45 degrees); the check runs that bench at judged photocurrents only |
+| phase never reaches -180 degrees below 100 GHz | loop gain at 100 GHz and its fall over the last decade | meets loop_gain_margin only where that loop gain lies at least 10 dB below 0 dB and falls at every step of the last decade |
+
+The second rule is a bound, not a measurement. It assumes that the loop gain goes on falling above
+100 GHz, which the cell's parasitic poles make likely but which no run of the check shows. A loop
+gain that stays above 0 dB over the sweep, a probe that did not run, an unreadable output and a
+missing point fail the check. In the held-gates bench each broken gate takes its DC level from
+`in` through 1 Gohm and sits on 1 F, so the follower network (Mcomp, RF and the input
+capacitance) is left to move on its own.
+
+The sizer's model treats a point of either kind the same way, with the gates of Mn1 and Mp1 on AC
+ground for the held-gates rise. The prediction check prints as a crossing miss every point where
+the model finds a crossing of 0 dB or of -180 degrees that the schematic does not, or the other
+way round. Such a miss gates nothing, and a corner whose schematic gives no figure for a row is
+reported and the check goes on.
+
 ## 6. Tools
 
 The following tools must be on the machine.
