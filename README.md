@@ -97,7 +97,7 @@ The files are listed below.
 | sizer/calibration.csv | model error and extraction shift of each row at each corner, one record for each sizing signed off; the search takes the worst (generated, committed) |
 | checks/prediction.tcl | the prediction check: gain, bandwidth and Cin against `signoff sim` on the schematic, with the other figures and the loop margins reported |
 | checks/stability.tcl | the stability check: loop gain broken at the input gates, phase and gain margins (section 5) |
-| sizer/benchmark.tcl | wall time of one evaluation against `signoff sim`, with the comparison (not a test) |
+| sizer/benchmark.tcl | wall time of one evaluation against `signoff sim`, with the comparison; a corner whose run only misses rows is timed, and one that did not finish or printed no figure fails |
 
 "Prediction of the hand sizing" in doc/ compares the predictions with the schematic at every
 corner and gives the tolerances of the prediction check and the calibration.

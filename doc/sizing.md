@@ -257,3 +257,13 @@ gates held still the amplifier is out of the loop, and what is left, the followe
 2 GHz. Closing the loop adds the factor 1 / abs(1 + T), 6.2 dB at ff_rwcs, near 4 GHz. The review
 of the sized cell found a rise of 5.6 dB near 2.4 GHz with the gates held; with the gates held as
 here, their capacitance leaves `in` along with them, which lowers that figure.
+
+The stability check now judges a point whose loop gain stays below 0 dB by this held-gates rise,
+which must be at most 2.3 dB, and runs the same bench (`stability::held_deck`, which the study
+also uses) at every such judged point. At 5 mA the follower network of this cell already rises 2.32 to
+3.81 dB with the gates held, so a sizing with a similar follower whose loop gain fell below 0 dB
+at 5 mA would miss the phase-margin row there. The model's gain margins shown as none in the
+first table are now judged by the bound of the loop gain at 100 GHz, which lies 55.6 to 63.8 dB
+below 0 dB and falls over the last decade at every such point (`tclsh sizer/size.tcl --evaluate
+sizer/tia.sizing` on commit 59f1eed). The prediction check prints these twelve points as crossing
+misses, because the schematic has a gain margin there.
