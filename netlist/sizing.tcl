@@ -8,13 +8,17 @@ namespace eval sizing {
         mbn1  mos    mbn2  mos    mbp1  mos    mbp2  mos
         rf    res    rbn   res    rbp   res
     }
+
+    # Devices that a sizing may leave out, with all of their keys
+    variable optional {
+        mcc   mos
+    }
 }
 
 # ----------------------------------------------------------------------------
-# Required keys
+# Keys
 # ----------------------------------------------------------------------------
-proc sizing::keys {} {
-    variable devices
+proc sizing::device_keys {devices} {
     set keys {}
     foreach {name kind} $devices {
         lappend keys ${name}_w ${name}_l
@@ -23,10 +27,16 @@ proc sizing::keys {} {
     return $keys
 }
 
+proc sizing::keys {} {
+    variable devices
+    return [device_keys $devices]
+}
+
 # ----------------------------------------------------------------------------
 # Read a file into a dict, or raise a one-line error
 # ----------------------------------------------------------------------------
 proc sizing::read {path} {
+    variable optional
     if {![file readable $path]} {
         error "sizing: cannot read $path"
     }
@@ -47,7 +57,7 @@ proc sizing::read {path} {
         if {[dict exists $values $key]} {
             error "sizing: $path:$number: $key given twice"
         }
-        if {$key ni [keys]} {
+        if {$key ni [keys] && $key ni [device_keys $optional]} {
             error "sizing: $path:$number: unknown key $key"
         }
         if {![string is double -strict $value] || $value <= 0} {
@@ -57,6 +67,18 @@ proc sizing::read {path} {
             error "sizing: $path:$number: $key is not a whole number: '$value'"
         }
         dict set values $key $value
+    }
+
+    # an optional device comes with all of its keys or none
+    foreach {name kind} $optional {
+        set given {}
+        set missing {}
+        foreach key [device_keys [list $name $kind]] {
+            if {[dict exists $values $key]} { lappend given $key } else { lappend missing $key }
+        }
+        if {[llength $given] > 0 && [llength $missing] > 0} {
+            error "sizing: $path: [join $given {, }] without [join $missing {, }]"
+        }
     }
 
     foreach key [keys] {

@@ -33,6 +33,10 @@ proc netlist {values} {
     lappend lines "* feedback and compression"
     lappend lines [res RF    in   out $values]
     lappend lines [mos Mcomp sg13_lv_nmos vdd  out  in  vss $values]
+    if {[dict exists $values mcc_nf]} {
+        lappend lines "* compensation at out"
+        lappend lines [mos Mcc   sg13_lv_nmos vss  out  vss vss $values]
+    }
     lappend lines "* bias of the NMOS cascode"
     lappend lines [res Rbn   vdd  vbn $values]
     lappend lines [mos Mbn1  sg13_lv_nmos vbn  vbn  nb  vss $values]

@@ -66,6 +66,50 @@ test netlist-valid-1 {a valid sizing writes the subcircuit} -body {
     "XMcomp vdd out in vss sg13_lv_nmos w=400u l=0.5u ng=40 m=1" \
     "XRF in out vss rppd w=1u l=5.2u m=1 b=0"]
 
+# ----------------------------------------------------------------------------
+# Mcc
+# ----------------------------------------------------------------------------
+test netlist-mcc {a sizing with Mcc writes it from out to vss} -body {
+    generate sizing_mcc_200.sizing $folder/mcc.spice
+    set handle [open $folder/mcc.spice]
+    set text [read $handle]
+    close $handle
+    device_line $text XMcc
+} -result "XMcc vss out vss vss sg13_lv_nmos w=16u l=1u ng=8 m=1"
+
+test netlist-mcc-none {a sizing without Mcc has none} -body {
+    generate sizing_valid.sizing $folder/plain.spice
+    set handle [open $folder/plain.spice]
+    set text [read $handle]
+    close $handle
+    list [device_line $text XMcc] [regexp -nocase {mcc} $text]
+} -result {{} 0}
+
+test netlist-mcc-part {an Mcc without its finger count fails with one line and no file} -body {
+    set handle [open [file join $root tests cases sizing_mcc_200.sizing]]
+    set text [read $handle]
+    close $handle
+    set path [file join $folder mcc_part.sizing]
+    set handle [open $path w]
+    puts -nonewline $handle [regsub -line {^mcc_nf.*$} $text ""]
+    close $handle
+    file delete -force $folder/part.spice
+    set status [catch {exec tclsh $generator $path $folder/part.spice} message]
+    list $status [file exists $folder/part.spice] $message
+} -match glob -result {1 0 {sizing: *: mcc_w, mcc_l without mcc_nf}}
+
+test netlist-mcc-zero {an Mcc of no fingers fails} -body {
+    set handle [open [file join $root tests cases sizing_mcc_200.sizing]]
+    set text [read $handle]
+    close $handle
+    set path [file join $folder mcc_zero.sizing]
+    set handle [open $path w]
+    puts -nonewline $handle [regsub -line {^mcc_nf.*$} $text "mcc_nf 0"]
+    close $handle
+    catch {exec tclsh $generator $path $folder/zero.spice} message
+    set message
+} -match glob -result {*mcc_nf is not a positive number: '0'}
+
 test netlist-valid-2 {no ideal source or element in the cell} -body {
     set handle [open $folder/valid.spice]
     set text [read $handle]
