@@ -535,6 +535,10 @@ foreach {name model upper} {
     make_mos $name $model $upper
 }
 make_comb mcomp
+set compensated [dict exists $size mcc_nf]
+if {$compensated} {
+    make_mos mcc sg13_lv_nmos d
+}
 
 # The pads at one end of the stack line up, so each offers a jumper place
 # for every resistor above it.
@@ -553,7 +557,8 @@ select top cell
 # ----------------------------------------------------------------------------
 # Rows from the bottom: Mcomp between its buses; the NMOS inverter, cascode and bias
 # beside the PMOS devices in their tap ring; the resistor stack, flush
-# right. A routing channel lies between each pair of rows.
+# right, with Mcc on its left where the stack leaves the row free. A
+# routing channel lies between each pair of rows.
 set row_nmos  [list mn1 $bridge_gap mn2 $row_gap mbn1 $bridge_gap mbn2 $row_gap]
 set row_pmos  [list mp1 $bridge_gap mp2 $row_gap mbp1 $bridge_gap mbp2 0]
 
@@ -584,7 +589,11 @@ set well_width  [expr {$pmos_width + 2 * $tap_inset}]
 set well_height [expr {$pmos_height + 2 * $tap_inset}]
 set mcomp_area  [dict get $devices mcomp footprint]
 set row2_height [expr {max($nmos_height, $well_height)}]
-set full_width  [expr {max([width_of $mcomp_area], $nmos_width + $well_width, $stack_width)}]
+set row3_width  $stack_width
+if {$compensated} {
+    set row3_width [expr {$row3_width + [lindex [row_size [list mcc $row_gap]] 0]}]
+}
+set full_width  [expr {max([width_of $mcomp_area], $nmos_width + $well_width, $row3_width)}]
 
 # Nets of each channel and their pins
 set channels {
@@ -598,6 +607,10 @@ set nets {
     vdd   {{mp1 s} {mbp1 s} {tap vdd} {rbn b} {mcomp d}}
     vbn   {{mbn1 d} {mn2 g} {rbn a}}
     vctl  {{mbp2 d} {mp2 g} {rbp a}}
+}
+if {$compensated} {
+    dict lappend nets out {mcc g}
+    dict lappend nets vss {mcc d} {mcc s}
 }
 
 proc channel_height {number} {
@@ -633,8 +646,11 @@ foreach {name gap} $row_pmos {
     set x [expr {$x + [width_of [dict get $devices $name footprint]] + $gap}]
 }
 
-# Resistor stack
+# Resistor stack, and Mcc at the left end of its row
 set y [expr {$row3_y + $stack_height}]
+if {$compensated} {
+    draw_mos mcc 0.0 $row3_y
+}
 foreach name $stack {
     set y [expr {$y - [dict get $devices $name thickness]}]
     draw_res $name [expr {$full_width - [dict get $devices $name length]}] $y

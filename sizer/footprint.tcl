@@ -192,6 +192,7 @@ proc footprint::area {sizing} {
     variable tap_clear
     variable well_over
     variable stack_gap
+    variable row_gap
     variable channel_tracks
     variable implant_over
     variable nmos_row
@@ -211,6 +212,13 @@ proc footprint::area {sizing} {
         lassign [res $sizing $name] length thickness
         set stack_width  [expr {max($stack_width, $length)}]
         set stack_height [expr {$stack_height + $thickness + $stack_gap}]
+    }
+
+    # Mcc on the left of the stack, in the same row
+    if {[dict exists $sizing mcc_nf]} {
+        lassign [mos $sizing mcc nmos] mcc_width mcc_height
+        set stack_width  [expr {$stack_width + $mcc_width + $row_gap}]
+        set stack_height [expr {max($stack_height, $mcc_height)}]
     }
 
     set channels 0.0

@@ -48,6 +48,24 @@ test footprint-past {a figure just inside the tolerance holds, one just past fai
 } -result {1 0}
 
 # ----------------------------------------------------------------------------
+# Mcc beside the resistor stack
+# ----------------------------------------------------------------------------
+# Areas of `signoff run signoff/tia.toml --only drc,lvs` on the layouts of
+# the committed sizing with each Mcc, drawn in a copy of the project
+test footprint-mcc {an Mcc of about 200 fF fits beside the stack: 1623.0 um2 as without it} -body {
+    list [near [footprint::area [case sizing_mcc_200]] 1623.0 0.0001] \
+         [expr {abs([footprint::area [case sizing_mcc_200]] - [footprint::area [dict remove [case sizing_mcc_200] mcc_w mcc_l mcc_nf]]) < 1e-9}]
+} -result {1 1}
+
+test footprint-mcc-tall {an Mcc taller than the stack within 0.01 % of 1998.5 um2} -body {
+    near [footprint::area [case sizing_mcc_tall]] 1998.5 0.0001
+} -result 1
+
+test footprint-mcc-wide {an Mcc that widens the cell within 0.01 % of 2008.3 um2} -body {
+    near [footprint::area [case sizing_mcc_wide]] 2008.3 0.0001
+} -result 1
+
+# ----------------------------------------------------------------------------
 # Sizings the model refuses
 # ----------------------------------------------------------------------------
 test footprint-missing-key {the hand sizing without mn1_nf fails} -body {
