@@ -23,6 +23,10 @@ namespace eval model {
         Mbp2  pmos vctl vctl pb   vdd
         Rbp   res  vctl vss  vss  -
     }
+    # Devices that a sizing may leave out
+    variable optional_cell {
+        Mcc   nmos vss  out  vss  vss
+    }
     variable bias_devices  {Rbn Mbn1 Mbn2 Mbp1 Mbp2 Rbp}
     variable bias_nodes    {vbn nb vctl pb}
     variable signal_nodes  {in out n1 p1}
@@ -45,9 +49,11 @@ namespace eval model {
 # corner), vdd and the fixture's capacitances.
 proc model::devices {context sizing} {
     variable cell
+    variable optional_cell
     set devices {}
-    foreach {name kind a b c d} $cell {
+    foreach {name kind a b c d} [concat $cell $optional_cell] {
         set key [string tolower $name]
+        if {$name ni $cell && ![dict exists $sizing ${key}_w]} { continue }
         set w [dict get $sizing ${key}_w]
         set l [dict get $sizing ${key}_l]
         if {$kind eq "res"} {

@@ -901,6 +901,9 @@ proc search::sizing_text {sizing generator} {
         "Feedback and compression" {rf mcomp}
         "Bias branch"             {rbn mbn1 mbn2 mbp1 mbp2 rbp}
     }
+    if {[dict exists $sizing mcc_nf] && [dict get $sizing mcc_nf] >= 1} {
+        lappend groups "Compensation at out" {mcc}
+    }
     set rule "# [string repeat - 76]"
     set lines [list "# Written by $generator; do not edit." \
         "# [string repeat = 76]" "# tia.sizing  device sizes of the compressing TIA" \

@@ -309,6 +309,15 @@ test search-sizing-text {the written sizing keeps the committed header and rules
     expr {$written eq $committed ? "same" : "written:\n[join $written \n]\ncommitted:\n[join $committed \n]"}
 } -result same
 
+test search-sizing-text-mcc {Mcc's keys are written in a group of their own only where it has fingers} -body {
+    set sizing [sizing::read [file join $root tests cases sizing_mcc_200.sizing]]
+    set with [search::sizing_text $sizing "a test"]
+    set without [search::sizing_text [dict remove $sizing mcc_w mcc_l mcc_nf] "a test"]
+    set path [write mcc.sizing $with]
+    list [regexp -line {^# Compensation at out$} $with] [regexp -line {^mcc_nf +8$} $with] \
+        [regexp {mcc|Compensation} $without] [expr {[sizing::read $path] eq $sizing}]
+} -result {1 1 0 1}
+
 # ----------------------------------------------------------------------------
 # A specification that no candidate meets
 # ----------------------------------------------------------------------------

@@ -342,6 +342,14 @@ test stability-gates-schematic {the schematic breaks at Mn1 and Mp1} -body {
     lmap target [stability::gates $lines in] { lindex [regexp -all -inline {\S+} [lindex $lines [lindex $target 0]]] 0 }
 } -result {XMn1 XMp1}
 
+test stability-gates-mcc {a schematic with Mcc breaks at Mn1 and Mp1 alone} -body {
+    set netlist [file join $folder schematic_mcc.spice]
+    exec tclsh [file join $root netlist tia.tcl] [file join $cases sizing_mcc_200.sizing] $netlist
+    set lines [stability::read_netlist $netlist]
+    list [lmap target [stability::gates $lines in] { lindex [regexp -all -inline {\S+} [lindex $lines [lindex $target 0]]] 0 }] \
+        [llength [lsearch -all -regexp $lines {^XMcc\s}]]
+} -result {{XMn1 XMp1} 1}
+
 test stability-probed {each broken gate on its own port, tied back by a 0 V source} -body {
     set lines [stability::read_netlist [file join $cases gates_extracted.spice]]
     set text [stability::probed $lines [stability::gates $lines in]]

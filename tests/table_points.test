@@ -146,6 +146,25 @@ test points-stack {gm and gds of the four stack devices within 2 % at their bias
     set misses
 } -result {}
 
+# Mcc, an NMOS whose gate is out and whose other terminals sit on vss: its
+# capacitance at out is Cgs + Cgd + Cgb of the tables at the first Vds
+# point, against Im(I)/(2 pi f) of its gate at 1 MHz with Vds at 0 V
+test points-mcc {Mcc's gate capacitance at out 0.75 V within 5 % of an AC measurement} -body {
+    set text "mcc\n.lib cornerMOSlv.lib mos_tt\n.temp 27\n"
+    append text "Vg g 0 dc 0.75 ac 1\nxm 0 g 0 0 sg13_lv_nmos w=16u l=1u ng=8\n"
+    append text ".control\nac lin 1 1e6 1e6\nlet c = -imag(i(Vg)) / (2 * pi * 1e6)\n"
+    append text "echo \"c = \$&c\"\n.endc\n.end\n"
+    set measured [dict get [simulate mcc $text] c]
+    set vds [lindex [tables::grid $nmos vds] 0]
+    set looked 0.0
+    foreach column {cgs cgd cgb} {
+        set looked [expr {$looked + [tables::device $nmos $column 2 1.0 8 0 0.75 $vds]}]
+    }
+    set percent [expr {100.0 * ($looked / $measured - 1.0)}]
+    puts [format "      points-mcc: %+.3f%% (limit 5 %%), %.4g F measured, %.4g F from the tables" $percent $measured $looked]
+    expr {abs($percent) <= 5 ? "" : [format "c %+.2f%%" $percent]}
+} -result {}
+
 # ----------------------------------------------------------------------------
 # rppd
 # ----------------------------------------------------------------------------
