@@ -31,6 +31,7 @@ set devices {
     nmos_200_long   sg13_lv_nmos  0.0  10.2  1.6  1
     nmos_300        sg13_lv_nmos  0.0  30.9  0.8  3
     nmos_300_long   sg13_lv_nmos  0.0  15.3  1.6  1
+    nmos_grid       sg13_lv_nmos  0.0  16    1.0  8
 }
 
 # Conditions: name, MOS corner, temperature (C)
