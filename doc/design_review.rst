@@ -15,7 +15,8 @@ the sizer's first search (TR-1 to TR-11, section 3), one for each case of the se
 the plan (section 2), one for each entry of the review of the comparator plan and the crossing
 repair (CR-1 to CR-6, section 4), one for each entry of the second look at the sized cell
 (ST-1 to ST-3), and one for each entry of the review of the stability check that this release
-takes up (ST-4 to ST-10 and ST-15).
+takes up (ST-4 to ST-10 and ST-15), with those of the review of the compensation capacitor
+(ST-11 to ST-14).
 
 .. list-table::
    :header-rows: 1
@@ -427,6 +428,42 @@ takes up (ST-4 to ST-10 and ST-15).
        and 2.513 dB) and meet and miss the row. ``stability-verdict-held`` holds 2.29 dB as met,
        2.31 dB and a point with no held run as missed. ``sizer-loop-held`` in
        ``tests/sizer.test`` holds the model's rise to its closed form.
+   * - ST-11. No sizing without a compensation capacitor holds the loop and cold rows inside the
+       area row.
+     - high
+     - The cell gains Mcc, a MOS gate from ``out`` to a supply, drawn, extracted and modelled like
+       every other device and sized by the search, zero included.
+     - Covered for the device. An NMOS on ``vss`` is kept by measurement: over 0.38 to 1.13 V and
+       four conditions a 200 fF NMOS holds 144 to 217 fF and a PMOS on ``vdd`` falls to 50 to
+       64 fF from 0.95 V up ("Sizing of the tia", section 8.1, ``tclsh
+       study/mcc_capacitance.tcl``). ``netlist/tia.tcl``, ``layout/tia.tcl``, the footprint model
+       and the sizer's model hold it. A copy of the committed sizing with 193 fF of Mcc, signed off
+       outside CI, gained 2.9 degrees of phase margin and 2.2 dB of gain margin after extraction
+       and missed pulse_undershoot at ss_rwcs and 5 mA (18.2 %), which the committed cell meets
+       (section 8.2). Its size is open until the issue "The crossings mended by the sizer: tables at -40 C and 125 C, every own row's condition judged, and one new sizing that meets the crossing and stability rows", listed as ``sizer:mcc``.
+   * - ST-12. A sizing with no Mcc cannot be read.
+     - high
+     - Mcc's keys are optional. A sizing without them has no Mcc, and the sizer writes them only
+       when Mcc has fingers.
+     - Covered. In ``tests/netlist.test``, ``netlist-mcc`` and ``netlist-mcc-none`` write a
+       sizing with and without Mcc, ``netlist-mcc-part`` refuses two of its three keys and
+       ``netlist-mcc-zero`` a finger count of 0. ``search-sizing-text-mcc`` in
+       ``tests/search.test`` writes its keys only where it has fingers, and every stored sizing of
+       the tests and the committed sizing still read; the sign-off's rebuilt check holds the
+       committed sizing equal to the one ``make size`` writes.
+   * - ST-13. After a miss, the search shuts out the Mcc that would mend it.
+     - high
+     - After a pulse or loop miss, the search verifies the same candidate with the next larger
+       Mcc before it moves any limit.
+     - Open until the issue "The crossings mended by the sizer: tables at -40 C and 125 C, every own row's condition judged, and one new sizing that meets the crossing and stability rows", which adds Mcc to the search.
+   * - ST-14. Mcc costs the cell's height, not only its gate.
+     - medium
+     - Mcc is placed where it adds least area, and the footprint model counts it as drawn.
+     - Covered. ``layout/tia.tcl`` places Mcc at the left end of the resistor row. With 193 fF of
+       Mcc the committed sizing keeps its 1623.0 um2, and three larger forms drew 1998.5, 2008.3
+       and 2120 um2 against 1998.46, 2008.27 and 2119.96 um2 from ``sizer/footprint.tcl``
+       (``footprint-mcc``, ``footprint-mcc-tall`` and ``footprint-mcc-wide`` in
+       ``tests/footprint.test``).
    * - ST-15. The probe's best point misses after extraction, and the check cannot judge it.
      - high
      - A point whose phase does not reach -180 degrees in the sweep meets the gain-margin row
@@ -440,8 +477,12 @@ takes up (ST-4 to ST-10 and ST-15).
        0 dB as met and 9.99 dB as missed. ``prediction-loop-schematic`` and
        ``prediction-loop-none`` show that the prediction check goes on past a point with no
        figure, while ``calibrate-stability-unmeasured`` keeps the calibration failing on it. The
-       sizing part is open until the issue "The compensation capacitor Mcc at out: netlist,
-       layout, footprint and model, ready for the search" and the issue "The crossings mended by the sizer: tables at -40 C and 125 C, every own row's condition judged, and one new sizing that meets the crossing and stability rows".
+       extracted copy with Mcc of "Sizing of the tia", section 8.2, has such a point (ff_rwcs,
+       100 uA, 60.3 dB below 0 dB and falling), which the bound meets. Its supply wiring drops
+       6.74 mV at Mp1's sources at 5 mA and -40 C, and a wider tap strap changed neither that nor
+       the cold slope (section 8.3). The sizing part is open until the issue "The crossings
+       mended by the sizer: tables at -40 C and 125 C, every own row's condition judged, and one
+       new sizing that meets the crossing and stability rows".
 
 2. Second review of the plan
 ----------------------------

@@ -19,6 +19,16 @@ The cell has four ports, listed below.
 | vdd  | supply    | 1.2 V |
 | vss  | supply    | ground and substrate |
 
+The cell may also hold Mcc, an sg13_lv_nmos whose gate is `out` and whose source, drain and bulk
+sit on `vss`. It adds capacitance at `out` to raise the loop's phase margin at 1 mA, where the
+margin and the cold slope pull the lengths of the amplifier and of Mcomp in opposite directions,
+at the cost of some peaking at 1 uA. An NMOS on `vss` is used because its capacitance varies
+least over the levels that `out` takes (section 8 of "Sizing of the tia"). Its keys `mcc_w`,
+`mcc_l` and `mcc_nf` are optional: a sizing without them has no Mcc, and the netlist, the layout
+and the LVS netlist then leave it out. The committed sizing has none, because the search does not
+size Mcc yet. The layout places Mcc at the left end of the resistor row, where the stack leaves
+room, and `sizer/footprint.tcl` and the sizer's model count it as drawn.
+
 Every bias voltage is made inside the cell, so the cell holds no ideal element. The abstract view
 is committed as `lef/tia.lef`, and the sign-off compares it with the one just built. Device sizes are
 kept in `sizer/tia.sizing`, which the netlist generator and the Magic layout script both read. The

@@ -267,3 +267,93 @@ first table are now judged by the bound of the loop gain at 100 GHz, which lies 
 below 0 dB and falls over the last decade at every such point (`tclsh sizer/size.tcl --evaluate
 sizer/tia.sizing` on commit 59f1eed). The prediction check prints these twelve points as crossing
 misses, because the schematic has a gain margin there.
+
+## 8. Compensation capacitor Mcc
+
+Mcc is a MOS gate on `out` that adds capacitance there, to raise the 1 mA phase margin that the
+cold slope holds down ("cabsize architecture", section 1.1). The committed sizing
+has no Mcc, because the search does not size it yet. This section records the choice of its kind,
+and one copy of the committed sizing with Mcc signed off outside CI.
+
+### 8.1 Kind and supply
+
+The capacitance at `out` was measured by an AC run at 1 MHz over the levels that `out` takes from
+1 uA to 5 mA (0.38 to 1.13 V) with `tclsh study/mcc_capacitance.tcl`. The table below gives the
+least and greatest capacitance over that range and the four conditions, for devices of about
+200 fF at tt and 0.75 V.
+
+| device | form (W / L / NF) | least | greatest | greatest over least |
+|--------|-------------------|-------|----------|---------------------|
+| sg13_lv_nmos, source, drain and bulk on `vss` | 20.5 / 0.8 / 2 | 143.9 fF (ss, -40 C, 0.38 V) | 216.9 fF (ff, 1.13 V) | 1.51 |
+| sg13_lv_nmos on `vss`, grid lengths | 16 / 1 / 8 | 124.7 fF (ss, -40 C, 0.38 V) | 209.4 fF (ff, 1.13 V) | 1.68 |
+| sg13_lv_nmos on `vss` | 10.2 / 1.6 / 1 | 153.7 fF | 216.4 fF | 1.41 |
+| sg13_lv_pmos, source, drain and bulk on `vdd` | 24.5 / 0.8 / 2 | 59.1 fF (above 0.95 V) | 249.0 fF | 4.21 |
+
+The NMOS on `vss` is kept. The PMOS loses its channel as `out` rises and holds only 50 to 64 fF
+from 0.95 V up, where the loop margins bind. The NMOS loses capacitance only near its threshold,
+at the lowest levels of `out` and most at ss and -40 C, and less so with one long finger than with
+several short ones. The sum Cgs + Cgd + Cgb of the model's operating point agrees with the AC
+figure within 0.02 %, so the sizer takes Mcc's capacitance from the tables as that sum at its own
+bias (the gate at the level of `out`, Vds at the tables' first point of 25 mV). For the 16 / 1 / 8
+form at 0.75 V the tables give 192.4 fF against 192.9 fF from the AC run (`points-mcc` in
+`tests/table_points.test`). The sizer reads lengths only at grid values, so the search will use
+lengths of 1, 2 or 4 um.
+
+### 8.2 A copy with Mcc signed off
+
+The committed sizing with Mcc at 16 / 1 / 8 (`tests/cases/sizing_mcc_200.sizing`) was signed off
+whole with `signoff run signoff/tia.toml` in a copy of commit 89b0f5d whose `sizer/tia.sizing` was
+that file. DRC, LVS and extraction passed, and every bench and fault ran. The rebuilt check failed,
+as it must on a sizing that `make size` did not write. Mcc sits beside the resistor stack, so the
+area stayed at 1623.0 um2, which `sizer/footprint.tcl` also predicts (1623.01 um2). Three larger
+Mcc forms drawn in the same copy and checked with `--only drc,lvs` gave 1998.5, 2008.3 and
+2120 um2 against 1998.46, 2008.27 and 2119.96 um2 from the footprint model
+(`tests/footprint.test` holds the first two and the 200 fF form).
+
+The table below compares the worst figure of each row that moved, from the two sign-offs' reports
+(the committed cell from the CI run of commit 6a42bef).
+
+| row | committed cell | with Mcc | limit |
+|-----|----------------|----------|-------|
+| pulse_undershoot | 13.50 % | 18.22 % at ss_rwcs, 5 mA (missed) | at most 15 % |
+| pulse_overshoot | 13.36 % | 14.74 % | at most 15 % |
+| pulse_lift | 0.825 % | 0.639 % | at most 1 % |
+| pulse_dip | 0.326 % | 0.248 % | at most 1 % |
+| peaking_low | 0.22 dB | 0.50 dB | at most 1 dB |
+| peaking_high (stretch) | 6.61 dB | 4.15 dB | at most 1 dB |
+| peaking_sweep (stretch) | 6.61 dB | 4.51 dB | at most 1 dB |
+| noise | 99.8 nA | 96.4 nA | at most 200 nA |
+| overload_cold | 9.250 ohm | 9.249 ohm | at least 10 ohm |
+
+Gain, bandwidth, overload, headroom, supply and the mismatch rows moved by less than 1 %. The
+faults that the committed cell catches were caught again, and RF halved was not caught, as on the
+committed cell. Mcc trades the 5 mA peaking for a slower return after the pulse, so this copy
+misses the undershoot row at 27 C, which the committed cell meets. The search will have to weigh
+that row against the margins when it sizes Mcc.
+
+The loop margins of the extracted copy, from `tclsh checks/stability.tcl --netlist` on its
+extracted netlist, are compared below with those of the committed cell (the CI run of commit
+6a42bef), with the schematic and the sizer's predictions of the copy (`tclsh
+checks/prediction.tcl` and `tclsh sizer/size.tcl --evaluate` in a second copy).
+
+| figure | committed, extracted | with Mcc, extracted | with Mcc, schematic | with Mcc, predicted |
+|--------|----------------------|---------------------|---------------------|---------------------|
+| least phase margin | 38.7 deg (ff_rwcs, 1 mA) | 41.6 deg (ff_rbcs, 1 mA) | 44.1 deg (ff_rbcs, 1 mA) | 47.0 deg (ff_rbcs) |
+| least gain margin | 8.2 dB (ff_rwcs, 5 mA) | 10.4 dB (ff_rwcs, 5 mA) | 13.3 dB (tt, 5 mA) | 16.0 dB (ss_rwcs) |
+
+About 190 fF of Mcc raised the 1 mA phase margin by 2.9 degrees after extraction and brought the
+gain margin over its row. At ff_rwcs and 100 uA the extracted copy's phase does not reach
+-180 degrees below 100 GHz, where the loop gain lies 60.3 dB below 0 dB and falls 27.2 dB over the
+last decade, so the bound of the stability check meets the row there. The model stays optimistic
+by 2.9 to 3.2 degrees and 2.5 to 4.4 dB against the schematic, as it does without Mcc.
+
+### 8.3 Supply wiring
+
+`tclsh study/supply_drop.tcl NETLIST` runs the extracted cell at ss_rbcs, -40 C and 5 mA and
+reports the greatest drop from the `vdd` pin to the `vdd` terminals of Mp1 and of Mcomp. The
+committed cell drops 6.65 mV at Mp1 and 4.40 mV at Mcomp, and the copy with Mcc 6.74 and
+4.40 mV. Widening the Metal2 strap on the tap ring, onto which Mp1's sources drop, from 0.3 to
+0.5 um left 6.73 mV at Mp1 and the cold slope at 9.249 ohm (`signoff sim signoff/tia.toml dc
+--corner ss_rbcs --at temp=-40 --samples 0`), so the wider strap was not kept. The schematic of
+the copy gives 9.881 ohm there, so no change of the wiring alone can bring this sizing to the
+10 ohm of overload_cold.
