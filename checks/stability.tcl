@@ -582,7 +582,6 @@ proc stability::frequency {value} {
 
 # Note of a point without a crossover of 0 dB or of -180 degrees
 proc stability::note {record} {
-    variable held_limit
     set notes {}
     dict with record {
         if {$pm eq ""} {
@@ -676,7 +675,7 @@ proc stability::verdicts {records pending} {
         set worst [worst $records $figure $currents]
         set value [dict get $worst value]
         if {$value eq ""} {
-            set text "$row: no crossover at any judged point"
+            set text "$row: no figure at any judged point"
         } else {
             set text [format "%s: worst %.1f %s at %s, %s" $row $value $unit [dict get $worst corner] [dict get $worst iph]]
             if {[dict get $worst how] eq "bound"} { append text ", a bound from the loop gain at the last frequency" }

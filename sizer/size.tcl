@@ -458,7 +458,8 @@ foreach {row key figure least unit} {
         dict set worsts $name $worst
         if {[dict get $worst value] eq ""} { continue }
         dict set results $name [dict get $worst value]
-        lappend lines [join [list $row $figure $unit $name "" "" [number [dict get $worst value]] "min $least" \
+        set written [expr {[dict get $worst how] eq "bound" ? "stability.gm_bound_db" : $figure}]
+        lappend lines [join [list $row $written $unit $name "" "" [number [dict get $worst value]] "min $least" \
             [expr {[stability::meets $worst $least] ? "met" : "missed"}]] ,]
     }
     set at ""
