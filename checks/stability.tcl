@@ -404,16 +404,22 @@ proc stability::deck {root corner iph kind count cell} {
 # The transimpedance with every broken gate held still: each gate takes its
 # DC level from its x node through 1 Gohm and sits on 1 F, so that it does
 # not move at any frequency of the sweep, while the rest of the cell, the
-# follower and RF among it, moves freely
-proc stability::held_deck {root corner iph count cell} {
+# follower and RF among it, moves freely. With held 0 the gates are tied
+# back to in, which gives the cell's own transimpedance.
+proc stability::held_deck {root corner iph count cell {held 1}} {
     variable held_start
     variable stop
     variable points
-    set lines [preamble $root $corner $iph "transimpedance of the tia, [dict get $corner name], $iph, input gates held" $cell 1]
+    set kind [expr {$held ? "held" : "tied"}]
+    set lines [preamble $root $corner $iph "transimpedance of the tia, [dict get $corner name], $iph, input gates $kind" $cell 1]
     set ports {}
     for {set k 1} {$k <= $count} {incr k} {
         lappend ports x$k g$k
-        lappend lines "Rheld$k x$k g$k 1g" "Cheld$k g$k 0 1"
+        if {$held} {
+            lappend lines "Rheld$k x$k g$k 1g" "Cheld$k g$k 0 1"
+        } else {
+            lappend lines "Vtied$k x$k g$k 0"
+        }
     }
     lappend lines "Xdut in out vdd 0 [join $ports] tia_probed" ".control" "set num_threads=1" \
         "set wr_singlescale" "set wr_vecnames" "ac dec $points $held_start $stop" "let zt = v(out)" \

@@ -556,9 +556,9 @@ proc model::held_rise {parameters context {nodes {}}} {
     }
     set matrices [matrices $parameters $context $nodes]
     set frequencies [loop_frequencies $stability::held_start]
+    set k [lsearch -exact $nodes out]
     set responses [lmap f $frequencies {
         lassign [response $matrices $nodes $f in] xr xi
-        set k [lsearch -exact $nodes out]
         list [lindex $xr $k] [lindex $xi $k]
     }]
     return [stability::rise $frequencies $responses]

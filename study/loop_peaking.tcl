@@ -29,23 +29,16 @@ foreach f $frequencies gain $gains {
 # ----------------------------------------------------------------------------
 # Transimpedance with the gates tied to in, and with them held still
 # ----------------------------------------------------------------------------
+set corner {}
+foreach entry [dict get [corners::read_limits [file join $root signoff tia.limits.toml]] corners] {
+    if {[dict get $entry name] eq $corner_name} { set corner $entry }
+}
+if {$corner eq ""} { error "loop_peaking: no corner $corner_name" }
+file delete -force $folder
 set runs {}
 foreach kind {tied held} {
-    set cell [file join $checked probed.spice]
-    if {$kind eq "held"} {
-        set text [stability::held_deck $root $corner $iph $count $cell]
-    } else {
-        set lines [stability::preamble $root $corner $iph "transimpedance, gates tied" $cell 1]
-        set ports {}
-        for {set k 1} {$k <= $count} {incr k} {
-            lappend ports x$k g$k
-            lappend lines "Vtied$k x$k g$k 0"
-        }
-        lappend lines "Xdut in out vdd 0 [join $ports] tia_probed" ".control" "set num_threads=1" \
-            "set wr_singlescale" "set wr_vecnames" "ac dec $stability::points $stability::held_start $stability::stop" \
-            "let zt = v(out)" "wrdata probe.dat zt" "echo probe finished" ".endc" ".end"
-        set text [join $lines "\n"]\n
-    }
+    set text [stability::held_deck $root $corner $iph $count [file join $checked probed.spice] \
+        [expr {$kind eq "held"}]]
     set run [file join $folder $kind]
     file mkdir $run
     set handle [open [file join $run run.sp] w]
