@@ -159,6 +159,105 @@ proc corners::check_spec {path spec} {
     return $spec
 }
 
+# ----------------------------------------------------------------------------
+# Conditions
+# ----------------------------------------------------------------------------
+# An inline table of a row's `at` key, as each key with its list of values
+# (quotes taken off); a key with one value gives a list of one
+proc corners::inline_table {text} {
+    set text [string trim $text]
+    if {![regexp {^\{(.*)\}$} $text -> body]} {
+        error "at: '$text' is not an inline table"
+    }
+    set table [dict create]
+    set body [string trim $body]
+    while {$body ne ""} {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*)$} $body -> key rest]} {
+            error "at: cannot read '$body' in '$text'"
+        }
+        if {[regexp {^\[([^\]]*)\](.*)$} $rest -> items rest]} {
+            set values [lmap item [split $items ,] { string trim [string trim $item] \" }]
+            set values [lmap value $values { expr {$value eq "" ? [continue] : $value} }]
+        } elseif {[regexp {^("[^"]*"|[^,]+)(.*)$} $rest -> item rest]} {
+            set values [list [string trim [string trim $item] \"]]
+        } else {
+            error "at: key $key has no value in '$text'"
+        }
+        if {[llength $values] == 0} { error "at: key $key has no value in '$text'" }
+        dict set table $key $values
+        set body [string trim $rest]
+        if {$body eq ""} { break }
+        if {[string index $body 0] ne ","} { error "at: cannot read '$body' in '$text'" }
+        set body [string trim [string range $body 1 end]]
+    }
+    return $table
+}
+
+# Name of a corner at a temperature or supply other than its own: the
+# corner, then the temperature (m for minus) and the supply, as in
+# ss_rbcs_m40c and ff_rwcs_125c_1v08
+proc corners::condition_name {corner temp vdd} {
+    set name [dict get $corner name]
+    if {$temp != [dict get $corner temp]} {
+        append name _[string map {- m . p} [format %g $temp]]c
+    }
+    if {$vdd != [dict get $corner vdd]} {
+        append name _[string map {. v} [format %g $vdd]]
+    }
+    return $name
+}
+
+# Conditions the sizer judges: every corner of the limits file at its own
+# temperature and supply, then every crossing that a row of the specs names
+# with a temperature or a supply in `at`, at each of its corners. A corner
+# holds every row; a crossing holds only the rows that name it.
+proc corners::conditions {limits specs} {
+    set conditions [dict create]
+    foreach corner [dict get $limits corners] {
+        dict set conditions [dict get $corner name] [dict merge $corner \
+            [dict create corner [dict get $corner name] rows {} crossing 0]]
+    }
+    foreach spec $specs {
+        if {![dict exists $spec at]} { continue }
+        set row [dict get $spec name]
+        set at [inline_table [dict get $spec at]]
+        if {![dict exists $at temp] && ![dict exists $at vdd]} { continue }
+        if {![dict exists $spec corners]} {
+            error "conditions: row $row names a crossing in `at` but no corners of its own"
+        }
+        set names [dict get [inline_table "{corners = [dict get $spec corners]}"] corners]
+        foreach name $names {
+            set corner [find $limits $name]
+            set temps [expr {[dict exists $at temp] ? [dict get $at temp] : [list [dict get $corner temp]]}]
+            set supplies [expr {[dict exists $at vdd] ? [dict get $at vdd] : [list [dict get $corner vdd]]}]
+            foreach temp $temps {
+                foreach vdd $supplies {
+                    foreach {key value} [list temp $temp vdd $vdd] {
+                        if {![string is double -strict $value]} {
+                            error "conditions: row $row has $key '$value'"
+                        }
+                    }
+                    set condition [condition_name $corner $temp $vdd]
+                    if {![dict exists $conditions $condition]} {
+                        dict set conditions $condition [dict merge $corner [dict create name $condition \
+                            corner $name temp $temp vdd $vdd rows {} crossing 1]]
+                    }
+                    if {[dict get $conditions $condition crossing]} {
+                        dict with conditions $condition { lappend rows $row }
+                    }
+                }
+            }
+        }
+    }
+    return [dict values $conditions]
+}
+
+# Whether a row is judged at a condition
+proc corners::holds {condition row} {
+    if {![dict get $condition crossing]} { return 1 }
+    return [expr {$row in [dict get $condition rows]}]
+}
+
 proc corners::spec {limits name} {
     foreach spec [dict get $limits specs] {
         if {[dict get $spec name] eq $name} { return $spec }
