@@ -715,6 +715,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set options [dict create \
         --netlist [file join $root build signoff tia netlists tia.spice] \
         --limits  [file join $root signoff tia.limits.toml] \
+        --config  [file join $root signoff tia.toml] \
         --pending [file join $root signoff pending] \
         --out     [file join $root build check stability extracted] \
         --jobs    2]
@@ -737,7 +738,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set folder [file normalize [dict get $options --out]]
     set started [clock milliseconds]
     if {[catch {
-        set corners [dict get [corners::read_limits [dict get $options --limits]] corners]
+        set corners [corners::conditions [corners::read_limits [dict get $options --limits]] \
+            [corners::read_specs [dict get $options --config]]]
         lassign [stability::check $root [file normalize [dict get $options --netlist]] $corners $folder $jobs] count records
         stability::write [file join $folder stability.csv] $records
         lassign [stability::verdicts $records [corners::pending_keys [dict get $options --pending]]] failed verdicts

@@ -243,7 +243,7 @@ proc corners::conditions {limits specs} {
                             corner $name temp $temp vdd $vdd rows {} crossing 1]]
                     }
                     if {[dict get $conditions $condition crossing]} {
-                        dict with conditions $condition { lappend rows $row }
+                        dict set conditions $condition rows [concat [dict get $conditions $condition rows] [list $row]]
                     }
                 }
             }

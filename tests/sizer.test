@@ -144,6 +144,51 @@ test sizer-limits-missing {a missing limits file fails} -body {
     one_line { corners::read_limits [file join $folder none.toml] }
 } -match glob -result {1 1 *cannot read*}
 
+# ----------------------------------------------------------------------------
+# Conditions of the own rows
+# ----------------------------------------------------------------------------
+proc conditions_of {rows} {
+    global root
+    set limits [corners::read_limits [file join $root signoff tia.limits.toml]]
+    corners::conditions $limits [corners::read_specs [write conditions.toml $rows]]
+}
+
+test sizer-conditions-signoff {the own rows of the sign-off add four crossings beside the five corners} -body {
+    set limits [corners::read_limits [file join $root signoff tia.limits.toml]]
+    lmap condition [corners::conditions $limits [corners::read_specs [file join $root signoff tia.toml]]] {
+        list [dict get $condition name] [dict get $condition temp] [dict get $condition vdd] [dict get $condition rows]
+    }
+} -result {{tt 27 1.2 {}} {ss_rwcs 27 1.2 {}} {ss_rbcs 27 1.2 {}} {ff_rwcs 27 1.2 {}} {ff_rbcs 27 1.2 {}} {ss_rwcs_m40c -40 1.2 {overload_cold pulse_lift_cold}} {ss_rbcs_m40c -40 1.2 {overload_cold pulse_lift_cold}} {ff_rwcs_125c_1v08 125 1.08 pulse_undershoot_hot} {ff_rbcs_125c_1v08 125 1.08 pulse_undershoot_hot}}
+
+test sizer-conditions-lists {a list of temperatures and a supply give every combination at each corner} -body {
+    lmap condition [lrange [conditions_of "\[\[spec\]\]\nname = \"cold\"\nfigure = \"dc.slope_min_ohm\"\nmin = 10\nat = {temp = \[-40, 125\], vdd = 1.32}\ncorners = \[\"tt\"\]\n"] 5 end] {
+        list [dict get $condition name] [dict get $condition corner] [dict get $condition process] [dict get $condition res]
+    }
+} -result {{tt_m40c_1v32 tt tt typ} {tt_125c_1v32 tt tt typ}}
+
+test sizer-conditions-holds {a crossing holds only the rows that name it, a corner every row} -body {
+    set conditions [conditions_of "\[\[spec\]\]\nname = \"cold\"\nfigure = \"dc.slope_min_ohm\"\nmin = 10\nat = {temp = -40}\ncorners = \[\"tt\"\]\n"]
+    list [corners::holds [lindex $conditions 0] gain] [corners::holds [lindex $conditions end] gain] \
+        [corners::holds [lindex $conditions end] cold]
+} -result {1 0 1}
+
+test sizer-conditions-amplitudes {a row whose `at` names only amplitudes adds no crossing} -body {
+    llength [conditions_of "\[\[spec\]\]\nname = \"lift\"\nfigure = \"pulse.lift_pct\"\nmax = 1\nat = {amp = \[\"1m\", \"5m\"\]}\n"]
+} -result 5
+
+test sizer-conditions-no-corners {a crossing row without corners of its own fails} -body {
+    one_line { conditions_of "\[\[spec\]\]\nname = \"cold\"\nfigure = \"dc.slope_min_ohm\"\nmin = 10\nat = {temp = -40}\n" }
+} -match glob -result {1 1 *row cold names a crossing in `at` but no corners of its own*}
+
+test sizer-conditions-unknown-corner {a crossing at an unknown corner fails} -body {
+    one_line { conditions_of "\[\[spec\]\]\nname = \"cold\"\nfigure = \"dc.slope_min_ohm\"\nmin = 10\nat = {temp = -40}\ncorners = \[\"nokit\"\]\n" }
+} -match glob -result {1 1 *unknown corner 'nokit'*}
+
+test sizer-conditions-garbled {a garbled `at` or a temperature that is not a number fails} -body {
+    list [one_line { conditions_of "\[\[spec\]\]\nname = \"cold\"\nfigure = \"dc.slope_min_ohm\"\nmin = 10\nat = {temp -40}\ncorners = \[\"tt\"\]\n" }] \
+        [one_line { conditions_of "\[\[spec\]\]\nname = \"cold\"\nfigure = \"dc.slope_min_ohm\"\nmin = 10\nat = {temp = cold}\ncorners = \[\"tt\"\]\n" }]
+} -match glob -result {{1 1 *cannot read*} {1 1 *row cold has temp 'cold'*}}
+
 test sizer-corner-unknown {an unknown corner name fails} -body {
     set limits [corners::read_limits [file join $root signoff tia.limits.toml]]
     one_line { corners::find $limits fs_rwcs }

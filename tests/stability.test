@@ -117,11 +117,11 @@ test stability-no-crossover {a loop below 0 dB at every frequency is printed wit
 # ----------------------------------------------------------------------------
 # Runs the command line on a stand-in cell with the typical corner only and
 # no pending row; returns the exit status and the printed lines
-proc whole {name cell} {
+proc whole {name cell {config limits_tt.toml}} {
     global root cases folder env
     set status [catch {exec tclsh [file join $root checks stability.tcl] --netlist [file join $cases $cell] \
-        --limits [file join $cases limits_tt.toml] --pending /dev/null --out [file join $folder $name] \
-        --jobs 2 2>@1} output options]
+        --limits [file join $cases limits_tt.toml] --config [file join $cases $config] --pending /dev/null \
+        --out [file join $folder $name] --jobs 2 2>@1} output options]
     if {$status} {
         lassign [dict get $options -errorcode] kind - code
         set status [expr {$kind eq "CHILDSTATUS" ? $code : $kind}]
@@ -175,6 +175,16 @@ test stability-check-held-missed {a judged point below 0 dB with a held-gates ri
     list $status [near $held $hand 0.05] [expr {$held > 2.3}] \
         [string match "*: missed, not in signoff/pending" [lsearch -inline $lines "stability: loop_phase_margin:*"]]
 } -result {1 1 1 1}
+
+test stability-check-crossing {a crossing that an own row names is judged beside its corner} -body {
+    lassign [whole crossing loop_fading.spice crossing_tt.toml] status lines
+    set records [stability::read_table [file join $folder crossing stability.csv]]
+    set names [lsort -unique [lmap record $records { dict get $record corner }]]
+    set handle [open [file join $folder crossing tt_m40c_1u_voltage run.sp] r]
+    set deck [read $handle]
+    close $handle
+    list $status $names [regexp -line {^\.temp -40$} $deck] [llength [lsearch -all $lines "| tt_m40c | *"]]
+} -result {0 {tt tt_m40c} 1 5}
 
 # ----------------------------------------------------------------------------
 # Margins on a hand-made loop gain
