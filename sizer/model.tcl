@@ -75,6 +75,13 @@ proc model::devices {context sizing} {
     return $devices
 }
 
+# Temperature of a context, 27 C where it names none
+proc model::temperature {context} {
+    variable temperature
+    if {[dict exists $context temp]} { return [dict get $context temp] }
+    return $temperature
+}
+
 proc model::pick {devices names} {
     set chosen {}
     foreach device $devices {
@@ -271,6 +278,15 @@ proc model::small_signal {devices voltages} {
     return $parameters
 }
 
+# Drain-source and saturation voltage of one device at an operating point
+proc model::region {devices voltages name} {
+    set entry [dict get [small_signal [pick $devices $name] $voltages] $name]
+    set device [lindex [pick $devices $name] 0]
+    lassign $device - - table polarity fw l
+    set vdsat [tables::lookup $table vdsat $fw $l [dict get $entry vsb] [dict get $entry vgs] [dict get $entry vds]]
+    return [list [dict get $entry vds] $vdsat]
+}
+
 # ----------------------------------------------------------------------------
 # Nodal small-signal model
 # ----------------------------------------------------------------------------
@@ -415,9 +431,9 @@ proc model::cin {parameters context {nodes {in n1 p1 vbn nb vctl pb}}} {
 }
 
 # Noise sources: nodes a and b and the density in A2/Hz
-proc model::noise_sources {parameters} {
+proc model::noise_sources {parameters {temperature ""}} {
     variable boltzmann
-    variable temperature
+    if {$temperature eq ""} { set temperature $model::temperature }
     set kt4 [expr {4.0 * $boltzmann * ($temperature + 273.15)}]
     set sources {}
     dict for {name entry} $parameters {
@@ -432,10 +448,10 @@ proc model::noise_sources {parameters} {
 
 # Input-referred noise current integrated from noise_start to f_stop, and
 # the share of each source
-proc model::noise {matrices nodes parameters f_stop} {
+proc model::noise {matrices nodes parameters f_stop {temperature ""}} {
     variable noise_start
     variable noise_points
-    set sources [noise_sources $parameters]
+    set sources [noise_sources $parameters $temperature]
     set output [lsearch -exact $nodes out]
     set input  [lsearch -exact $nodes in]
     set decades [expr {log10($f_stop / $noise_start)}]
@@ -532,10 +548,36 @@ proc model::loop_frequencies {start} {
 
 # Phase and gain margin over the stability check's sweep; where the loop
 # gain stays below 0 dB, the rise of the transimpedance with the input
-# gates held, as the check measures it
-proc model::loop_margins {parameters context {nodes {}}} {
+# gates held, as the check measures it. With a stride above 1 the sweep
+# takes every stride-th point, and every point only between two of those
+# where the loop gain crosses 0 dB or the phase crosses -180 degrees, which
+# gives the same margins for a quarter of the solves where the phase moves
+# by less than 180 degrees a step; the search uses it, the predictions not.
+proc model::loop_margins {parameters context {nodes {}} {stride 1}} {
     set frequencies [loop_frequencies $stability::start]
-    set gains [lmap f $frequencies { loop_gain $parameters $context $f $nodes }]
+    set count [llength $frequencies]
+    if {$stride <= 1} {
+        set gains [lmap f $frequencies { loop_gain $parameters $context $f $nodes }]
+    } else {
+        set coarse [lsort -integer -unique [concat [lmap k [lsearch -all $frequencies *] {
+            expr {$k % $stride == 0 ? $k : [continue]}}] [expr {$count - 1}]]]
+        set solved [dict create]
+        foreach k $coarse { dict set solved $k [loop_gain $parameters $context [lindex $frequencies $k] $nodes] }
+        lassign [stability::bode [lmap k $coarse { dict get $solved $k }]] magnitudes phases
+        for {set j 0} {$j < [llength $coarse] - 1} {incr j} {
+            set m0 [lindex $magnitudes $j]
+            set m1 [lindex $magnitudes [expr {$j + 1}]]
+            set u0 [expr {floor(([lindex $phases $j] + 180.0) / 360.0)}]
+            set u1 [expr {floor(([lindex $phases [expr {$j + 1}]] + 180.0) / 360.0)}]
+            if {($m0 >= 0.0) == ($m1 >= 0.0) && $u0 == $u1} { continue }
+            for {set k [expr {[lindex $coarse $j] + 1}]} {$k < [lindex $coarse [expr {$j + 1}]]} {incr k} {
+                dict set solved $k [loop_gain $parameters $context [lindex $frequencies $k] $nodes]
+            }
+        }
+        set kept [lsort -integer [dict keys $solved]]
+        set frequencies [lmap k $kept { lindex $frequencies $k }]
+        set gains [lmap k $kept { dict get $solved $k }]
+    }
     set margins [stability::margins $frequencies $gains]
     if {[dict get $margins pm] eq ""} {
         lassign [held_rise $parameters $context $nodes] rise at
@@ -652,7 +694,7 @@ proc model::evaluate {context sizing grid} {
     set parameters [small_signal $devices $voltages]
     set matrices [matrices $parameters $context $ac_nodes]
     set ac [ac_figures $matrices $ac_nodes]
-    set noise [noise $matrices $ac_nodes $parameters [dict get $ac bandwidth]]
+    set noise [noise $matrices $ac_nodes $parameters [dict get $ac bandwidth] [temperature $context]]
     dict set result operating $voltages
     dict set result parameters $parameters
     dict set result ac $ac
@@ -682,8 +724,11 @@ proc model::evaluate {context sizing grid} {
     }
     dict set result loop $loop
 
-    # Mcomp at the 5 mA point, for r_Comp
+    # Mn2's drain-source and saturation voltage at rest and at 5 mA
     set end [voltages $bias [lindex $states end-1]]
+    dict set result mn2 [dict create rest [region $devices $quiescent Mn2] end [region $devices $end Mn2]]
+
+    # Mcomp at the 5 mA point, for r_Comp
     dict set result end [small_signal [pick $devices Mcomp] $end]
     dict set result end_voltages $end
     return $result

@@ -4,19 +4,23 @@
 
 namespace eval search {
     # Candidate axes
-    variable stack_lengths   {0.18 0.25 0.35 0.5}
+    variable stack_lengths   {0.13 0.15 0.18 0.25}
     variable cascode_lengths {0.13}
     variable finger_widths   {5 10}
     variable stack_widths    {40 60 80 100 120}
     variable p_ratios        {0.5 0.75 1}
-    variable cascode_ratios  {1 2 3}
-    variable rbn_lengths     {16 8}
+    variable cascode_ratios  {1 2 3 4 5}
+    variable rbn_lengths     {8 16 24 32}
     variable rf_factors      {1 1.5 2 2.5}
-    variable comp_lengths    {0.13 0.18 0.25 0.35 0.5}
+    variable comp_lengths    {0.13 0.15 0.18 0.20 0.25 0.35 0.5}
     variable comp_fingers    {3 5 10 20 30 40}
     variable comp_finger     10
     variable rf_width        1.0
     variable length_step     0.01
+
+    # Mcc levels as width, length and fingers, the first none; about 0,
+    # 100, 190 and 290 fF at out
+    variable mcc_levels      {{} {8 1 8} {16 1 8} {24 1 12}}
 
     # Widest Mcomp of the scan, which bounds the proxy from above before
     # the scan
@@ -25,13 +29,29 @@ namespace eval search {
     # Count caps over the whole sizer run: small-signal evaluations and
     # supplies (one corner each), DC solves (one corner each, on any grid)
     # and pulse verifications
-    variable small_cap  3000
-    variable dc_cap     3000
+    variable small_cap  8000
+    variable dc_cap     8000
+    variable loop_cap   2000
     variable verify_cap 4
 
-    # Corners of the DC rows during the scan, and of the pulse proxy
-    variable dc_corners    {ss_rbcs}
-    variable pulse_corners {ss_rbcs ss_rwcs ff_rwcs}
+    # Corners of the DC rows during the scan, and of the pulse proxy; the
+    # crossings among them join where an own row names them
+    variable dc_corners    {ss_rbcs ss_rbcs_m40c}
+    variable pulse_corners {ss_rbcs ss_rwcs ff_rwcs ss_rbcs_m40c ss_rwcs_m40c ff_rwcs_125c_1v08 ff_rbcs_125c_1v08}
+
+    # Conditions of the loop rows, the one that binds most often first
+    variable loop_order {ff_rwcs ff_rbcs ff_rwcs_125c_1v08 ff_rbcs_125c_1v08 tt ss_rwcs ss_rbcs ss_rwcs_m40c ss_rbcs_m40c}
+
+    # Loop rows of the stability check, with their figure keys
+    variable loop_rows {
+        loop_phase_margin pm min
+        loop_gain_margin  gm min
+    }
+
+    # Crossings with the rows each holds, and the own rows that the model
+    # predicts there as row, figure key, sense and limit
+    variable crossings     {}
+    variable crossing_rows {}
 
     # Rows the search holds, with their figure key in the model's figures
     variable rows {
@@ -49,24 +69,33 @@ namespace eval search {
     # Least pulse proxy at each pulse corner: the gain from in to out of
     # the inverter and cascodes at the 5 mA point. Its calibration points
     # are listed in the sizing study; a verification miss raises it above
-    # the missed candidate's figure.
-    variable proxy_start {ss_rbcs 2.0 ss_rwcs 2.0 ff_rwcs 3.0}
+    # the missed candidate's figure. At the crossings it starts 2 % above
+    # the proxy of the sized cell of c4c1661, whose cold lift and hot
+    # undershoot missed after extraction.
+    variable proxy_start {ss_rbcs 2.0 ss_rwcs 2.0 ff_rwcs 3.0 ss_rbcs_m40c 1.373 ss_rwcs_m40c 1.443
+                          ff_rwcs_125c_1v08 4.206 ff_rbcs_125c_1v08 4.058}
     variable proxy_least
     array set proxy_least $proxy_start
 
     # Greatest coupling time at each pulse corner: Mcomp's gate-source
     # capacitance over the summed transconductance of Mn1 and Mp1 at the
     # 5 mA point, in ps. A miss of the dip or the lift lowers it below the
-    # missed candidate's figure.
-    variable tau_start {ss_rbcs 20.0 ss_rwcs 20.0 ff_rwcs 11.0}
+    # missed candidate's figure; at the cold crossings it starts 2 % below
+    # that cell's, at the hot ones, where only the undershoot missed, above.
+    variable tau_start {ss_rbcs 20.0 ss_rwcs 20.0 ff_rwcs 11.0 ss_rbcs_m40c 24.45 ss_rwcs_m40c 23.99
+                        ff_rwcs_125c_1v08 13.0 ff_rbcs_125c_1v08 13.0}
     variable tau_most
     array set tau_most $tau_start
 
+    # Limits moved by a verification miss: Mcc level, corner, row and value;
+    # each holds only candidates with no more Mcc than the missed one
+    variable moved {}
+
     variable counts
-    array set counts {small 0 dc 0 verify 0}
+    array set counts {small 0 dc 0 loop 0 verify 0}
     variable counting 1
     variable stages
-    array set stages {stacks 0 supply 0 proxy 0 scanned 0 small 0}
+    array set stages {stacks 0 supply 0 proxy 0 scanned 0 small 0 loop 0}
     variable memo
     array set memo {}
 }
@@ -93,9 +122,11 @@ proc search::reset {} {
     variable proxy_start
     variable tau_most
     variable tau_start
+    variable moved
     array set tau_most $tau_start
-    array set counts {small 0 dc 0 verify 0}
-    array set stages {stacks 0 supply 0 proxy 0 scanned 0 small 0}
+    array set counts {small 0 dc 0 loop 0 verify 0}
+    set moved {}
+    array set stages {stacks 0 supply 0 proxy 0 scanned 0 small 0 loop 0}
     array unset memo
     array set memo {}
     array set proxy_least $proxy_start
@@ -105,7 +136,7 @@ proc search::reset {} {
 # computation counts
 proc search::memo {kind corner sizing script} {
     variable memo
-    set key [list $kind $corner [key $sizing]]
+    set key [list $kind $corner [expr {$kind in {proxy reduced full states} ? [dc_key $sizing] : [key $sizing]}]]
     if {![info exists memo($key)]} {
         set memo($key) [uplevel 1 $script]
     }
@@ -115,6 +146,12 @@ proc search::memo {kind corner sizing script} {
 # A sizing in one order of its keys, to compare and to look up
 proc search::key {sizing} {
     lsort -stride 2 -index 0 $sizing
+}
+
+# The key of a sizing without Mcc, which has no DC current and so leaves
+# every DC solve as it is
+proc search::dc_key {sizing} {
+    key [dict remove $sizing mcc_w mcc_l mcc_nf]
 }
 
 # One memoised solve into the variable named. A solve that fails returns
@@ -215,33 +252,97 @@ proc search::margin {calibration sigmas row sense corner value} {
 }
 
 # Shortfall of each row at each corner after its margin; an empty list
-# when every row holds
-proc search::misses {figures limits calibration sigmas} {
+# when every row holds. A corner judges the rows of the limits file, a
+# crossing only the own rows that name it and the pulse proxies where it
+# holds a pulse row, and both the loop rows. The level is the candidate's
+# Mcc level, which picks the moved limits that hold it.
+proc search::misses {figures limits calibration sigmas {level 0}} {
     variable rows
-    variable proxy_least
-    variable tau_most
+    variable crossings
+    variable crossing_rows
+    variable loop_rows
     set found {}
-    foreach {row key sense} $rows {
-        if {$row ni {pulse_proxy pulse_tau}} {
-            set limit [dict get [corners::spec $limits $row] $sense]
-        }
-        dict for {corner values} $figures {
-            if {![dict exists $values $key]} { continue }
-            if {$row eq "pulse_proxy"} {
-                if {![info exists proxy_least($corner)]} { continue }
-                set limit $proxy_least($corner)
+    dict for {corner values} $figures {
+        set judged {}
+        if {[dict exists $crossings $corner]} {
+            foreach {row key sense limit} $crossing_rows {
+                if {$row in [dict get $crossings $corner]} { lappend judged $row $key $sense $limit }
             }
-            if {$row eq "pulse_tau"} {
-                if {![info exists tau_most($corner)]} { continue }
-                set limit $tau_most($corner)
+            foreach {row key sense} $rows {
+                if {$row in {pulse_proxy pulse_tau}} { lappend judged $row $key $sense "" }
+            }
+        } else {
+            foreach {row key sense} $rows {
+                set limit [expr {$row in {pulse_proxy pulse_tau} ? "" : [dict get [corners::spec $limits $row] $sense]}]
+                lappend judged $row $key $sense $limit
+            }
+        }
+        foreach {row key sense limit} $judged {
+            if {![dict exists $values $key]} { continue }
+            if {$row in {pulse_proxy pulse_tau}} {
+                set limit [limit $row $corner $level]
+                if {$limit eq ""} { continue }
             }
             set value [dict get $values $key]
             set margin [margin $calibration $sigmas $row $sense $corner $value]
             set short [expr {$sense eq "min" ? $limit + $margin - $value : $value + $margin - $limit}]
             if {$short > 0.0} { lappend found [list $row $corner $short] }
         }
+        if {[dict exists $values loop]} {
+            foreach {row key sense} $loop_rows {
+                set short [loop_short [dict get $values loop] $row $key $corner $calibration $level]
+                if {$short > 0.0} { lappend found [list $row $corner $short] }
+            }
+        }
     }
     return $found
+}
+
+# Limit of a proxy or loop row at a corner for a candidate of an Mcc level:
+# the starting limit, raised (or for the coupling time lowered) by every
+# miss at that level or above; "" where the row has none there
+proc search::limit {row corner level} {
+    variable proxy_least
+    variable tau_most
+    variable moved
+    variable loop_rows
+    switch $row {
+        pulse_proxy { set limit [expr {[info exists proxy_least($corner)] ? $proxy_least($corner) : ""}] }
+        pulse_tau   { set limit [expr {[info exists tau_most($corner)] ? $tau_most($corner) : ""}] }
+        default {
+            set limit ""
+            foreach {name figure least unit} $stability::rows { if {$name eq $row} { set limit $least } }
+        }
+    }
+    if {$limit eq ""} { return "" }
+    foreach entry $moved {
+        lassign $entry at where name value
+        if {$name ne $row || $where ne $corner || $at < $level} { continue }
+        set limit [expr {$row eq "pulse_tau" ? min($limit, $value) : max($limit, $value)}]
+    }
+    return $limit
+}
+
+# Shortfall of a loop row over the points of one corner, each judged as
+# the stability check judges it: a margin with its calibrated shift, a
+# held-gates rise against its limit, and a point with neither a miss
+proc search::loop_short {records row key corner calibration level} {
+    set least [limit $row $corner $level]
+    set short -Inf
+    foreach record $records {
+        lassign [stability::figure $record $key] value how
+        switch $how {
+            measured - bound {
+                set margin [margin $calibration {} $row min $corner $value]
+                set short [expr {max($short, $least + $margin - $value)}]
+            }
+            held {
+                set short [expr {max($short, [dict get $record held] - $stability::held_limit)}]
+            }
+            default { return Inf }
+        }
+    }
+    return $short
 }
 
 # Sum of the shortfalls, each over its own limit, to rank failing candidates
@@ -251,12 +352,12 @@ proc search::shortfall {found limits} {
     set total 0.0
     foreach miss $found {
         lassign $miss row corner short
-        if {$row eq "pulse_proxy"} {
-            set limit $proxy_least($corner)
-        } elseif {$row eq "pulse_tau"} {
-            set limit $tau_most($corner)
-        } elseif {$row eq "solve"} {
+        if {$row in {pulse_proxy pulse_tau loop_phase_margin loop_gain_margin}} {
+            set limit [limit $row $corner 0]
+        } elseif {$row eq "solve" || $short == Inf} {
             return Inf
+        } elseif {[own $row] ne ""} {
+            set limit [lindex [own $row] 3]
         } else {
             set spec [corners::spec $limits $row]
             set limit [dict get $spec [expr {[dict exists $spec min] ? "min" : "max"}]]
@@ -322,10 +423,82 @@ proc search::read_calibration {path} {
 
 # Sense of a row of the calibration file
 proc search::sense {row} {
-    if {$row in {noise supply peaking_low pulse_dip pulse_lift pulse_undershoot pulse_overshoot pulse_ring pulse_recovery}} {
+    if {$row in {noise supply peaking_low pulse_dip pulse_lift pulse_undershoot pulse_overshoot pulse_ring pulse_recovery
+                 pulse_lift_cold pulse_undershoot_hot}} {
         return max
     }
     return min
+}
+
+# ----------------------------------------------------------------------------
+# Conditions
+# ----------------------------------------------------------------------------
+# The crossings among the contexts with the rows each holds, and the own
+# rows of the specs that the model predicts there; the DC, pulse and loop
+# corners keep only the conditions that the contexts hold, and a crossing
+# joins the pulse corners only where it holds a pulse row
+proc search::configure {contexts specs} {
+    variable crossings
+    variable crossing_rows
+    variable dc_corners
+    variable pulse_corners
+    variable loop_order
+    variable proxy_least
+    variable tau_most
+    set crossings [dict create]
+    dict for {name context} $contexts {
+        if {[dict exists $context crossing] && [dict get $context crossing]} {
+            dict set crossings $name [dict get $context rows]
+        }
+    }
+    set held [concat {*}[dict values $crossings]]
+    set keys {dc.slope_min_ohm slope dc.headroom_mv headroom}
+    set crossing_rows {}
+    set pulse_rows {}
+    foreach spec $specs {
+        set row [dict get $spec name]
+        if {$row ni $held} { continue }
+        if {[string match pulse.* [dict get $spec figure]]} { lappend pulse_rows $row; continue }
+        if {![dict exists $keys [dict get $spec figure]]} {
+            error "search: own row $row at a crossing holds [dict get $spec figure], which the model does not predict there"
+        }
+        set sense [expr {[dict exists $spec min] ? "min" : "max"}]
+        lappend crossing_rows $row [dict get $keys [dict get $spec figure]] $sense [dict get $spec $sense]
+    }
+    set pulse_held [lmap name [dict keys $crossings] {
+        expr {[llength [lmap row [dict get $crossings $name] { expr {$row in $pulse_rows ? $row : [continue]} }]] ? $name : [continue]}
+    }]
+    set dc_corners [lmap name $dc_corners { expr {[dict exists $contexts $name] ? $name : [continue]} }]
+    set pulse_corners [lmap name $pulse_corners {
+        expr {[dict exists $contexts $name] && (![dict exists $crossings $name] || $name in $pulse_held) ? $name : [continue]}
+    }]
+    foreach name $pulse_held {
+        if {$name ni $pulse_corners} { error "search: crossing $name holds a pulse row but is not a pulse corner" }
+    }
+    foreach name $pulse_corners {
+        if {![info exists proxy_least($name)] || ![info exists tau_most($name)]} {
+            error "search: pulse corner $name has no starting proxy"
+        }
+    }
+    set loop_order [lmap name $loop_order { expr {[dict exists $contexts $name] ? $name : [continue]} }]
+    dict for {name context} $contexts {
+        if {$name ni $loop_order} { lappend loop_order $name }
+    }
+}
+
+# An own row at a crossing as row, figure key, sense and limit, or ""
+proc search::own {row} {
+    variable crossing_rows
+    foreach {name key sense limit} $crossing_rows {
+        if {$name eq $row} { return [list $name $key $sense $limit] }
+    }
+    return ""
+}
+
+# The corners of the limits file among the contexts, without the crossings
+proc search::corners_of {contexts} {
+    variable crossings
+    lmap name [dict keys $contexts] { expr {[dict exists $crossings $name] ? [continue] : $name} }
 }
 
 # ----------------------------------------------------------------------------
@@ -348,7 +521,8 @@ proc search::small {context sizing {noise 1}} {
         peaking  [dict get $ac peak] \
         supply   [expr {[model::supply $devices $quiescent] * 1e3}]]
     if {$noise} {
-        set rms [dict get [model::noise $matrices $model::ac_nodes $parameters [dict get $ac bandwidth]] rms]
+        set rms [dict get [model::noise $matrices $model::ac_nodes $parameters [dict get $ac bandwidth] \
+            [model::temperature $context]] rms]
         dict set figures noise [expr {$rms * 1e9}]
     }
     return [list $figures [dict create devices $devices bias $bias rest $rest parameters $parameters]]
@@ -421,6 +595,60 @@ proc search::tau {context devices bias x} {
     return [expr {[dict get $parameters Mcomp cgs] / $gm * 1e12}]
 }
 
+# States at the loop rows' photocurrents, from a solve warm-started
+# through eight points
+proc search::states {context sizing} {
+    count dc
+    set devices [model::devices $context $sizing]
+    set bias [model::bias $context $devices]
+    set rest [model::signal $context $devices $bias 0.0]
+    set grid {1e-6 1e-5 1e-4 1e-3 2e-3 3e-3 4e-3 5e-3}
+    set states [model::transfer $context $devices $bias $rest $grid]
+    set points [dict create]
+    foreach iph $stability::currents {
+        set current [corners::spice_number $iph]
+        set k [lsearch -exact [lmap point $grid { expr {abs($point / $current - 1.0) < 1e-9} }] 1]
+        if {$k < 0} { error "search: $iph is not a point of the loop grid" }
+        dict set points $iph [model::voltages $bias [lindex $states $k]]
+    }
+    return $points
+}
+
+# Loop margins of one photocurrent at one corner, on the strided sweep
+proc search::loop_point {context corner sizing iph} {
+    set points [memo states $corner $sizing { states $context $sizing }]
+    count loop
+    set devices [model::devices $context $sizing]
+    set margins [model::loop_margins [model::small_signal $devices [dict get $points $iph]] $context {} 4]
+    return [dict merge [dict create corner $corner iph $iph] $margins]
+}
+
+# Loop rows of a candidate, corner by corner in the loop order and point by
+# point from 1 mA, where the phase margin binds; stops at the first miss
+proc search::loop_rows {contexts sizing limits calibration level} {
+    variable loop_order
+    set figures [dict create]
+    foreach corner $loop_order {
+        set context [dict get $contexts $corner]
+        set records {}
+        foreach iph [lsort -command loop_first $stability::currents] {
+            if {![solved loop:$iph $corner $sizing { loop_point $context $corner $sizing $iph } record]} {
+                return [list [list [list solve $corner Inf]] $figures]
+            }
+            lappend records $record
+            set found [misses [dict create $corner [dict create loop $records]] $limits $calibration {} $level]
+            if {[llength $found] > 0} { return [list $found $figures] }
+        }
+        dict set figures $corner [dict create loop $records]
+    }
+    return [list {} $figures]
+}
+
+proc search::loop_first {a b} {
+    set order {1m 5m 100u 1u}
+    expr {[lsearch -exact $order $a] - [lsearch -exact $order $b]}
+}
+
 # The dc bench's grid thinned for the search: every second decade point
 # from 10 uA, every eighth linear step, and the three points at 5 mA
 proc search::reduced_grid {grid} {
@@ -440,16 +668,19 @@ proc search::reduced_grid {grid} {
 # ----------------------------------------------------------------------------
 # Feedback resistor
 # ----------------------------------------------------------------------------
-# RF from the gain row at each corner, taking the loaded gain
-# Zt = ro (Gm RF - 1) / (1 + Gm ro) of the quiescent Gm and ro, and the
-# rppd length that gives it at that corner's resistor corner; the longest
-# length holds the row at its worst corner
+# RF from the gain row at each corner of the resistors' least sheet
+# resistance (bcs), taking the loaded gain Zt = ro (Gm RF - 1) / (1 + Gm ro)
+# of the quiescent Gm and ro, and the rppd length that gives it there; the
+# longest length holds the row at its worst corner, and the small-signal
+# rows judge the gain at every corner after it
 proc search::rf_length {contexts sizing target} {
     variable rf_width
     variable length_step
     set zt [expr {pow(10.0, $target / 20.0)}]
     set longest 0.0
-    dict for {corner context} $contexts {
+    foreach corner [corners_of $contexts] {
+        set context [dict get $contexts $corner]
+        if {[dict get $context res] ne "bcs"} { continue }
         count small
         set devices [model::devices $context $sizing]
         set bias [model::bias $context $devices]
@@ -478,8 +709,8 @@ proc search::rf_halved {contexts sizing} {
     set halved [dict replace $sizing rf_l [expr {[dict get $sizing rf_l] / 2.0}]]
     set least Inf
     set at ""
-    dict for {corner context} $contexts {
-        set gain [dict get [lindex [small $context $halved 0] 0] gain]
+    foreach corner [corners_of $contexts] {
+        set gain [dict get [lindex [small [dict get $contexts $corner] $halved 0] 0] gain]
         if {$gain < $least} { set least $gain; set at $corner }
     }
     return [list $least $at]
@@ -490,7 +721,7 @@ proc search::rf_halved {contexts sizing} {
 # ----------------------------------------------------------------------------
 # DC rows and the proxy at the search's corners with their margins; the
 # figures too
-proc search::dc_rows {contexts sizing grid limits calibration sigmas} {
+proc search::dc_rows {contexts sizing grid limits calibration sigmas {level 0}} {
     variable dc_corners
     set figures [dict create]
 
@@ -501,7 +732,7 @@ proc search::dc_rows {contexts sizing grid limits calibration sigmas} {
         }
         dict set figures $corner $result
     }
-    set found [misses $figures $limits $calibration $sigmas]
+    set found [misses $figures $limits $calibration $sigmas $level]
     if {[llength $found] > 0} { return [list $found $figures] }
 
     foreach corner $dc_corners {
@@ -510,7 +741,7 @@ proc search::dc_rows {contexts sizing grid limits calibration sigmas} {
         }
         dict set figures $corner $result
     }
-    return [list [misses $figures $limits $calibration $sigmas] $figures]
+    return [list [misses $figures $limits $calibration $sigmas $level] $figures]
 }
 
 # Least Mcomp finger count at one length that passes the DC rows: a coarse
@@ -519,7 +750,7 @@ proc search::dc_rows {contexts sizing grid limits calibration sigmas} {
 # scan never skips a coarse step. Returns the passing counts of the scan
 # in order, the first refined by the bisection, or an empty list when the
 # length has no window.
-proc search::comp_window {contexts sizing length grid limits calibration sigmas {room Inf} {start 1}} {
+proc search::comp_window {contexts sizing length grid limits calibration sigmas {room Inf} {start 1} {level 0}} {
     variable comp_fingers
     variable comp_finger
     set below [expr {$start - 1}]
@@ -528,7 +759,7 @@ proc search::comp_window {contexts sizing length grid limits calibration sigmas 
     foreach fingers $coarse {
         set trial [set_mos $sizing mcomp $fingers $comp_finger $length]
         if {$room < Inf && [area $trial] >= $room} { break }
-        if {[llength [lindex [dc_rows $contexts $trial $grid $limits $calibration $sigmas] 0]] == 0} {
+        if {[llength [lindex [dc_rows $contexts $trial $grid $limits $calibration $sigmas $level] 0]] == 0} {
             lappend passing $fingers
         } elseif {[llength $passing] == 0} {
             set below $fingers
@@ -540,7 +771,7 @@ proc search::comp_window {contexts sizing length grid limits calibration sigmas 
     while {$high - $low > 1} {
         set middle [expr {($low + $high) / 2}]
         set trial [set_mos $sizing mcomp $middle $comp_finger $length]
-        if {[llength [lindex [dc_rows $contexts $trial $grid $limits $calibration $sigmas] 0]] == 0} {
+        if {[llength [lindex [dc_rows $contexts $trial $grid $limits $calibration $sigmas $level] 0]] == 0} {
             set high $middle
         } else {
             set low $middle
@@ -553,18 +784,18 @@ proc search::comp_window {contexts sizing length grid limits calibration sigmas 
 # DC corners, by bisection, since the proxy grows with Mcomp's width;
 # with whether the coupling time holds there. Returns {} when the widest
 # count fails.
-proc search::proxy_floor {contexts sizing length limits calibration sigmas} {
+proc search::proxy_floor {contexts sizing length limits calibration sigmas {level 0}} {
     variable comp_fingers
     variable comp_finger
     set low 0
     set high [lindex $comp_fingers end]
     lassign [proxy_judge $contexts [set_mos $sizing mcomp $high $comp_finger $length] \
-        $limits $calibration $sigmas] passes coupled
+        $limits $calibration $sigmas $level] passes coupled
     if {!$passes} { return {} }
     while {$high - $low > 1} {
         set middle [expr {($low + $high) / 2}]
         lassign [proxy_judge $contexts [set_mos $sizing mcomp $middle $comp_finger $length] \
-            $limits $calibration $sigmas] passes middle_coupled
+            $limits $calibration $sigmas $level] passes middle_coupled
         if {$passes} {
             set high $middle
             set coupled $middle_coupled
@@ -577,7 +808,7 @@ proc search::proxy_floor {contexts sizing length limits calibration sigmas} {
 
 # Whether a candidate meets the pulse proxy at the DC corners, and whether
 # it meets the coupling time there
-proc search::proxy_judge {contexts sizing limits calibration sigmas} {
+proc search::proxy_judge {contexts sizing limits calibration sigmas {level 0}} {
     variable dc_corners
     set proxies [dict create]
     set times [dict create]
@@ -588,14 +819,15 @@ proc search::proxy_judge {contexts sizing limits calibration sigmas} {
         dict set proxies $corner [dict create proxy [dict get $result proxy]]
         dict set times $corner [dict create tau [dict get $result tau]]
     }
-    list [expr {[llength [misses $proxies $limits $calibration $sigmas]] == 0}] \
-        [expr {[llength [misses $times $limits $calibration $sigmas]] == 0}]
+    list [expr {[llength [misses $proxies $limits $calibration $sigmas $level]] == 0}] \
+        [expr {[llength [misses $times $limits $calibration $sigmas $level]] == 0}]
 }
 
 # Small-signal rows of a candidate at every corner
 proc search::small_rows {contexts sizing limits calibration sigmas} {
     set figures [dict create]
-    dict for {corner context} $contexts {
+    foreach corner [corners_of $contexts] {
+        set context [dict get $contexts $corner]
         dict set figures $corner [memo small $corner $sizing { lindex [small $context $sizing] 0 }]
     }
     return [list [misses $figures $limits $calibration $sigmas] $figures]
@@ -606,13 +838,15 @@ proc search::small_rows {contexts sizing limits calibration sigmas} {
 # scan, since the widest Mcomp gives its greatest figure.
 proc search::proxy_rows {contexts sizing limits calibration sigmas} {
     variable pulse_corners
+    variable mcc_levels
+    set top [expr {[llength $mcc_levels] - 1}]
     set figures [dict create]
     foreach corner $pulse_corners {
         if {![solved proxy $corner $sizing { proxy_solve [dict get $contexts $corner] $sizing } value]} {
             return [list [list [list solve $corner Inf]] $figures]
         }
         dict set figures $corner [dict create proxy [dict get $value proxy]]
-        set found [misses $figures $limits $calibration $sigmas]
+        set found [misses $figures $limits $calibration $sigmas $top]
         if {[llength $found] > 0} { return [list $found $figures] }
     }
     return [list {} $figures]
@@ -644,7 +878,9 @@ proc search::run {contexts base grid limits calibration sigmas {excluded {}} {lo
     set target [expr {$target + [margin $calibration $sigmas gain min $corner $target] + 0.05}]
     set least_comp [lindex $comp_fingers 0]
 
-    set state [dict create passed {} best Inf closest {} closest_short Inf capped "" last {}]
+    # no candidate larger than the area row can pass
+    set room [dict get [corners::spec $limits area] max]
+    set state [dict create passed {} best $room closest {} capped "" last {}]
     set code [catch {
         # combinations in order of their least area
         set combinations {}
@@ -656,7 +892,7 @@ proc search::run {contexts base grid limits calibration sigmas {excluded {}} {lo
 
         foreach entry $combinations {
             lassign $entry least stack
-            if {$least >= [dict get $state best]} { break }
+            if {$least >= [dict get $state best] || $least > $room} { break }
             incr stages(stacks)
 
             # supply at rest, which RF and Mcomp do not move
@@ -666,23 +902,30 @@ proc search::run {contexts base grid limits calibration sigmas {excluded {}} {lo
                 dict set quiescent $name [dict create supply [memo supply $name $stack { supply $context $stack }]]
             }
             if {[llength [set found [misses $quiescent $limits $calibration $sigmas]]] > 0} {
-                state_closest state $stack $found $limits
+                state_closest state $stack $found $limits 0
                 continue
             }
             incr stages(supply)
 
             set least_length [memo rf all $stack { rf_length $contexts $stack $target }]
             if {$least_length == Inf} { continue }
-            foreach factor $rf_factors {
+            # The proxy grows with RF's length, because a longer RF carries
+            # less of the current at 5 mA; so the longest RF goes first, and
+            # where it fails the proxy, no shorter one is judged
+            set passing {}
+            foreach factor [lsort -real -decreasing $rf_factors] {
                 set length [expr {ceil($least_length * $factor / 0.01 - 1e-9) * 0.01}]
                 set sized [dict replace $stack rf_l [format %g $length] rf_w 1.0]
                 set reference [set_mos $sized mcomp [lindex $reference_comp 0] $comp_finger [lindex $reference_comp 1]]
                 dict set state last $reference
                 lassign [proxy_rows $contexts $reference $limits $calibration $sigmas] found
                 if {[llength $found] > 0} {
-                    state_closest state $reference $found $limits
-                    continue
+                    state_closest state $reference $found $limits 1
+                    break
                 }
+                set passing [linsert $passing 0 $sized]
+            }
+            foreach sized $passing {
                 incr stages(proxy)
                 scan_comp state $contexts $sized $dc_grid $limits $calibration $sigmas $excluded $log
             }
@@ -694,54 +937,98 @@ proc search::run {contexts base grid limits calibration sigmas {excluded {}} {lo
         puts $log "  $message; the search ends there"
         if {[dict get $state closest] eq "" && [dict get $state last] ne ""} {
             set last [dict get $state last]
-            dict set state closest [list [area $last] $last [list [list unjudged all Inf]]]
+            dict set state closest [list [area $last] $last [list [list unjudged all Inf]] 0]
         }
     }
     return [list [lsort -real -index 0 [dict get $state passed]] [dict get $state closest] [dict get $state capped]]
 }
 
-# Mcomp scan of one combination: at each length the window, then the
-# small-signal rows on each passing width until they hold
+# Mcomp scan of one combination at each Mcc level, from none up: at each
+# length the window, then the small-signal and loop rows on each passing
+# width until they hold
 proc search::scan_comp {stateName contexts sized grid limits calibration sigmas excluded log} {
     upvar 1 $stateName state
     variable comp_lengths
     variable comp_finger
+    variable mcc_levels
     variable stages
     incr stages(scanned)
-    foreach l $comp_lengths {
-        # the coupling time grows with the length at equal proxy, so a
-        # length whose proxy floor fails it ends the scan
-        set floor [proxy_floor $contexts $sized $l $limits $calibration $sigmas]
-        if {$floor eq ""} { continue }
-        lassign $floor start coupled
-        if {!$coupled} { break }
-        set window [comp_window $contexts $sized $l $grid $limits $calibration $sigmas [dict get $state best] $start]
-        if {[llength $window] == 0} { continue }
-        foreach fingers $window {
-            set candidate [set_mos $sized mcomp $fingers $comp_finger $l]
-            set area [area $candidate]
-            if {$area >= [dict get $state best]} { break }
-            if {[key $candidate] in $excluded} { continue }
-            incr stages(small)
-            lassign [small_rows $contexts $candidate $limits $calibration $sigmas] found figures
-            if {[llength $found] == 0} {
-                dict set state best $area
-                dict lappend state passed [list $area $candidate]
-                puts $log [format "  pass %.1f um2: %s" $area [candidate_text $candidate]]
-                break
+    for {set level 0} {$level < [llength $mcc_levels]} {incr level} {
+        set base [with_mcc $sized $level]
+        foreach l $comp_lengths {
+            # the coupling time grows with the length at equal proxy, so a
+            # length whose proxy floor fails it ends the scan
+            set floor [proxy_floor $contexts $base $l $limits $calibration $sigmas $level]
+            if {$floor eq ""} { continue }
+            lassign $floor start coupled
+            if {!$coupled} { break }
+            set window [comp_window $contexts $base $l $grid $limits $calibration $sigmas [dict get $state best] $start $level]
+            if {[llength $window] == 0} { continue }
+            foreach fingers $window {
+                set candidate [set_mos $base mcomp $fingers $comp_finger $l]
+                set area [area $candidate]
+                if {$area >= [dict get $state best]} { break }
+                if {[key $candidate] in $excluded} { continue }
+                incr stages(small)
+                lassign [small_rows $contexts $candidate $limits $calibration $sigmas] found
+                set stage 3
+                if {[llength $found] == 0} {
+                    incr stages(loop)
+                    lassign [loop_rows $contexts $candidate $limits $calibration $level] found
+                    set stage 4
+                }
+                if {[llength $found] == 0} {
+                    dict set state best $area
+                    dict lappend state passed [list $area $candidate]
+                    puts $log [format "  pass %.1f um2: %s" $area [candidate_text $candidate]]
+                    break
+                }
+                state_closest state $candidate $found $limits $stage
             }
-            state_closest state $candidate $found $limits
         }
     }
 }
 
-# Every row at every corner on the full grid: small-signal figures, the
-# DC rows and the proxies at 5 mA
+# Mcc of a level on a sizing, none at level 0
+proc search::with_mcc {sizing level} {
+    variable mcc_levels
+    set sizing [dict remove $sizing mcc_w mcc_l mcc_nf]
+    if {$level == 0} { return $sizing }
+    lassign [lindex $mcc_levels $level] w l nf
+    dict set sizing mcc_w $w
+    dict set sizing mcc_l $l
+    dict set sizing mcc_nf $nf
+    return $sizing
+}
+
+# Mcc level of a sizing; a size off the levels fails
+proc search::mcc_level {sizing} {
+    variable mcc_levels
+    if {![dict exists $sizing mcc_nf]} { return 0 }
+    set size [list [format %g [dict get $sizing mcc_w]] [format %g [dict get $sizing mcc_l]] [dict get $sizing mcc_nf]]
+    for {set level 1} {$level < [llength $mcc_levels]} {incr level} {
+        if {[lmap x [lindex $mcc_levels $level] {format %g $x}] eq $size} { return $level }
+    }
+    error "search: Mcc [join $size /] is none of the search's levels"
+}
+
+# Every row at every condition on the full grid: at each corner the
+# small-signal figures, the DC rows and the proxies at 5 mA, at each
+# crossing the DC rows and proxies, and the loop rows at both
 proc search::full {contexts sizing grid} {
     set full [dict create]
+    set corners [corners_of $contexts]
     dict for {corner context} $contexts {
-        set figures [memo small $corner $sizing { lindex [small $context $sizing] 0 }]
-        dict set full $corner [dict merge $figures [memo full $corner $sizing { dc $context $sizing $grid }]]
+        set figures [memo full $corner $sizing { dc $context $sizing $grid }]
+        if {$corner in $corners} {
+            set figures [dict merge [memo small $corner $sizing { lindex [small $context $sizing] 0 }] $figures]
+        }
+        set records {}
+        foreach iph $stability::currents {
+            lappend records [memo loop:$iph $corner $sizing { loop_point $context $corner $sizing $iph }]
+        }
+        dict set figures loop $records
+        dict set full $corner $figures
     }
     return $full
 }
@@ -758,37 +1045,68 @@ proc search::uncounted {script} {
 
 # After a pulse miss at a corner, the proxy's least value there rises
 # above the missed candidate's proxy, and after a dip or lift miss the
-# coupling time's greatest value falls below its figure. Returns the
-# lines that say so.
-proc search::after_miss {full missed} {
-    variable proxy_least
-    variable tau_most
+# coupling time's greatest value falls below its figure; after a loop miss
+# the row's least predicted margin rises above the missed candidate's.
+# Each moved limit holds only candidates with no more Mcc than the missed
+# one. Returns the lines that say so.
+proc search::after_miss {full missed {level 0}} {
+    variable moved
     set lines {}
     foreach corner [lsort -unique [lmap miss $missed {lindex $miss 1}]] {
         set rows [lmap miss $missed { expr {[lindex $miss 1] eq $corner ? [lindex $miss 0] : [continue]} }]
-        set proxy [dict get $full $corner proxy]
-        if {![info exists proxy_least($corner)] || $proxy_least($corner) <= $proxy} {
-            set proxy_least($corner) [expr {$proxy * 1.02}]
-            lappend lines [format "proxy at %s at least %.4g, above the missed %.4g" $corner $proxy_least($corner) $proxy]
-        }
-        if {[lsearch -regexp $rows {^pulse_(dip|lift)$}] >= 0} {
-            set tau [dict get $full $corner tau]
-            if {![info exists tau_most($corner)] || $tau_most($corner) >= $tau} {
-                set tau_most($corner) [expr {$tau * 0.98}]
-                lappend lines [format "coupling time at %s at most %.4g ps, below the missed %.4g ps" $corner $tau_most($corner) $tau]
+        if {[lsearch -regexp $rows {^pulse_}] >= 0 && [dict exists $full $corner proxy]} {
+            set proxy [dict get $full $corner proxy]
+            set least [limit pulse_proxy $corner $level]
+            if {$least eq "" || $least <= $proxy} {
+                lappend moved [list $level $corner pulse_proxy [expr {$proxy * 1.02}]]
+                lappend lines [format "proxy at %s at least %.4g, above the missed %.4g, up to Mcc level %d" \
+                    $corner [expr {$proxy * 1.02}] $proxy $level]
             }
+        }
+        if {[lsearch -regexp $rows {^pulse_(dip|lift)}] >= 0 && [dict exists $full $corner tau]} {
+            set tau [dict get $full $corner tau]
+            set most [limit pulse_tau $corner $level]
+            if {$most eq "" || $most >= $tau} {
+                lappend moved [list $level $corner pulse_tau [expr {$tau * 0.98}]]
+                lappend lines [format "coupling time at %s at most %.4g ps, below the missed %.4g ps, up to Mcc level %d" \
+                    $corner [expr {$tau * 0.98}] $tau $level]
+            }
+        }
+        foreach {row key} {loop_phase_margin pm loop_gain_margin gm} {
+            if {$row ni $rows || ![dict exists $full $corner loop]} { continue }
+            set least Inf
+            foreach record [dict get $full $corner loop] {
+                lassign [stability::figure $record $key] value how
+                if {$how in {measured bound}} { set least [expr {min($least, $value)}] }
+            }
+            if {$least == Inf} { continue }
+            lappend moved [list $level $corner $row [expr {$least + 0.5}]]
+            lappend lines [format "%s at %s at least %.4g, above the missed %.4g, up to Mcc level %d" \
+                $row $corner [expr {$least + 0.5}] $least $level]
         }
     }
     return $lines
 }
 
+# Whether a failing candidate (area, sizing, misses and stage) is closer
+# than another: one that failed at a later stage of the search (supply 0,
+# proxy 1, small-signal rows 3, loop rows 4, full grid 5, verification 6)
+# was judged on more rows, so it is closer; at one stage the lesser sum of
+# shortfalls is
+proc search::closer {entry other limits} {
+    if {$other eq ""} { return 1 }
+    set stage [lindex $entry 3]
+    set other_stage [lindex $other 3]
+    if {$stage ne "" && $other_stage ne "" && $stage != $other_stage} { return [expr {$stage > $other_stage}] }
+    return [expr {[shortfall [lindex $entry 2] $limits] < [shortfall [lindex $other 2] $limits]}]
+}
+
 # Closest failing candidate so far
-proc search::state_closest {stateName sizing found limits} {
+proc search::state_closest {stateName sizing found limits {stage 0}} {
     upvar 1 $stateName state
-    set short [shortfall $found $limits]
-    if {$short < [dict get $state closest_short]} {
-        dict set state closest_short $short
-        dict set state closest [list [area $sizing] $sizing $found]
+    set entry [list [area $sizing] $sizing $found $stage]
+    if {[closer $entry [dict get $state closest] $limits]} {
+        dict set state closest $entry
     }
 }
 
@@ -800,8 +1118,14 @@ proc search::stack_text {sizing} {
 }
 
 proc search::candidate_text {sizing} {
-    format "%s, RF %g um, Mcomp %g/%g in %d" [stack_text $sizing] [dict get $sizing rf_l] \
-        [dict get $sizing mcomp_w] [dict get $sizing mcomp_l] [dict get $sizing mcomp_nf]
+    set text [format "%s, RF %g um, Mcomp %g/%g in %d" [stack_text $sizing] [dict get $sizing rf_l] \
+        [dict get $sizing mcomp_w] [dict get $sizing mcomp_l] [dict get $sizing mcomp_nf]]
+    if {[dict exists $sizing mcc_nf]} {
+        append text [format ", Mcc %g/%g in %d" [dict get $sizing mcc_w] [dict get $sizing mcc_l] [dict get $sizing mcc_nf]]
+    } else {
+        append text ", no Mcc"
+    }
+    return $text
 }
 
 # ----------------------------------------------------------------------------

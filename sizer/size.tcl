@@ -161,14 +161,21 @@ proc corner_figures {context sizing grid loads} {
 
 set start [clock milliseconds]
 if {[catch {
-    set rppd [tables::load_rppd [file join [dict get $options --tables] rppd.csv]]
+    set specs [corners::read_specs [dict get $options --config]]
+    set conditions [corners::conditions $limits $specs]
     set tables [dict create]
-    foreach corner [dict get $limits corners] {
-        set process [dict get $corner process]
+    set rppds [dict create]
+    foreach condition $conditions {
+        set process [dict get $condition process]
+        set temp [dict get $condition temp]
         foreach device {nmos pmos} {
-            if {![dict exists $tables $process $device]} {
-                dict set tables $process $device [tables::open_mos [dict get $options --tables] $process sg13_lv_$device]
+            if {![dict exists $tables $process,$temp $device]} {
+                dict set tables $process,$temp $device \
+                    [tables::open_mos [dict get $options --tables] $process sg13_lv_$device $temp]
             }
+        }
+        if {![dict exists $rppds $temp]} {
+            dict set rppds $temp [tables::open_rppd [dict get $options --tables] $temp]
         }
     }
 } message]} {
@@ -176,12 +183,16 @@ if {[catch {
 }
 set loaded [clock milliseconds]
 
+# One context a condition: its tables, supply and temperature; a crossing
+# also names the rows it holds
 set contexts [dict create]
-foreach corner [dict get $limits corners] {
-    set process [dict get $corner process]
-    dict set contexts [dict get $corner name] [dict merge $loads [dict create \
-        nmos [dict get $tables $process nmos] pmos [dict get $tables $process pmos] \
-        rppd $rppd res [dict get $corner res] vdd [dict get $corner vdd]]]
+foreach condition $conditions {
+    set process [dict get $condition process]
+    set temp [dict get $condition temp]
+    dict set contexts [dict get $condition name] [dict merge $loads [dict create \
+        nmos [dict get $tables $process,$temp nmos] pmos [dict get $tables $process,$temp pmos] \
+        rppd [dict get $rppds $temp] res [dict get $condition res] vdd [dict get $condition vdd] \
+        temp $temp crossing [dict get $condition crossing] rows [dict get $condition rows]]]
 }
 
 # ----------------------------------------------------------------------------
@@ -198,6 +209,29 @@ proc sigma_rows {spread} {
         headroom [dict get $spread headroom] supply [dict get $spread supply]
 }
 
+# Pulse bench at the pulse corners and crossings and the stability check at
+# every condition, on the schematic of a candidate; returns every miss as
+# row, condition, amplitude or photocurrent, figure, margin and shortfall
+proc verification {candidate number} {
+    global out root pulse_rows pulse_conditions conditions calibration checks verify_time
+    set folder [file join $out verify $number]
+    file mkdir $folder
+    set candidate_path [file join $folder tia.sizing]
+    set handle [open $candidate_path w]
+    puts -nonewline $handle [search::sizing_text $candidate "sizer/size.tcl, verification $number"]
+    close $handle
+    set verify_start [clock milliseconds]
+    set pulse_figures [verify::run $root $candidate_path [file join $folder runs] $pulse_conditions]
+    set records [verify::judge $pulse_figures $pulse_rows $calibration $pulse_conditions]
+    set loop_records [verify::loop $root $candidate_path [file join $folder loop] $conditions $calibration]
+    set verify_time [expr {$verify_time + ([clock milliseconds] - $verify_start) / 1000.0}]
+    set missed [concat [verify::misses $records] [verify::misses $loop_records]]
+    lappend checks [format "verification %d: %s: %s" $number [search::candidate_text $candidate] \
+        [expr {[llength $missed] == 0 ? "every pulse and loop row met" : [join [lmap miss $missed {
+            format "%s %.4g at %s, %s" [lindex $miss 0] [lindex $miss 3] [lindex $miss 1] [lindex $miss 2]}] {, }]}]]
+    return $missed
+}
+
 set header {}
 set missed {}
 set checks {}
@@ -206,7 +240,9 @@ set verify_time 0.0
 if {$sizing_path eq ""} {
     if {[catch {
         set pulse_rows [verify::rows [dict get $options --config]]
+        set pulse_conditions [verify::conditions $limits $specs]
         search::reset
+        search::configure $contexts $specs
         set sigmas [dict create]
         set excluded {}
         set rounds 0
@@ -226,7 +262,7 @@ if {$sizing_path eq ""} {
                 } else {
                     set full [search::uncounted { search::full $contexts $candidate $grid }]
                 }
-                set found [search::misses $full $limits $calibration $sigmas]
+                set found [search::misses $full $limits $calibration $sigmas [search::mcc_level $candidate]]
                 if {[llength $found] == 0} {
                     set winner $candidate
                     break
@@ -234,12 +270,12 @@ if {$sizing_path eq ""} {
                 lappend excluded [search::key $candidate]
                 lappend checks [format "full grid: %s missed %s" [search::candidate_text $candidate] \
                     [join [lmap miss $found {format "%s at %s by %.4g" {*}$miss}] {, }]]
-                if {[search::shortfall $found $limits] < [search::shortfall [lindex $closest 2] $limits] || $closest eq ""} {
-                    set closest [list [search::area $candidate] $candidate $found]
+                if {[search::closer [list [search::area $candidate] $candidate $found 5] $closest $limits]} {
+                    set closest [list [search::area $candidate] $candidate $found 5]
                 }
             }
             if {$capped ne "" && $winner ne ""} {
-                set closest [list [search::area $winner] $winner {{pulse_verification all 0}}]
+                set closest [list [search::area $winner] $winner {{pulse_verification all 0}} 6]
                 set winner {}
             }
             if {$capped ne "" || [llength $passed] == 0} { break }
@@ -252,44 +288,56 @@ if {$sizing_path eq ""} {
                 if {$sigma_rounds < 3} {
                     incr sigma_rounds
                     set sigmas [sigma_rows $spread]
-                    if {[llength [search::misses $full $limits $calibration $sigmas]] > 0} { continue }
+                    if {[llength [search::misses $full $limits $calibration $sigmas [search::mcc_level $winner]]] > 0} { continue }
                 }
             }
 
-            # pulse bench on the schematic
-            if {$search::counts(verify) >= $search::verify_cap} {
-                set capped "search: the cap of $search::verify_cap pulse verifications is reached"
-                break
-            }
-            search::count verify
-            set number $search::counts(verify)
-            set folder [file join $out verify $number]
-            file mkdir $folder
-            set candidate_path [file join $folder tia.sizing]
-            set handle [open $candidate_path w]
-            puts -nonewline $handle [search::sizing_text $winner "sizer/size.tcl, pulse verification $number"]
-            close $handle
-            set verify_start [clock milliseconds]
-            set pulse_figures [verify::run $root $candidate_path [file join $folder runs]]
-            set verify_time [expr {$verify_time + ([clock milliseconds] - $verify_start) / 1000.0}]
-            set records [verify::judge $pulse_figures $pulse_rows $calibration]
-            set pulse_missed [verify::misses $records]
-            lappend checks [format "pulse verification %d: %s: %s" $number [search::candidate_text $winner] \
-                [expr {[llength $pulse_missed] == 0 ? "every pulse row met" : [join [lmap miss $pulse_missed {
-                    format "%s %.4g at %s, %s" [lindex $miss 0] [lindex $miss 3] [lindex $miss 1] [lindex $miss 2]}] {, }]}]]
-            if {[llength $pulse_missed] == 0} { break }
-            foreach line [search::after_miss $full $pulse_missed] { lappend checks "  $line" }
-            lappend excluded [search::key $winner]
-            set closest [list [search::area $winner] $winner [lmap miss $pulse_missed {
-                list [lindex $miss 0] [lindex $miss 1] [lindex $miss 5]}]]
+            # pulse and loop benches on the schematic; after a miss the same
+            # candidate with the next larger Mcc goes first, before any limit
+            # moves, where the model holds it
+            set candidate $winner
             set winner {}
+            while {1} {
+                if {$search::counts(verify) >= $search::verify_cap} {
+                    set capped "search: the cap of $search::verify_cap verifications is reached"
+                    break
+                }
+                search::count verify
+                set verify_missed [verification $candidate $search::counts(verify)]
+                if {[llength $verify_missed] == 0} {
+                    set winner $candidate
+                    break
+                }
+                lappend excluded [search::key $candidate]
+                set closest [list [search::area $candidate] $candidate [lmap miss $verify_missed {
+                    list [lindex $miss 0] [lindex $miss 1] [lindex $miss 5]}] 6]
+                set level [search::mcc_level $candidate]
+                set larger {}
+                if {$level + 1 < [llength $search::mcc_levels]} {
+                    set larger [search::with_mcc $candidate [expr {$level + 1}]]
+                    set larger_full [search::full $contexts $larger $grid]
+                    set found [search::misses $larger_full $limits $calibration $sigmas [expr {$level + 1}]]
+                    if {[llength $found] > 0 || [search::key $larger] in $excluded} {
+                        lappend checks "  the next larger Mcc misses in the model: [join [lmap miss $found {format "%s at %s by %.4g" {*}$miss}] {, }]"
+                        set larger {}
+                    }
+                }
+                if {$larger eq ""} {
+                    foreach line [search::after_miss $full $verify_missed $level] { lappend checks "  $line" }
+                    break
+                }
+                lappend checks "  the same candidate with the next larger Mcc goes to the next verification"
+                set candidate $larger
+                set full $larger_full
+            }
+            if {$winner ne "" || $capped ne ""} { break }
         }
         if {$winner eq ""} {
             if {$closest eq ""} { error "no candidate was evaluated; every stack fails the supply or the pulse proxy" }
             lassign $closest - winner missed
             # every row of the written candidate, not only those of the stage that stopped it
             set full [search::uncounted { search::full $contexts $winner $grid }]
-            set judged [search::misses $full $limits $calibration $sigmas]
+            set judged [search::misses $full $limits $calibration $sigmas [search::mcc_level $winner]]
             set judged_rows [lmap miss $judged { lindex $miss 0 }]
             set missed [concat $judged [lmap miss $missed { expr {[lindex $miss 0] in $judged_rows ? [continue] : $miss} }]]
             set spread [search::uncounted { search::sigmas [dict get $contexts tt] $winner $grid $coefficients }]
@@ -300,14 +348,19 @@ if {$sizing_path eq ""} {
 
         lappend header "# search: $rounds rounds, $sigma_rounds with new sigmas; small-signal evaluations\
             $search::counts(small) (cap $search::small_cap), DC solves $search::counts(dc) (cap $search::dc_cap),\
-            pulse verifications $search::counts(verify) (cap $search::verify_cap), over the whole run"
-        lappend header "# combinations judged: [join [lmap stage {stacks supply proxy scanned small} {
+            loop points $search::counts(loop) (cap $search::loop_cap),\
+            verifications $search::counts(verify) (cap $search::verify_cap), over the whole run"
+        lappend header "# combinations judged: [join [lmap stage {stacks supply proxy scanned small loop} {
             format "%s %d" $stage $search::stages($stage)}] {, }]"
         if {$capped ne ""} { lappend header "# $capped; the closest candidate is written" }
         lappend header "# sigmas at tt: [join [lmap {row value} $sigmas {format "%s %.4g" $row $value}] {, }];\
             output_spread [format %.4g [dict get $spread vout]] V"
-        lappend header "# least proxy: [join [lmap corner $search::pulse_corners {format "%s %.4g" $corner $search::proxy_least($corner)}] {, }];\
-            greatest coupling time: [join [lmap corner $search::pulse_corners {format "%s %.4g ps" $corner $search::tau_most($corner)}] {, }]"
+        lappend header "# least proxy without Mcc: [join [lmap corner $search::pulse_corners {format "%s %.4g" $corner [search::limit pulse_proxy $corner 0]}] {, }];\
+            greatest coupling time: [join [lmap corner $search::pulse_corners {format "%s %.4g ps" $corner [search::limit pulse_tau $corner 0]}] {, }]"
+        foreach entry $search::moved {
+            lassign $entry level corner row value
+            lappend header [format "# moved limit: %s at %s %.4g, for Mcc levels up to %d" $row $corner $value $level]
+        }
         lappend header [format "# RF halved: least predicted gain %.2f dBohm at %s against the %g dBohm row%s" $halved $halved_at \
             $gain_limit [expr {$halved >= $gain_limit ? ", which it still meets" : ""}]]
         foreach line $checks { lappend header "# $line" }
@@ -389,6 +442,8 @@ set lines [list "# Written by $generator; do not edit." \
     {*}$header \
     "row,figure,unit,corner,document,two_pole,refined,limit,verdict"]
 puts "rows"
+set corner_names [lmap corner [dict get $limits corners] { dict get $corner name }]
+set crossing_lines {}
 foreach spec [dict get $limits specs] {
     set row [dict get $spec name]
     set figure [dict get $spec figure]
@@ -406,18 +461,54 @@ foreach spec [dict get $limits specs] {
     foreach name $names {
         set evaluation [dict get $evaluations $name]
         set value [form_value $evaluation refined $key_refined]
+        set figures_of [list $row $figure $unit $name \
+            [number [form_value $evaluation document $key_document]] \
+            [number [form_value $evaluation two_pole $key_two]] [number $value]]
+        if {$name ni $corner_names} {
+            lappend crossing_lines [join [concat $figures_of [list none "no row"]] ,]
+            continue
+        }
         dict set results $name $value
         set verdict [expr {[corners::meets $spec $value] ? "met" : "missed"}]
-        lappend lines [join [list $row $figure $unit $name \
-            [number [form_value $evaluation document $key_document]] \
-            [number [form_value $evaluation two_pole $key_two]] \
-            [number $value] $limit $verdict] ,]
+        lappend lines [join [concat $figures_of [list $limit $verdict]] ,]
     }
     lassign [corners::worst $spec $results] at value
     set verdict [expr {[corners::meets $spec $value] ? "met" : "missed"}]
     lappend lines [join [list $row $figure $unit "worst $at" "" "" [number $value] $limit $verdict] ,]
     puts [format "  %-16s %s at %s: %s %s (%s)" $row $verdict $at [number $value] $unit $limit]
 }
+
+# Own rows at the crossings, judged at the conditions that they name
+foreach spec $specs {
+    set row [dict get $spec name]
+    set held [lmap condition $conditions {
+        expr {[dict get $condition crossing] && $row in [dict get $condition rows] ? [dict get $condition name] : [continue]}}]
+    if {[llength $held] == 0} { continue }
+    set figure [dict get $spec figure]
+    set unit [dict get $spec unit]
+    set limit [corners::limit_text $spec]
+    set index [lsearch -exact $figures $figure]
+    if {$index < 0} {
+        lappend lines "$row,$figure,$unit,[join $held { }],,,,$limit,not predicted: judged by the pulse bench on the schematic and by the sign-off"
+        puts [format "  %-16s not predicted: judged by the pulse bench and the sign-off at %s" $row [join $held {, }]]
+        continue
+    }
+    lassign [lrange $figures [expr {$index + 2}] [expr {$index + 4}]] key_document key_two key_refined
+    set results [dict create]
+    foreach name $held {
+        set evaluation [dict get $evaluations $name]
+        set value [form_value $evaluation refined $key_refined]
+        dict set results $name $value
+        lappend lines [join [list $row $figure $unit $name [number [form_value $evaluation document $key_document]] \
+            [number [form_value $evaluation two_pole $key_two]] [number $value] $limit \
+            [expr {[corners::meets $spec $value] ? "met" : "missed"}]] ,]
+    }
+    lassign [corners::worst $spec $results] at value
+    set verdict [expr {[corners::meets $spec $value] ? "met" : "missed"}]
+    lappend lines [join [list $row $figure $unit "worst $at" "" "" [number $value] $limit $verdict] ,]
+    puts [format "  %-16s %s at %s: %s %s (%s)" $row $verdict $at [number $value] $unit $limit]
+}
+lappend lines {*}$crossing_lines
 # Loop margins of the stability check's own rows at each photocurrent, the
 # least of each corner, and the worst corner, judged as the check judges
 # them. A bound on the gain margin and a held-gates rise stand under figure
@@ -478,6 +569,14 @@ foreach {row key figure least unit} {
     lappend lines [join [list $row $figure $unit "worst $at" "" "" [number $value] "min $least" $verdict] ,]
     puts [format "  %-16s %s at %s: %s %s (min %g, judged by checks/stability.tcl)" $row $verdict $at [number $value] $unit $least]
 }
+# Mn2's region at rest and at 5 mA at every condition
+foreach name $names {
+    foreach {point title} {rest "at rest" end "at 5 mA"} {
+        lassign [dict get $evaluations $name result mn2 $point] vds vdsat
+        lappend lines [join [list mn2_$point model.mn2_vds_mv mV $name "" "" [number [expr {$vds * 1e3}]] \
+            [format "vdsat %.1f mV" [expr {$vdsat * 1e3}]] [expr {$vds >= $vdsat ? "saturation" : "triode"}]] ,]
+    }
+}
 foreach {row figure unit key_document key_two key_refined} $figures {
     if {$row ni {cin cin_fixture}} { continue }
     foreach name $names {
@@ -494,7 +593,7 @@ set handle [open $predictions.tmp w]
 puts $handle [join $lines "\n"]
 close $handle
 file rename -force $predictions.tmp $predictions
-puts [format "size: %d corners in %.1f s after %.1f s of loading tables, %s" \
+puts [format "size: %d conditions in %.1f s after %.1f s of loading tables, %s" \
     [llength $names] $elapsed $load_time $predictions]
 
 # ----------------------------------------------------------------------------
