@@ -11,8 +11,11 @@ MAGICRC         := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 JOBS    ?= $(shell env -u OMP_NUM_THREADS nproc)
 
 SIZING  := sizer/tia.sizing
-TABLES  := $(foreach corner,tt ff ss,$(foreach device,sg13_lv_nmos sg13_lv_pmos,build/tables/$(corner)_$(device).csv)) \
-           build/tables/rppd.csv
+# Device tables: the five model corners at 27 C, the slow corner at -40 C
+# and the fast one at 125 C; rppd at 27, -40 and 125 C
+# (tables/sweep.tcl --list names the same files)
+TABLES  := $(foreach stem,tt ff ss sf fs ss_m40 ff_125,$(foreach device,sg13_lv_nmos sg13_lv_pmos,build/tables/$(stem)_$(device).csv)) \
+           build/tables/rppd.csv build/tables/rppd_m40.csv build/tables/rppd_125.csv
 NETLIST := build/netlist/tia.spice
 GDS     := build/layout/tia.gds
 LEF     := build/layout/tia.lef

@@ -9,6 +9,10 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 # Grids
 # ----------------------------------------------------------------------------
 # Vgs is given as segments of start, stop and step, each one dc sweep.
+# Each MOS table is a model corner of cornerMOSlv.lib at a temperature in
+# C; each rppd table holds the resistor corners of cornerRES.lib at one
+# temperature. The 27 C tables are the corners of the limits files, the
+# others the crossings of the TIA and the comparator's skewed corners.
 set grids {
     full {
         fw          {0.5 1 2 4 5 10}
@@ -16,7 +20,8 @@ set grids {
         vsb         {0 0.3 0.6 0.9}
         vgs         {{0 0.3 0.0125} {0.325 1.2 0.025}}
         vds         {0.025 0.05 0.1 0.2 0.3 0.45 0.6 0.9 1.2}
-        mos_corners {tt ff ss}
+        mos_tables  {{tt 27} {ff 27} {ss 27} {sf 27} {fs 27} {ss -40} {ff 125}}
+        res_temps   {27 -40 125}
         res_corners {typ bcs wcs}
         res_w       {0.5 1 2}
     }
@@ -26,7 +31,8 @@ set grids {
         vsb         {0 0.6}
         vgs         {{0 1.2 0.1}}
         vds         {0.05 0.3 0.6 1.2}
-        mos_corners {tt}
+        mos_tables  {{tt 27}}
+        res_temps   {27}
         res_corners {typ}
         res_w       {1}
     }
@@ -44,9 +50,11 @@ set mos_devices {
 # the table keeps the slope over the count and that remainder apart.
 set finger_counts {2 4}
 
-# Device figures saved at each point; those with an edge part
-set figures {ids gm gmb gds cgs cgsol cgd cgdol cgb cjd cjs sid vth vdss}
-set edged   {cgs cgd cgb cjd cjs}
+# Device figures saved at each point; those with an edge part; those that
+# the table takes from the low count alone, and are saved only there
+set figures  {ids gm gmb gds cgs cgsol cgd cgdol cgb cjd cjs sid vth vdss}
+set edged    {cgs cgd cgb cjd cjs}
+set low_only {vth vdss}
 
 # Columns of a MOS table
 set mos_header [join {
@@ -87,18 +95,32 @@ proc write_file {path text} {
     close $handle
 }
 
+# File stem of a table: a 27 C table keeps its corner's name, any other
+# adds its temperature, m for minus (ss_m40, ff_125, rppd_m40)
+proc stem {name temp} {
+    if {$temp == 27} { return $name }
+    return ${name}_[string map {- m} [format %g $temp]]
+}
+
+# First line of a table, which names its models and temperature; the
+# loader checks it against the table asked for
+proc first_line {models temp} {
+    global grid_name
+    return "# Written by tables/sweep.tcl --grid $grid_name at [join $models {, }], [format %g $temp] C; do not edit."
+}
+
 # ----------------------------------------------------------------------------
 # MOS deck
 # ----------------------------------------------------------------------------
 # Source on ground, bulk at -Vsb, gate and drain swept; the PMOS sees the
 # same voltages with the opposite sign. The kit reports PMOS figures as
 # magnitudes.
-proc mos_deck {corner model sign grid} {
-    global finger_counts figures
+proc mos_deck {corner temp model sign grid} {
+    global finger_counts figures low_only
     set lines {}
-    lappend lines "device table of $model at mos_$corner"
+    lappend lines "device table of $model at mos_$corner, [format %g $temp] C"
     lappend lines ".lib cornerMOSlv.lib mos_$corner"
-    lappend lines ".temp 27"
+    lappend lines ".temp [format %g $temp]"
     lappend lines "Vg g 0 0"
     lappend lines "Vd d 0 0"
     lappend lines "Vb b 0 0"
@@ -112,6 +134,7 @@ proc mos_deck {corner model sign grid} {
                 lappend lines [format "%s d g 0 b %s w=%gu l=%gu ng=%d" \
                     $name $model [expr {$fw * $count}] $l $count]
                 foreach figure $figures {
+                    if {$count != [lindex $finger_counts 0] && $figure in $low_only} { continue }
                     lappend saves "@n.$name.n$model\[$figure\]"
                 }
             }
@@ -122,8 +145,6 @@ proc mos_deck {corner model sign grid} {
 
     lappend lines ".control"
     lappend lines "set num_threads=1"
-    lappend lines "set wr_singlescale"
-    lappend lines "set wr_vecnames"
     lappend lines "set appendwrite"
     for {set k 0} {$k < [llength $saves]} {incr k 20} {
         lappend lines "save [join [lrange $saves $k [expr {$k + 19}]]]"
@@ -136,7 +157,7 @@ proc mos_deck {corner model sign grid} {
                 lassign $segment start stop step
                 lappend lines [format "dc vg %g %g %g" \
                     [expr {$sign * $start}] [expr {$sign * $stop}] [expr {$sign * $step}]]
-                lappend lines "wrdata sweep.dat all"
+                lappend lines "write sweep.raw all"
                 lappend lines "destroy all"
             }
         }
@@ -152,12 +173,12 @@ proc mos_deck {corner model sign grid} {
 # ----------------------------------------------------------------------------
 # Each resistor sits alone between its own source and ground, body on
 # ground. The AC run drives both ends together to read the body capacitance.
-proc res_deck {corner grid} {
+proc res_deck {corner temp grid} {
     global res_lengths res_bias res_freq
     set lines {}
-    lappend lines "device table of rppd at res_$corner"
+    lappend lines "device table of rppd at res_$corner, [format %g $temp] C"
     lappend lines ".lib cornerRES.lib res_$corner"
-    lappend lines ".temp 27"
+    lappend lines ".temp [format %g $temp]"
     set names {}
     set wi 0
     foreach w [dict get $grid res_w] {
@@ -199,13 +220,16 @@ proc res_deck {corner grid} {
 # At most jobs ngspice processes at once, each in its own folder. ngspice
 # starts two threads unless its deck sets num_threads, and two such runs on
 # two cores took 17 times as long. A run fails on a non-zero exit, an error
-# line or a missing end mark.
-proc run_all {folders jobs} {
-    global pending failures
+# line or a missing end mark. While the next runs go on, the command done
+# is called with the folder of each run that has ended well, until one
+# has failed.
+proc run_all {folders jobs done} {
+    global pending failures ended
     set pending 0
     set failures {}
+    set ended {}
     set queue $folders
-    while {[llength $queue] > 0 || $pending > 0} {
+    while {[llength $queue] > 0 || $pending > 0 || [llength $ended] > 0} {
         while {$pending < $jobs && [llength $queue] > 0} {
             set folder [lindex $queue 0]
             set queue [lrange $queue 1 end]
@@ -217,13 +241,18 @@ proc run_all {folders jobs} {
             fileevent $channel readable [list finish $channel $folder]
             incr pending
         }
+        if {[llength $ended] > 0} {
+            set ended [lassign $ended folder]
+            if {[llength $failures] == 0} { {*}$done $folder }
+            continue
+        }
         vwait pending
     }
     return $failures
 }
 
 proc finish {channel folder} {
-    global pending failures
+    global pending failures ended
     read $channel
     if {![eof $channel]} { return }
     fconfigure $channel -blocking 1
@@ -237,6 +266,8 @@ proc finish {channel folder} {
             lappend failures "$folder: [string trim $line]"
         } elseif {![regexp -line {^sweep finished$} $log]} {
             lappend failures "$folder: the run stopped before its end"
+        } else {
+            lappend ended $folder
         }
     }
     incr pending -1
@@ -245,31 +276,71 @@ proc finish {channel folder} {
 # ----------------------------------------------------------------------------
 # MOS table
 # ----------------------------------------------------------------------------
+# The data blocks of a run's binary raw file, one for each dc sweep, as
+# the names of its vectors and its rows of values. Each block is a text
+# header that ends in "Binary:" and its points, all vectors of a point in
+# a row of doubles in the order of the names. The values come as doubles
+# without a trip through text, which took most of the reading time.
+proc raw_blocks {folder} {
+    set path [file join $folder sweep.raw]
+    if {[catch {open $path rb} handle]} {
+        fail "$folder: no raw file of the sweep"
+    }
+    set blocks {}
+    set section ""
+    while {[gets $handle line] >= 0} {
+        # Header lines up to the binary part; the block's number for messages
+        set block [expr {[llength $blocks] + 1}]
+        set header [list $line]
+        while {$line ne "Binary:"} {
+            if {[gets $handle line] < 0} {
+                fail "$folder: data block $block has no binary part"
+            }
+            lappend header $line
+        }
+        set header [join $header "\n"]
+        if {![regexp -line {^Flags: real$} $header]
+                || ![regexp -line {^No\. Variables: (\d+)$} $header -> count]
+                || ![regexp -line {^No\. Points: (\d+)$} $header -> points]
+                || [set start [string first "Variables:\n" $header]] < 0} {
+            fail "$folder: data block $block has a header that is not of a real dc sweep"
+        }
+        # A block that lists the same vectors as the one before takes its
+        # names. ngspice writes a current or voltage figure as i(...) or v(...).
+        set variables [string range $header $start end]
+        if {$variables ne $section} {
+            set section $variables
+            set names {}
+            foreach {- name} [regexp -all -inline -line {^\t\d+\t(\S+)\t\S+$} $variables] {
+                regexp {^[iv]\((.*)\)$} $name -> name
+                lappend names $name
+            }
+            if {[llength $names] != $count} {
+                fail "$folder: data block $block names [llength $names] of its $count vectors"
+            }
+        }
+        set values [expr {$count * $points}]
+        set data [read $handle [expr {8 * $values}]]
+        if {[string length $data] != 8 * $values} {
+            fail "$folder: data block $block is cut short"
+        }
+        binary scan $data d$values values
+        set rows {}
+        for {set k 0} {$k < $points} {incr k} {
+            lappend rows [lrange $values [expr {$k * $count}] [expr {($k + 1) * $count - 1}]]
+        }
+        lappend blocks [list $names $rows]
+    }
+    close $handle
+    return $blocks
+}
+
 # Reads the data blocks in the order the deck wrote them and checks every
 # block's sweep values against the grid. A figure of n fingers of width fw
 # is n fw x + x_edge: x is the slope between the two instances, per um.
-proc mos_table {folder grid model label} {
-    global finger_counts figures edged mos_header grid_name
-    set handle [open [file join $folder sweep.dat] r]
-    set blocks {}
-    set block {}
-    set names {}
-    # Each line is read as a Tcl list, which splits on white space
-    while {[gets $handle line] >= 0} {
-        if {[catch {llength $line} count]} {
-            fail "$folder: a line that does not split into fields"
-        }
-        if {$count == 0} { continue }
-        if {![string is double -strict [lindex $line 0]]} {
-            if {[llength $block] > 0} { lappend blocks [list $names $block] }
-            set names [lrange $line 0 end]
-            set block {}
-            continue
-        }
-        lappend block $line
-    }
-    close $handle
-    if {[llength $block] > 0} { lappend blocks [list $names $block] }
+proc mos_table {folder grid model corner temp} {
+    global finger_counts figures low_only edged mos_header
+    set blocks [raw_blocks $folder]
     set want [expr {[llength [dict get $grid vsb]] * [llength [dict get $grid vds]] * [llength [dict get $grid vgs]]}]
     if {[llength $blocks] != $want} {
         fail "$folder: [llength $blocks] data blocks where $want were swept"
@@ -291,6 +362,7 @@ proc mos_table {folder grid model label} {
         foreach l [dict get $grid l] {
             foreach count $finger_counts {
                 foreach figure $figures {
+                    if {$count != $low && $figure in $low_only} { continue }
                     set key "@n.[instance $fi $li $count].n$model\[$figure\]"
                     if {![dict exists $column $key]} {
                         fail "$folder: no vector $key"
@@ -330,60 +402,71 @@ proc mos_table {folder grid model label} {
             }
         }
     }
+    unset blocks
+
+    # Bias and simulated row of every table row at one width and length, in
+    # the table's order of Vsb, Vgs and Vds
+    set ordered {}
+    foreach vsb [dict get $grid vsb] {
+        foreach segment [dict get $grid vgs] {
+            foreach vgs [segment_values $segment] {
+                foreach vds [dict get $grid vds] {
+                    lappend ordered $vsb $vgs $vds $point($vsb,$vds,$vgs)
+                }
+            }
+        }
+    }
+    unset point
 
     # Rows by finger width, length, Vsb, Vgs and Vds. Each per-um figure is
     # the slope between the two instances; Cgs and Cgd take their overlap
     # parts first, and the edged figures keep the remainder at the low count.
-    set lines [list "# Written by tables/sweep.tcl --grid $grid_name at mos_$label; do not edit." \
-        "# $model w=n*fw l=L ng=n for n in [join $finger_counts { and }], 27 C; slopes per um of total width, edges per device" \
+    set lines [list [first_line [list mos_$corner] $temp] \
+        "# $model w=n*fw l=L ng=n for n in [join $finger_counts { and }], [format %g $temp] C; slopes per um of total width, edges per device" \
         $mos_header]
     set per_um {ids gm gmb gds cgs cgd cgb cjd cjs sid}
     set overlaps {cgs cgsol cgd cgdol}
-    set edge_places [lmap figure $edged {lsearch -exact $per_um $figure}]
     set line_format "%s,%s,%s,%s,%s,[join [lrepeat [expr {[llength $per_um] + [llength $edged]}] %.6e] ,],%.6f,%.6f"
     foreach fw [dict get $grid fw] {
         set span [expr {($high - $low) * $fw}]
         set low_width [expr {$low * $fw}]
         foreach l [dict get $grid l] {
-            set at_low  [dict get $places $fw $l $low]
-            set at_high [dict get $places $fw $l $high]
-            set low_columns  [lmap figure $per_um { dict get $at_low $figure }]
-            set high_columns [lmap figure $per_um { dict get $at_high $figure }]
-            set low_overlaps {}
-            set high_overlaps {}
-            foreach {intrinsic overlap} $overlaps {
-                set place [lsearch -exact $per_um $intrinsic]
-                lappend low_overlaps  $place [dict get $at_low $overlap]
-                lappend high_overlaps $place [dict get $at_high $overlap]
-            }
-            set vth_column  [dict get $at_low vth]
-            set vdss_column [dict get $at_low vdss]
-            foreach vsb [dict get $grid vsb] {
-                foreach segment [dict get $grid vgs] {
-                    foreach vgs [segment_values $segment] {
-                        foreach vds [dict get $grid vds] {
-                            set row $point($vsb,$vds,$vgs)
-                            set a [lmap k $low_columns { lindex $row $k }]
-                            set b [lmap k $high_columns { lindex $row $k }]
-                            foreach {place k} $low_overlaps {
-                                lset a $place [expr {[lindex $a $place] + [lindex $row $k]}]
-                            }
-                            foreach {place k} $high_overlaps {
-                                lset b $place [expr {[lindex $b $place] + [lindex $row $k]}]
-                            }
-                            set slopes [lmap x $a y $b { expr {($y - $x) / $span} }]
-                            set edges [lmap place $edge_places {
-                                expr {[lindex $a $place] - $low_width * [lindex $slopes $place]}
-                            }]
-                            lappend lines [format $line_format $fw $l $vsb $vgs $vds {*}$slopes {*}$edges \
-                                [lindex $row $vth_column] [lindex $row $vdss_column]]
-                        }
-                    }
-                }
-            }
+            set body [row_script [dict get $places $fw $l $low] [dict get $places $fw $l $high] \
+                $per_um $overlaps $line_format]
+            lappend lines {*}[apply [list {ordered fw l span low_width} $body] $ordered $fw $l $span $low_width]
         }
     }
     return [join $lines "\n"]\n
+}
+
+# The loop that turns the simulated rows of one width and length into table
+# lines, written out with the column of each figure as a constant: the
+# same sums in the same order as a loop over the figures, without that
+# loop's list commands, which took half the time of a table.
+proc row_script {at_low at_high per_um overlaps line_format} {
+    global edged
+    set body "set lines {}\nforeach {vsb vgs vds row} \$ordered \{\n"
+    set fields {}
+    foreach figure $per_um {
+        set k [llength $fields]
+        foreach side {a b} at [list $at_low $at_high] {
+            set value "\[lindex \$row [dict get $at $figure]\]"
+            if {[dict exists $overlaps $figure]} {
+                set value "\[expr \{$value + \[lindex \$row [dict get $at [dict get $overlaps $figure]]\]\}\]"
+            }
+            append body "    set $side$k $value\n"
+        }
+        append body "    set s$k \[expr \{(\$b$k - \$a$k) / \$span\}\]\n"
+        lappend fields "\$s$k"
+    }
+    foreach figure $edged {
+        set k [lsearch -exact $per_um $figure]
+        lappend fields "\[expr \{\$a$k - \$low_width * \$s$k\}\]"
+    }
+    lappend fields "\[lindex \$row [dict get $at_low vth]\]" "\[lindex \$row [dict get $at_low vdss]\]"
+    append body "    lappend lines \[format [list $line_format] \$fw \$l \$vsb \$vgs \$vds [join $fields]\]\n"
+    append body "\}\nreturn \$lines\n"
+    return $body
 }
 
 # ----------------------------------------------------------------------------
@@ -432,16 +515,26 @@ proc res_rows {folder grid corner} {
 set grid_name full
 set out_dir [file join $root build tables]
 set jobs 2
-foreach {option value} $argv {
+set list_only 0
+set options $argv
+while {[llength $options] > 0} {
+    set options [lassign $options option]
+    if {$option eq "--list"} {
+        set list_only 1
+        continue
+    }
+    if {$option ni {--grid --out --jobs}} {
+        fail "unknown option $option (--grid, --out, --jobs, --list)"
+    }
+    if {[llength $options] == 0} {
+        fail "$option takes a value (--grid NAME, --out DIR, --jobs N)"
+    }
+    set options [lassign $options value]
     switch -- $option {
         --grid { set grid_name $value }
         --out  { set out_dir [file normalize $value] }
         --jobs { set jobs $value }
-        default { fail "unknown option $option (--grid, --out, --jobs)" }
     }
-}
-if {[llength $argv] % 2 != 0} {
-    fail "options take a value each (--grid NAME, --out DIR, --jobs N)"
 }
 if {![dict exists $grids $grid_name]} {
     fail "unknown grid $grid_name ([join [dict keys $grids] {, }])"
@@ -449,6 +542,30 @@ if {![dict exists $grids $grid_name]} {
 if {![string is integer -strict $jobs] || $jobs < 1} {
     fail "--jobs takes a whole number of at least 1, not '$jobs'"
 }
+set grid [dict get $grids $grid_name]
+
+# Every table of the grid: its file, then the run folders it is made from
+set run_dir [file join $root build tables run $grid_name]
+set mos_tables {}
+foreach pair [dict get $grid mos_tables] {
+    lassign $pair corner temp
+    foreach {model sign} $mos_devices {
+        set name [stem $corner $temp]_$model
+        lappend mos_tables [file join $out_dir $name.csv] [file join $run_dir $name] $corner $temp $model $sign
+    }
+}
+set res_tables {}
+foreach temp [dict get $grid res_temps] {
+    set name [stem rppd $temp]
+    set folders [lmap corner [dict get $grid res_corners] { file join $run_dir ${name}_$corner }]
+    lappend res_tables [file join $out_dir $name.csv] $folders $temp
+}
+if {$list_only} {
+    foreach {path - - - - -} $mos_tables { puts $path }
+    foreach {path - -} $res_tables { puts $path }
+    exit 0
+}
+
 foreach name {PDK PDK_ROOT} {
     if {![info exists env($name)]} { fail "$name is not set" }
 }
@@ -457,68 +574,72 @@ if {![file readable $spiceinit]} {
     fail "no .spiceinit in the kit at $spiceinit"
 }
 set env(OMP_NUM_THREADS) 1
-set grid [dict get $grids $grid_name]
 
 # ----------------------------------------------------------------------------
-# Decks and runs
+# Decks, runs and tables
 # ----------------------------------------------------------------------------
-set run_dir [file join $root build tables run $grid_name]
+# The MOS runs, the long ones, go first, so that the jobs end together.
+# Each MOS table is written as soon as its run has ended, while the next
+# runs go on; the rppd tables, a few lines each, are written at the end.
+# Every table is written beside its final name first, so that a failed
+# build leaves none behind.
 file delete -force $run_dir
+file mkdir $out_dir
 set folders {}
+set mos_folders [dict create]
 set started [clock milliseconds]
-foreach corner [dict get $grid mos_corners] {
-    foreach {model sign} $mos_devices {
-        set folder [file join $run_dir ${corner}_$model]
+foreach {path folder corner temp model sign} $mos_tables {
+    file mkdir $folder
+    file copy $spiceinit $folder
+    write_file [file join $folder run.sp] [mos_deck $corner $temp $model $sign $grid]
+    lappend folders $folder
+    dict set mos_folders $folder [list $path $corner $temp $model]
+}
+foreach {path res_folders temp} $res_tables {
+    foreach folder $res_folders corner [dict get $grid res_corners] {
         file mkdir $folder
         file copy $spiceinit $folder
-        write_file [file join $folder run.sp] [mos_deck $corner $model $sign $grid]
+        write_file [file join $folder run.sp] [res_deck $corner $temp $grid]
         lappend folders $folder
     }
 }
-foreach corner [dict get $grid res_corners] {
-    set folder [file join $run_dir rppd_$corner]
-    file mkdir $folder
-    file copy $spiceinit $folder
-    write_file [file join $folder run.sp] [res_deck $corner $grid]
-    lappend folders $folder
+
+set writing 0
+proc write_mos {folder} {
+    global mos_folders grid writing
+    if {![dict exists $mos_folders $folder]} { return }
+    set begun [clock milliseconds]
+    lassign [dict get $mos_folders $folder] path corner temp model
+    write_file $path.tmp [mos_table $folder $grid $model $corner $temp]
+    file delete [file join $folder sweep.raw]
+    incr writing [expr {[clock milliseconds] - $begun}]
 }
 
-set failures [run_all $folders $jobs]
+set failures [run_all $folders $jobs write_mos]
 if {[llength $failures] > 0} {
+    foreach {path - - - - -} $mos_tables { file delete $path.tmp }
     fail [join $failures "; "]
 }
-set simulated [clock milliseconds]
 
-# ----------------------------------------------------------------------------
-# Tables
-# ----------------------------------------------------------------------------
-# Every table is written beside its final name first, so that a failed
-# build leaves none behind.
-file mkdir $out_dir
 set outputs {}
-foreach corner [dict get $grid mos_corners] {
-    foreach {model sign} $mos_devices {
-        set folder [file join $run_dir ${corner}_$model]
-        set path [file join $out_dir ${corner}_$model.csv]
-        write_file $path.tmp [mos_table $folder $grid $model $corner]
-        lappend outputs $path
+foreach {path - - - - -} $mos_tables {
+    lappend outputs $path
+}
+foreach {path res_folders temp} $res_tables {
+    set corners [dict get $grid res_corners]
+    set lines [list [first_line [lmap corner $corners { string cat res_$corner }] $temp] \
+        "# rppd b=0, [join $res_lengths { and }] um long, $res_bias V across, body on ground, [format %g $temp] C" \
+        $res_header]
+    foreach folder $res_folders corner $corners {
+        lappend lines {*}[res_rows $folder $grid $corner]
     }
+    write_file $path.tmp [join $lines "\n"]\n
+    lappend outputs $path
 }
-set lines [list "# Written by tables/sweep.tcl --grid $grid_name at res_[join [dict get $grid res_corners] {, res_}]; do not edit." \
-    "# rppd b=0, [join $res_lengths { and }] um long, $res_bias V across, body on ground, 27 C" $res_header]
-foreach corner [dict get $grid res_corners] {
-    lappend lines {*}[res_rows [file join $run_dir rppd_$corner] $grid $corner]
-}
-set path [file join $out_dir rppd.csv]
-write_file $path.tmp [join $lines "\n"]\n
-lappend outputs $path
 foreach path $outputs {
     file rename -force $path.tmp $path
 }
-foreach folder $folders {
-    file delete [file join $folder sweep.dat]
-}
 set finished [clock milliseconds]
-puts [format "sweep: %d tables in %s, %.1f s of ngspice and %.1f s of tables on %d jobs" \
-    [llength $outputs] $out_dir [expr {($simulated - $started) / 1000.0}] \
-    [expr {($finished - $simulated) / 1000.0}] $jobs]
+puts [format "sweep: %d tables in %s from %d ngspice runs, %.1f s on %d jobs, %.1f s of it writing MOS tables" \
+    [llength $outputs] $out_dir [llength $folders] [expr {($finished - $started) / 1000.0}] $jobs \
+    [expr {$writing / 1000.0}]]
