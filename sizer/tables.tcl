@@ -5,11 +5,27 @@
 package provide cabsize::tables 1.0
 
 namespace eval tables {
-    variable corners    {tt ff ss}
+    variable processes  {tt ff ss sf fs}
     variable devices    {sg13_lv_nmos sg13_lv_pmos}
     variable axes       {fw l vsb vgs vds}
     variable res_corners {typ bcs wcs}
     variable generator  "# Written by tables/sweep.tcl"
+    # The MOS tables that tables/sweep.tcl writes, as process, temperature
+    # in C and file stem, and the rppd tables as temperature and file name
+    variable mos_tables {
+        tt  27 tt
+        ff  27 ff
+        ss  27 ss
+        sf  27 sf
+        fs  27 fs
+        ss -40 ss_m40
+        ff 125 ff_125
+    }
+    variable rppd_tables {
+         27 rppd.csv
+        -40 rppd_m40.csv
+        125 rppd_125.csv
+    }
     variable count      0
     variable data
     variable info
@@ -19,20 +35,80 @@ namespace eval tables {
 # ----------------------------------------------------------------------------
 # Files
 # ----------------------------------------------------------------------------
-proc tables::path {folder corner device} {
-    variable corners
+# A temperature in C as a number, or a one-line error
+proc tables::temperature {temp} {
+    if {![string is double -strict $temp]} {
+        error "tables: temperature '$temp' is not a number"
+    }
+    return $temp
+}
+
+# Path of the MOS table of a process (tt, ff, ss, sf, fs) at a temperature
+# in C. A pair with no table is a one-line error, never the 27 C table.
+proc tables::mos_path {folder process temp device} {
+    variable processes
     variable devices
-    if {$corner ni $corners} {
-        error "tables: unknown corner '$corner' ([join $corners {, }])"
+    variable mos_tables
+    if {$process ni $processes} {
+        error "tables: unknown process '$process' ([join $processes {, }])"
     }
     if {$device ni $devices} {
         error "tables: unknown device '$device' ([join $devices {, }])"
     }
-    return [file join $folder ${corner}_$device.csv]
+    temperature $temp
+    foreach {known at stem} $mos_tables {
+        if {$known eq $process && $at == $temp} {
+            return [file join $folder ${stem}_$device.csv]
+        }
+    }
+    error "tables: no table of $device at mos_$process and [format %g $temp] C (tables: [known_mos])"
 }
 
-proc tables::open_mos {folder corner device} {
-    return [load [path $folder $corner $device]]
+# The MOS tables in words: "tt, ff, ss, sf and fs at 27 C, ss at -40 C, ff at 125 C"
+proc tables::known_mos {} {
+    variable mos_tables
+    set temps {}
+    foreach {process temp stem} $mos_tables {
+        dict lappend temps $temp $process
+    }
+    set parts {}
+    dict for {temp names} $temps {
+        if {[llength $names] > 1} {
+            set names "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
+        }
+        lappend parts "$names at $temp C"
+    }
+    return [join $parts {, }]
+}
+
+# Path of the old name, the 27 C table of a process
+proc tables::path {folder corner device} {
+    return [mos_path $folder $corner 27 $device]
+}
+
+# The MOS table of a process at a temperature, whose first line must name
+# that model corner and temperature
+proc tables::open_mos {folder process device {temp 27}} {
+    return [load [mos_path $folder $process $temp $device] [list mos_$process] $temp]
+}
+
+# Path of the rppd table at a temperature in C, or a one-line error
+proc tables::rppd_path {folder temp} {
+    variable rppd_tables
+    temperature $temp
+    foreach {at name} $rppd_tables {
+        if {$at == $temp} {
+            return [file join $folder $name]
+        }
+    }
+    set temps [lmap {at name} $rppd_tables { set at }]
+    error "tables: no rppd table at [format %g $temp] C (tables at [join [lrange $temps 0 end-1] {, }] and [lindex $temps end] C)"
+}
+
+# The rppd table at a temperature, whose first line must name that
+# temperature and resistor corners
+proc tables::open_rppd {folder {temp 27}} {
+    return [load_rppd [rppd_path $folder $temp] $temp]
 }
 
 # Every line of a table, after a check of its first line and length
@@ -44,13 +120,40 @@ proc tables::read_lines {path} {
     set handle [open $path r]
     set lines [split [read -nonewline $handle] "\n"]
     close $handle
-    if {[string first $generator [lindex $lines 0]] != 0} {
-        error "tables: $path is not a table of tables/sweep.tcl (first line '[lindex $lines 0]')"
+    set first [lindex $lines 0]
+    if {[string first $generator $first] != 0} {
+        error "tables: $path is not a table of tables/sweep.tcl (first line '$first')"
     }
     if {[llength $lines] < 4} {
         error "tables: $path holds no rows"
     }
     return $lines
+}
+
+# Models, a list, and temperature in C that the first line of a table
+# names, as "# Written by tables/sweep.tcl --grid full at mos_ss, -40 C; do
+# not edit."
+proc tables::label {path first} {
+    if {![regexp {^# Written by tables/sweep\.tcl --grid \S+ at (.+), (\S+) C; do not edit\.$} $first -> named at]
+            || ![string is double -strict $at]} {
+        error "tables: $path does not name its models and temperature in its first line ('$first')"
+    }
+    return [list [split [string map {", " ,} $named] ,] $at]
+}
+
+# A one-line error unless the first line names the models and temperature
+# asked for; the models may be a pattern that each named model must match
+proc tables::check_label {path first models temp {pattern ""}} {
+    lassign [label $path $first] named at
+    if {$pattern ne ""} {
+        set wrong [lsearch -all -inline -not -regexp $named $pattern]
+    } else {
+        set wrong [expr {$named eq $models ? "" : $named}]
+    }
+    if {[llength $wrong] > 0 || $at != $temp} {
+        error "tables: $path is a table of [join $named {, }] at [format %g $at] C, not of $models at [format %g $temp] C"
+    }
+    return $named
 }
 
 # Names and units of a header line: "id\[A/um\]" is id in A/um
@@ -89,10 +192,13 @@ proc tables::fields {path number line count names} {
 # ----------------------------------------------------------------------------
 # Rows run by finger width, length, Vsb, Vgs and Vds. Each column of a
 # width and length is kept as one flat list in that order.
-proc tables::load {path} {
+proc tables::load {path {models ""} {temp ""}} {
     variable axes
     variable data
     set lines [read_lines $path]
+    if {$temp ne ""} {
+        check_label $path [lindex $lines 0] $models $temp
+    }
     lassign [header $path [lindex $lines 2]] names units
     if {[lrange $names 0 4] ne $axes} {
         error "tables: $path:3: the first columns are not [join $axes {, }]"
@@ -343,12 +449,19 @@ proc tables::device {table column fw l nf vsb vgs vds} {
 # ----------------------------------------------------------------------------
 # rppd table
 # ----------------------------------------------------------------------------
-proc tables::load_rppd {path} {
+# With a temperature, the first line must name it and only resistor
+# corners, and every row must be at a corner that it names
+proc tables::load_rppd {path {temp ""}} {
     variable count
     variable data
     variable info
     variable res_corners
     set lines [read_lines $path]
+    set named [lmap corner $res_corners { string cat res_$corner }]
+    if {$temp ne ""} {
+        temperature $temp
+        set named [check_label $path [lindex $lines 0] rppd $temp "^res_([join $res_corners |])\$"]
+    }
     set names [lindex [header $path [lindex $lines 2]] 0]
     if {[lindex $names 0] ne "corner" || [lindex $names 1] ne "w"} {
         error "tables: $path:3: the first columns are not corner, w"
@@ -362,6 +475,9 @@ proc tables::load_rppd {path} {
         set corner [lindex $fields 0]
         if {$corner ni $res_corners} {
             error "tables: $path:$number: unknown resistor corner '$corner'"
+        }
+        if {"res_$corner" ni $named} {
+            error "tables: $path:$number: a row at res_$corner, which the first line does not name"
         }
         set fields [fields $path $number [join [lrange $fields 1 end] ,] \
             [expr {[llength $names] - 1}] [lrange $names 1 end]]

@@ -25,10 +25,10 @@ proc simulate {name text} {
 
 # Operating point of one device with its source on ground, bulk at -Vsb;
 # the PMOS gets every voltage with the opposite sign
-proc device_op {name model w l nf vsb vgs vds} {
+proc device_op {name model w l nf vsb vgs vds {process tt} {temp 27}} {
     set sign [expr {$model eq "sg13_lv_pmos" ? -1 : 1}]
     set probe "@n.xm.n$model"
-    set text "$name\n.lib cornerMOSlv.lib mos_tt\n.temp 27\n"
+    set text "$name\n.lib cornerMOSlv.lib mos_$process\n.temp $temp\n"
     append text [format "Vg g 0 %g\nVd d 0 %g\nVb b 0 %g\n" \
         [expr {$sign * $vgs}] [expr {$sign * $vds}] [expr {-$sign * $vsb}]]
     append text "xm d g 0 b $model w=${w}u l=${l}u ng=$nf\n.control\nop\n"
@@ -42,15 +42,29 @@ proc device_op {name model w l nf vsb vgs vds} {
     return $figures
 }
 
-# Relative differences of table figures against a run, as "name percent"
+# Relative differences of table figures against a run, as "name percent";
+# the figures themselves are left in compared as "name table run"
 proc differences {table simulated pairs fw l nf vsb vgs vds} {
+    global compared
     set result {}
+    set compared {}
     foreach {column figure} $pairs {
         set looked [tables::device $table $column $fw $l $nf $vsb $vgs $vds]
         set value [dict get $simulated $figure]
         lappend result $column [expr {100.0 * ($looked / $value - 1.0)}]
+        lappend compared $column $looked $value
     }
     return $result
+}
+
+# The figures of the last comparison, table against run
+proc figures {name} {
+    global compared
+    set report {}
+    foreach {column looked value} $compared {
+        lappend report [format "%s %.5g / %.5g" $column $looked $value]
+    }
+    puts "      $name, table / run: [join $report {, }]"
 }
 
 proc beyond {name differences limit} {
@@ -166,29 +180,93 @@ test points-mcc {Mcc's gate capacitance at out 0.75 V within 5 % of an AC measur
 } -result {}
 
 # ----------------------------------------------------------------------------
+# Tables of the crossings and the skewed corners
+# ----------------------------------------------------------------------------
+# The same 30 um, 6-finger form at Vsb 0.6 V, Vgs 0.6 V and Vds 0.6 V, every
+# column, from the table of each process and temperature against an
+# operating point run at that process and temperature
+set crossing_columns {id ids gm gm gds gds gmb gmb cgs cgs_total cgd cgd_total cjd cjd cjs cjs sid sid vth vth vdsat vdss}
+foreach {process temp device model} {
+    ss -40 nmos sg13_lv_nmos
+    ss -40 pmos sg13_lv_pmos
+    ff 125 nmos sg13_lv_nmos
+    ff 125 pmos sg13_lv_pmos
+    sf  27 nmos sg13_lv_nmos
+    sf  27 pmos sg13_lv_pmos
+    fs  27 nmos sg13_lv_nmos
+    fs  27 pmos sg13_lv_pmos
+} {
+    set name points-$process-[string map {- m} $temp]-$device
+    test $name "a 30 um, 6-finger [string toupper $device] at mos_$process and $temp C, Vsb 0.6 V, within 2 % of an operating point" -body {
+        set table [tables::open_mos $tables_folder $process $model $temp]
+        set run [device_op $name $model 30 0.13 6 0.6 0.6 0.6 $process $temp]
+        set misses [beyond $name [differences $table $run $crossing_columns 5 0.13 6 0.6 0.6 0.6] 2]
+        figures $name
+        set misses
+    } -result {}
+}
+
+# Mcomp at rest at the cold slow crossing, where its leakage and its
+# capacitance set the slope and the bandwidth
+test points-mcomp-ss-m40 {Mcomp at Vgs 0 V and Vsb 0.57 V at mos_ss and -40 C within 2 % of an operating point} -body {
+    set table [tables::open_mos $tables_folder ss sg13_lv_nmos -40]
+    set run [device_op mcomp_ss_m40 sg13_lv_nmos 400 0.5 40 0.57 0 0.63 ss -40]
+    set misses [beyond points-mcomp-ss-m40 [differences $table $run {id ids gm gm gds gds gmb gmb cgs cgs_total cgb cgb} \
+        10 0.5 40 0.57 0 0.63] 2]
+    figures points-mcomp-ss-m40
+    set misses
+} -result {}
+
+# The stack devices at the hand sizing's tt bias, off the grid in Vds and
+# Vsb, from the tables of both crossings
+foreach {process temp} {ss -40 ff 125} {
+    set name points-stack-$process-[string map {- m} $temp]
+    test $name "gm and gds of the four stack devices at mos_$process and $temp C within 2 % at the tt bias" -body {
+        set misses {}
+        foreach {device model vgs vds vsb} {
+            mn1 sg13_lv_nmos 0.568214 0.317586 0
+            mn2 sg13_lv_nmos 0.608975 0.252    0.317586
+            mp1 sg13_lv_pmos 0.631786 0.394869 0
+            mp2 sg13_lv_pmos 0.710091 0.235545 0.394869
+        } {
+            set table [tables::open_mos $tables_folder $process $model $temp]
+            set run [device_op ${name}_$device $model 30 0.13 6 $vsb $vgs $vds $process $temp]
+            lappend misses {*}[beyond $name:$device \
+                [differences $table $run {gm gm gds gds} 5 0.13 6 $vsb $vgs $vds] 2]
+            figures $name:$device
+        }
+        set misses
+    } -result {}
+}
+
+# ----------------------------------------------------------------------------
 # rppd
 # ----------------------------------------------------------------------------
-# The feedback resistor's form, 1 um by 5.2 um, 0.1 V across it
-set rppd [tables::load_rppd [file join $tables_folder rppd.csv]]
-foreach corner {typ bcs wcs} {
-    test points-rppd-$corner "RF at res_$corner within 1 % of a resistor run" -body {
-        set text "rppd\n.lib cornerRES.lib res_$corner\n.temp 27\n"
+# The feedback resistor's form, 1 um by 5.2 um, 0.1 V across it, at each
+# resistor corner and each temperature of a table
+foreach temp {27 -40 125} {
+  set rppd [tables::open_rppd $tables_folder $temp]
+  foreach corner {typ bcs wcs} {
+    set name points-rppd-$corner[expr {$temp == 27 ? "" : "-[string map {- m} $temp]"}]
+    test $name "RF at res_$corner and $temp C within 1 % of a resistor run" -body {
+        set text "rppd\n.lib cornerRES.lib res_$corner\n.temp $temp\n"
         append text "Vr a 0 dc 0.1\nxr a 0 0 rppd w=1u l=5.2u m=1 b=0\n"
         append text "Vc c 0 dc 0 ac 1\nxc c c 0 rppd w=1u l=5.2u m=1 b=0\n"
         append text ".control\nop\nlet r = 0.1 / abs(i(Vr))\necho \"r = \$&r\"\n"
         append text "ac lin 1 1e6 1e6\nlet c = abs(imag(i(Vc))) / (2 * pi * 1e6)\necho \"c = \$&c\"\n"
         append text ".endc\n.end\n"
-        set run [simulate rppd_$corner $text]
+        set run [simulate [string range $name 7 end] $text]
         lassign [tables::rppd_value $rppd $corner 1 5.2] r c
         set misses {}
-        foreach {name looked} [list r $r c $c] {
-            set percent [expr {100.0 * ($looked / [dict get $run $name] - 1.0)}]
-            puts [format "      points-rppd-%s: %s %+.4f%% (limit 1 %%), %.6g from the run" \
-                $corner $name $percent [dict get $run $name]]
-            if {abs($percent) > 1} { lappend misses [format "%s %+.2f%%" $name $percent] }
+        foreach {figure looked} [list r $r c $c] {
+            set percent [expr {100.0 * ($looked / [dict get $run $figure] - 1.0)}]
+            puts [format "      %s: %s %+.4f%% (limit 1 %%), %.6g from the run, %.6g from the table" \
+                $name $figure $percent [dict get $run $figure] $looked]
+            if {abs($percent) > 1} { lappend misses [format "%s %+.2f%%" $figure $percent] }
         }
         set misses
     } -result {}
+  }
 }
 
 cleanupTests

@@ -265,9 +265,10 @@ test tables-offgrid-number {a bias that is not a number fails} -body {
 # ----------------------------------------------------------------------------
 # Bad files and names
 # ----------------------------------------------------------------------------
-test tables-corner {an unknown corner fails} -body {
-    one_line {tables::open_mos $small fs sg13_lv_nmos}
-} -match glob -result {1 1 *unknown corner 'fs'*}
+test tables-corner {an unknown process fails} -body {
+    list [one_line {tables::open_mos $small sn sg13_lv_nmos}] \
+         [lrange [one_line {tables::mos_path $small TT 27 sg13_lv_nmos}] 0 1]
+} -match glob -result {{1 1 {*unknown process 'sn' (tt, ff, ss, sf, fs)*}} {1 1}}
 
 test tables-device-name {an unknown device fails} -body {
     one_line {tables::open_mos $small tt sg13_hv_nmos}
@@ -307,6 +308,112 @@ test tables-foreign {a file of another generator fails} -body {
     set path [damaged foreign 1 "# fw,l,vsb"]
     one_line [list tables::load $path]
 } -match glob -result {1 1 *is not a table of tables/sweep.tcl*}
+
+# ----------------------------------------------------------------------------
+# Tables by process and temperature
+# ----------------------------------------------------------------------------
+test tables-pairs {each process and temperature with a table has its own file} -body {
+    lmap {process temp} {tt 27 ff 27 ss 27 sf 27 fs 27 ss -40 ff 125 ff 125.0} {
+        file tail [tables::mos_path $small $process $temp sg13_lv_pmos]
+    }
+} -result {tt_sg13_lv_pmos.csv ff_sg13_lv_pmos.csv ss_sg13_lv_pmos.csv sf_sg13_lv_pmos.csv fs_sg13_lv_pmos.csv ss_m40_sg13_lv_pmos.csv ff_125_sg13_lv_pmos.csv ff_125_sg13_lv_pmos.csv}
+
+test tables-pairs-old {the old name gives the 27 C table} -body {
+    list [expr {[tables::path $small ss sg13_lv_nmos] eq [tables::mos_path $small ss 27 sg13_lv_nmos]}] \
+         [file tail [tables::path $small fs sg13_lv_nmos]]
+} -result {1 fs_sg13_lv_nmos.csv}
+
+# A pair with no table fails even where the 27 C table of the process is there
+foreach {name process temp device} {
+    tt-cold  tt -40 sg13_lv_nmos
+    ss-hot   ss 125 sg13_lv_pmos
+    sf-cold  sf -40 sg13_lv_pmos
+    ff-85    ff  85 sg13_lv_nmos
+} {
+    test tables-pair-$name "mos_$process at $temp C has no table and fails with one line" -body {
+        list [one_line [list tables::mos_path $small $process $temp $device]] \
+             [lrange [one_line [list tables::open_mos $small $process $device $temp]] 0 1]
+    } -match glob -result [list [list 1 1 "tables: no table of $device at mos_$process and $temp C (tables: tt, ff, ss, sf and fs at 27 C, ss at -40 C, ff at 125 C)"] {1 1}]
+}
+
+test tables-pair-number {a temperature that is not a number fails} -body {
+    one_line {tables::open_mos $small tt sg13_lv_nmos cold}
+} -match glob -result {1 1 *temperature 'cold' is not a number*}
+
+# A folder with one table under the name of another; first line as given
+proc relabelled {name source target first} {
+    global small folder
+    set handle [open [file join $small $source] r]
+    set lines [split [read -nonewline $handle] "\n"]
+    close $handle
+    if {$first ne ""} { lset lines 0 $first }
+    file mkdir [file join $folder $name]
+    set handle [open [file join $folder $name $target] w]
+    puts $handle [join $lines "\n"]
+    close $handle
+    return [file join $folder $name]
+}
+
+test tables-label-temp {a 27 C table under the -40 C name fails} -body {
+    set there [relabelled cold_copy tt_sg13_lv_nmos.csv ss_m40_sg13_lv_nmos.csv \
+        "# Written by tables/sweep.tcl --grid small at mos_ss, 27 C; do not edit."]
+    one_line [list tables::open_mos $there ss sg13_lv_nmos -40]
+} -match glob -result {1 1 *ss_m40_sg13_lv_nmos.csv is a table of mos_ss at 27 C, not of mos_ss at -40 C*}
+
+test tables-label-corner {a table of another corner under a corner's name fails} -body {
+    set there [relabelled corner_copy tt_sg13_lv_nmos.csv sf_sg13_lv_nmos.csv ""]
+    one_line [list tables::open_mos $there sf sg13_lv_nmos]
+} -match glob -result {1 1 *sf_sg13_lv_nmos.csv is a table of mos_tt at 27 C, not of mos_sf at 27 C*}
+
+test tables-label-hot {a table of the right corner at another temperature fails} -body {
+    set there [relabelled hot_copy tt_sg13_lv_pmos.csv ff_125_sg13_lv_pmos.csv \
+        "# Written by tables/sweep.tcl --grid full at mos_ff, -40 C; do not edit."]
+    one_line [list tables::open_mos $there ff sg13_lv_pmos 125]
+} -match glob -result {1 1 *is a table of mos_ff at -40 C, not of mos_ff at 125 C*}
+
+test tables-label-old {a table whose first line names no temperature fails} -body {
+    set there [relabelled old_copy tt_sg13_lv_nmos.csv tt_sg13_lv_nmos.csv \
+        "# Written by tables/sweep.tcl --grid full at mos_tt; do not edit."]
+    list [one_line [list tables::open_mos $there tt sg13_lv_nmos]] \
+         [string is alnum [tables::load [file join $there tt_sg13_lv_nmos.csv]]]
+} -match glob -result {{1 1 *does not name its models and temperature in its first line*} 1}
+
+test tables-label-right {the right first line loads, and the table reads as before} -body {
+    set there [relabelled right_copy tt_sg13_lv_nmos.csv ss_m40_sg13_lv_nmos.csv \
+        "# Written by tables/sweep.tcl --grid full at mos_ss, -40 C; do not edit."]
+    set cold [tables::open_mos $there ss sg13_lv_nmos -40.0]
+    expr {[tables::lookup $cold gm 5 0.13 0.3 0.55 0.45] == [tables::lookup $nmos gm 5 0.13 0.3 0.55 0.45]}
+} -result 1
+
+# rppd by temperature
+test tables-rppd-pairs {each temperature with an rppd table has its own file} -body {
+    list {*}[lmap temp {27 -40 125 27.0} { file tail [tables::rppd_path $small $temp] }] \
+        [one_line {tables::rppd_path $small 85}] [lrange [one_line {tables::open_rppd $small -20}] 0 1]
+} -result {rppd.csv rppd_m40.csv rppd_125.csv rppd.csv {1 1 {tables: no rppd table at 85 C (tables at 27, -40 and 125 C)}} {1 1}}
+
+test tables-rppd-open {the 27 C rppd table opens by its temperature} -body {
+    set table [tables::open_rppd $small]
+    expr {[tables::rppd $table typ 1 rsh] == [tables::rppd [tables::load_rppd [file join $small rppd.csv]] typ 1 rsh]}
+} -result 1
+
+test tables-rppd-label-temp {a 27 C rppd table under the -40 C name fails} -body {
+    set there [relabelled rppd_cold rppd.csv rppd_m40.csv ""]
+    one_line [list tables::open_rppd $there -40]
+} -match glob -result {1 1 *rppd_m40.csv is a table of res_typ at 27 C, not of rppd at -40 C*}
+
+test tables-rppd-label-mos {an rppd table whose first line names a MOS corner fails} -body {
+    set there [relabelled rppd_mos rppd.csv rppd_125.csv \
+        "# Written by tables/sweep.tcl --grid full at mos_ff, 125 C; do not edit."]
+    one_line [list tables::open_rppd $there 125]
+} -match glob -result {1 1 *rppd_125.csv is a table of mos_ff at 125 C, not of rppd at 125 C*}
+
+test tables-rppd-label-row {a row at a resistor corner that the first line does not name fails} -body {
+    set there [relabelled rppd_row rppd.csv rppd.csv ""]
+    set handle [open [file join $there rppd.csv] a]
+    puts $handle "bcs,1,230.0,37.2,1.4e-16,8.5e-17"
+    close $handle
+    one_line [list tables::open_rppd $there]
+} -match glob -result {1 1 *rppd.csv:5: a row at res_bcs, which the first line does not name*}
 
 # ----------------------------------------------------------------------------
 # rppd
@@ -355,6 +462,26 @@ test tables-sweep-jobs {a job count that is not a whole number fails} -body {
 test tables-sweep-option {an unknown option fails} -body {
     sweep --corner tt
 } -match glob -result {1 1 *unknown option --corner*}
+
+test tables-sweep-value {an option without its value fails} -body {
+    sweep --jobs 2 --grid
+} -match glob -result {1 1 *--grid takes a value*}
+
+# The files that make tables rebuilds are those that the sweep writes, and
+# each is the table of its process and temperature or rppd temperature
+test tables-sweep-list {the full grid writes the Makefile's tables, each where the loader looks} -body {
+    lassign [sweep --list --out build/tables] status - listed
+    set made [exec make -s -C $root --no-print-directory --eval {print-tables: ; @echo $(TABLES)} print-tables]
+    set known {}
+    foreach device {sg13_lv_nmos sg13_lv_pmos} {
+        foreach {process temp} {tt 27 ff 27 ss 27 sf 27 fs 27 ss -40 ff 125} {
+            lappend known [tables::mos_path build/tables $process $temp $device]
+        }
+    }
+    foreach temp {27 -40 125} { lappend known [tables::rppd_path build/tables $temp] }
+    set listed [lmap path [split $listed "\n"] { file join build tables [file tail $path] }]
+    list $status [llength $listed] [expr {[lsort $listed] eq [lsort $made]}] [expr {[lsort $listed] eq [lsort $known]}]
+} -result {0 17 1 1}
 
 test tables-sweep-kit {a kit that is not there fails} -body {
     set saved $env(PDK)
