@@ -39,23 +39,28 @@ sizing ("Hand sizing of the tia").
 ## 2. Device tables
 
 The sizer reads device tables that ngspice measures on the kit's own models. `make tables` runs
-`tables/sweep.tcl`, which writes one control deck for each corner and device, runs them as
+`tables/sweep.tcl`, which writes one control deck for each corner, temperature and device, runs them as
 separate ngspice processes (one thread each, in a run folder each, with the kit's `.spiceinit`),
 and writes the files listed below to build/tables. The tables are rebuilt on every run and never
 committed.
 
 | file | contents |
 |------|----------|
-| CORNER_sg13_lv_nmos.csv, CORNER_sg13_lv_pmos.csv | tt, ff and ss from cornerMOSlv.lib: per um of width Id, gm, gmb, gds, Cgs (cgs plus cgsol), Cgd (cgd plus cgdol), Cgb, drain and source junction capacitance and drain thermal noise, the parts of the five capacitances that do not grow with the finger count, Vth and Vdsat |
-| rppd.csv | res_typ, res_bcs and res_wcs from cornerRES.lib: sheet resistance, end resistance, body capacitance per um2 and end capacitance, at widths 0.5, 1 and 2 um |
+| CORNER_sg13_lv_nmos.csv, CORNER_sg13_lv_pmos.csv | tt, ff and ss from cornerMOSlv.lib at 27 C: per um of width Id, gm, gmb, gds, Cgs (cgs plus cgsol), Cgd (cgd plus cgdol), Cgb, drain and source junction capacitance and drain thermal noise, the parts of the five capacitances that do not grow with the finger count, Vth and Vdsat |
+| ss_m40_sg13_lv_nmos.csv, ss_m40_sg13_lv_pmos.csv | mos_ss at -40 C, the TIA's cold slow crossing, with the columns of the 27 C tables |
+| ff_125_sg13_lv_nmos.csv, ff_125_sg13_lv_pmos.csv | mos_ff at 125 C, the TIA's hot fast crossing, with the columns of the 27 C tables |
+| sf_sg13_lv_nmos.csv, sf_sg13_lv_pmos.csv, fs_sg13_lv_nmos.csv, fs_sg13_lv_pmos.csv | mos_sf (slow NMOS, fast PMOS) and mos_fs (fast NMOS, slow PMOS) at 27 C, the comparator's skewed corners, with the columns of the 27 C tables |
+| rppd.csv | res_typ, res_bcs and res_wcs from cornerRES.lib at 27 C: sheet resistance, end resistance, body capacitance per um2 and end capacitance, at widths 0.5, 1 and 2 um |
+| rppd_m40.csv, rppd_125.csv | res_typ, res_bcs and res_wcs at -40 C and at 125 C, with the columns of rppd.csv |
 
 The grid runs over finger widths of 0.5, 1, 2, 4, 5 and 10 um, lengths of 0.13, 0.15, 0.18, 0.2,
 0.25, 0.35, 0.5, 1, 2 and 4 um, Vsb of 0, 0.3, 0.6 and 0.9 V, Vgs from 0 to 1.2 V (12.5 mV steps to
 0.3 V, then 25 mV) and nine values of Vds from 25 mV to 1.2 V. Each point is swept on instances of
 two and four fingers of the netlist's form (w, l, ng), so that a device of any finger count is n fw
 times the per-um figure plus the remainder. `sizer/tables.tcl` looks figures up at a grid finger
-width and length and interpolates in Vsb, Vgs and Vds. Any lookup off the grid, and any bad table,
-ends with a one-line error.
+width and length and interpolates in Vsb, Vgs and Vds. Each table's first line names its models and
+temperature, and the loader holds it to the table asked for. Any lookup off the grid, any bad table,
+and any process and temperature with no table of its own end with a one-line error.
 
 ## 3. Sizer
 
