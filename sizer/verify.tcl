@@ -1,18 +1,25 @@
 # ============================================================================
-# verify.tcl  pulse bench on the schematic of a candidate
+# verify.tcl  pulse bench and loop gain on the schematic of a candidate
 # ============================================================================
 
 namespace eval verify {
-    variable corners    {ss_rbcs ss_rwcs ff_rwcs}
-    variable amplitudes {10u 20u 50u 100u 200u 500u 1m 2m 5m}
-    variable deck       benches/pulse.sp
-    variable jobs       2
+    variable corners     {ss_rbcs ss_rwcs ff_rwcs}
+    variable amplitudes  {10u 20u 50u 100u 200u 500u 1m 2m 5m}
+    variable deck        benches/pulse.sp
+    variable jobs        2
+    variable loop_header {row,corner,iph,schematic,margin,shortfall,how,verdict}
+}
+
+# The stability check sources this file in turn, so it is read only once
+if {![namespace exists ::stability]} {
+    source [file join [file dirname [file dirname [file normalize [info script]]]] checks stability.tcl]
 }
 
 # ----------------------------------------------------------------------------
 # Pulse rows of the sign-off configuration
 # ----------------------------------------------------------------------------
-# Every [[spec]] whose figure is pulse.NAME, as name, figure, sense and limit
+# Every [[spec]] whose figure is pulse.NAME, as name, figure, sense, limit
+# and whether it is a crossing row (its `at` names temp or vdd)
 proc verify::rows {path} {
     set rows {}
     foreach spec [corners::read_specs $path] {
@@ -21,30 +28,97 @@ proc verify::rows {path} {
         if {![dict exists $spec $sense] || ![string is double -strict [dict get $spec $sense]]} {
             error "verify: $path: pulse row [dict get $spec name] has no limit"
         }
+        set crossing 0
+        if {[dict exists $spec at]} {
+            if {[catch {corners::inline_table [dict get $spec at]} at]} {
+                error "verify: $path: pulse row [dict get $spec name]: $at"
+            }
+            set crossing [expr {[dict exists $at temp] || [dict exists $at vdd]}]
+        }
         lappend rows [list [dict get $spec name] [string range [dict get $spec figure] 6 end] \
-            $sense [dict get $spec $sense]]
+            $sense [dict get $spec $sense] $crossing]
     }
     if {[llength $rows] == 0} { error "verify: $path has no pulse row" }
     return $rows
 }
 
 # ----------------------------------------------------------------------------
+# Conditions
+# ----------------------------------------------------------------------------
+# Condition of a corner named process_rRES (or a bare process, with the
+# typical resistors) at 27 C and 1.2 V, as corners::conditions gives it
+proc verify::corner_condition {name} {
+    lassign [split $name _] process res
+    set res [expr {$res eq "" ? "typ" : [string range $res 1 end]}]
+    dict create name $name corner $name process $process res $res temp 27 vdd 1.2 rows {} crossing 0
+}
+
+# The pulse corners, then every crossing that holds a pulse row
+proc verify::conditions {limits specs} {
+    variable corners
+    set all [corners::conditions $limits $specs]
+    set pulse {}
+    foreach spec $specs {
+        if {[dict exists $spec figure] && [string match pulse.* [dict get $spec figure]]} {
+            lappend pulse [dict get $spec name]
+        }
+    }
+    set chosen {}
+    foreach name $corners {
+        set found {}
+        foreach condition $all {
+            if {![dict get $condition crossing] && [dict get $condition name] eq $name} { set found $condition }
+        }
+        if {$found eq ""} { error "verify: the limits file has no corner $name" }
+        lappend chosen $found
+    }
+    foreach condition $all {
+        if {![dict get $condition crossing]} { continue }
+        foreach row [dict get $condition rows] {
+            if {$row in $pulse} {
+                lappend chosen $condition
+                break
+            }
+        }
+    }
+    return $chosen
+}
+
+# The condition of the list with a name; with no list, a corner at 27 C
+proc verify::find {conditions name} {
+    if {[llength $conditions] == 0} { return [corner_condition $name] }
+    foreach condition $conditions {
+        if {[dict get $condition name] eq $name} { return $condition }
+    }
+    error "verify: figures at $name, which is none of the conditions ([join [lmap c $conditions {dict get $c name}] {, }])"
+}
+
+# ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
 # Deck text as a schematic run of the sign-off reads it: title, the
-# corner's MOS and rppd libraries, supply, cell, then the bench body with
-# its amplitude. The bench's KLU option is dropped, because on the
-# schematic's small matrix the default solver took 2.1 s where KLU took 3.6.
-proc verify::deck_text {root netlist corner amplitude} {
+# condition's MOS and rppd libraries, temperature, supply, cell, then the
+# bench body with its amplitude. The bench's KLU option is dropped, because
+# on the schematic's small matrix the default solver took 2.1 s where KLU
+# took 3.6.
+proc verify::deck_text {root netlist condition amplitude} {
     variable deck
+    foreach key {process res temp vdd} {
+        if {[catch {dict exists $condition $key} found] || !$found} {
+            error "verify: the condition '$condition' has no $key"
+        }
+    }
+    foreach key {temp vdd} {
+        if {![string is double -strict [dict get $condition $key]]} {
+            error "verify: the condition has $key '[dict get $condition $key]'"
+        }
+    }
     set path [file join $root $deck]
     if {![file readable $path]} { error "verify: cannot read $path" }
     if {![file readable $netlist]} { error "verify: cannot read $netlist" }
     set handle [open $path r]
     set lines [split [read $handle] "\n"]
     close $handle
-    lassign [split $corner _] mos res
-    set res [expr {$res eq "" ? "typ" : [string range $res 1 end]}]
     set body {}
     set found 0
     foreach line [lrange $lines 1 end] {
@@ -61,22 +135,18 @@ proc verify::deck_text {root netlist corner amplitude} {
         lappend body $line
     }
     if {!$found} { error "verify: $path sets no amp" }
-    return [join [list [lindex $lines 0] ".lib cornerMOSlv.lib mos_$mos" ".lib cornerRES.lib res_$res" \
-        ".temp 27" ".param vdd=1.2" ".include $netlist" {*}$body] "\n"]\n
+    return [join [list [lindex $lines 0] ".lib cornerMOSlv.lib mos_[dict get $condition process]" \
+        ".lib cornerRES.lib res_[dict get $condition res]" ".temp [dict get $condition temp]" \
+        ".param vdd=[dict get $condition vdd]" ".include $netlist" {*}$body] "\n"]\n
 }
 
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-# Every corner and amplitude in a run folder of its own, two ngspice runs
-# at a time, one thread each. Returns a dict corner amplitude figure value.
-proc verify::run {root sizing_path folder} {
-    variable corners
-    variable amplitudes
-    variable jobs
-    global env
+# Schematic netlist of a sizing, written into an empty folder; ngspice runs
+# inside run folders below it, so the folder is made absolute
+proc verify::netlist {root sizing_path folder} {
     if {![file readable $sizing_path]} { error "verify: cannot read $sizing_path" }
-    # ngspice runs inside each run folder, so every path it reads is absolute
     set folder [file normalize $folder]
     file delete -force $folder
     file mkdir $folder
@@ -84,15 +154,31 @@ proc verify::run {root sizing_path folder} {
     if {[catch {exec tclsh [file join $root netlist tia.tcl] $sizing_path $netlist 2>@1} message]} {
         error "verify: netlist/tia.tcl failed: $message"
     }
+    return $netlist
+}
+
+# Every condition and amplitude in a run folder of its own, two ngspice
+# runs at a time, one thread each; without conditions, the pulse corners
+# at 27 C. Returns a dict condition amplitude figure value.
+proc verify::run {root sizing_path folder {conditions {}}} {
+    variable corners
+    variable amplitudes
+    variable jobs
+    global env
+    if {[llength $conditions] == 0} {
+        set conditions [lmap name $corners { corner_condition $name }]
+    }
+    set netlist [netlist $root $sizing_path $folder]
+    set folder [file dirname $netlist]
     set spiceinit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
     if {![file readable $spiceinit]} { error "verify: cannot read $spiceinit" }
     set runs {}
-    foreach corner $corners {
+    foreach condition $conditions {
         foreach amplitude $amplitudes {
-            set run [file join $folder ${corner}_$amplitude]
+            set run [file join $folder [dict get $condition name]_$amplitude]
             file mkdir $run
             set handle [open [file join $run run.sp] w]
-            puts -nonewline $handle [deck_text $root $netlist $corner $amplitude]
+            puts -nonewline $handle [deck_text $root $netlist $condition $amplitude]
             close $handle
             file copy -force $spiceinit $run
             lappend runs $run
@@ -101,10 +187,10 @@ proc verify::run {root sizing_path folder} {
     run_folders $runs $jobs
 
     set figures [dict create]
-    foreach corner $corners {
+    foreach condition $conditions {
+        set name [dict get $condition name]
         foreach amplitude $amplitudes {
-            set run [file join $folder ${corner}_$amplitude]
-            dict set figures $corner $amplitude [read_run $run]
+            dict set figures $name $amplitude [read_run [file join $folder ${name}_$amplitude]]
         }
     }
     return $figures
@@ -157,20 +243,35 @@ proc verify::read_run {run} {
 # ----------------------------------------------------------------------------
 # Verdict
 # ----------------------------------------------------------------------------
-# Each pulse row at each corner: the worst figure over the amplitudes, its
-# amplitude, and the shortfall after the calibrated extraction shift where
-# that shift hurts the row. Returns a list of records
-# {row corner amplitude value margin short}; short > 0 is a miss.
-proc verify::judge {figures rows calibration} {
+# Each pulse row at each condition that holds it: the worst figure over
+# the amplitudes, its amplitude, and the shortfall after the calibrated
+# extraction shift at that condition where that shift hurts the row. A
+# crossing holds only the rows that name it, and a corner at its own
+# temperature and supply every row but the crossing rows. Without
+# conditions, every condition of the figures is such a corner. Returns a
+# list of records {row condition amplitude value margin short}; short > 0
+# is a miss.
+proc verify::judge {figures rows calibration {conditions {}}} {
+    foreach condition $conditions {
+        if {![dict exists $figures [dict get $condition name]]} {
+            error "verify: no pulse figures at [dict get $condition name]"
+        }
+    }
     set records {}
-    dict for {corner by_amplitude} $figures {
+    dict for {name by_amplitude} $figures {
+        set condition [find $conditions $name]
         foreach spec $rows {
-            lassign $spec row figure sense limit
+            lassign $spec row figure sense limit crossing
+            if {[dict get $condition crossing]} {
+                if {![corners::holds $condition $row]} { continue }
+            } elseif {$crossing eq "1"} {
+                continue
+            }
             set worst ""
             set at ""
             dict for {amplitude values} $by_amplitude {
                 if {![dict exists $values $figure]} {
-                    error "verify: no $figure at $corner, $amplitude"
+                    error "verify: no $figure at $name, $amplitude"
                 }
                 set value [dict get $values $figure]
                 if {$worst eq "" || ($sense eq "max" ? $value > $worst : $value < $worst)} {
@@ -179,13 +280,13 @@ proc verify::judge {figures rows calibration} {
                 }
             }
             set margin 0.0
-            if {[dict exists $calibration $row $corner]} {
-                set shift [dict get $calibration $row $corner extracted_shift]
+            if {[dict exists $calibration $row $name]} {
+                set shift [dict get $calibration $row $name extracted_shift]
                 set hurt [expr {$sense eq "max" ? $shift : -$shift}]
                 if {$hurt > 0.0} { set margin $hurt }
             }
             set short [expr {$sense eq "max" ? $worst + $margin - $limit : $limit + $margin - $worst}]
-            lappend records [list $row $corner $at $worst $margin $short]
+            lappend records [list $row $name $at $worst $margin $short]
         }
     }
     return $records
@@ -202,6 +303,97 @@ proc verify::text {records generator} {
         lassign $record row corner amplitude value margin short
         lappend lines [join [list $row $corner $amplitude [format %.5g $value] [format %.4g $margin] \
             [format %.4g $short] [expr {$short > 0.0 ? "missed" : "met"}]] ,]
+    }
+    return [join $lines "\n"]\n
+}
+
+# ----------------------------------------------------------------------------
+# Loop margins
+# ----------------------------------------------------------------------------
+# The stability check on the schematic of a sizing at every condition
+# given, its table written into the folder and judged by loop_judge
+proc verify::loop {root sizing_path folder conditions calibration {jobs 2}} {
+    set netlist [netlist $root $sizing_path $folder]
+    set folder [file dirname $netlist]
+    lassign [stability::check $root $netlist $conditions [file join $folder stability] $jobs] count records
+    set table [file join $folder stability.csv]
+    stability::write $table $records
+    return [loop_judge [stability::read_table $table] $conditions $calibration]
+}
+
+# Extraction shift of a loop row at a condition where it hurts the row: a
+# shift below zero lowers a margin. The absolute shift is taken, as for the
+# pulse rows. A crossing with no record of its own yet takes the worst
+# shift of the row over the corners among the conditions, since the shift
+# of a crossing is measured only after its first sign-off.
+proc verify::loop_margin {calibration conditions row condition} {
+    set names [list [dict get $condition name]]
+    if {![dict exists $calibration $row [lindex $names 0]] && [dict get $condition crossing]} {
+        set names [lmap other $conditions { expr {[dict get $other crossing] ? [continue] : [dict get $other name]} }]
+    }
+    set margin 0.0
+    foreach name $names {
+        if {![dict exists $calibration $row $name]} { continue }
+        set shift [expr {[dict exists $calibration $row $name extracted_shift] ?
+            [dict get $calibration $row $name extracted_shift] : ""}]
+        if {![string is double -strict $shift]} {
+            error "verify: the calibration of $row at $name has extracted shift '$shift'"
+        }
+        if {-$shift > $margin} { set margin [expr {-$shift}] }
+    }
+    return $margin
+}
+
+# Each loop row at each condition on its worst over the judged
+# photocurrents, by the rule of stability::meets with the margin added to
+# the least value. A point left unmeasured misses first, then a held-gates
+# rise over its limit (judged bare, since the shifts are degrees and dB of
+# margin), then a measured or bound figure short of the least value and its
+# margin; a condition whose every judged point has no crossover shows its
+# greatest held-gates rise. Every judged photocurrent of every condition
+# must be in the records. Returns a list of records
+# {row condition iph value margin short how}, with short > 0 a miss (Inf for
+# an unmeasured point) and how measured, bound, held or unmeasured.
+proc verify::loop_judge {records conditions calibration} {
+    set results {}
+    foreach condition $conditions {
+        set name [dict get $condition name]
+        set mine [lmap record $records { expr {[dict get $record corner] eq $name ? $record : [continue]} }]
+        set points [lmap record $mine { dict get $record iph }]
+        foreach iph $stability::currents {
+            if {$iph ni $points} { error "verify: the stability table has no point at $name, $iph" }
+        }
+        foreach {row figure least unit} $stability::rows {
+            set worst [stability::worst $mine $figure $stability::currents]
+            set margin [loop_margin $calibration $conditions $row $condition]
+            set held {}
+            foreach point [dict get $worst held] {
+                if {$held eq "" || [lindex $point 2] > [lindex $held 2]} { set held $point }
+            }
+            if {[llength [dict get $worst unmeasured]] > 0} {
+                set record [list $row $name [lindex [dict get $worst unmeasured] 0 1] "" $margin Inf unmeasured]
+            } elseif {$held ne "" && ([lindex $held 2] > $stability::held_limit || [dict get $worst value] eq "")} {
+                set record [list $row $name [lindex $held 1] "" $margin \
+                    [expr {[lindex $held 2] - $stability::held_limit}] held]
+            } else {
+                set value [dict get $worst value]
+                set record [list $row $name [dict get $worst iph] $value $margin \
+                    [expr {$least + $margin - $value}] [dict get $worst how]]
+            }
+            lappend results $record
+        }
+    }
+    return $results
+}
+
+# Lines of the loop verification file
+proc verify::loop_text {records generator} {
+    variable loop_header
+    set lines [list "# Written by $generator; do not edit." $loop_header]
+    foreach record $records {
+        lassign $record row condition iph value margin short how
+        lappend lines [join [list $row $condition $iph [expr {$value eq "" ? "" : [format %.5g $value]}] \
+            [format %.4g $margin] [format %.4g $short] $how [expr {$short > 0.0 ? "missed" : "met"}]] ,]
     }
     return [join $lines "\n"]\n
 }
