@@ -42,28 +42,38 @@ namespace eval prediction {
 # ----------------------------------------------------------------------------
 # Inputs
 # ----------------------------------------------------------------------------
-# Rows of a values file left by `signoff sim --schematic` at one corner;
-# lines at a photocurrent of the same corner ("tt iph=10u") are left out
-proc prediction::read_values {path corner} {
+# Rows of a values file left by `signoff sim --schematic` at one
+# condition; lines at a photocurrent ("tt iph=10u") or at another condition
+# of the same corner ("ss_rbcs temp=-40", an own row's crossing) are left
+# out. Without conditions, the condition is a corner at 27 C and 1.2 V.
+proc prediction::read_values {path corner {conditions {}}} {
+    if {[llength $conditions] == 0} { set conditions [compare::at_corner $corner] }
+    set base ""
+    foreach condition $conditions {
+        if {[dict get $condition name] eq $corner} { set base [dict get $condition corner] }
+    }
+    if {$base eq ""} { error "prediction: $corner is none of the conditions" }
     set values [dict create]
     foreach record [corners::read_values $path] {
         lassign $record number row where value unit netlist
         if {$netlist ne "schematic"} {
             error "prediction: $path:$number: a $netlist figure where the schematic was asked for"
         }
-        if {$where ne $corner && ![string match "$corner *" $where]} {
+        if {[catch {compare::place $where $conditions} place]} { error "prediction: $path:$number: $place" }
+        lassign $place name others named
+        if {$named ne $base} {
             error "prediction: $path:$number: a run at $where where $corner was asked for"
         }
-        if {$where eq $corner} { dict set values $row $value }
+        if {$name eq $corner && [dict size $others] == 0} { dict set values $row $value }
     }
     return $values
 }
 
-# Simulated figures of one corner: the rows of its values file, and the
+# Simulated figures of one condition: the rows of its values file, and the
 # printed cin figures, which belong to no row and so are not in that file
-proc prediction::simulated {values_path printed_path corner} {
-    set values [read_values $values_path $corner]
-    set printed [compare::read_sim $printed_path $corner]
+proc prediction::simulated {values_path printed_path corner {conditions {}}} {
+    set values [read_values $values_path $corner $conditions]
+    set printed [compare::read_sim $printed_path $corner $conditions]
     foreach figure {cin.cin_pf cin.cin_fixture_pf} {
         if {![dict exists $printed $figure]} {
             error "prediction: $printed_path has no $figure at $corner"
@@ -304,16 +314,27 @@ proc prediction::unmeasured {printed status} {
     return "exit status $status"
 }
 
-# One `signoff sim` a corner, each in its own folder, all at once; its
-# printed lines are kept beside the folder, which the command empties
-proc prediction::simulate {root folder corners} {
+# Command of `signoff sim` at one condition: a crossing sets its
+# temperature and supply, each with --at of its own, because one --at with
+# both keys is read as a sweep of the first
+proc prediction::command {condition out} {
     variable benches
+    set command [list signoff sim signoff/tia.toml {*}$benches --schematic --samples 0 \
+        --corner [dict get $condition corner]]
+    if {[dict get $condition crossing]} {
+        lappend command --at temp=[dict get $condition temp] --at vdd=[dict get $condition vdd]
+    }
+    lappend command --out $out
+}
+
+# One `signoff sim` a condition, each in its own folder, all at once; its
+# printed lines are kept beside the folder, which the command empties
+proc prediction::simulate {root folder conditions} {
     set pipes [dict create]
-    foreach corner $corners {
-        set out [file join $folder $corner]
+    foreach condition $conditions {
+        set corner [dict get $condition name]
         file mkdir $folder
-        set command [list signoff sim signoff/tia.toml {*}$benches --schematic --samples 0 \
-            --corner $corner --out $out]
+        set command [command $condition [file join $folder $corner]]
         dict set pipes $corner [open |[list {*}$command 2>@1] r]
     }
     set failed {}
@@ -357,19 +378,18 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set output [file join $folder prediction.csv]
     file delete -force $output
     if {[catch {
-        set corners [lmap corner [dict get [corners::read_limits signoff/tia.limits.toml] corners] {
-            dict get $corner name
-        }]
+        set conditions [corners::conditions [corners::read_limits signoff/tia.limits.toml] \
+            [corners::read_specs signoff/tia.toml]]
+        set corners [lmap condition $conditions { dict get $condition name }]
         set listed [prediction::listed signoff/pending]
         set predictions [prediction::predicted [prediction::evaluate $root $sizing [file join $folder size]]]
-        prediction::simulate $root [file join $folder sim] $corners
+        prediction::simulate $root [file join $folder sim] $conditions
         set simulated [dict create]
         foreach corner $corners {
-            dict set simulated $corner [prediction::simulated \
-                [file join $folder sim $corner spec values.csv] [file join $folder sim $corner.txt] $corner]
+            dict set simulated $corner [prediction::simulated [file join $folder sim $corner spec values.csv] \
+                [file join $folder sim $corner.txt] $corner $conditions]
         }
-        lassign [stability::check $root [file join $root build netlist tia.spice] \
-            [dict get [corners::read_limits signoff/tia.limits.toml] corners] \
+        lassign [stability::check $root [file join $root build netlist tia.spice] $conditions \
             [file join $root $folder stability schematic] [llength $corners]] - loop_records
         stability::write [file join $folder stability schematic stability.csv] $loop_records
         dict for {corner margins} [stability::least $loop_records $corners 0] {
@@ -402,5 +422,5 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts "prediction: FAIL, [llength $unlisted] unlisted misses and [llength $stale] stale rows of $count figures, $output"
         exit 1
     }
-    puts "prediction: PASS, $count figures at [llength $corners] corners, [llength $misses] listed misses, $output"
+    puts "prediction: PASS, $count figures at [llength $corners] corners and crossings, [llength $misses] listed misses, $output"
 }

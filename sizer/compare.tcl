@@ -21,10 +21,63 @@ namespace eval compare {
 # ----------------------------------------------------------------------------
 # Inputs
 # ----------------------------------------------------------------------------
-# Figures that `signoff sim` printed at one corner, from lines such as
-# "ac tt: zt_1mhz=62.111, bw_mhz=432.98"; photocurrent and mismatch lines
-# are left out
-proc compare::read_sim {path corner} {
+# Conditions of a lone corner at 27 C and 1.2 V, as corners::conditions
+# gives the corners of the limits file
+proc compare::at_corner {name} {
+    list [dict create name $name corner $name temp 27 vdd 1.2 rows {} crossing 0]
+}
+
+# Condition of a place in a values file or a printed line, such as
+# "ss_rbcs", "ss_rbcs temp=-40.0" or "ss_rbcs amp=5m temp=125 vdd=1.08":
+# the condition of the named corner at the temperature and supply that the
+# place sets, else at the corner's own. Returns the condition's name (""
+# for none), the place's other keys and the corner it names. The conditions
+# must hold the corner of every crossing among them. A place of other words
+# (a mismatch sample) names no condition; a temperature or supply that is
+# not a number fails.
+proc compare::place {where conditions} {
+    set words [split $where " "]
+    set corner [lindex $words 0]
+    set at [dict create]
+    set others [dict create]
+    foreach word [lrange $words 1 end] {
+        if {![regexp {^([a-z_]+)=(\S+)$} $word -> key value]} { return [list "" {} $corner] }
+        if {$key ni {temp vdd}} {
+            dict set others $key $value
+        } elseif {[string is double -strict $value]} {
+            dict set at $key $value
+        } else {
+            error "compare: cannot read the place '$where'"
+        }
+    }
+    foreach condition $conditions {
+        if {![dict get $condition crossing] && [dict get $condition name] eq $corner} {
+            set at [dict merge [dict filter $condition key temp vdd] $at]
+        }
+    }
+    if {[dict size $at] == 2} {
+        foreach condition $conditions {
+            if {[dict get $condition corner] eq $corner && [dict get $condition temp] == [dict get $at temp]
+                    && [dict get $condition vdd] == [dict get $at vdd]} {
+                return [list [dict get $condition name] $others $corner]
+            }
+        }
+    }
+    return [list "" $others $corner]
+}
+
+# Figures that `signoff sim` printed at one condition, from lines such as
+# "ac tt: zt_1mhz=62.111, bw_mhz=432.98" or "dc ss_rbcs temp=-40.0: ...";
+# lines at another condition of the same corner, at a photocurrent or of a
+# mismatch sample are left out, and a line at another corner fails.
+# Without conditions, the condition is a corner at 27 C and 1.2 V.
+proc compare::read_sim {path corner {conditions {}}} {
+    if {[llength $conditions] == 0} { set conditions [at_corner $corner] }
+    set base ""
+    foreach condition $conditions {
+        if {[dict get $condition name] eq $corner} { set base [dict get $condition corner] }
+    }
+    if {$base eq ""} { error "compare: $corner is none of the conditions" }
     if {![file readable $path]} { error "compare: cannot read $path" }
     set handle [open $path r]
     set lines [split [read $handle] "\n"]
@@ -33,16 +86,18 @@ proc compare::read_sim {path corner} {
     set number 0
     foreach line $lines {
         incr number
-        if {![regexp {^([a-z0-9_]+) ([a-z0-9_]+): (.*)$} $line -> bench where rest]} { continue }
-        if {$where ne $corner} {
+        if {![regexp {^([a-z0-9_]+) ([a-z0-9_]+(?: [a-z0-9_]+=[^\s:,]+)*): (.*)$} $line -> bench where rest]} { continue }
+        lassign [place $where $conditions] name others named
+        if {$named ne $base} {
             error "compare: $path:$number: a run at $where where $corner was asked for"
         }
+        if {$name ne $corner || [dict size $others] > 0} { continue }
         foreach pair [split $rest ,] {
             set pair [string trim $pair]
-            if {![regexp {^([a-z0-9_]+)=(\S+)$} $pair -> name value] || ![string is double -strict $value]} {
+            if {![regexp {^([a-z0-9_]+)=(\S+)$} $pair -> figure value] || ![string is double -strict $value]} {
                 error "compare: $path:$number: cannot read '$pair'"
             }
-            dict set values $bench.$name $value
+            dict set values $bench.$figure $value
         }
     }
     return $values

@@ -257,6 +257,103 @@ test prediction-run-missing {a run whose values file lacks a figure fails} -body
 } -returnCodes error -result {prediction: no simulated overload at ff_rwcs}
 
 # ----------------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------------
+# Output and values file of `signoff sim` on the committed sizing's
+# schematic at ss_rbcs, -40 C and 1.2 V, and predictions typed for that
+# crossing: gain +1.0 dB and whole Cin +9.3 % within, bandwidth +30.02 %
+# and the cell part of Cin +31 % past
+set conditions [corners::conditions [corners::read_limits [file join $root signoff tia.limits.toml]] \
+    [corners::read_specs [file join $root signoff tia.toml]]]
+foreach condition $conditions {
+    if {[dict get $condition name] eq "ss_rbcs_m40c"} { set cold $condition }
+}
+
+proc stand_in_predictions {} {
+    set lines [split [case_text predictions_crossing.csv] \n]
+    set path [write predictions_crossing.csv [join [concat {{# Written by sizer/size.tcl --evaluate test; do not edit.}} \
+        [lrange $lines 1 end]] \n]]
+    prediction::predicted $path
+}
+
+proc crossing_simulated {} {
+    global cases conditions
+    set values [prediction::simulated [file join $cases sim_crossing_values.csv] [file join $cases sim_crossing.txt] \
+        ss_rbcs_m40c $conditions]
+    dict set values loop_phase_margin 46.1
+    dict set values loop_gain_margin 12.9
+    dict create ss_rbcs_m40c $values
+}
+
+test prediction-crossing-command {a crossing sets its temperature and supply, each with its own --at} -body {
+    list [prediction::command $cold out] [prediction::command [lindex $conditions 0] out]
+} -result {{signoff sim signoff/tia.toml ac cin op noise dc --schematic --samples 0 --corner ss_rbcs --at temp=-40 --at vdd=1.2 --out out} {signoff sim signoff/tia.toml ac cin op noise dc --schematic --samples 0 --corner tt --out out}}
+
+test prediction-crossing-hot {the hot crossing at low supply} -body {
+    lrange [prediction::command [lindex $conditions end] out] 11 end
+} -result {--corner ff_rbcs --at temp=125 --at vdd=1.08 --out out}
+
+test prediction-crossing-values {the rows at the crossing, photocurrent lines left out} -body {
+    set values [prediction::read_values [file join $cases sim_crossing_values.csv] ss_rbcs_m40c $conditions]
+    list [dict get $values gain] [dict get $values overload] [dict get $values overload_cold] [dict exists $values peaking_sweep]
+} -result {63.9004 9.88129 9.88129 0}
+
+test prediction-crossing-printed {printed cin figures at the crossing} -body {
+    set values [crossing_simulated]
+    list [dict get $values ss_rbcs_m40c cin.cin_pf] [format %.4f [dict get $values ss_rbcs_m40c cin.cell_pf]]
+} -result {2.0129 0.6029}
+
+test prediction-crossing-corner {at the corner, an own row's line at its crossing is left out} -body {
+    set path [write corner_values.csv "row,where,value,unit,netlist\noverload,ss_rbcs,12.4413,ohm,schematic\noverload_cold,ss_rbcs temp=-40,9.88129,ohm,schematic\n"]
+    set printed [write corner.txt "dc ss_rbcs: slope_min_ohm=12.441\ndc ss_rbcs temp=-40: slope_min_ohm=9.8813\n"]
+    list [prediction::read_values $path ss_rbcs $conditions] [compare::read_sim $printed ss_rbcs $conditions] \
+        [prediction::read_values $path ss_rbcs_m40c $conditions] [compare::read_sim $printed ss_rbcs_m40c $conditions]
+} -result {{overload 12.4413} {dc.slope_min_ohm 12.441} {overload_cold 9.88129} {dc.slope_min_ohm 9.8813}}
+
+test prediction-crossing-compare {the crossing's figures held to the tolerances of the corners} -body {
+    set records [prediction::compare [stand_in_predictions] [crossing_simulated] ss_rbcs_m40c]
+    set verdicts [lmap record $records { list [dict get $record figure] [dict get $record verdict] }]
+    list $verdicts [dict get [prediction::verdict $records {}] unlisted]
+} -result {{{gain within} {bandwidth miss:high} {cin within} {cin_fixture within} {cin_cell miss:high} {noise reported} {overload reported} {headroom reported} {supply reported} {peaking_low reported} {loop_phase_margin reported} {loop_gain_margin reported}} {prediction:bandwidth:ss_rbcs_m40c:high prediction:cin_cell:ss_rbcs_m40c:high}}
+
+test prediction-crossing-table {the table of a crossing} -body {
+    set records [prediction::compare [stand_in_predictions] [crossing_simulated] ss_rbcs_m40c]
+    lindex [split [prediction::table $records ss_rbcs_m40c] \n] 3
+} -result {| bandwidth | MHz | 544.2 | 707.5 | +30.0 % | 30 % | 2100 | +285.9 % | miss:high |}
+
+test prediction-crossing-missing {a crossing that the predictions file lacks fails} -body {
+    set lines [split [case_text predictions_crossing.csv] \n]
+    set corner_only [string map {ss_rbcs_m40c ss_rbcs} [join [concat {{# Written by sizer/size.tcl --evaluate test; do not edit.}} \
+        [lrange $lines 1 end]] \n]]
+    prediction::compare [prediction::predicted [write corner_only.csv $corner_only]] [crossing_simulated] ss_rbcs_m40c
+} -returnCodes error -result {prediction: no predicted gain at ss_rbcs_m40c}
+
+test prediction-crossing-unsimulated {a crossing whose run lacks a figure fails} -body {
+    set lines [lsearch -all -inline -not [split [case_text sim_crossing_values.csv] \n] gain,*]
+    set values [prediction::simulated [write no_gain.csv [join $lines \n]] [file join $cases sim_crossing.txt] \
+        ss_rbcs_m40c $conditions]
+    prediction::compare [stand_in_predictions] [dict create ss_rbcs_m40c $values] ss_rbcs_m40c
+} -returnCodes error -result {prediction: no simulated gain at ss_rbcs_m40c}
+
+test prediction-crossing-garbled {a garbled temperature in a values file fails} -body {
+    prediction::read_values [write garbled_place.csv [string map {{temp=-40.0 vdd=1.2,63.9} {temp=-4o vdd=1.2,63.9}} \
+        [case_text sim_crossing_values.csv]]] ss_rbcs_m40c $conditions
+} -returnCodes error -match glob -result {prediction: *garbled_place.csv:2: compare: cannot read the place 'ss_rbcs temp=-4o vdd=1.2'}
+
+test prediction-crossing-printed-garbled {a garbled temperature in the printed lines fails} -body {
+    compare::read_sim [write garbled_place.txt [string map {{ac ss_rbcs temp=-40.0 vdd=1.2:} {ac ss_rbcs temp=-4o vdd=1.2:}} \
+        [case_text sim_crossing.txt]]] ss_rbcs_m40c $conditions
+} -returnCodes error -result {compare: cannot read the place 'ss_rbcs temp=-4o vdd=1.2'}
+
+test prediction-crossing-other {a run at another corner fails} -body {
+    prediction::read_values [file join $cases sim_crossing_values.csv] ff_rwcs_125c_1v08 $conditions
+} -returnCodes error -match glob -result {*a run at ss_rbcs temp=-40.0 vdd=1.2 where ff_rwcs_125c_1v08 was asked for}
+
+test prediction-crossing-unknown {a condition that is none of the conditions fails} -body {
+    prediction::read_values [file join $cases sim_crossing_values.csv] ss_rbcs_m20c $conditions
+} -returnCodes error -result {prediction: ss_rbcs_m20c is none of the conditions}
+
+# ----------------------------------------------------------------------------
 # Missing corner or figure
 # ----------------------------------------------------------------------------
 test prediction-corner-missing {a corner with no simulation fails} -body {
