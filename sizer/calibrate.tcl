@@ -5,14 +5,16 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sizer corners.tcl]
+source [file join $root sizer compare.tcl]
 source [file join $root sizer verify.tcl]
 source [file join $root netlist sizing.tcl]
 source [file join $root checks stability.tcl]
 
 namespace eval calibrate {
     variable rows {gain bandwidth noise overload headroom supply peaking_low loop_phase_margin loop_gain_margin}
-    # Pulse rows near their limits; ring and recovery sit orders of
-    # magnitude inside theirs, where the fifth digit of a repeated run moves
+    # Pulse rows near their limits, beside the crossing rows; ring and
+    # recovery sit orders of magnitude inside theirs, where the fifth digit
+    # of a repeated run moves
     variable pulse_rows {pulse_dip pulse_overshoot pulse_rail pulse_lift pulse_undershoot}
     variable check_header {figure,corner,unit,simulated,refined,document,error,document_error,error_unit,tolerance,verdict}
     variable header {sizing,row,corner,unit,amplitude,refined,schematic,extracted,model_error,model_error_pct,extracted_shift,extracted_shift_pct}
@@ -73,17 +75,20 @@ proc calibrate::read_check {path} {
     return $figures
 }
 
-# Extracted figure of each row at each corner, from the values file of a
-# whole sign-off; sample and photocurrent lines are left out
-proc calibrate::read_signoff {path corners} {
+# Extracted figure of each row at each condition, from the values file of
+# a whole sign-off; an own row at its crossing ("ss_rbcs temp=-40") counts
+# under the crossing's name, and sample and photocurrent lines are left out
+proc calibrate::read_signoff {path conditions} {
     set figures [dict create]
     foreach record [corners::read_values $path] {
         lassign $record number row where value unit netlist
-        if {$where ni $corners} { continue }
+        if {[catch {compare::place $where $conditions} place]} { error "calibrate: $path:$number: $place" }
+        lassign $place name others
+        if {$name eq "" || [dict size $others] > 0} { continue }
         if {$netlist ne "layout"} {
             error "calibrate: $path:$number: a $netlist figure where the extracted layout was expected"
         }
-        dict set figures $row $where $value
+        dict set figures $row $name $value
     }
     return $figures
 }
@@ -98,21 +103,25 @@ proc calibrate::read_stability {path corners} {
     return $figures
 }
 
-# Extracted pulse figures of the sign-off as row, corner and amplitude
-proc calibrate::read_pulse_signoff {path rows corners} {
+# Extracted pulse figures of the sign-off as row, condition and amplitude;
+# a crossing row's place names its temperature and supply beside the
+# amplitude ("ss_rbcs amp=5m temp=-40")
+proc calibrate::read_pulse_signoff {path rows conditions} {
     set names [lmap spec $rows { lindex $spec 0 }]
     set figures [dict create]
     foreach record [corners::read_values $path] {
         lassign $record number row where value unit netlist
         if {$row ni $names} { continue }
-        if {![regexp {^(\S+) amp=(\S+)$} $where -> corner amplitude]} {
+        if {[catch {compare::place $where $conditions} place]} { error "calibrate: $path:$number: $place" }
+        lassign $place name others
+        if {[dict keys $others] ne "amp"} {
             error "calibrate: $path:$number: cannot read where '$where'"
         }
-        if {$corner ni $corners} { continue }
+        if {$name eq ""} { continue }
         if {$netlist ne "layout"} {
             error "calibrate: $path:$number: a $netlist figure where the extracted layout was expected"
         }
-        dict set figures $row $corner $amplitude $value
+        dict set figures $row $name [dict get $others amp] $value
     }
     return $figures
 }
@@ -122,47 +131,90 @@ proc calibrate::read_pulse_signoff {path rows corners} {
 # ----------------------------------------------------------------------------
 # Model error is refined minus schematic, the shift extracted minus
 # schematic, each in the row's unit and, outside dB rows, in percent of
-# the schematic figure
+# the schematic figure. The prediction check names its figure by name, the
+# sign-off and the file by row.
+proc calibrate::record {label row name corner check signoff} {
+    if {![dict exists $check $name $corner]} {
+        error "calibrate: the prediction check has no $name at $corner"
+    }
+    if {![dict exists $signoff $row $corner]} {
+        error "calibrate: the sign-off has no $row at $corner"
+    }
+    set point [dict get $check $name $corner]
+    set schematic [dict get $point schematic]
+    set refined [dict get $point refined]
+    set extracted [dict get $signoff $row $corner]
+    set unit [dict get $point unit]
+    set model [expr {$refined - $schematic}]
+    set shift [expr {$extracted - $schematic}]
+    if {$unit in {dB dBohm}} {
+        set model_pct ""
+        set shift_pct ""
+    } else {
+        if {$schematic == 0} { error "calibrate: $row at $corner is 0 on the schematic" }
+        set model_pct [format %.3f [expr {100.0 * $model / $schematic}]]
+        set shift_pct [format %.3f [expr {100.0 * $shift / $schematic}]]
+    }
+    list $label $row $corner $unit "" [format %.5g $refined] [format %.5g $schematic] \
+        [format %.5g $extracted] [format %.4g $model] $model_pct [format %.4g $shift] $shift_pct
+}
+
+# Every calibrated row at every corner
 proc calibrate::records {label check signoff corners} {
     variable rows
     set records {}
     foreach row $rows {
         foreach corner $corners {
-            if {![dict exists $check $row $corner]} {
-                error "calibrate: the prediction check has no $row at $corner"
-            }
-            if {![dict exists $signoff $row $corner]} {
-                error "calibrate: the sign-off has no $row at $corner"
-            }
-            set point [dict get $check $row $corner]
-            set schematic [dict get $point schematic]
-            set refined [dict get $point refined]
-            set extracted [dict get $signoff $row $corner]
-            set unit [dict get $point unit]
-            set model [expr {$refined - $schematic}]
-            set shift [expr {$extracted - $schematic}]
-            if {$unit in {dB dBohm}} {
-                set model_pct ""
-                set shift_pct ""
-            } else {
-                if {$schematic == 0} { error "calibrate: $row at $corner is 0 on the schematic" }
-                set model_pct [format %.3f [expr {100.0 * $model / $schematic}]]
-                set shift_pct [format %.3f [expr {100.0 * $shift / $schematic}]]
-            }
-            lappend records [list $label $row $corner $unit "" [format %.5g $refined] [format %.5g $schematic] \
-                [format %.5g $extracted] [format %.4g $model] $model_pct [format %.4g $shift] $shift_pct]
+            lappend records [record $label $row $row $corner $check $signoff]
         }
     }
     return $records
 }
 
-# Shift of each pulse row at each corner of the verification: at the
-# amplitude where the extracted figure is worst, extracted minus the
-# schematic figure there, in the row's unit
-proc calibrate::pulse_records {label schematic extracted rows} {
+# At each crossing, the own rows that it holds outside the pulse rows and
+# the loop rows, under the crossing's name. An own row takes the
+# prediction check's figure of the calibrated row with its figure
+# (overload for overload_cold).
+proc calibrate::crossing_records {label check signoff conditions specs} {
+    variable rows
+    set figures [dict create]
+    foreach spec $specs {
+        if {[dict exists $spec figure]} { dict set figures [dict get $spec name] [dict get $spec figure] }
+    }
+    set records {}
+    foreach condition $conditions {
+        if {![dict get $condition crossing]} { continue }
+        set corner [dict get $condition name]
+        foreach row [dict get $condition rows] {
+            if {![dict exists $figures $row]} { error "calibrate: crossing row $row has no figure" }
+            set figure [dict get $figures $row]
+            if {[string match pulse.* $figure]} { continue }
+            set name ""
+            foreach candidate $rows {
+                if {[dict exists $figures $candidate] && [dict get $figures $candidate] eq $figure} { set name $candidate }
+            }
+            if {$name eq ""} {
+                error "calibrate: crossing row $row holds $figure, which no calibrated row holds"
+            }
+            lappend records [record $label $row $name $corner $check $signoff]
+        }
+        foreach row {loop_phase_margin loop_gain_margin} {
+            lappend records [record $label $row $row $corner $check $signoff]
+        }
+    }
+    return $records
+}
+
+# Shift of each pulse row at each condition of the verification that
+# judges it: at the amplitude where the extracted figure is worst,
+# extracted minus the schematic figure there, in the row's unit. Without
+# conditions, every condition of the schematic figures is a corner.
+proc calibrate::pulse_records {label schematic extracted rows {conditions {}}} {
     set records {}
     dict for {corner by_amplitude} $schematic {
+        set condition [verify::find $conditions $corner]
         foreach spec $rows {
+            if {![verify::judged $condition $spec]} { continue }
             lassign $spec row figure sense limit
             if {![dict exists $extracted $row $corner]} {
                 error "calibrate: the sign-off has no $row at $corner"
@@ -312,23 +364,27 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 0
     }
     if {[catch {
-        set corners [lmap corner [dict get [corners::read_limits [dict get $options --limits]] corners] {
-            dict get $corner name
-        }]
+        set limits [corners::read_limits [dict get $options --limits]]
+        set specs [corners::read_specs [dict get $options --config]]
+        set conditions [corners::conditions $limits $specs]
+        set names [lmap condition $conditions { dict get $condition name }]
+        set corners [lmap condition $conditions { expr {[dict get $condition crossing] ? [continue] : [dict get $condition name]} }]
         set sizing_path [dict get $options --sizing]
         set label [calibrate::label [sizing::read $sizing_path]]
         set base [expr {[dict get $options --base] eq "none" ? {} : [calibrate::read_records [dict get $options --base]]}]
         set check [calibrate::read_check [dict get $options --check]]
-        set signoff [calibrate::read_signoff [dict get $options --signoff] $corners]
-        set signoff [dict merge $signoff [calibrate::read_stability [dict get $options --stability] $corners]]
+        set signoff [calibrate::read_signoff [dict get $options --signoff] $conditions]
+        set signoff [dict merge $signoff [calibrate::read_stability [dict get $options --stability] $names]]
         set records [calibrate::records $label $check $signoff $corners]
+        lappend records {*}[calibrate::crossing_records $label $check $signoff $conditions $specs]
 
         # pulse bench on the schematic, against the extracted figures
         set rows [lmap row [verify::rows [dict get $options --config]] {
-            expr {[lindex $row 0] in $calibrate::pulse_rows ? $row : [continue]}}]
-        set schematic [verify::run $root $sizing_path [dict get $options --pulse]]
-        set extracted [calibrate::read_pulse_signoff [dict get $options --signoff] $rows $verify::corners]
-        lappend records {*}[calibrate::pulse_records $label $schematic $extracted $rows]
+            expr {[lindex $row 0] in $calibrate::pulse_rows || [lindex $row 4] ? $row : [continue]}}]
+        set pulse_conditions [verify::conditions $limits $specs]
+        set schematic [verify::run $root $sizing_path [dict get $options --pulse] $pulse_conditions]
+        set extracted [calibrate::read_pulse_signoff [dict get $options --signoff] $rows $pulse_conditions]
+        lappend records {*}[calibrate::pulse_records $label $schematic $extracted $rows $pulse_conditions]
         set all [calibrate::merge $base $records $label]
     } message]} {
         puts stderr $message

@@ -243,12 +243,18 @@ proc verify::read_run {run} {
 # ----------------------------------------------------------------------------
 # Verdict
 # ----------------------------------------------------------------------------
-# Each pulse row at each condition that holds it: the worst figure over
+# Whether a pulse row of rows is judged at a condition: a crossing holds
+# only the rows that name it, and a corner at its own temperature and
+# supply every row but the crossing rows
+proc verify::judged {condition spec} {
+    if {[dict get $condition crossing]} { return [corners::holds $condition [lindex $spec 0]] }
+    return [expr {[lindex $spec 4] ne "1"}]
+}
+
+# Each pulse row at each condition that judges it: the worst figure over
 # the amplitudes, its amplitude, and the shortfall after the calibrated
-# extraction shift at that condition where that shift hurts the row. A
-# crossing holds only the rows that name it, and a corner at its own
-# temperature and supply every row but the crossing rows. Without
-# conditions, every condition of the figures is such a corner. Returns a
+# extraction shift at that condition where that shift hurts the row.
+# Without conditions, every condition of the figures is a corner. Returns a
 # list of records {row condition amplitude value margin short}; short > 0
 # is a miss.
 proc verify::judge {figures rows calibration {conditions {}}} {
@@ -261,12 +267,8 @@ proc verify::judge {figures rows calibration {conditions {}}} {
     dict for {name by_amplitude} $figures {
         set condition [find $conditions $name]
         foreach spec $rows {
-            lassign $spec row figure sense limit crossing
-            if {[dict get $condition crossing]} {
-                if {![corners::holds $condition $row]} { continue }
-            } elseif {$crossing eq "1"} {
-                continue
-            }
+            if {![judged $condition $spec]} { continue }
+            lassign $spec row figure sense limit
             set worst ""
             set at ""
             dict for {amplitude values} $by_amplitude {

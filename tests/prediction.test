@@ -8,6 +8,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root checks prediction.tcl]
 source [file join $root sizer calibrate.tcl]
+set calibrated_rows $calibrate::rows
 
 set folder [file join $root build test prediction]
 file delete -force $folder
@@ -263,9 +264,10 @@ test prediction-run-missing {a run whose values file lacks a figure fails} -body
 # schematic at ss_rbcs, -40 C and 1.2 V, and predictions typed for that
 # crossing: gain +1.0 dB and whole Cin +9.3 % within, bandwidth +30.02 %
 # and the cell part of Cin +31 % past
-set conditions [corners::conditions [corners::read_limits [file join $root signoff tia.limits.toml]] \
-    [corners::read_specs [file join $root signoff tia.toml]]]
+set specs      [corners::read_specs [file join $root signoff tia.toml]]
+set conditions [corners::conditions [corners::read_limits [file join $root signoff tia.limits.toml]] $specs]
 foreach condition $conditions {
+    if {[dict get $condition name] eq "ss_rbcs"} { set slow $condition }
     if {[dict get $condition name] eq "ss_rbcs_m40c"} { set cold $condition }
 }
 
@@ -438,6 +440,11 @@ test csv-unclosed {an unclosed quote fails} -body {
 # ----------------------------------------------------------------------------
 # Calibration
 # ----------------------------------------------------------------------------
+# Conditions of corners alone, at 27 C and 1.2 V
+proc plain {names} {
+    concat {*}[lmap name $names { compare::at_corner $name }]
+}
+
 set check_text "# Written by checks/prediction.tcl; do not edit.
 figure,corner,unit,simulated,refined,document,error,document_error,error_unit,tolerance,verdict
 gain,tt,dBohm,62.111,62.109,62.859,-0.0020,0.7470,dB,1,within
@@ -459,14 +466,14 @@ output_spread,\"tt, sigma of 30 samples\",0.0013,V,layout
 test calibrate-hand {model error and shift by hand, with their signs} -body {
     set calibrate::rows {gain bandwidth}
     set check [calibrate::read_check [write check.csv $check_text]]
-    set signoff [calibrate::read_signoff [write signoff.csv $signoff_text] {tt ff_rbcs}]
+    set signoff [calibrate::read_signoff [write signoff.csv $signoff_text] [plain {tt ff_rbcs}]]
     calibrate::records S $check $signoff {tt ff_rbcs}
 } -result {{S gain tt dBohm {} 62.109 62.111 62.587 -0.002 {} 0.4764 {}} {S gain ff_rbcs dBohm {} 61.347 61.35 61.861 -0.003 {} 0.511 {}} {S bandwidth tt MHz {} 431.51 432.98 347.53 -1.47 -0.340 -85.45 -19.735} {S bandwidth ff_rbcs MHz {} 511.04 513.02 405.35 -1.98 -0.386 -107.7 -20.987}}
 
 test calibrate-corner-check {a corner missing from the check fails} -body {
     set calibrate::rows {gain bandwidth}
     set check [calibrate::read_check [write check.csv $check_text]]
-    set signoff [calibrate::read_signoff [write signoff.csv "${signoff_text}gain,ss_rbcs,61.28,dBohm,layout\nbandwidth,ss_rbcs,306.5,MHz,layout\n"] {tt ss_rbcs ff_rbcs}]
+    set signoff [calibrate::read_signoff [write signoff.csv "${signoff_text}gain,ss_rbcs,61.28,dBohm,layout\nbandwidth,ss_rbcs,306.5,MHz,layout\n"] [plain {tt ss_rbcs ff_rbcs}]]
     calibrate::records S $check $signoff {tt ss_rbcs ff_rbcs}
 } -returnCodes error -result {calibrate: the prediction check has no gain at ss_rbcs}
 
@@ -474,7 +481,7 @@ test calibrate-corner-signoff {a corner missing from the sign-off fails} -body {
     set calibrate::rows {gain bandwidth}
     set check [calibrate::read_check [write check.csv $check_text]]
     set lines [lsearch -all -inline -not [split $signoff_text \n] *ff_rbcs*]
-    set signoff [calibrate::read_signoff [write signoff.csv [join $lines \n]] {tt ff_rbcs}]
+    set signoff [calibrate::read_signoff [write signoff.csv [join $lines \n]] [plain {tt ff_rbcs}]]
     calibrate::records S $check $signoff {tt ff_rbcs}
 } -returnCodes error -result {calibrate: the sign-off has no gain at ff_rbcs}
 
@@ -517,20 +524,145 @@ test calibrate-check-foreign {a table of another writer fails} -body {
 } -returnCodes error -match glob -result {*not a table of checks/prediction.tcl*}
 
 test calibrate-signoff-missing {a missing values file fails} -body {
-    calibrate::read_signoff [file join $folder no_values.csv] tt
+    calibrate::read_signoff [file join $folder no_values.csv] [plain tt]
 } -returnCodes error -match glob -result {*cannot read*}
 
 test calibrate-signoff-garbled {a garbled values file fails} -body {
-    calibrate::read_signoff [write signoff.csv [string map {347.53 3#7.53} $signoff_text]] tt
+    calibrate::read_signoff [write signoff.csv [string map {347.53 3#7.53} $signoff_text]] [plain tt]
 } -returnCodes error -match glob -result {*signoff.csv:4: cannot read '3#7.53'*}
 
 test calibrate-signoff-short {a short line fails} -body {
-    calibrate::read_signoff [write signoff.csv "${signoff_text}gain,tt\n"] tt
+    calibrate::read_signoff [write signoff.csv "${signoff_text}gain,tt\n"] [plain tt]
 } -returnCodes error -match glob -result {*2 fields where 5*}
 
 test calibrate-signoff-schematic {a schematic figure in the sign-off fails} -body {
-    calibrate::read_signoff [write signoff.csv [string map {62.5874,dBohm,layout 62.5874,dBohm,schematic} $signoff_text]] tt
+    calibrate::read_signoff [write signoff.csv [string map {62.5874,dBohm,layout 62.5874,dBohm,schematic} $signoff_text]] [plain tt]
 } -returnCodes error -match glob -result {*a schematic figure where the extracted layout*}
+
+# ----------------------------------------------------------------------------
+# Calibration at the crossings
+# ----------------------------------------------------------------------------
+# The slow corner and its cold crossing, which holds overload_cold and
+# pulse_lift_cold
+set pair [list $slow $cold]
+
+set crossing_signoff_text "row,where,value,unit,netlist
+overload,ss_rbcs,11.8282,ohm,layout
+overload_cold,ss_rbcs temp=-40,9.25032,ohm,layout
+overload_mismatch,ss_rbcs seed 1,11.7,ohm,layout
+pulse_lift_cold,ss_rbcs amp=5m temp=-40,1.0079,%,layout
+"
+
+test calibrate-crossing-signoff {an own row at its crossing counts under the crossing's name} -body {
+    calibrate::read_signoff [write crossing_signoff.csv $crossing_signoff_text] $conditions
+} -result {overload {ss_rbcs 11.8282} overload_cold {ss_rbcs_m40c 9.25032}}
+
+test calibrate-crossing-signoff-garbled {a garbled temperature in the sign-off's place fails} -body {
+    calibrate::read_signoff [write crossing_signoff.csv [string map {temp=-40,9 temp=-4o,9} $crossing_signoff_text]] $conditions
+} -returnCodes error -match glob -result {calibrate: *crossing_signoff.csv:3: compare: cannot read the place 'ss_rbcs temp=-4o'}
+
+set crossing_check_text "# Written by checks/prediction.tcl; do not edit.
+figure,corner,unit,simulated,refined,document,error,document_error,error_unit,tolerance,verdict
+overload,ss_rbcs_m40c,ohm,9.88129,10.2,310,3.2254,3037.2,%,,reported
+loop_phase_margin,ss_rbcs_m40c,deg,48.0,47.5,,-0.5,,deg,,reported
+loop_gain_margin,ss_rbcs_m40c,dB,16.0,14.0,,-2.0,,dB,,reported
+"
+
+# overload_cold by hand: 10.2 - 9.88129 = 0.31871 ohm, 3.225 %; 9.25032 -
+# 9.88129 = -0.63097 ohm, -6.386 %. Phase margin: -0.5 deg, -1.042 %; 45.2 -
+# 48.0 = -2.8 deg, -5.833 %. Gain margin in dB: -2 and 13.1 - 16 = -2.9.
+test calibrate-crossing-records {the crossing's own row and loop rows under its name, by hand} -setup {
+    set calibrate::rows $calibrated_rows
+} -body {
+    set check [calibrate::read_check [write crossing_check.csv $crossing_check_text]]
+    set signoff [calibrate::read_signoff [write crossing_signoff.csv $crossing_signoff_text] $conditions]
+    dict set signoff loop_phase_margin ss_rbcs_m40c 45.2
+    dict set signoff loop_gain_margin ss_rbcs_m40c 13.1
+    calibrate::crossing_records S $check $signoff $pair $specs
+} -result {{S overload_cold ss_rbcs_m40c ohm {} 10.2 9.8813 9.2503 0.3187 3.225 -0.631 -6.386} {S loop_phase_margin ss_rbcs_m40c deg {} 47.5 48 45.2 -0.5 -1.042 -2.8 -5.833} {S loop_gain_margin ss_rbcs_m40c dB {} 14 16 13.1 -2 {} -2.9 {}}}
+
+test calibrate-crossing-check-missing {a crossing that the prediction check lacks fails} -setup {
+    set calibrate::rows $calibrated_rows
+} -body {
+    set check [calibrate::read_check [write crossing_check.csv [string map {overload,ss_rbcs_m40c overload,ss_rbcs} $crossing_check_text]]]
+    set signoff [calibrate::read_signoff [write crossing_signoff.csv $crossing_signoff_text] $conditions]
+    calibrate::crossing_records S $check $signoff $pair $specs
+} -returnCodes error -result {calibrate: the prediction check has no overload at ss_rbcs_m40c}
+
+test calibrate-crossing-signoff-missing {a crossing row that the sign-off lacks fails} -setup {
+    set calibrate::rows $calibrated_rows
+} -body {
+    set check [calibrate::read_check [write crossing_check.csv $crossing_check_text]]
+    set signoff [calibrate::read_signoff [write crossing_signoff.csv [string map {overload_cold, overload_warm,} $crossing_signoff_text]] $conditions]
+    calibrate::crossing_records S $check $signoff $pair $specs
+} -returnCodes error -result {calibrate: the sign-off has no overload_cold at ss_rbcs_m40c}
+
+test calibrate-crossing-loop-missing {a crossing without loop margins fails} -setup {
+    set calibrate::rows $calibrated_rows
+} -body {
+    set check [calibrate::read_check [write crossing_check.csv $crossing_check_text]]
+    set signoff [calibrate::read_signoff [write crossing_signoff.csv $crossing_signoff_text] $conditions]
+    calibrate::crossing_records S $check $signoff $pair $specs
+} -returnCodes error -result {calibrate: the sign-off has no loop_phase_margin at ss_rbcs_m40c}
+
+# The stand-in table of the loop verification: at tt_m40c the least phase
+# margin is 45.002 deg at 100u and the least gain margin a bound of 10.001 dB
+test calibrate-crossing-stability {least margins of a crossing from the stability table} -body {
+    set figures [calibrate::read_stability [file join $cases loop_table_inside.csv] {tt tt_m40c}]
+    list [dict get $figures loop_phase_margin tt_m40c] [dict get $figures loop_gain_margin tt_m40c]
+} -result {45.002 10.001}
+
+set crossing_pulse_rows {{pulse_lift lift_pct max 1 0} {pulse_lift_cold lift_pct max 1 1}}
+
+test calibrate-crossing-pulse-read {extracted pulse figures at a crossing by its name and amplitude} -body {
+    calibrate::read_pulse_signoff [write crossing_pulse.csv "row,where,value,unit,netlist
+pulse_lift,ss_rbcs amp=5m,0.82494,%,layout
+pulse_lift_cold,ss_rbcs amp=2m temp=-40,0.362212,%,layout
+pulse_lift_cold,ss_rbcs amp=5m temp=-40,1.0079,%,layout
+pulse_lift_cold,ss_rwcs amp=5m temp=-40,0.948,%,layout
+"] $crossing_pulse_rows $pair
+} -result {pulse_lift {ss_rbcs {5m 0.82494}} pulse_lift_cold {ss_rbcs_m40c {2m 0.362212 5m 1.0079}}}
+
+test calibrate-crossing-pulse-where {a crossing pulse figure without its amplitude fails} -body {
+    calibrate::read_pulse_signoff [write crossing_pulse.csv "row,where,value,unit,netlist\npulse_lift_cold,ss_rbcs temp=-40,1.0079,%,layout\n"] \
+        $crossing_pulse_rows $pair
+} -returnCodes error -match glob -result {*crossing_pulse.csv:2: cannot read where 'ss_rbcs temp=-40'}
+
+# The cold lift's worst extracted amplitude, in both orders; the crossing
+# judges the cold lift alone and the corner the lift alone
+proc crossing_pulse_case {first second} {
+    global crossing_pulse_rows pair
+    set schematic [dict create ss_rbcs [dict create 2m {lift_pct 0.30} 5m {lift_pct 0.77}] \
+        ss_rbcs_m40c [dict create 2m {lift_pct 0.35} 5m {lift_pct 0.92}]]
+    set extracted [dict create pulse_lift {ss_rbcs {2m 0.31 5m 0.82}} \
+        pulse_lift_cold [dict create ss_rbcs_m40c [dict create 2m $first 5m $second]]]
+    lmap record [calibrate::pulse_records S $schematic $extracted $crossing_pulse_rows $pair] { lrange $record 1 end }
+}
+
+test calibrate-crossing-pulse-records {pulse shifts at the corner and at its crossing, each for its own row, in both orders} -body {
+    list [crossing_pulse_case 0.36 1.0079] [crossing_pulse_case 1.1 1.0079]
+} -result {{{pulse_lift ss_rbcs % 5m {} 0.77 0.82 {} {} 0.05 {}} {pulse_lift_cold ss_rbcs_m40c % 5m {} 0.92 1.0079 {} {} 0.0879 {}}} {{pulse_lift ss_rbcs % 5m {} 0.77 0.82 {} {} 0.05 {}} {pulse_lift_cold ss_rbcs_m40c % 2m {} 0.35 1.1 {} {} 0.75 {}}}}
+
+test calibrate-crossing-pulse-missing {a crossing that the sign-off lacks fails} -body {
+    set schematic [dict create ss_rbcs_m40c [dict create 5m {lift_pct 0.92}]]
+    calibrate::pulse_records S $schematic [dict create pulse_lift {ss_rbcs {5m 0.82}}] $crossing_pulse_rows $pair
+} -returnCodes error -result {calibrate: the sign-off has no pulse_lift_cold at ss_rbcs_m40c}
+
+# The search reads a crossing's record under its row and condition
+test calibrate-crossing-search {records at a crossing read back by the search's reader} -setup {
+    set calibrate::rows $calibrated_rows
+} -body {
+    source [file join $root sizer search.tcl]
+    set check [calibrate::read_check [write crossing_check.csv $crossing_check_text]]
+    set signoff [calibrate::read_signoff [write crossing_signoff.csv $crossing_signoff_text] $conditions]
+    dict set signoff loop_phase_margin ss_rbcs_m40c 45.2
+    dict set signoff loop_gain_margin ss_rbcs_m40c 13.1
+    set path [file join $folder crossing_calibration.csv]
+    calibrate::write $path [calibrate::crossing_records S $check $signoff $pair $specs]
+    set calibration [search::read_calibration $path]
+    list [dict get $calibration overload_cold ss_rbcs_m40c extracted_shift] \
+        [dict get $calibration loop_phase_margin ss_rbcs_m40c extracted_shift]
+} -result {-0.631 -2.8}
 
 # ----------------------------------------------------------------------------
 # Agreement of two calibration files
@@ -598,11 +730,11 @@ test calibrate-pulse-missing {a corner the sign-off lacks fails} -body {
 } -returnCodes error -result {calibrate: the sign-off has no pulse_lift at ff_rwcs}
 
 test calibrate-pulse-where {a garbled place of a pulse figure fails} -body {
-    calibrate::read_pulse_signoff [write pulse.csv "row,where,value,unit,netlist\npulse_lift,ss_rbcs 5m,0.9,%,layout\n"] $pulse_rows ss_rbcs
+    calibrate::read_pulse_signoff [write pulse.csv "row,where,value,unit,netlist\npulse_lift,ss_rbcs 5m,0.9,%,layout\n"] $pulse_rows [plain ss_rbcs]
 } -returnCodes error -match glob -result {*cannot read where 'ss_rbcs 5m'*}
 
 test calibrate-pulse-read {pulse figures by row, corner and amplitude; other corners left out} -body {
-    calibrate::read_pulse_signoff [write pulse.csv "row,where,value,unit,netlist\npulse_lift,ss_rbcs amp=5m,0.9,%,layout\npulse_lift,tt amp=5m,0.5,%,layout\ngain,tt,62,dBohm,layout\n"] $pulse_rows ss_rbcs
+    calibrate::read_pulse_signoff [write pulse.csv "row,where,value,unit,netlist\npulse_lift,ss_rbcs amp=5m,0.9,%,layout\npulse_lift,tt amp=5m,0.5,%,layout\ngain,tt,62,dBohm,layout\n"] $pulse_rows [plain ss_rbcs]
 } -result {pulse_lift {ss_rbcs {5m 0.9}}}
 
 test calibrate-merge {the records of the sizing are replaced, others kept} -body {
