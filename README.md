@@ -84,8 +84,11 @@ the inverter and cascodes with RF across them, and the coupling time (Mcomp's Cg
 Mn1 and Mp1). The winner is judged on the full DC grid at five corners, and the pulse bench then
 runs on its schematic at ss_rbcs, ss_rwcs and ff_rwcs (`sizer/verify.tcl`, 27 runs, two at a time);
 a miss moves the proxy's limit past the missed candidate and the search goes on, for at most four
-verifications. The caps (3,000 small-signal evaluations, 3,000 DC solves, four verifications) count
-over the whole run, and a cap that is reached writes the closest candidate with the rows it misses.
+verifications. `sizer/verify.tcl` also runs the bench at each crossing that holds a pulse row
+(ss_rwcs and ss_rbcs at -40 C, ff_rwcs and ff_rbcs at 125 C and 1.08 V, 36 runs more), where it
+judges only the crossing's own rows, which the corners at 27 C leave out. The caps (3,000
+small-signal evaluations, 3,000 DC solves, four verifications) count over the whole run, and a cap
+that is reached writes the closest candidate with the rows it misses.
 The options `--small-cap` and `--dc-cap` set the first two caps to other counts.
 The predictions file states the counts, the proxies' limits, the sigmas and the gain that the model
 predicts with RF halved.
@@ -96,7 +99,7 @@ The files are listed below.
 | sizer/size.tcl | command line, predictions file and sizing file |
 | sizer/search.tcl | the search, its margins, caps, proxies and mismatch sensitivities |
 | sizer/footprint.tcl | cell area as `layout/tia.tcl` places the devices |
-| sizer/verify.tcl | the pulse bench on the schematic of a candidate, and its verdict |
+| sizer/verify.tcl | the pulse bench and the stability check on the schematic of a candidate, at the pulse corners and at each crossing, and their verdicts |
 | sizer/model.tcl | the cell's devices, DC solves, nodal model, noise and the two-pole form |
 | sizer/solve.tcl | linear, complex and Newton DC solves over table devices |
 | sizer/equations.tcl | equations (1) to (9) of the document |
@@ -104,8 +107,8 @@ The files are listed below.
 | sizer/tables.tcl | table loading and interpolation |
 | sizer/compare.tcl | predicted against simulated figures, as tables |
 | sizer/calibrate.tcl | adds the records of the committed sizing to sizer/calibration.csv from the prediction check, the pulse bench, the last sign-off and the stability check |
-| sizer/calibration.csv | model error and extraction shift of each row at each corner, one record for each sizing signed off; the search takes the worst (generated, committed) |
-| checks/prediction.tcl | the prediction check: gain, bandwidth and Cin against `signoff sim` on the schematic, with the other figures and the loop margins reported |
+| sizer/calibration.csv | model error and extraction shift of each row at each corner, and of each crossing's own rows and loop rows under the crossing's name (ss_rbcs_m40c), one record for each sizing signed off; the search takes the worst (generated, committed) |
+| checks/prediction.tcl | the prediction check: gain, bandwidth and Cin against `signoff sim` on the schematic at every corner and crossing, with the other figures and the loop margins reported |
 | checks/stability.tcl | the stability check: loop gain broken at the input gates, phase and gain margins (section 5) |
 | sizer/benchmark.tcl | wall time of one evaluation against `signoff sim`, with the comparison; a corner whose run only misses rows is timed, and one that did not finish or printed no figure fails |
 
@@ -160,12 +163,14 @@ breaks the loop at the gate of every finger of Mn1 and Mp1, and runs Tian's two-
 crossover frequency of each point, and judges the two own rows below on the worst of 1 uA to
 5 mA (10 mA is printed only). A miss passes only while `signoff/pending` lists it as
 `stability:ROW`. It runs in CI after the sign-off, and the prediction check runs it on the
-schematic to compare the sizer's predicted margins.
+schematic to compare the sizer's predicted margins. Each crossing that an own row names is judged
+as a corner of its own, under its name in the table (ss_rbcs_m40c, ff_rwcs_125c_1v08), by the
+check, the prediction check and the sizer's loop verification alike.
 
 | row | figure | limit |
 |-----|--------|-------|
-| loop_phase_margin | least phase margin, 1 uA to 5 mA, five corners | at least 45 deg |
-| loop_gain_margin | least gain margin, 1 uA to 5 mA, five corners | at least 10 dB |
+| loop_phase_margin | least phase margin, 1 uA to 5 mA, five corners and the crossings | at least 45 deg |
+| loop_gain_margin | least gain margin, 1 uA to 5 mA, five corners and the crossings | at least 10 dB |
 
 The phase is kept continuous from 1 kHz, and the gain margin is the least over every crossing of
 -180 degrees modulo 360. Two kinds of point have no such crossing, and the check judges them as
