@@ -131,8 +131,8 @@ proc calibrate::read_pulse_signoff {path rows conditions} {
 # ----------------------------------------------------------------------------
 # Model error is refined minus schematic, the shift extracted minus
 # schematic, each in the row's unit and, outside dB rows, in percent of
-# the schematic figure. The prediction check names its figure by name, the
-# sign-off and the file by row.
+# the schematic figure. The prediction check's figure is found by its name,
+# the extracted figure and the record by the row.
 proc calibrate::record {label row name corner check signoff} {
     if {![dict exists $check $name $corner]} {
         error "calibrate: the prediction check has no $name at $corner"

@@ -105,7 +105,7 @@ proc verify::deck_text {root netlist condition amplitude} {
     variable deck
     foreach key {process res temp vdd} {
         if {[catch {dict exists $condition $key} found] || !$found} {
-            error "verify: the condition '$condition' has no $key"
+            error "verify: the condition has no $key"
         }
     }
     foreach key {temp vdd} {

@@ -136,7 +136,7 @@ test verify-deck-condition {a condition without its supply, or with a garbled te
     set cold [lindex $conditions 4]
     list [catch {verify::deck_text $root $netlist [dict remove $cold vdd] 5m} message] $message \
         [catch {verify::deck_text $root $netlist [dict replace $cold temp -4o] 5m} message] $message
-} -match glob -result {1 {verify: the condition '*' has no vdd} 1 {verify: the condition has temp '-4o'}}
+} -result {1 {verify: the condition has no vdd} 1 {verify: the condition has temp '-4o'}}
 
 # ----------------------------------------------------------------------------
 # Runs
