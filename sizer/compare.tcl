@@ -103,7 +103,9 @@ proc compare::read_sim {path corner {conditions {}}} {
     return $values
 }
 
-# The three forms of every figure at every corner of a predictions file
+# The three forms of every figure at every corner of a predictions file;
+# rows of no corner, worst-corner rows and rows not predicted, which name
+# all or a list of conditions, are left out
 proc compare::read_predictions {path} {
     if {![file readable $path]} { error "compare: cannot read $path" }
     set handle [open $path r]
@@ -121,8 +123,8 @@ proc compare::read_predictions {path} {
         if {[llength $fields] != 9} {
             error "compare: $path:$number: [llength $fields] fields where 9"
         }
-        lassign $fields row figure unit corner document two_pole refined
-        if {$corner eq "all" || [string match "worst *" $corner]} { continue }
+        lassign $fields row figure unit corner document two_pole refined limit verdict
+        if {$corner eq "all" || [string match "worst *" $corner] || [string match "not predicted*" $verdict]} { continue }
         foreach value [list $document $two_pole $refined] {
             if {$value ne "" && ![string is double -strict $value]} {
                 error "compare: $path:$number: cannot read '$value'"

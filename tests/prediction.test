@@ -323,6 +323,20 @@ test prediction-crossing-table {the table of a crossing} -body {
     lindex [split [prediction::table $records ss_rbcs_m40c] \n] 3
 } -result {| bandwidth | MHz | 544.2 | 707.5 | +30.0 % | 30 % | 2100 | +285.9 % | miss:high |}
 
+# The sizer writes a crossing pulse row that it leaves to the pulse bench
+# with the list of its conditions and no figure
+test prediction-crossing-not-predicted {a row not predicted at a list of conditions is left out} -body {
+    set lines [split [string trim [case_text predictions_crossing.csv]] \n]
+    set path [write not_predicted.csv [join [concat {{# Written by sizer/size.tcl --evaluate test; do not edit.}} \
+        [lrange $lines 1 end] {{pulse_lift_cold,pulse.lift_pct,%,ss_rwcs_m40c ss_rbcs_m40c,,,,max 1,not predicted: judged by the pulse bench}}] \n]]
+    list [dict exists [prediction::predicted $path] pulse.lift_pct] [dict get [prediction::predicted $path] ac.zt_dbohm ss_rbcs_m40c refined]
+} -result {0 64.9}
+
+test prediction-crossing-unpredicted {a row with no figure that is not marked as not predicted fails} -body {
+    set path [write no_figure.csv "# Written by sizer/size.tcl --evaluate test; do not edit.\nrow,figure,unit,corner,document,two_pole,refined,limit,verdict\ngain,ac.zt_dbohm,dBohm,ss_rbcs_m40c,,,,min 56,met\n"]
+    prediction::predicted $path
+} -returnCodes error -match glob -result {compare: *no_figure.csv:3: no refined figure for ac.zt_dbohm at ss_rbcs_m40c}
+
 test prediction-crossing-missing {a crossing that the predictions file lacks fails} -body {
     set lines [split [case_text predictions_crossing.csv] \n]
     set corner_only [string map {ss_rbcs_m40c ss_rbcs} [join [concat {{# Written by sizer/size.tcl --evaluate test; do not edit.}} \
