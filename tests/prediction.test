@@ -8,6 +8,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root checks prediction.tcl]
 source [file join $root sizer calibrate.tcl]
+set calibrated_rows $calibrate::rows
 
 set folder [file join $root build test prediction]
 file delete -force $folder
@@ -257,6 +258,118 @@ test prediction-run-missing {a run whose values file lacks a figure fails} -body
 } -returnCodes error -result {prediction: no simulated overload at ff_rwcs}
 
 # ----------------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------------
+# Output and values file of `signoff sim` on the committed sizing's
+# schematic at ss_rbcs, -40 C and 1.2 V, and predictions typed for that
+# crossing: gain +1.0 dB and whole Cin +9.3 % within, bandwidth +30.02 %
+# and the cell part of Cin +31 % past
+set specs      [corners::read_specs [file join $root signoff tia.toml]]
+set conditions [corners::conditions [corners::read_limits [file join $root signoff tia.limits.toml]] $specs]
+foreach condition $conditions {
+    if {[dict get $condition name] eq "ss_rbcs"} { set slow $condition }
+    if {[dict get $condition name] eq "ss_rbcs_m40c"} { set cold $condition }
+}
+
+proc stand_in_predictions {} {
+    set lines [split [case_text predictions_crossing.csv] \n]
+    set path [write predictions_crossing.csv [join [concat {{# Written by sizer/size.tcl --evaluate test; do not edit.}} \
+        [lrange $lines 1 end]] \n]]
+    prediction::predicted $path
+}
+
+proc crossing_simulated {} {
+    global cases conditions
+    set values [prediction::simulated [file join $cases sim_crossing_values.csv] [file join $cases sim_crossing.txt] \
+        ss_rbcs_m40c $conditions]
+    dict set values loop_phase_margin 46.1
+    dict set values loop_gain_margin 12.9
+    dict create ss_rbcs_m40c $values
+}
+
+test prediction-crossing-command {a crossing sets its temperature and supply, each with its own --at} -body {
+    list [prediction::command $cold out] [prediction::command [lindex $conditions 0] out]
+} -result {{signoff sim signoff/tia.toml ac cin op noise dc --schematic --samples 0 --corner ss_rbcs --at temp=-40 --at vdd=1.2 --out out} {signoff sim signoff/tia.toml ac cin op noise dc --schematic --samples 0 --corner tt --out out}}
+
+test prediction-crossing-hot {the hot crossing at low supply} -body {
+    lrange [prediction::command [lindex $conditions end] out] 11 end
+} -result {--corner ff_rbcs --at temp=125 --at vdd=1.08 --out out}
+
+test prediction-crossing-values {the rows at the crossing, photocurrent lines left out} -body {
+    set values [prediction::read_values [file join $cases sim_crossing_values.csv] ss_rbcs_m40c $conditions]
+    list [dict get $values gain] [dict get $values overload] [dict get $values overload_cold] [dict exists $values peaking_sweep]
+} -result {63.9004 9.88129 9.88129 0}
+
+test prediction-crossing-printed {printed cin figures at the crossing} -body {
+    set values [crossing_simulated]
+    list [dict get $values ss_rbcs_m40c cin.cin_pf] [format %.4f [dict get $values ss_rbcs_m40c cin.cell_pf]]
+} -result {2.0129 0.6029}
+
+test prediction-crossing-corner {at the corner, an own row's line at its crossing is left out} -body {
+    set path [write corner_values.csv "row,where,value,unit,netlist\noverload,ss_rbcs,12.4413,ohm,schematic\noverload_cold,ss_rbcs temp=-40,9.88129,ohm,schematic\n"]
+    set printed [write corner.txt "dc ss_rbcs: slope_min_ohm=12.441\ndc ss_rbcs temp=-40: slope_min_ohm=9.8813\n"]
+    list [prediction::read_values $path ss_rbcs $conditions] [compare::read_sim $printed ss_rbcs $conditions] \
+        [prediction::read_values $path ss_rbcs_m40c $conditions] [compare::read_sim $printed ss_rbcs_m40c $conditions]
+} -result {{overload 12.4413} {dc.slope_min_ohm 12.441} {overload_cold 9.88129} {dc.slope_min_ohm 9.8813}}
+
+test prediction-crossing-compare {the crossing's figures held to the tolerances of the corners} -body {
+    set records [prediction::compare [stand_in_predictions] [crossing_simulated] ss_rbcs_m40c]
+    set verdicts [lmap record $records { list [dict get $record figure] [dict get $record verdict] }]
+    list $verdicts [dict get [prediction::verdict $records {}] unlisted]
+} -result {{{gain within} {bandwidth miss:high} {cin within} {cin_fixture within} {cin_cell miss:high} {noise reported} {overload reported} {headroom reported} {supply reported} {peaking_low reported} {loop_phase_margin reported} {loop_gain_margin reported}} {prediction:bandwidth:ss_rbcs_m40c:high prediction:cin_cell:ss_rbcs_m40c:high}}
+
+test prediction-crossing-table {the table of a crossing} -body {
+    set records [prediction::compare [stand_in_predictions] [crossing_simulated] ss_rbcs_m40c]
+    lindex [split [prediction::table $records ss_rbcs_m40c] \n] 3
+} -result {| bandwidth | MHz | 544.2 | 707.5 | +30.0 % | 30 % | 2100 | +285.9 % | miss:high |}
+
+# The sizer writes a crossing pulse row that it leaves to the pulse bench
+# with the list of its conditions and no figure
+test prediction-crossing-not-predicted {a row not predicted at a list of conditions is left out} -body {
+    set lines [split [string trim [case_text predictions_crossing.csv]] \n]
+    set path [write not_predicted.csv [join [concat {{# Written by sizer/size.tcl --evaluate test; do not edit.}} \
+        [lrange $lines 1 end] {{pulse_lift_cold,pulse.lift_pct,%,ss_rwcs_m40c ss_rbcs_m40c,,,,max 1,not predicted: judged by the pulse bench}}] \n]]
+    list [dict exists [prediction::predicted $path] pulse.lift_pct] [dict get [prediction::predicted $path] ac.zt_dbohm ss_rbcs_m40c refined]
+} -result {0 64.9}
+
+test prediction-crossing-unpredicted {a row with no figure that is not marked as not predicted fails} -body {
+    set path [write no_figure.csv "# Written by sizer/size.tcl --evaluate test; do not edit.\nrow,figure,unit,corner,document,two_pole,refined,limit,verdict\ngain,ac.zt_dbohm,dBohm,ss_rbcs_m40c,,,,min 56,met\n"]
+    prediction::predicted $path
+} -returnCodes error -match glob -result {compare: *no_figure.csv:3: no refined figure for ac.zt_dbohm at ss_rbcs_m40c}
+
+test prediction-crossing-missing {a crossing that the predictions file lacks fails} -body {
+    set lines [split [case_text predictions_crossing.csv] \n]
+    set corner_only [string map {ss_rbcs_m40c ss_rbcs} [join [concat {{# Written by sizer/size.tcl --evaluate test; do not edit.}} \
+        [lrange $lines 1 end]] \n]]
+    prediction::compare [prediction::predicted [write corner_only.csv $corner_only]] [crossing_simulated] ss_rbcs_m40c
+} -returnCodes error -result {prediction: no predicted gain at ss_rbcs_m40c}
+
+test prediction-crossing-unsimulated {a crossing whose run lacks a figure fails} -body {
+    set lines [lsearch -all -inline -not [split [case_text sim_crossing_values.csv] \n] gain,*]
+    set values [prediction::simulated [write no_gain.csv [join $lines \n]] [file join $cases sim_crossing.txt] \
+        ss_rbcs_m40c $conditions]
+    prediction::compare [stand_in_predictions] [dict create ss_rbcs_m40c $values] ss_rbcs_m40c
+} -returnCodes error -result {prediction: no simulated gain at ss_rbcs_m40c}
+
+test prediction-crossing-garbled {a garbled temperature in a values file fails} -body {
+    prediction::read_values [write garbled_place.csv [string map {{temp=-40.0 vdd=1.2,63.9} {temp=-4o vdd=1.2,63.9}} \
+        [case_text sim_crossing_values.csv]]] ss_rbcs_m40c $conditions
+} -returnCodes error -match glob -result {prediction: *garbled_place.csv:2: compare: cannot read the place 'ss_rbcs temp=-4o vdd=1.2'}
+
+test prediction-crossing-printed-garbled {a garbled temperature in the printed lines fails} -body {
+    compare::read_sim [write garbled_place.txt [string map {{ac ss_rbcs temp=-40.0 vdd=1.2:} {ac ss_rbcs temp=-4o vdd=1.2:}} \
+        [case_text sim_crossing.txt]]] ss_rbcs_m40c $conditions
+} -returnCodes error -result {compare: cannot read the place 'ss_rbcs temp=-4o vdd=1.2'}
+
+test prediction-crossing-other {a run at another corner fails} -body {
+    prediction::read_values [file join $cases sim_crossing_values.csv] ff_rwcs_125c_1v08 $conditions
+} -returnCodes error -match glob -result {*a run at ss_rbcs temp=-40.0 vdd=1.2 where ff_rwcs_125c_1v08 was asked for}
+
+test prediction-crossing-unknown {a condition that is none of the conditions fails} -body {
+    prediction::read_values [file join $cases sim_crossing_values.csv] ss_rbcs_m20c $conditions
+} -returnCodes error -result {prediction: ss_rbcs_m20c is none of the conditions}
+
+# ----------------------------------------------------------------------------
 # Missing corner or figure
 # ----------------------------------------------------------------------------
 test prediction-corner-missing {a corner with no simulation fails} -body {
@@ -341,6 +454,11 @@ test csv-unclosed {an unclosed quote fails} -body {
 # ----------------------------------------------------------------------------
 # Calibration
 # ----------------------------------------------------------------------------
+# Conditions of corners alone, at 27 C and 1.2 V
+proc plain {names} {
+    concat {*}[lmap name $names { compare::at_corner $name }]
+}
+
 set check_text "# Written by checks/prediction.tcl; do not edit.
 figure,corner,unit,simulated,refined,document,error,document_error,error_unit,tolerance,verdict
 gain,tt,dBohm,62.111,62.109,62.859,-0.0020,0.7470,dB,1,within
@@ -362,14 +480,14 @@ output_spread,\"tt, sigma of 30 samples\",0.0013,V,layout
 test calibrate-hand {model error and shift by hand, with their signs} -body {
     set calibrate::rows {gain bandwidth}
     set check [calibrate::read_check [write check.csv $check_text]]
-    set signoff [calibrate::read_signoff [write signoff.csv $signoff_text] {tt ff_rbcs}]
+    set signoff [calibrate::read_signoff [write signoff.csv $signoff_text] [plain {tt ff_rbcs}]]
     calibrate::records S $check $signoff {tt ff_rbcs}
 } -result {{S gain tt dBohm {} 62.109 62.111 62.587 -0.002 {} 0.4764 {}} {S gain ff_rbcs dBohm {} 61.347 61.35 61.861 -0.003 {} 0.511 {}} {S bandwidth tt MHz {} 431.51 432.98 347.53 -1.47 -0.340 -85.45 -19.735} {S bandwidth ff_rbcs MHz {} 511.04 513.02 405.35 -1.98 -0.386 -107.7 -20.987}}
 
 test calibrate-corner-check {a corner missing from the check fails} -body {
     set calibrate::rows {gain bandwidth}
     set check [calibrate::read_check [write check.csv $check_text]]
-    set signoff [calibrate::read_signoff [write signoff.csv "${signoff_text}gain,ss_rbcs,61.28,dBohm,layout\nbandwidth,ss_rbcs,306.5,MHz,layout\n"] {tt ss_rbcs ff_rbcs}]
+    set signoff [calibrate::read_signoff [write signoff.csv "${signoff_text}gain,ss_rbcs,61.28,dBohm,layout\nbandwidth,ss_rbcs,306.5,MHz,layout\n"] [plain {tt ss_rbcs ff_rbcs}]]
     calibrate::records S $check $signoff {tt ss_rbcs ff_rbcs}
 } -returnCodes error -result {calibrate: the prediction check has no gain at ss_rbcs}
 
@@ -377,7 +495,7 @@ test calibrate-corner-signoff {a corner missing from the sign-off fails} -body {
     set calibrate::rows {gain bandwidth}
     set check [calibrate::read_check [write check.csv $check_text]]
     set lines [lsearch -all -inline -not [split $signoff_text \n] *ff_rbcs*]
-    set signoff [calibrate::read_signoff [write signoff.csv [join $lines \n]] {tt ff_rbcs}]
+    set signoff [calibrate::read_signoff [write signoff.csv [join $lines \n]] [plain {tt ff_rbcs}]]
     calibrate::records S $check $signoff {tt ff_rbcs}
 } -returnCodes error -result {calibrate: the sign-off has no gain at ff_rbcs}
 
@@ -420,20 +538,145 @@ test calibrate-check-foreign {a table of another writer fails} -body {
 } -returnCodes error -match glob -result {*not a table of checks/prediction.tcl*}
 
 test calibrate-signoff-missing {a missing values file fails} -body {
-    calibrate::read_signoff [file join $folder no_values.csv] tt
+    calibrate::read_signoff [file join $folder no_values.csv] [plain tt]
 } -returnCodes error -match glob -result {*cannot read*}
 
 test calibrate-signoff-garbled {a garbled values file fails} -body {
-    calibrate::read_signoff [write signoff.csv [string map {347.53 3#7.53} $signoff_text]] tt
+    calibrate::read_signoff [write signoff.csv [string map {347.53 3#7.53} $signoff_text]] [plain tt]
 } -returnCodes error -match glob -result {*signoff.csv:4: cannot read '3#7.53'*}
 
 test calibrate-signoff-short {a short line fails} -body {
-    calibrate::read_signoff [write signoff.csv "${signoff_text}gain,tt\n"] tt
+    calibrate::read_signoff [write signoff.csv "${signoff_text}gain,tt\n"] [plain tt]
 } -returnCodes error -match glob -result {*2 fields where 5*}
 
 test calibrate-signoff-schematic {a schematic figure in the sign-off fails} -body {
-    calibrate::read_signoff [write signoff.csv [string map {62.5874,dBohm,layout 62.5874,dBohm,schematic} $signoff_text]] tt
+    calibrate::read_signoff [write signoff.csv [string map {62.5874,dBohm,layout 62.5874,dBohm,schematic} $signoff_text]] [plain tt]
 } -returnCodes error -match glob -result {*a schematic figure where the extracted layout*}
+
+# ----------------------------------------------------------------------------
+# Calibration at the crossings
+# ----------------------------------------------------------------------------
+# The slow corner and its cold crossing, which holds overload_cold and
+# pulse_lift_cold
+set pair [list $slow $cold]
+
+set crossing_signoff_text "row,where,value,unit,netlist
+overload,ss_rbcs,11.8282,ohm,layout
+overload_cold,ss_rbcs temp=-40,9.25032,ohm,layout
+overload_mismatch,ss_rbcs seed 1,11.7,ohm,layout
+pulse_lift_cold,ss_rbcs amp=5m temp=-40,1.0079,%,layout
+"
+
+test calibrate-crossing-signoff {an own row at its crossing counts under the crossing's name} -body {
+    calibrate::read_signoff [write crossing_signoff.csv $crossing_signoff_text] $conditions
+} -result {overload {ss_rbcs 11.8282} overload_cold {ss_rbcs_m40c 9.25032}}
+
+test calibrate-crossing-signoff-garbled {a garbled temperature in the sign-off's place fails} -body {
+    calibrate::read_signoff [write crossing_signoff.csv [string map {temp=-40,9 temp=-4o,9} $crossing_signoff_text]] $conditions
+} -returnCodes error -match glob -result {calibrate: *crossing_signoff.csv:3: compare: cannot read the place 'ss_rbcs temp=-4o'}
+
+set crossing_check_text "# Written by checks/prediction.tcl; do not edit.
+figure,corner,unit,simulated,refined,document,error,document_error,error_unit,tolerance,verdict
+overload,ss_rbcs_m40c,ohm,9.88129,10.2,310,3.2254,3037.2,%,,reported
+loop_phase_margin,ss_rbcs_m40c,deg,48.0,47.5,,-0.5,,deg,,reported
+loop_gain_margin,ss_rbcs_m40c,dB,16.0,14.0,,-2.0,,dB,,reported
+"
+
+# overload_cold by hand: 10.2 - 9.88129 = 0.31871 ohm, 3.225 %; 9.25032 -
+# 9.88129 = -0.63097 ohm, -6.386 %. Phase margin: -0.5 deg, -1.042 %; 45.2 -
+# 48.0 = -2.8 deg, -5.833 %. Gain margin in dB: -2 and 13.1 - 16 = -2.9.
+test calibrate-crossing-records {the crossing's own row and loop rows under its name, by hand} -setup {
+    set calibrate::rows $calibrated_rows
+} -body {
+    set check [calibrate::read_check [write crossing_check.csv $crossing_check_text]]
+    set signoff [calibrate::read_signoff [write crossing_signoff.csv $crossing_signoff_text] $conditions]
+    dict set signoff loop_phase_margin ss_rbcs_m40c 45.2
+    dict set signoff loop_gain_margin ss_rbcs_m40c 13.1
+    calibrate::crossing_records S $check $signoff $pair $specs
+} -result {{S overload_cold ss_rbcs_m40c ohm {} 10.2 9.8813 9.2503 0.3187 3.225 -0.631 -6.386} {S loop_phase_margin ss_rbcs_m40c deg {} 47.5 48 45.2 -0.5 -1.042 -2.8 -5.833} {S loop_gain_margin ss_rbcs_m40c dB {} 14 16 13.1 -2 {} -2.9 {}}}
+
+test calibrate-crossing-check-missing {a crossing that the prediction check lacks fails} -setup {
+    set calibrate::rows $calibrated_rows
+} -body {
+    set check [calibrate::read_check [write crossing_check.csv [string map {overload,ss_rbcs_m40c overload,ss_rbcs} $crossing_check_text]]]
+    set signoff [calibrate::read_signoff [write crossing_signoff.csv $crossing_signoff_text] $conditions]
+    calibrate::crossing_records S $check $signoff $pair $specs
+} -returnCodes error -result {calibrate: the prediction check has no overload at ss_rbcs_m40c}
+
+test calibrate-crossing-signoff-missing {a crossing row that the sign-off lacks fails} -setup {
+    set calibrate::rows $calibrated_rows
+} -body {
+    set check [calibrate::read_check [write crossing_check.csv $crossing_check_text]]
+    set signoff [calibrate::read_signoff [write crossing_signoff.csv [string map {overload_cold, overload_warm,} $crossing_signoff_text]] $conditions]
+    calibrate::crossing_records S $check $signoff $pair $specs
+} -returnCodes error -result {calibrate: the sign-off has no overload_cold at ss_rbcs_m40c}
+
+test calibrate-crossing-loop-missing {a crossing without loop margins fails} -setup {
+    set calibrate::rows $calibrated_rows
+} -body {
+    set check [calibrate::read_check [write crossing_check.csv $crossing_check_text]]
+    set signoff [calibrate::read_signoff [write crossing_signoff.csv $crossing_signoff_text] $conditions]
+    calibrate::crossing_records S $check $signoff $pair $specs
+} -returnCodes error -result {calibrate: the sign-off has no loop_phase_margin at ss_rbcs_m40c}
+
+# The stand-in table of the loop verification: at tt_m40c the least phase
+# margin is 45.002 deg at 100u and the least gain margin a bound of 10.001 dB
+test calibrate-crossing-stability {least margins of a crossing from the stability table} -body {
+    set figures [calibrate::read_stability [file join $cases loop_table_inside.csv] {tt tt_m40c}]
+    list [dict get $figures loop_phase_margin tt_m40c] [dict get $figures loop_gain_margin tt_m40c]
+} -result {45.002 10.001}
+
+set crossing_pulse_rows {{pulse_lift lift_pct max 1 0} {pulse_lift_cold lift_pct max 1 1}}
+
+test calibrate-crossing-pulse-read {extracted pulse figures at a crossing by its name and amplitude} -body {
+    calibrate::read_pulse_signoff [write crossing_pulse.csv "row,where,value,unit,netlist
+pulse_lift,ss_rbcs amp=5m,0.82494,%,layout
+pulse_lift_cold,ss_rbcs amp=2m temp=-40,0.362212,%,layout
+pulse_lift_cold,ss_rbcs amp=5m temp=-40,1.0079,%,layout
+pulse_lift_cold,ss_rwcs amp=5m temp=-40,0.948,%,layout
+"] $crossing_pulse_rows $pair
+} -result {pulse_lift {ss_rbcs {5m 0.82494}} pulse_lift_cold {ss_rbcs_m40c {2m 0.362212 5m 1.0079}}}
+
+test calibrate-crossing-pulse-where {a crossing pulse figure without its amplitude fails} -body {
+    calibrate::read_pulse_signoff [write crossing_pulse.csv "row,where,value,unit,netlist\npulse_lift_cold,ss_rbcs temp=-40,1.0079,%,layout\n"] \
+        $crossing_pulse_rows $pair
+} -returnCodes error -match glob -result {*crossing_pulse.csv:2: cannot read where 'ss_rbcs temp=-40'}
+
+# The cold lift's worst extracted amplitude, in both orders; the crossing
+# judges the cold lift alone and the corner the lift alone
+proc crossing_pulse_case {first second} {
+    global crossing_pulse_rows pair
+    set schematic [dict create ss_rbcs [dict create 2m {lift_pct 0.30} 5m {lift_pct 0.77}] \
+        ss_rbcs_m40c [dict create 2m {lift_pct 0.35} 5m {lift_pct 0.92}]]
+    set extracted [dict create pulse_lift {ss_rbcs {2m 0.31 5m 0.82}} \
+        pulse_lift_cold [dict create ss_rbcs_m40c [dict create 2m $first 5m $second]]]
+    lmap record [calibrate::pulse_records S $schematic $extracted $crossing_pulse_rows $pair] { lrange $record 1 end }
+}
+
+test calibrate-crossing-pulse-records {pulse shifts at the corner and at its crossing, each for its own row, in both orders} -body {
+    list [crossing_pulse_case 0.36 1.0079] [crossing_pulse_case 1.1 1.0079]
+} -result {{{pulse_lift ss_rbcs % 5m {} 0.77 0.82 {} {} 0.05 {}} {pulse_lift_cold ss_rbcs_m40c % 5m {} 0.92 1.0079 {} {} 0.0879 {}}} {{pulse_lift ss_rbcs % 5m {} 0.77 0.82 {} {} 0.05 {}} {pulse_lift_cold ss_rbcs_m40c % 2m {} 0.35 1.1 {} {} 0.75 {}}}}
+
+test calibrate-crossing-pulse-missing {a crossing that the sign-off lacks fails} -body {
+    set schematic [dict create ss_rbcs_m40c [dict create 5m {lift_pct 0.92}]]
+    calibrate::pulse_records S $schematic [dict create pulse_lift {ss_rbcs {5m 0.82}}] $crossing_pulse_rows $pair
+} -returnCodes error -result {calibrate: the sign-off has no pulse_lift_cold at ss_rbcs_m40c}
+
+# The search reads a crossing's record under its row and condition
+test calibrate-crossing-search {records at a crossing read back by the search's reader} -setup {
+    set calibrate::rows $calibrated_rows
+} -body {
+    source [file join $root sizer search.tcl]
+    set check [calibrate::read_check [write crossing_check.csv $crossing_check_text]]
+    set signoff [calibrate::read_signoff [write crossing_signoff.csv $crossing_signoff_text] $conditions]
+    dict set signoff loop_phase_margin ss_rbcs_m40c 45.2
+    dict set signoff loop_gain_margin ss_rbcs_m40c 13.1
+    set path [file join $folder crossing_calibration.csv]
+    calibrate::write $path [calibrate::crossing_records S $check $signoff $pair $specs]
+    set calibration [search::read_calibration $path]
+    list [dict get $calibration overload_cold ss_rbcs_m40c extracted_shift] \
+        [dict get $calibration loop_phase_margin ss_rbcs_m40c extracted_shift]
+} -result {-0.631 -2.8}
 
 # ----------------------------------------------------------------------------
 # Agreement of two calibration files
@@ -501,11 +744,11 @@ test calibrate-pulse-missing {a corner the sign-off lacks fails} -body {
 } -returnCodes error -result {calibrate: the sign-off has no pulse_lift at ff_rwcs}
 
 test calibrate-pulse-where {a garbled place of a pulse figure fails} -body {
-    calibrate::read_pulse_signoff [write pulse.csv "row,where,value,unit,netlist\npulse_lift,ss_rbcs 5m,0.9,%,layout\n"] $pulse_rows ss_rbcs
+    calibrate::read_pulse_signoff [write pulse.csv "row,where,value,unit,netlist\npulse_lift,ss_rbcs 5m,0.9,%,layout\n"] $pulse_rows [plain ss_rbcs]
 } -returnCodes error -match glob -result {*cannot read where 'ss_rbcs 5m'*}
 
 test calibrate-pulse-read {pulse figures by row, corner and amplitude; other corners left out} -body {
-    calibrate::read_pulse_signoff [write pulse.csv "row,where,value,unit,netlist\npulse_lift,ss_rbcs amp=5m,0.9,%,layout\npulse_lift,tt amp=5m,0.5,%,layout\ngain,tt,62,dBohm,layout\n"] $pulse_rows ss_rbcs
+    calibrate::read_pulse_signoff [write pulse.csv "row,where,value,unit,netlist\npulse_lift,ss_rbcs amp=5m,0.9,%,layout\npulse_lift,tt amp=5m,0.5,%,layout\ngain,tt,62,dBohm,layout\n"] $pulse_rows [plain ss_rbcs]
 } -result {pulse_lift {ss_rbcs {5m 0.9}}}
 
 test calibrate-merge {the records of the sizing are replaced, others kept} -body {
