@@ -39,6 +39,9 @@ namespace eval search {
     variable dc_corners    {ss_rbcs ss_rbcs_m40c}
     variable pulse_corners {ss_rbcs ss_rwcs ff_rwcs ss_rbcs_m40c ss_rwcs_m40c ff_rwcs_125c_1v08 ff_rbcs_125c_1v08}
 
+    # Corners of the small-signal rows, the one that binds most often first
+    variable small_order {ss_rwcs ss_rbcs tt ff_rwcs ff_rbcs}
+
     # Conditions of the loop rows, the one that binds most often first
     variable loop_order {ff_rwcs ff_rbcs ff_rwcs_125c_1v08 ff_rbcs_125c_1v08 tt ss_rwcs ss_rbcs ss_rwcs_m40c ss_rbcs_m40c}
 
@@ -52,6 +55,8 @@ namespace eval search {
     # predicts there as row, figure key, sense and limit
     variable crossings     {}
     variable crossing_rows {}
+    variable bases         {}
+    variable counterparts  {}
 
     # Rows the search holds, with their figure key in the model's figures
     variable rows {
@@ -233,12 +238,21 @@ proc search::stacks {base} {
 # schematic-to-extracted shift where it hurts the row. A flattering shift
 # earns no credit, since it was measured on another sizing.
 proc search::margin {calibration sigmas row sense corner value} {
+    variable bases
     set total 0.0
-    if {[dict exists $sigmas $row]} {
-        set total [expr {3.0 * [dict get $sigmas $row]}]
+    set base_row [base_row $row]
+    if {[dict exists $sigmas $base_row]} {
+        set total [expr {3.0 * [dict get $sigmas $base_row]}]
     }
+    # a crossing with no record of its own takes the record of its row's
+    # counterpart at its own corner, until a sign-off there calibrates it
+    set entry ""
     if {[dict exists $calibration $row $corner]} {
         set entry [dict get $calibration $row $corner]
+    } elseif {[dict exists $bases $corner] && [dict exists $calibration $base_row [dict get $bases $corner]]} {
+        set entry [dict get $calibration $base_row [dict get $bases $corner]]
+    }
+    if {$entry ne ""} {
         foreach {name against} {model_error 1 extracted_shift -1} {
             set relative [dict get $entry ${name}_pct]
             set amount [expr {$relative ne "" ? $relative * abs($value) / 100.0 : [dict get $entry $name]}]
@@ -345,6 +359,14 @@ proc search::loop_short {records row key corner calibration level} {
     return $short
 }
 
+# The row of the limits file that an own crossing row repeats at its
+# condition, by the figure it holds; the row itself for any other
+proc search::base_row {row} {
+    variable counterparts
+    if {[dict exists $counterparts $row]} { return [dict get $counterparts $row] }
+    return $row
+}
+
 # Sum of the shortfalls, each over its own limit, to rank failing candidates
 proc search::shortfall {found limits} {
     variable proxy_least
@@ -445,10 +467,29 @@ proc search::configure {contexts specs} {
     variable loop_order
     variable proxy_least
     variable tau_most
+    variable bases
+    variable counterparts
     set crossings [dict create]
+    set bases [dict create]
     dict for {name context} $contexts {
         if {[dict exists $context crossing] && [dict get $context crossing]} {
             dict set crossings $name [dict get $context rows]
+            dict set bases $name [dict get $context corner]
+        }
+    }
+
+    # counterparts by figure among the rows without a crossing
+    set counterparts [dict create]
+    set plain [dict create]
+    set held_rows [concat {*}[dict values $crossings]]
+    foreach spec $specs {
+        if {[dict get $spec name] ni $held_rows && ![dict exists $plain [dict get $spec figure]]} {
+            dict set plain [dict get $spec figure] [dict get $spec name]
+        }
+    }
+    foreach spec $specs {
+        if {[dict get $spec name] in $held_rows && [dict exists $plain [dict get $spec figure]]} {
+            dict set counterparts [dict get $spec name] [dict get $plain [dict get $spec figure]]
         }
     }
     set held [concat {*}[dict values $crossings]]
@@ -669,7 +710,7 @@ proc search::reduced_grid {grid} {
 # Feedback resistor
 # ----------------------------------------------------------------------------
 # RF from the gain row at each corner of the resistors' least sheet
-# resistance (bcs), taking the loaded gain Zt = ro (Gm RF - 1) / (1 + Gm ro)
+# resistance (bcs among the five corners), taking the loaded gain Zt = ro (Gm RF - 1) / (1 + Gm ro)
 # of the quiescent Gm and ro, and the rppd length that gives it there; the
 # longest length holds the row at its worst corner, and the small-signal
 # rows judge the gain at every corner after it
@@ -678,9 +719,15 @@ proc search::rf_length {contexts sizing target} {
     variable length_step
     set zt [expr {pow(10.0, $target / 20.0)}]
     set longest 0.0
-    foreach corner [corners_of $contexts] {
+    set corners [corners_of $contexts]
+    set sheets [lmap corner $corners {
         set context [dict get $contexts $corner]
-        if {[dict get $context res] ne "bcs"} { continue }
+        tables::rppd [dict get $context rppd] [dict get $context res] $rf_width rsh
+    }]
+    set least [tcl::mathfunc::min {*}$sheets]
+    foreach corner $corners sheet $sheets {
+        set context [dict get $contexts $corner]
+        if {$sheet > $least} { continue }
         count small
         set devices [model::devices $context $sizing]
         set bias [model::bias $context $devices]
@@ -726,7 +773,8 @@ proc search::dc_rows {contexts sizing grid limits calibration sigmas {level 0}} 
     set figures [dict create]
 
     # the proxies at 5 mA first, which spare the transfer of a failing width
-    foreach corner $dc_corners {
+    set present [lmap name $dc_corners { expr {[dict exists $contexts $name] ? $name : [continue]} }]
+    foreach corner $present {
         if {![solved proxy $corner $sizing { proxy_solve [dict get $contexts $corner] $sizing } result]} {
             return [list [list [list solve $corner Inf]] $figures]
         }
@@ -735,7 +783,7 @@ proc search::dc_rows {contexts sizing grid limits calibration sigmas {level 0}} 
     set found [misses $figures $limits $calibration $sigmas $level]
     if {[llength $found] > 0} { return [list $found $figures] }
 
-    foreach corner $dc_corners {
+    foreach corner $present {
         if {![solved reduced $corner $sizing { dc [dict get $contexts $corner] $sizing $grid } result]} {
             return [list [list [list solve $corner Inf]] $figures]
         }
@@ -810,9 +858,10 @@ proc search::proxy_floor {contexts sizing length limits calibration sigmas {leve
 # it meets the coupling time there
 proc search::proxy_judge {contexts sizing limits calibration sigmas {level 0}} {
     variable dc_corners
+    set present [lmap name $dc_corners { expr {[dict exists $contexts $name] ? $name : [continue]} }]
     set proxies [dict create]
     set times [dict create]
-    foreach corner $dc_corners {
+    foreach corner $present {
         if {![solved proxy $corner $sizing { proxy_solve [dict get $contexts $corner] $sizing } result]} {
             return {0 0}
         }
@@ -825,12 +874,17 @@ proc search::proxy_judge {contexts sizing limits calibration sigmas {level 0}} {
 
 # Small-signal rows of a candidate at every corner
 proc search::small_rows {contexts sizing limits calibration sigmas} {
+    variable small_order
     set figures [dict create]
-    foreach corner [corners_of $contexts] {
+    set corners [corners_of $contexts]
+    foreach corner [concat [lmap name $small_order { expr {$name in $corners ? $name : [continue]} }] \
+            [lmap name $corners { expr {$name in $small_order ? [continue] : $name} }]] {
         set context [dict get $contexts $corner]
         dict set figures $corner [memo small $corner $sizing { lindex [small $context $sizing] 0 }]
+        set found [misses [dict create $corner [dict get $figures $corner]] $limits $calibration $sigmas]
+        if {[llength $found] > 0} { return [list $found $figures] }
     }
-    return [list [misses $figures $limits $calibration $sigmas] $figures]
+    return [list {} $figures]
 }
 
 # Pulse proxy with the widest Mcomp at the pulse corners, the binding

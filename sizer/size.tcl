@@ -18,6 +18,7 @@ set options [dict create \
     --out      [file join $root build size] \
     --calibration [file join $root sizer calibration.csv] \
     --pending  [file join $root signoff pending] \
+    --incumbent [file join $root sizer tia.sizing] \
     --small-cap $search::small_cap \
     --dc-cap   $search::dc_cap \
     --models   [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] \
@@ -192,7 +193,8 @@ foreach condition $conditions {
     dict set contexts [dict get $condition name] [dict merge $loads [dict create \
         nmos [dict get $tables $process,$temp nmos] pmos [dict get $tables $process,$temp pmos] \
         rppd [dict get $rppds $temp] res [dict get $condition res] vdd [dict get $condition vdd] \
-        temp $temp crossing [dict get $condition crossing] rows [dict get $condition rows]]]
+        temp $temp crossing [dict get $condition crossing] rows [dict get $condition rows] \
+        corner [dict get $condition corner]]]
 }
 
 # ----------------------------------------------------------------------------
@@ -334,10 +336,42 @@ if {$sizing_path eq ""} {
         }
         if {$winner eq ""} {
             if {$closest eq ""} { error "no candidate was evaluated; every stack fails the supply or the pulse proxy" }
-            lassign $closest - winner missed
+            lassign $closest - winner missed stage
+
+            # a closest candidate that met every row but the loop rows in the
+            # model gets the pulse and loop benches too, so that its figures
+            # stand in the header; a miss there is one of its misses
+            set verified {}
+            if {$stage == 4 && $search::counts(verify) < $search::verify_cap} {
+                search::count verify
+                set verified [verification $winner $search::counts(verify)]
+                foreach miss $verified {
+                    lappend missed [list [lindex $miss 0] [lindex $miss 1] [lindex $miss 5]]
+                }
+            }
+
+            # A closest candidate whose pulse bench misses a row at the five
+            # corners is worse than the signed-off sizing, which met them in
+            # its sign-off, so that sizing is written again, with its own
+            # misses in the model; the pulse proxies, which only rank
+            # candidates, are left to its sign-off
+            set corner_misses [lmap miss $verified {
+                expr {[dict exists $contexts [lindex $miss 1]] && ![dict get $contexts [lindex $miss 1] crossing]
+                      && [string match pulse_* [lindex $miss 0]] ? $miss : [continue]}}]
+            set incumbent [dict get $options --incumbent]
+            if {[llength $corner_misses] > 0 && $incumbent ne "none"} {
+                lappend checks "the closest candidate missed [join [lsort -unique [lmap miss $corner_misses {lindex $miss 0}]] {, }]\
+                    at the five corners in its verification, which the signed-off sizing $incumbent met in its sign-off;\
+                    that sizing is written"
+                set winner [sizing::read $incumbent]
+                set missed {}
+            }
             # every row of the written candidate, not only those of the stage that stopped it
             set full [search::uncounted { search::full $contexts $winner $grid }]
             set judged [search::misses $full $limits $calibration $sigmas [search::mcc_level $winner]]
+            if {[llength $corner_misses] > 0 && $incumbent ne "none"} {
+                set judged [lmap miss $judged { expr {[lindex $miss 0] in {pulse_proxy pulse_tau} ? [continue] : $miss} }]
+            }
             set judged_rows [lmap miss $judged { lindex $miss 0 }]
             set missed [concat $judged [lmap miss $missed { expr {[lindex $miss 0] in $judged_rows ? [continue] : $miss} }]]
             set spread [search::uncounted { search::sigmas [dict get $contexts tt] $winner $grid $coefficients }]
@@ -622,7 +656,8 @@ if {$sizing_path eq ""} {
     foreach miss $missed {
         lassign $miss row corner short
         puts [format "size: missed %s at %s by %.4g" $row $corner $short]
-        if {"tia:spec:$row" ni $listed && "stretch:$row" ni $listed && "sizer:$row" ni $listed} {
+        if {"tia:spec:$row" ni $listed && "stretch:$row" ni $listed && "sizer:$row" ni $listed
+                && "stability:$row" ni $listed} {
             lappend unlisted $row
         }
     }

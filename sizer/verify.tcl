@@ -281,9 +281,23 @@ proc verify::judge {figures rows calibration {conditions {}}} {
                     set at $amplitude
                 }
             }
+            # a crossing with no record of its own takes the shift of the
+            # row of the same figure at its own corner, until a sign-off
+            # there calibrates it
             set margin 0.0
+            set entry ""
             if {[dict exists $calibration $row $name]} {
-                set shift [dict get $calibration $row $name extracted_shift]
+                set entry [dict get $calibration $row $name]
+            } elseif {[dict get $condition crossing]} {
+                foreach other $rows {
+                    if {[lindex $other 1] eq $figure && [lindex $other 4] ne "1"
+                            && [dict exists $calibration [lindex $other 0] [dict get $condition corner]]} {
+                        set entry [dict get $calibration [lindex $other 0] [dict get $condition corner]]
+                    }
+                }
+            }
+            if {$entry ne ""} {
+                set shift [dict get $entry extracted_shift]
                 set hurt [expr {$sense eq "max" ? $shift : -$shift}]
                 if {$hurt > 0.0} { set margin $hurt }
             }

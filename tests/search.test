@@ -43,7 +43,7 @@ set limits [corners::read_limits [file join $root signoff tia.limits.toml]]
 proc with_window {passing script} {
     set ::window_passing $passing
     rename search::dc_rows search::dc_rows_model
-    proc search::dc_rows {contexts sizing grid limits calibration sigmas} {
+    proc search::dc_rows {contexts sizing grid limits calibration sigmas {level 0}} {
         if {[dict get $sizing mcomp_nf] in $::window_passing} { return [list {} {}] }
         return [list [list [list overload ss_rbcs 1.0]] {}]
     }
@@ -126,7 +126,7 @@ test search-cap {the evaluation past the cap fails} -body {
     set code [catch {search::count small} message]
     search::reset
     list $code $message
-} -result {1 {search: the cap of 3000 small evaluations is reached}}
+} -result {1 {search: the cap of 8000 small evaluations is reached}}
 
 test search-grid {the reduced grid keeps the points about 5 mA} -body {
     set grid [model::dc_grid 61 161]
@@ -197,6 +197,90 @@ test search-kit-missing {a missing kit file fails} -body {
 } -returnCodes error -match glob -result {*cannot read*}
 
 # ----------------------------------------------------------------------------
+# Conditions, loop rows and Mcc
+# ----------------------------------------------------------------------------
+# Stand-in contexts: two corners and a cold crossing of ss_rbcs that holds
+# overload_cold and pulse_lift_cold
+proc with_crossing {script} {
+    global root
+    set contexts [dict create tt {res typ} ss_rbcs {res bcs} \
+        ss_rbcs_m40c {res bcs crossing 1 rows {overload_cold pulse_lift_cold} corner ss_rbcs}]
+    set names {crossings crossing_rows bases counterparts dc_corners pulse_corners loop_order}
+    set saved [lmap name $names { set search::$name }]
+    search::reset
+    search::configure $contexts [corners::read_specs [file join $root signoff tia.toml]]
+    set code [catch {uplevel 1 $script} result]
+    foreach name $names value $saved { set search::$name $value }
+    search::reset
+    return -code $code $result
+}
+
+test search-configure {a crossing holds its own rows, each with the row of its figure as counterpart} -body {
+    with_crossing {
+        list $search::crossing_rows [search::base_row overload_cold] [search::base_row pulse_lift_cold] \
+            [search::base_row gain] $search::pulse_corners $search::dc_corners
+    }
+} -result {{overload_cold slope min 10} overload pulse_lift gain {ss_rbcs ss_rbcs_m40c} {ss_rbcs ss_rbcs_m40c}}
+
+test search-crossing-rows {a crossing judges its own row and not the gain; a corner the other way} -body {
+    with_crossing {
+        set figures [dict create ss_rbcs {gain 50 slope 9} ss_rbcs_m40c {gain 50 slope 9}]
+        lsort [lmap miss [search::misses $figures $limits {} {}] { join [lrange $miss 0 1] @ }]
+    }
+} -result {gain@ss_rbcs overload@ss_rbcs overload_cold@ss_rbcs_m40c}
+
+test search-crossing-margin {a crossing with no record takes its counterpart's at its own corner} -body {
+    with_crossing {
+        set calibration [dict create overload [dict create ss_rbcs [dict create model_error 0.5 model_error_pct "" \
+            extracted_shift -0.6 extracted_shift_pct ""]]]
+        list [search::margin $calibration {overload 0.1} overload_cold min ss_rbcs_m40c 10.0] \
+            [search::margin $calibration {} overload_cold min ss_rwcs 10.0]
+    }
+} -match glob -result {1.4* 0.0}
+
+# Two points of one corner: each just inside or just past 45 degrees, a
+# held point just past its 2.3 dB, and a point with no figure
+proc loop_record {iph pm gm {held {}}} {
+    dict create corner ff_rwcs iph $iph pm $pm fc [expr {$pm eq "" ? "" : 1e9}] gm $gm \
+        f180 [expr {$gm eq "" ? "" : 1e10}] held $held held_hz [expr {$held eq "" ? "" : 1e9}] \
+        peak -1 fpeak 1e3 last -40 fall 20
+}
+
+test search-loop-short {loop rows just inside and just past their limits, in both orders} -body {
+    set inside [loop_record 1m 45.01 10.01]
+    set past [loop_record 5m 44.99 9.99]
+    list [expr {[search::loop_short [list $inside $past] loop_phase_margin pm ff_rwcs {} 0] > 0}] \
+        [expr {[search::loop_short [list $past $inside] loop_phase_margin pm ff_rwcs {} 0] > 0}] \
+        [expr {[search::loop_short [list $inside] loop_phase_margin pm ff_rwcs {} 0] > 0}] \
+        [expr {[search::loop_short [list $inside $past] loop_gain_margin gm ff_rwcs {} 0] > 0}] \
+        [expr {[search::loop_short [list $inside] loop_gain_margin gm ff_rwcs {} 0] > 0}]
+} -result {1 1 0 1 0}
+
+test search-loop-held {a point below 0 dB passes the phase row on a held rise under 2.3 dB only} -body {
+    set low [loop_record 5m "" 20 2.29]
+    set high [loop_record 5m "" 20 2.31]
+    set none [dict merge [loop_record 5m "" ""] {last 5 fall ""}]
+    list [expr {[search::loop_short [list $low] loop_phase_margin pm ff_rwcs {} 0] > 0}] \
+        [expr {[search::loop_short [list $high] loop_phase_margin pm ff_rwcs {} 0] > 0}] \
+        [search::loop_short [list $none] loop_gain_margin gm ff_rwcs {} 0]
+} -result {0 1 Inf}
+
+test search-closer {a later stage is closer, and at one stage the smaller shortfall, in both orders} -body {
+    set early [list 1000 {} {{gain tt 0.01}} 1]
+    set late [list 2000 {} {{gain tt 5.0}} 4]
+    set small [list 2000 {} {{gain tt 1.0}} 4]
+    list [search::closer $late $early $limits] [search::closer $early $late $limits] \
+        [search::closer $small $late $limits] [search::closer $late $small $limits] [search::closer $early {} $limits]
+} -result {1 0 1 0 1}
+
+test search-mcc-levels {Mcc of each level on a sizing and read back; a size off the levels fails} -body {
+    set sizing [search::base]
+    set levels [lmap level {0 1 2 3} { search::mcc_level [search::with_mcc $sizing $level] }]
+    list $levels [dict exists [search::with_mcc [search::with_mcc $sizing 2] 0] mcc_w] \
+        [catch {search::mcc_level [dict merge $sizing {mcc_w 9 mcc_l 1 mcc_nf 3}]} message] $message
+} -result {{0 1 2 3} 0 1 {search: Mcc 9/1/3 is none of the search's levels}}
+
+# ----------------------------------------------------------------------------
 # Pulse proxy
 # ----------------------------------------------------------------------------
 # The hand sizing at ss_rbcs and 5 mA: the proxy against |v(out)/v(in)| of
@@ -223,11 +307,41 @@ test search-after-miss {limits move past the missed candidate, each by its rows}
     search::reset
     set full [dict create ss_rbcs {proxy 2.5 tau 18.0} ss_rwcs {proxy 1.5 tau 25.0}]
     search::after_miss $full {{pulse_lift ss_rbcs 5m 1.1 0 0.1} {pulse_undershoot ss_rwcs 5m 16 0 1}}
-    set result [list $search::proxy_least(ss_rbcs) $search::tau_most(ss_rbcs) \
-        $search::proxy_least(ss_rwcs) $search::tau_most(ss_rwcs)]
+    set result [list [search::limit pulse_proxy ss_rbcs 0] [search::limit pulse_tau ss_rbcs 0] \
+        [search::limit pulse_proxy ss_rwcs 0] [search::limit pulse_tau ss_rwcs 0]]
     search::reset
     set result
 } -result {2.55 17.64 2.0 20.0}
+
+# A limit moved by a miss at one Mcc level holds candidates with no more
+# Mcc, and leaves those with more free, in both orders of two misses
+test search-after-miss-level {a moved limit holds only up to the missed candidate's Mcc level} -body {
+    set result {}
+    foreach order {{1 2} {2 1}} {
+        search::reset
+        foreach level $order {
+            set proxy [expr {$level == 1 ? 2.5 : 2.2}]
+            search::after_miss [dict create ss_rbcs [dict create proxy $proxy tau 10.0]] \
+                {{pulse_undershoot ss_rbcs 5m 16 0 1}} $level
+        }
+        lappend result [lmap level {0 1 2 3} { search::limit pulse_proxy ss_rbcs $level }]
+    }
+    search::reset
+    set result
+} -result {{2.55 2.55 2.244 2.0} {2.55 2.55 2.244 2.0}}
+
+# A loop miss raises the row's least predicted margin half a degree above
+# the candidate's least one at that corner
+test search-after-miss-loop {a loop miss raises the least margin above the missed one} -body {
+    search::reset
+    set records {{corner ff_rwcs iph 1m pm 47.0 fc 1e9 gm 12 f180 1e10 held {} held_hz {} last -40 fall 20}
+                 {corner ff_rwcs iph 5m pm 52.0 fc 1e9 gm 11 f180 1e10 held {} held_hz {} last -40 fall 20}}
+    search::after_miss [dict create ff_rwcs [dict create loop $records]] {{loop_phase_margin ff_rwcs 1m 47 0 1}} 0
+    set result [list [search::limit loop_phase_margin ff_rwcs 0] [search::limit loop_phase_margin ff_rwcs 1] \
+        [search::limit loop_phase_margin tt 0] [search::limit loop_gain_margin ff_rwcs 0]]
+    search::reset
+    set result
+} -result {47.5 45 45 10}
 
 # A limit that the missed candidate meets exactly still moves past it
 test search-after-miss-equal {a lift miss at the greatest coupling time lowers it} -body {
@@ -235,7 +349,7 @@ test search-after-miss-equal {a lift miss at the greatest coupling time lowers i
     set search::tau_most(ss_rbcs) 20.0
     set search::proxy_least(ss_rbcs) 2.5
     search::after_miss [dict create ss_rbcs {proxy 2.5 tau 20.0}] {{pulse_lift ss_rbcs 5m 1.1 0 0.1}}
-    set result [list $search::tau_most(ss_rbcs) $search::proxy_least(ss_rbcs)]
+    set result [list [search::limit pulse_tau ss_rbcs 0] [search::limit pulse_proxy ss_rbcs 0]]
     search::reset
     set result
 } -result {19.6 2.55}
@@ -345,11 +459,12 @@ test search-cap-option {a cap that is not a whole number fails before the search
 
 # Every row is judged on the written candidate, so the closest one of the
 # search (a near miss of the proxy before its Mcomp scan) also misses the
-# overload and the coupling time; all its misses are listed here
+# overload, the coupling time, the cold slope and the loop rows; all its
+# misses are listed here
 test search-infeasible-listed {a listed miss lets the run pass} -body {
     set out [file join $folder listed]
     set code [catch {exec tclsh [file join $root sizer size.tcl] --limits $impossible \
-        --pending [write pending "tia:spec:bandwidth  5 GHz is out of reach\ntia:spec:noise  at 5 GHz\nstretch:peaking_low  at 5 GHz\ntia:spec:overload  at 5 GHz\nsizer:pulse_proxy  at 5 GHz\nsizer:pulse_tau  at 5 GHz\n"] --out $out \
+        --pending [write pending "tia:spec:bandwidth  5 GHz is out of reach\ntia:spec:noise  at 5 GHz\nstretch:peaking_low  at 5 GHz\ntia:spec:overload  at 5 GHz\nsizer:pulse_proxy  at 5 GHz\nsizer:pulse_tau  at 5 GHz\ntia:spec:overload_cold  at 5 GHz\nstability:loop_phase_margin  at 5 GHz\nstability:loop_gain_margin  at 5 GHz\n"] --out $out \
         --small-cap 300 --dc-cap 300} message]
     list $code [file exists [file join $out tia.sizing]]
 } -result {0 1}

@@ -189,6 +189,14 @@ test sizer-conditions-garbled {a garbled `at` or a temperature that is not a num
         [one_line { conditions_of "\[\[spec\]\]\nname = \"cold\"\nfigure = \"dc.slope_min_ohm\"\nmin = 10\nat = {temp = cold}\ncorners = \[\"tt\"\]\n" }]
 } -match glob -result {{1 1 *cannot read*} {1 1 *row cold has temp 'cold'*}}
 
+test sizer-conditions-worst {the worst of a row over corners and crossings, unequal values in both orders} -body {
+    set spec {name overload_cold min 10}
+    list [corners::worst $spec {ss_rbcs 12.0 ss_rbcs_m40c 9.5 ss_rwcs_m40c 9.8}] \
+        [corners::worst $spec {ss_rwcs_m40c 9.8 ss_rbcs_m40c 9.5 ss_rbcs 12.0}] \
+        [corners::worst {name undershoot max 15} {ff_rwcs 14.0 ff_rwcs_125c_1v08 16.7}] \
+        [corners::worst {name undershoot max 15} {ff_rwcs_125c_1v08 16.7 ff_rwcs 14.0}]
+} -result {{ss_rbcs_m40c 9.5} {ss_rbcs_m40c 9.5} {ff_rwcs_125c_1v08 16.7} {ff_rwcs_125c_1v08 16.7}}
+
 test sizer-corner-unknown {an unknown corner name fails} -body {
     set limits [corners::read_limits [file join $root signoff tia.limits.toml]]
     one_line { corners::find $limits fs_rwcs }
@@ -649,7 +657,14 @@ proc size {name args} {
 
 test sizer-cli-tables {a missing table fails} -body {
     size no_tables --evaluate [file join $root sizer tia.sizing] --tables [file join $folder none]
-} -match glob -result {1 1 0 *cannot read*rppd.csv*}
+} -match glob -result {1 1 0 *cannot read*tt_sg13_lv_nmos.csv*}
+
+# A crossing of the typical corner at -40 C, for which no table is made,
+# ends the run; the 27 C table never stands in for it
+test sizer-cli-condition-table {a condition with no table fails in one line} -body {
+    size no_condition_table --evaluate [file join $root sizer tia.sizing] \
+        --config [file join $root tests cases crossing_tt.toml]
+} -match glob -result {1 1 0 *no table of sg13_lv_nmos at mos_tt and -40 C*}
 
 test sizer-cli-garbled-table {a garbled table fails} -body {
     set tables [file join $folder garbled_tables]
@@ -706,19 +721,19 @@ test sizer-cli-evaluate {an evaluation of the committed sizing} -body {
         lassign [split $line ,] row figure unit corner document two_pole refined limit verdict
         if {[string match "worst *" $corner]} {
             dict set worst $row [list [lindex $corner 1] $refined $limit]
-        } elseif {$corner ne "all" && ![string match "* iph=*" $corner]} {
+        } elseif {$corner ne "all" && ![string match "* iph=*" $corner] && $verdict in {met missed}} {
             dict lappend values $row $refined
         }
     }
     set wrong {}
     dict for {row list} $values {
-        if {$row in {cin cin_fixture}} { continue }
-        if {[llength $list] != 5} { lappend wrong "$row [llength $list] corners" }
+        set count [expr {$row eq "overload_cold" ? 2 : ([string match loop_* $row] ? 9 : 5)}]
+        if {[llength $list] != $count} { lappend wrong "$row [llength $list] corners" }
         lassign [dict get $worst $row] at value limit
         set pick [expr {[string match min* $limit] ? [tcl::mathfunc::min {*}$list] : [tcl::mathfunc::max {*}$list]}]
         if {$pick != $value} { lappend wrong "$row worst $value where $pick" }
     }
     list $first [lsort [dict keys $worst]] $wrong
-} -result {1 {bandwidth gain headroom loop_gain_margin loop_phase_margin noise overload peaking_low supply} {}}
+} -result {1 {bandwidth gain headroom loop_gain_margin loop_phase_margin noise overload overload_cold peaking_low supply} {}}
 
 cleanupTests

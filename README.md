@@ -75,25 +75,46 @@ with the schematic at every corner, and `make calibrate` keeps each row's model 
 schematic-to-extracted shift in `sizer/calibration.csv` for the search's margins.
 
 `tclsh sizer/size.tcl` (`make size`) searches for the sizing of least cell area that meets every
-predicted row at every corner with its margin, and writes build/size/tia.sizing and
-build/size/predictions.csv. The area is the footprint that `layout/tia.tcl` draws, predicted by
-`sizer/footprint.tcl`. The search steps the stack (a shared length of Mn1 and Mp1, the cascodes
-at 0.13 um, finger widths of 5 and 10 um, the Mn1 width, the Mp1 to Mn1 ratio and the cascode to
-input ratio), the level of `vbn` (the length of Rbn) and RF at 1, 1.5, 2 and 2.5 times the least
-length that meets the gain row, and sizes Mcomp for each combination by a bisection on the pulse
-proxy, a scan and a bisection of its finger count at five lengths. Each margin is three sigma of
-the row's mismatch spread (from the kit's mismatch coefficients through the model's
-sensitivities), plus the model error and the extraction shift of `sizer/calibration.csv` where
-they hurt the row. Two pulse proxies at 5 mA rank the candidates: the gain from `in` to `out` of
-the inverter and cascodes with RF across them, and the coupling time (Mcomp's Cgs over the gm of
-Mn1 and Mp1). The winner is judged on the full DC grid at five corners, and the pulse bench then
-runs on its schematic at ss_rbcs, ss_rwcs and ff_rwcs (`sizer/verify.tcl`, 27 runs, two at a time);
-a miss moves the proxy's limit past the missed candidate and the search goes on, for at most four
-verifications. `sizer/verify.tcl` also runs the bench at each crossing that holds a pulse row
-(ss_rwcs and ss_rbcs at -40 C, ff_rwcs and ff_rbcs at 125 C and 1.08 V, 36 runs more), where it
-judges only the crossing's own rows, which the corners at 27 C leave out. The caps (3,000
-small-signal evaluations, 3,000 DC solves, four verifications) count over the whole run, and a cap
-that is reached writes the closest candidate with the rows it misses.
+predicted row with its margin, and writes build/size/tia.sizing and build/size/predictions.csv.
+The rows are judged at every condition: the five corners at 27 C and each crossing that an own row
+of `signoff/tia.toml` names with a temperature or a supply in `at` and its own `corners` (ss_rwcs
+and ss_rbcs at -40 C, ff_rwcs and ff_rbcs at 125 C and 1.08 V). Each condition takes the tables of
+its models and temperature and its supply. A corner holds the rows of the limits file, a crossing
+only the own rows that name it (overload_cold from the DC transfer, and the pulse proxies where it
+holds a pulse row), and both hold the loop rows of section 5.1. A crossing with no calibration
+record of its own takes the record of the row of the same figure at its own corner. The
+predictions file gives every figure at each crossing beside the five corners, and Mn2's drain to
+source voltage at rest and at 5 mA against its saturation voltage with its region.
+
+The area is the footprint that `layout/tia.tcl` draws, predicted by `sizer/footprint.tcl`, and no
+candidate larger than the area row is judged. The search steps the stack (a shared length of Mn1
+and Mp1 of 0.13, 0.15, 0.18 or 0.25 um, the cascodes at 0.13 um, finger widths of 5 and 10 um,
+the Mn1 width, the Mp1 to Mn1 ratio and a cascode to input ratio of 1 to 5), the level of `vbn`
+(Rbn of 8, 16, 24 or 32 um, where 24 um and up put Mn2 in saturation at rest) and RF at 1, 1.5, 2
+and 2.5 times the least length that meets the gain row, the longest first. For each combination
+it sizes Mcomp by a bisection on the pulse proxy, a scan and a bisection of its finger count at
+seven lengths (0.13 to 0.5 um), and adds Mcc at four levels (none, 8/1 in 8, 16/1 in 8 and 24/1 in
+12 um, about 0, 100, 190 and 290 fF). Each margin is three sigma of the row's mismatch spread
+(from the kit's mismatch coefficients through the model's sensitivities), plus the model error
+and the extraction shift of `sizer/calibration.csv` where they hurt the row. Two pulse proxies at
+5 mA rank the candidates: the gain from `in` to `out` of the inverter and cascodes with RF across
+them, and the coupling time (Mcomp's Cgs over the gm of Mn1 and Mp1). The loop rows are judged
+last, from 1 mA at ff_rwcs, on the stability check's sweep with every fourth point solved and
+every point only between two that bracket a crossing of 0 dB or -180 degrees.
+
+The winner is judged on the full DC grid at every condition. The pulse bench then runs on its
+schematic at ss_rbcs, ss_rwcs and ff_rwcs and at each crossing that holds a pulse row (63 runs, two
+at a time), and the stability check on the same schematic at every condition (`sizer/verify.tcl`).
+After a miss the same candidate with the next larger Mcc is verified first, where the model holds
+it; otherwise the miss moves the proxy's limit (or the loop row's least predicted margin) past the
+missed candidate, for candidates with no more Mcc than it, and the search goes on, for at most four
+verifications. The caps (8,000 small-signal evaluations, 8,000 DC solves, 2,000 loop points and
+four verifications) count over the whole run, and a cap that is reached, or a search with no
+winner, writes the closest candidate with the rows it misses. A candidate that failed at a later
+stage of the search is closer than one that failed earlier, and one that met every row but the
+loop rows also gets the pulse bench and the stability check. Where that bench misses a pulse row at
+the five corners, the signed-off sizing (`--incumbent`, by default `sizer/tia.sizing`) is written
+again with its own misses, because it met those rows in its sign-off.
 The options `--small-cap` and `--dc-cap` set the first two caps to other counts.
 The predictions file states the counts, the proxies' limits, the sigmas and the gain that the model
 predicts with RF halved.
