@@ -450,6 +450,24 @@ test sizer-loop-held {a loop below 0 dB gets the held-gates rise of its closed f
     list [dict get $margins pm] [near [dict get $margins held] $rise 1e-6] [expr {[dict get $margins held] > 0.1}]
 } -result {{} 1 1}
 
+# The search's strided sweep against the whole sweep, on the ideal
+# inverter loop, whose phase margin sits near 1 GHz, and on a loop whose
+# gain stays below 0 dB
+test sizer-loop-stride {the strided sweep gives the margins of the whole sweep} -body {
+    set network [dict replace $ideal Mp1 [dict create kind mos d out g in s vss b vss gm 0.0 gds 0.0 gmb 0.0 \
+        cgs 0.0 cgd 0.0 cgb 0.0 cjd 0.0 cjs 0.0 sid 0.0]]
+    set whole [model::loop_margins $network $ideal_loads {in out}]
+    set strided [model::loop_margins $network $ideal_loads {in out} 4]
+    dict set network Mn1 gm 1e-5
+    dict set network Mn1 gds 5e-3
+    dict set network Mcomp gm 20e-3
+    set low_whole [model::loop_margins $network $ideal_loads {in out}]
+    set low_strided [model::loop_margins $network $ideal_loads {in out} 4]
+    list [expr {abs([dict get $whole pm] - [dict get $strided pm]) < 1e-9}] \
+        [expr {[dict get $whole pm] ne ""}] [dict get $low_strided pm] \
+        [expr {abs([dict get $low_whole held] - [dict get $low_strided held]) < 1e-9}]
+} -result {1 1 {} 1}
+
 test sizer-loop-no-mp1 {a network without Mp1 cannot be broken} -body {
     model::loop_gain $ideal $ideal_loads 1e6 {in out}
 } -returnCodes error -result {model: no Mp1 to break the loop at}

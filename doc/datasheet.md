@@ -54,7 +54,7 @@ extracted layout. Min and max are taken over the five corners (and, for pulse ro
 nine amplitudes from 10 uA to 5 mA), or over the 30 mismatch seeds at tt for the mismatch rows.
 Typ is the tt figure, or the worst over a row's points at tt. The table is filled by
 `make datasheet` (`tclsh doc/electrical.tcl`) from the values file of a whole sign-off of the
-committed cell, run outside CI on commit 671d127, whose cell, benches and rows are those of this
+committed cell, run outside CI on commit f015666, whose cell, benches and rows are those of this
 datasheet's commit.
 
 <!-- Written by doc/electrical.tcl from the sign-off's spec/values.csv; do not edit up to the end mark. -->
@@ -73,7 +73,7 @@ datasheet's commit.
 | headroom_10ma | five corners | 113 | 163.6 | 223 | min 50 | mV | met |
 | dynamic_range | five corners | 95.36 | 98.38 | 100.7 | min 90 | dB | met |
 | peaking_low | five corners | 0.00338 | 0.06984 | 0.2199 | max 1 | dB | met |
-| peaking_high | five corners | 5.07 | 5.781 | 6.608 | max 1 | dB | missed (stretch row) |
+| peaking_high | five corners | 5.071 | 5.781 | 6.608 | max 1 | dB | missed (stretch row) |
 | output_spread | tt, 30 seeds | 0.0006141 | 0.0006141 | 0.0006141 | max 0.02 | V | met |
 | gain_mismatch | tt, 30 seeds | 65.1 | 65.1 | 65.3 | min 56 | dBohm | met |
 | bandwidth_mismatch | tt, 30 seeds | 371 | 371 | 380.3 | min 150 | MHz | met |
@@ -83,13 +83,15 @@ datasheet's commit.
 | supply_mismatch | tt, 30 seeds | 1.384 | 1.402 | 1.402 | max 2.5 | mA | met |
 | peaking_sweep | five corners, iph=[10u, 20u, 50u, 100u, 200u, 500u, 1m, 2m, 5m] | 0.01683 | 5.781 | 6.608 | max 1 | dB | missed (stretch row) |
 | overload_cold | ss_rwcs, ss_rbcs, temp=-40 | 9.25 |  | 9.48 | min 10 | ohm | missed (pending) |
+| pulse_lift_cold | ss_rwcs, ss_rbcs, temp=-40, amp=[10u, 20u, 50u, 100u, 200u, 500u, 1m, 2m, 5m] | 0.01903 |  | 1.008 | max 1 | % | missed (pending) |
+| pulse_undershoot_hot | ff_rwcs, ff_rbcs, temp=125, vdd=1.08, amp=[10u, 20u, 50u, 100u, 200u, 500u, 1m, 2m, 5m] | 3.366 |  | 16.72 | max 15 | % | missed (pending) |
 | pulse_dip | five corners, amp=[10u, 20u, 50u, 100u, 200u, 500u, 1m, 2m, 5m] | 0.008943 | 0.2254 | 0.3265 | max 1 | % | met |
 | pulse_overshoot | five corners, amp=[10u, 20u, 50u, 100u, 200u, 500u, 1m, 2m, 5m] | 4.138 | 11.99 | 13.36 | max 15 | % | met |
 | pulse_ring | five corners, amp=[10u, 20u, 50u, 100u, 200u, 500u, 1m, 2m, 5m] | 0 | 0 | 0 | max 1 | % | met |
 | pulse_rail | five corners, amp=[10u, 20u, 50u, 100u, 200u, 500u, 1m, 2m, 5m] | 127.5 | 167.8 | 478.1 | min 50 | mV | met |
 | pulse_lift | five corners, amp=[10u, 20u, 50u, 100u, 200u, 500u, 1m, 2m, 5m] | 0.008974 | 0.502 | 0.8249 | max 1 | % | met |
 | pulse_undershoot | five corners, amp=[10u, 20u, 50u, 100u, 200u, 500u, 1m, 2m, 5m] | 3.821 | 11.32 | 13.5 | max 15 | % | met |
-| pulse_recovery | five corners, amp=[10u, 20u, 50u, 100u, 200u, 500u, 1m, 2m, 5m] | 4.803e-06 | 0.0002439 | 0.0002439 | max 1 | % | met |
+| pulse_recovery | five corners, amp=[10u, 20u, 50u, 100u, 200u, 500u, 1m, 2m, 5m] | 4.803e-06 | 0.0002437 | 0.0002437 | max 1 | % | met |
 <!-- End of the part written by doc/electrical.tcl. -->
 
 The sign-off does not judge the supply current with light, because Mcomp draws the photocurrent
