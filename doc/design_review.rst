@@ -348,28 +348,29 @@ takes up (ST-4 to ST-10 and ST-15), with those of the review of the compensation
      - A loop-gain check on the extracted cell with own rows (phase margin at least 45 degrees,
        gain margin at least 10 dB, 1 uA to 5 mA, five corners), which the sizer predicts and
        holds.
-     - Covered by the check, with both rows missed and listed. ``checks/stability.tcl`` (``make
-       check-stability``, in CI after the sign-off) gives 38.7 degrees at ff_rwcs and 1 mA and
-       8.2 dB at ff_rwcs and 5 mA on the extracted cell, which stand in ``signoff/pending``.
-       ``tests/stability.test`` holds it to the closed forms of a two-pole and a three-pole loop,
-       broken at a control input and at the output. The sizer predicts both margins and the
-       prediction check reports them against the schematic ("Sizing of the tia", section 7). The
-       search does not hold them yet; that is open until the issue "The crossings mended by the
-       sizer: tables at -40 C and 125 C, every own row's condition judged, and one new sizing
-       that meets the crossing and stability rows".
+     - Covered by the check and the search, with both rows out of reach. ``checks/stability.tcl``
+       gives 38.7 degrees at ff_rwcs and 1 mA and 8.2 dB at ff_rwcs and 5 mA on the extracted cell.
+       The search holds both rows at every condition on the model and runs the stability check on its
+       winner's schematic; no candidate meets them with their margins, and three recorded attempts
+       reached 45.5 degrees and 12.5 dB only by missing pulse rows at 27 C ("Sizing of the tia",
+       section 9), so both stand in ``signoff/pending`` with those records.
    * - ST-2. Two pulse rows miss at the crossings.
      - high
      - pulse_lift at ss and -40 C and pulse_undershoot at ff, 125 C and 1.08 V become own rows
        beside overload_cold, and the sizer mends all three in one new sizing.
-     - Open. overload_cold stands in ``signoff/pending``; the two pulse rows and the new sizing
-       come with the issue "The crossings mended by the sizer: tables at -40 C and 125 C, every
-       own row's condition judged, and one new sizing that meets the crossing and stability
-       rows".
+     - Covered by own rows, out of reach. pulse_lift_cold and pulse_undershoot_hot are own rows of
+       ``signoff/tia.toml`` beside overload_cold, judged in CI. The sizer judges all three at their
+       crossings, and no sizing meets them with every other row held: the three recorded attempts met
+       the cold rows only by missing pulse_undershoot at 27 C, and none met the hot undershoot (best
+       16.22 %). The rows carry the records in their ``out_of_reach`` lists.
    * - ST-3. Mn2 does not cascode at rest.
      - medium
      - The search reaches lower ``vbn`` levels, and the sizer's model shows Mn2's region in its
        predictions.
-     - Open. It comes with the issue named under ST-2.
+     - Covered. The search steps Rbn to 24 and 32 um. At 32 um the model puts Mn2 of the committed
+       stack in saturation at rest at every condition but 125 C and 1.08 V, and the predictions file gives Mn2's drain-source and saturation voltage
+       at rest and at 5 mA with its region at every condition (rows mn2_rest and mn2_end). The
+       committed cell keeps Rbn at 8 um, where Mn2 has 67 to 101 mV against 168 to 217 mV at rest.
    * - ST-4. The stability check fails a loop that is stable at every frequency.
      - high
      - A point whose loop gain stays below 0 dB over the sweep is printed with its greatest loop
@@ -386,13 +387,19 @@ takes up (ST-4 to ST-10 and ST-15), with those of the review of the compensation
      - high
      - The search steps the lengths of Mn1, Mp1 and Mcomp, the cascode ratio and ``vbn``
        together, with both rows held with their margins.
-     - Open until the issue "The crossings mended by the sizer: tables at -40 C and 125 C, every own row's condition judged, and one new sizing that meets the crossing and stability rows".
+     - Covered by the search, with the rows out of reach. The search steps the stack length from
+       0.13 um, seven Mcomp lengths, cascode ratios to 5, Rbn to 32 um and Mcc together, with the cold
+       slope and the loop rows held at their crossings. Its best candidate on the phase margin had 50.5
+       degrees predicted against the 54.6 that the margin asks for, and the attempts of "Sizing of the
+       tia", section 9, record the trade against the pulse rows.
    * - ST-6. A crossing row with no corners of its own stops the sizer.
      - high
      - A crossing row names its own corners, each with a table, and the stability check runs at
        each crossing that an own row names.
-     - Open until the issue "The crossings mended by the sizer: tables at -40 C and 125 C, every own row's condition judged, and one new sizing that meets the crossing and stability rows". overload_cold already names its corners. The stability
-       check still runs at the five corners only, listed as ``crossing:loop_margins``.
+     - Covered. Each crossing row names its corners, the sizer reads the tables of each condition
+       and ends with one line where a condition has none (``sizer-cli-condition-table``), and
+       ``checks/stability.tcl`` runs at every crossing that an own row names
+       (``stability-check-crossing``).
    * - ST-7. The table grid cannot reach the lengths that ST-5 measured.
      - medium
      - The MOS tables add L of 0.15 and 0.20 um at every corner.
@@ -407,17 +414,20 @@ takes up (ST-4 to ST-10 and ST-15), with those of the review of the compensation
      - The gain margin is the least over every crossing of -180 degrees modulo 360. The
        prediction check prints a point where the model finds no crossing and the schematic does
        as a miss, and the search runs the stability check on its winner's schematic.
-     - Covered for the prediction check. ``prediction-crossings`` and
-       ``prediction-crossings-schematic`` in ``tests/prediction.test`` hold the printed misses in
-       both directions. On the committed cell the check prints twelve of them (1 uA and 100 uA at
-       every corner, 1 mA at ff_rwcs and ff_rbcs), which gate nothing and stand in
-       ``signoff/pending`` as ``sizer:loop_crossings``. The search part is open until the issue
-       "The crossings mended by the sizer: tables at -40 C and 125 C, every own row's condition judged, and one new sizing that meets the crossing and stability rows".
+     - Covered. ``prediction-crossings`` and ``prediction-crossings-schematic`` in
+       ``tests/prediction.test`` hold the printed misses in both directions, which gate nothing. The
+       search runs the stability check on its winner's schematic at every condition
+       (``verify::loop``), and a miss there moves the row's least predicted margin past the missed
+       candidate (``search-after-miss-loop``).
    * - ST-9. The crossing pulse rows had no verification and no shift.
      - high
      - The pulse verification and the prediction check also run at each crossing row's corners
        and condition, and the calibration keeps each crossing's error and shift apart.
-     - Open until the issue "The crossings mended by the sizer: tables at -40 C and 125 C, every own row's condition judged, and one new sizing that meets the crossing and stability rows".
+     - Covered. The pulse verification runs at each crossing that holds a pulse row and judges there
+       only its rows, the prediction check runs at every crossing, and ``sizer/calibration.csv`` keeps
+       each crossing's error and shift under its condition's name, from a whole sign-off of the
+       committed cell. A crossing with no record yet takes the record of its row's counterpart at its
+       own corner (``search-crossing-margin``).
    * - ST-10. A loop gain below 0 dB does not prove that the cell cannot ring.
      - high
      - A point whose loop gain stays below 0 dB meets the phase-margin row only if the
@@ -433,14 +443,12 @@ takes up (ST-4 to ST-10 and ST-15), with those of the review of the compensation
      - high
      - The cell gains Mcc, a MOS gate from ``out`` to a supply, drawn, extracted and modelled like
        every other device and sized by the search, zero included.
-     - Covered for the device. An NMOS on ``vss`` is kept by measurement: over 0.38 to 1.13 V and
-       four conditions a 200 fF NMOS holds 144 to 217 fF and a PMOS on ``vdd`` falls to 50 to
-       64 fF from 0.95 V up ("Sizing of the tia", section 8.1, ``tclsh
-       study/mcc_capacitance.tcl``). ``netlist/tia.tcl``, ``layout/tia.tcl``, the footprint model
-       and the sizer's model hold it. A copy of the committed sizing with 193 fF of Mcc, signed off
-       outside CI, gained 2.9 degrees of phase margin and 2.2 dB of gain margin after extraction
-       and missed pulse_undershoot at ss_rwcs and 5 mA (18.2 %), which the committed cell meets
-       (section 8.2). Its size is open until the issue "The crossings mended by the sizer: tables at -40 C and 125 C, every own row's condition judged, and one new sizing that meets the crossing and stability rows", listed as ``sizer:mcc``.
+     - Covered for the device and the search. An NMOS on ``vss`` is kept by measurement ("Sizing of
+       the tia", section 8.1). ``netlist/tia.tcl``, ``layout/tia.tcl``, the footprint model and the
+       sizer's model hold it, and the search sizes it at none and three levels up to about 290 fF. The
+       committed sizing with 290 fF gained 4.7 degrees and 3.4 dB after extraction and missed
+       pulse_overshoot and pulse_undershoot at 27 C ("Sizing of the tia", section 9.3), so no Mcc is
+       kept.
    * - ST-12. A sizing with no Mcc cannot be read.
      - high
      - Mcc's keys are optional. A sizing without them has no Mcc, and the sizer writes them only
@@ -455,7 +463,9 @@ takes up (ST-4 to ST-10 and ST-15), with those of the review of the compensation
      - high
      - After a pulse or loop miss, the search verifies the same candidate with the next larger
        Mcc before it moves any limit.
-     - Open until the issue "The crossings mended by the sizer: tables at -40 C and 125 C, every own row's condition judged, and one new sizing that meets the crossing and stability rows", which adds Mcc to the search.
+     - Covered. After a pulse or loop miss the search verifies the same candidate with the next
+       larger Mcc first, where the model holds it, and a moved limit holds only candidates with no more
+       Mcc than the missed one (``search-after-miss-level``, in both orders of two misses).
    * - ST-14. Mcc costs the cell's height, not only its gate.
      - medium
      - Mcc is placed where it adds least area, and the footprint model counts it as drawn.

@@ -90,7 +90,7 @@ The area is the footprint that `layout/tia.tcl` draws, predicted by `sizer/footp
 candidate larger than the area row is judged. The search steps the stack (a shared length of Mn1
 and Mp1 of 0.13, 0.15, 0.18 or 0.25 um, the cascodes at 0.13 um, finger widths of 5 and 10 um,
 the Mn1 width, the Mp1 to Mn1 ratio and a cascode to input ratio of 1 to 5), the level of `vbn`
-(Rbn of 8, 16, 24 or 32 um, where 24 um and up put Mn2 in saturation at rest) and RF at 1, 1.5, 2
+(Rbn of 8, 16, 24 or 32 um; at 32 um the model puts Mn2 of the committed stack in saturation at rest at every condition but the hot crossing at 1.08 V) and RF at 1, 1.5, 2
 and 2.5 times the least length that meets the gain row, the longest first. For each combination
 it sizes Mcomp by a bisection on the pulse proxy, a scan and a bisection of its finger count at
 seven lengths (0.13 to 0.5 um), and adds Mcc at four levels (none, 8/1 in 8, 16/1 in 8 and 24/1 in

@@ -35,8 +35,20 @@ misses at all four, as it does at the corners.
 
 ## 3. Rows kept
 
-The cold miss stays in the sign-off as the own row overload_cold of `signoff/tia.toml`, the least
-slope at -40 C at ss_rwcs and ss_rbcs against the same 10 ohm. It stands in `signoff/pending` with
-its figure, because the cell has not been mended for it. The sizer's device tables are measured at
-27 C only, so the search cannot yet hold a row at -40 C. No row was added for the hot crossings,
-which meet every binding row.
+Every crossing that misses a row is now an own row of `signoff/tia.toml`, judged in CI at its own
+corners and condition. The sign-off of the committed cell at commit f015666 (run whole outside CI,
+then `make check-stability` and `make calibrate`) gives the figures below, with the pulse bench at
+nine amplitudes and the stability check at 1 uA to 5 mA.
+
+| row | crossing | worst figure | limit |
+|-----|----------|--------------|-------|
+| overload_cold | ss_rwcs, ss_rbcs at -40 C | 9.25 ohm at ss_rbcs (9.48 at ss_rwcs) | at least 10 ohm |
+| pulse_lift_cold | ss_rwcs, ss_rbcs at -40 C | 1.008 % at ss_rbcs, 5 mA (0.948 % at ss_rwcs) | at most 1 % |
+| pulse_undershoot_hot | ff_rwcs, ff_rbcs at 125 C, 1.08 V | 16.72 % at ff_rwcs, 5 mA (15.10 % at ff_rbcs) | at most 15 % |
+| loop_phase_margin | every crossing | 42.4 deg at ff_rwcs and ff_rbcs, 125 C, 1.08 V, 1 mA (46.3 deg at ss, -40 C) | at least 45 deg |
+| loop_gain_margin | every crossing | 9.4 dB at ff_rwcs and ff_rbcs, 125 C, 1.08 V, 5 mA (11.7 dB at ss, -40 C) | at least 10 dB |
+
+The sizer judges all five at their crossings, with the tables of mos_ss at -40 C and mos_ff at
+125 C. No sizing that it or the three recorded attempts found meets them with every other row held,
+so they stand in `signoff/pending` as out of reach with their best figures ("Sizing of the tia",
+section 9).

@@ -4,7 +4,8 @@
 
 The committed sizing is the output of `make size` (`tclsh sizer/size.tcl`), which searches for
 the least cell area that meets every predicted row at every corner with its margin, and then runs
-the pulse bench on the winner's schematic. The table below compares it with the hand sizing that
+the pulse bench on the winner's schematic. Since the search also judges the crossings and the loop
+rows, no candidate meets every row, and the search writes this sizing again (section 9). The table below compares it with the hand sizing that
 it replaces. Widths and lengths are in um, and w is the total width over nf fingers.
 
 | device | hand sizing | sized cell |
@@ -164,6 +165,9 @@ seeds of the sized cell within 11 %, apart from the bandwidth's, which is 40 % h
 of the hand sizing", section 7).
 
 ## 6. The search run
+
+This section gives the run that first wrote the committed sizing. The search that also judges the
+crossings and the loop rows, and writes the same sizing again, is the subject of section 9.
 
 The committed run of `make size` judged 224 stacks in order of their least area. All of them
 passed the supply at ff_rbcs, 140 combinations of stack and RF passed the proxy with the widest
@@ -357,3 +361,121 @@ committed cell drops 6.65 mV at Mp1 and 4.40 mV at Mcomp, and the copy with Mcc 
 --corner ss_rbcs --at temp=-40 --samples 0`), so the wider strap was not kept. The schematic of
 the copy gives 9.881 ohm there, so no change of the wiring alone can bring this sizing to the
 10 ohm of overload_cold.
+
+## 9. Crossings and loop rows in the search
+
+### 9.1 Conditions
+
+The search judges nine conditions: the five corners and the four crossings that the own rows
+overload_cold, pulse_lift_cold and pulse_undershoot_hot name (ss_rwcs and ss_rbcs at -40 C,
+ff_rwcs and ff_rbcs at 125 C and 1.08 V). The crossings read the tables mos_ss at -40 C and mos_ff
+at 125 C, and rppd at both temperatures. `make tables` writes 17 tables in 2.20 CPU-minutes pinned
+to two cores (`/usr/bin/time -v taskset -c 4,5 make tables JOBS=2`, 128.4 s user and 3.9 s system),
+against 1.44 CPU-minutes for the seven tables before and a budget of 4.
+
+The model holds at the crossings as it does at the corners. The prediction check on the committed
+cell (a whole sign-off of commit f015666 outside CI, then `make calibrate`) gives the errors below,
+model against schematic.
+
+| figure | ss_rwcs, -40 C | ss_rbcs, -40 C | ff_rwcs, 125 C, 1.08 V | ff_rbcs, 125 C, 1.08 V |
+|--------|----------------|----------------|------------------------|------------------------|
+| gain | +0.001 dB | +0.000 dB | -0.007 dB | -0.009 dB |
+| bandwidth | -0.70 % | -0.84 % | -1.14 % | -1.35 % |
+| least slope | -0.05 % (10.03 ohm) | -0.05 % (9.88 ohm) | +0.04 % | +0.05 % |
+| noise | -0.37 % | -0.54 % | -0.86 % | -0.95 % |
+| phase margin | +4.47 deg | +4.31 deg | +3.43 deg | +3.38 deg |
+| gain margin | +2.12 dB | +2.14 dB | +3.81 dB | +3.87 dB |
+
+The model is as optimistic on the loop margins at the crossings as at the corners. The extraction
+shifts of the same sign-off at the crossings are -0.55 and -0.63 ohm on the cold slope, -1.5 to
+-2.6 degrees on the phase margin and +0.07 and +0.08 points on the cold lift, and
+`sizer/calibration.csv` keeps them under the crossings' names.
+
+Mn2 does not cascode at rest in the committed cell. Its drain-source voltage at rest is 67 to
+101 mV against a saturation voltage of 168 to 217 mV at every condition, while at 5 mA it is 491
+to 563 mV and saturated (predictions file, rows mn2_rest and mn2_end). With Rbn at 32 um the
+model puts Mn2 in saturation at rest at the five corners and the cold crossings (201 mV against
+178 mV at tt), but not at 125 C and 1.08 V (204 mV against 213 mV at ff_rwcs), at the cost of
+0.19 ohm of cold slope (`tclsh sizer/size.tcl --evaluate` on the committed sizing with Rbn at
+32 um).
+
+### 9.2 The search run
+
+`tclsh sizer/size.tcl` on the calibration of the committed cell judged 1,055 stacks in order of
+their least area, of which 303 combinations reached the Mcomp scan, 256 candidates the
+small-signal rows and 36 the loop rows. None met the phase margin at ff_rwcs and 1 mA with its
+margin, and the search stopped at its cap of 8,000 DC solves. The margin of that row is the
+model's error (+8.5 %) and the extraction shift (-9.2 %), so a candidate needs about 54.6 degrees
+predicted at ff_rwcs. A walk of the same search with caps of 20,000 on the calibration before that
+sign-off judged every stack under the area row, and its closest candidate on the phase margin had
+50.5 degrees predicted, at 2105.7 um2 (cascodes twice the input devices, Rbn 32 um, RF 4.02 um,
+Mcomp 190/0.2 um). Mcc at 290 fF raised the committed sizing's predicted margin at ff_rwcs by 1.7
+degrees (46.2 to 48.0), against 4.7 degrees after extraction (attempt 2 below), and left that
+candidate's at 50.4 degrees (`tclsh sizer/size.tcl --evaluate` on each sizing).
+
+The closest candidate, which met every other row in the model, then ran the pulse bench on its
+schematic and missed pulse_undershoot at 27 C (about 16 % at ss_rbcs and ss_rwcs, 5 mA). Because
+the committed sizing met every pulse row at the five corners in its sign-off, the search wrote it
+again, so the committed sizing is a fixed point of sizing and calibration after one round. The run
+took 329.5 s and 6.8 CPU-minutes pinned to two cores (`/usr/bin/time -f ... taskset -c 4,5 tclsh
+sizer/size.tcl`, 400.7 s user and 9.6 s system), over the budget of 6 CPU-minutes for the sizers
+of both blocks, which stands in `signoff/pending`.
+
+### 9.3 Three recorded attempts
+
+Five rows miss on the committed cell after extraction: overload_cold, pulse_lift_cold,
+pulse_undershoot_hot and the two loop rows. Each attempt below was signed off whole outside CI with
+`signoff run signoff/tia.toml` in a copy of commit f015666 whose `sizer/tia.sizing` was the
+attempt's sizing (`study/attempts/`), and its loop margins came from `make check-stability` in
+the same copy. DRC, LVS and extraction passed in each, and the rebuilt checks failed, as they must
+on a sizing that `make size` did not write.
+
+| attempt | change |
+|---------|--------|
+| 1 (`loop_1.sizing`) | the closest candidate of the search before it wrote the committed sizing again: Mn1 120/0.25, Mp1 90/0.25, cascodes as wide, RF 6.75 um, Mcomp 220/0.15 um |
+| 2 (`loop_2.sizing`) | the committed sizing with Mcc 24/1 um in 12 fingers (about 290 fF) |
+| 3 (`loop_3.sizing`) | the candidate of best predicted phase margin, with Mcc 24/1 um in 12 fingers: Mn1 and Mp1 100/0.25, cascodes 200/0.13, Rbn 32 um, RF 4.02 um, Mcomp 190/0.2 um |
+
+The table below gives the worst figure of each row that moved after extraction.
+
+| row | limit | committed | attempt 1 | attempt 2 | attempt 3 |
+|-----|-------|-----------|-----------|-----------|-----------|
+| area (um2) | max 2500 | 1623.0 | 1755.3 | 1623.0 | 2200.1 |
+| gain (dBohm) | min 56 | 64.26 | 64.18 | 64.26 | 60.20 |
+| noise (nA) | max 200 | 99.8 | 99.3 | 95.3 | 146.5 |
+| overload (ohm) | min 10 | 11.83 | 13.21 | 11.83 | 14.13 |
+| supply (mA) | max 2.5 | 1.949 | 2.193 | 1.948 | 2.179 |
+| overload_cold (ohm) | min 10 | 9.25 | 10.42 | 9.25 | 11.14 |
+| pulse_lift_cold (%) | max 1 | 1.008 | 0.941 | 0.731 | 0.879 |
+| pulse_undershoot_hot (%) | max 15 | 16.72 | 17.97 | 24.17 | 16.22 |
+| pulse_overshoot (%) | max 15 | 13.36 | 13.75 | 16.12 | 16.69 |
+| pulse_undershoot (%) | max 15 | 13.50 | 16.35 | 19.99 | 16.91 |
+| loop_phase_margin (deg) | min 45 | 38.7 | 39.1 | 43.4 | 45.5 |
+| loop_gain_margin (dB) | min 10 | 8.2 | 8.2 | 11.6 | 12.5 |
+| peaking_low (dB, stretch) | max 1 | 0.22 | 0.34 | 0.64 | 1.24 |
+| peaking_high (dB, stretch) | max 1 | 6.61 | 6.79 | 3.18 | 3.00 |
+
+Every attempt that meets one of the five rows gives up pulse_undershoot at 27 C, and attempts 2 and
+3 also pulse_overshoot, both rows that the committed cell meets. Attempt 3 met both loop rows, the
+cold slope and the cold lift, and missed three pulse rows. No attempt met pulse_undershoot_hot. The
+committed cell therefore stays, and the five rows stand in `signoff/pending` as out of reach with
+these records and their best figures (11.14 ohm, 0.731 %, 16.22 %, 45.5 degrees and 12.5 dB). The
+own rows carry the records in their `out_of_reach` lists in `signoff/tia.toml`.
+
+### 9.4 Cause
+
+The levers that raise the 1 mA phase margin all slow the cell's return after a strong pulse.
+Wider cascodes and a lower `vbn` move the pole at the cascode nodes up and let Mn2 cascode, and Mcc
+makes `out` the dominant node, but each also lowers the loop's damping at 5 mA, where Mcomp carries
+the current and the follower network alone sets the return. The undershoot after a 5 mA pulse then
+grows by 2.8 to 6.5 points at 27 C. The same levers raise the overshoot at 100 uA, where the loop
+gain is highest. The cold rows follow the amplifier's headroom at 5 mA: a longer Mcomp (0.15 um and
+up) lowers `out` there and mends the cold slope and lift, but it lowers `out` at 1 mA too and costs
+phase margin (ST-5 of the design review). The hot undershoot rises with every change that slows the
+return, and at 125 C and 1.08 V `out` has the least room above its baseline, so no attempt met it.
+A change of the circuit that damps the follower network at 5 mA without loading the loop at 1 mA,
+such as a resistor in Mcomp's gate path, is left to the study of the stretch rows, where the
+5 mA peaking has the same cause.
+
+Attempt 3, with RF at 4.02 um (1.5 times its least length), also caught the RF-halved fault, which
+the committed cell does not. That fault and the cascode length are the subject of the next study.
