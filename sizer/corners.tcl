@@ -5,9 +5,8 @@
 package provide cabsize::corners 1.0
 
 namespace eval corners {
-    variable processes   {tt ff ss}
+    variable processes   {tt ff ss sf fs}
     variable resistors   {typ bcs wcs}
-    variable temperature 27
     variable loads       {c_pd c_esd c_pad c_load}
 
     # Figures the sizer predicts, and those it leaves to the sign-off
@@ -116,7 +115,6 @@ proc corners::read_specs {path} {
 proc corners::check_corner {path corner} {
     variable processes
     variable resistors
-    variable temperature
     set number [dict get $corner line]
     foreach key {name process vdd temp} {
         if {![dict exists $corner $key]} {
@@ -134,8 +132,8 @@ proc corners::check_corner {path corner} {
     if {![string is double -strict [dict get $corner vdd]]} {
         error "limits: $path:$number: corner $name has vdd '[dict get $corner vdd]'"
     }
-    if {[dict get $corner temp] != $temperature} {
-        error "limits: $path:$number: corner $name is at [dict get $corner temp] C, and the tables are at $temperature C"
+    if {![string is double -strict [dict get $corner temp]]} {
+        error "limits: $path:$number: corner $name has temp '[dict get $corner temp]'"
     }
     return $corner
 }

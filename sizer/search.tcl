@@ -457,12 +457,12 @@ proc search::sense {row} {
 # ----------------------------------------------------------------------------
 # The crossings among the contexts with the rows each holds, and the own
 # rows of the specs that the model predicts there; the DC, pulse and loop
-# corners keep only the conditions that the contexts hold, and a crossing
+# corners keep only the conditions that the contexts hold (the DC corners
+# are kept to them where they are read), and a crossing
 # joins the pulse corners only where it holds a pulse row
 proc search::configure {contexts specs} {
     variable crossings
     variable crossing_rows
-    variable dc_corners
     variable pulse_corners
     variable loop_order
     variable proxy_least
@@ -509,7 +509,6 @@ proc search::configure {contexts specs} {
     set pulse_held [lmap name [dict keys $crossings] {
         expr {[llength [lmap row [dict get $crossings $name] { expr {$row in $pulse_rows ? $row : [continue]} }]] ? $name : [continue]}
     }]
-    set dc_corners [lmap name $dc_corners { expr {[dict exists $contexts $name] ? $name : [continue]} }]
     set pulse_corners [lmap name $pulse_corners {
         expr {[dict exists $contexts $name] && (![dict exists $crossings $name] || $name in $pulse_held) ? $name : [continue]}
     }]

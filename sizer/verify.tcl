@@ -339,13 +339,13 @@ proc verify::loop {root sizing_path folder conditions calibration {jobs 2}} {
 
 # Extraction shift of a loop row at a condition where it hurts the row: a
 # shift below zero lowers a margin. The absolute shift is taken, as for the
-# pulse rows. A crossing with no record of its own yet takes the worst
-# shift of the row over the corners among the conditions, since the shift
-# of a crossing is measured only after its first sign-off.
+# pulse rows. A crossing with no record of its own yet takes the record of
+# the row at its own corner, as the search and the pulse verdict do, since
+# the shift of a crossing is measured only after its first sign-off.
 proc verify::loop_margin {calibration conditions row condition} {
     set names [list [dict get $condition name]]
     if {![dict exists $calibration $row [lindex $names 0]] && [dict get $condition crossing]} {
-        set names [lmap other $conditions { expr {[dict get $other crossing] ? [continue] : [dict get $other name]} }]
+        set names [list [dict get $condition corner]]
     }
     set margin 0.0
     foreach name $names {

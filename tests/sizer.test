@@ -121,19 +121,27 @@ test sizer-limits-unknown {a figure the sizer does not know fails} -body {
 
 test sizer-limits-process {a process with no tables fails} -body {
     set path [limits_copy process.toml {process = "ff"
-res     = "wcs"} {process = "sf"
+res     = "wcs"} {process = "nokit"
 res     = "wcs"}]
     one_line { corners::read_limits $path }
-} -match glob -result {1 1 *corner ff_rwcs has process 'sf'*}
+} -match glob -result {1 1 *corner ff_rwcs has process 'nokit'*}
 
-test sizer-limits-temperature {a corner away from the tables' temperature fails} -body {
+# The limits file may name any temperature, which the tables judge when the
+# sizer loads them (sizer-cli-temperature); a temperature that is not a
+# number fails here
+test sizer-limits-temperature {a corner's temperature is read, and one that is not a number fails} -body {
     set path [limits_copy temperature.toml {res     = "bcs"
 vdd     = 1.2
 temp    = 27} {res     = "bcs"
 vdd     = 1.2
 temp    = 125}]
-    one_line { corners::read_limits $path }
-} -match glob -result {1 1 *is at 125 C*}
+    set garbled [limits_copy temperature_garbled.toml {res     = "bcs"
+vdd     = 1.2
+temp    = 27} {res     = "bcs"
+vdd     = 1.2
+temp    = "hot"}]
+    list [llength [dict get [corners::read_limits $path] corners]] [one_line { corners::read_limits $garbled }]
+} -match glob -result {5 {1 1 *corner ss_rbcs has temp 'hot'*}}
 
 test sizer-limits-garbled {a line that is not a key and value fails} -body {
     set path [limits_copy garbled.toml {unit   = "MHz"} {unit   = MHz}]
@@ -704,10 +712,20 @@ test sizer-cli-garbled-table {a garbled table fails} -body {
 
 test sizer-cli-corner {a corner with no tables fails} -body {
     set path [limits_copy cli_process.toml {process = "ff"
-res     = "wcs"} {process = "sf"
+res     = "wcs"} {process = "nokit"
 res     = "wcs"}]
     size unknown_corner --evaluate [file join $root sizer tia.sizing] --limits $path
-} -match glob -result {1 1 0 *process 'sf'*}
+} -match glob -result {1 1 0 *process 'nokit'*}
+
+# ss at 125 C has no table, so the sizer ends when it loads the tables
+test sizer-cli-temperature {a corner at a temperature with no table fails in one line} -body {
+    set path [limits_copy cli_temperature.toml {res     = "bcs"
+vdd     = 1.2
+temp    = 27} {res     = "bcs"
+vdd     = 1.2
+temp    = 125}]
+    size temperature --evaluate [file join $root sizer tia.sizing] --limits $path
+} -match glob -result {1 1 0 *no table of sg13_lv_nmos at mos_ss and 125 C*}
 
 test sizer-cli-sizing {a sizing with a missing key fails} -body {
     size missing_key --evaluate [file join $root tests cases sizing_missing_key.sizing]

@@ -289,8 +289,9 @@ test verify-loop-shift {a hurting shift is held against the margin, a helping on
         [lindex [loop_verdicts $records [dict create loop_phase_margin {tt {extracted_shift 0.5}}]] 0]
 } -result {{loop_phase_margin tt 1m 45.001 0.499 measured} {loop_phase_margin tt 1m 45.001 -0.001 measured}}
 
-# The crossing has no record, so it takes the worse of the two corners'
-test verify-loop-crossing-shift {a crossing with no record takes the worst shift of the corners, in both orders} -body {
+# The crossing of tt has no record, so it takes tt's, whichever of the two
+# corners' shifts is the worse
+test verify-loop-crossing-shift {a crossing with no record takes the shift at its own corner, in both orders} -body {
     set three [list [verify::corner_condition tt] [verify::corner_condition ss_rbcs] [lindex $loop_conditions 1]]
     set a [dict create loop_gain_margin {tt {extracted_shift -0.4} ss_rbcs {extracted_shift -1.5}}]
     set b [dict create loop_gain_margin {tt {extracted_shift -1.5} ss_rbcs {extracted_shift -0.4}}]
@@ -299,7 +300,7 @@ test verify-loop-crossing-shift {a crossing with no record takes the worst shift
         [verify::loop_margin $b $three loop_gain_margin [lindex $three 2]] \
         [verify::loop_margin $own $three loop_gain_margin [lindex $three 2]] \
         [verify::loop_margin $a $three loop_gain_margin [lindex $three 0]]
-} -result {1.5 1.5 0.2 0.4}
+} -result {0.4 1.5 0.2 0.4}
 
 test verify-loop-unmeasured {a judged point with no gain margin and no falling loop gain misses} -body {
     lindex [loop_verdicts [loop_records loop_table_inside.csv {-10.001,25.0 -10.001,}]] 3
