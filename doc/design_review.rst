@@ -167,9 +167,10 @@ takes up (ST-4 to ST-10 and ST-15), with those of the review of the compensation
        cascodes at 1, 2 and 3 times their input device, Mp1 at 0.5, 0.75 and 1 times Mn1, and Rbn
        at 16 and 8 um (``vbn`` 0.996 and 1.058 V at ss_rbcs). Its winner (RF 6.83 um, 2.5 times
        its least length of 2.73 um, Rbn 8 um) met every binding and pulse row at all five corners
-       after extraction ("Sizing of the tia", section 2). The cascode length stays at 0.13 um
-       without a measurement that justifies it, because every sizing of that study's section 4
-       has 0.13 um cascodes. This stands in ``signoff/pending`` as ``cascode_length``.
+       after extraction ("Sizing of the tia", section 2). The search now also steps the cascode
+       length over 0.13, 0.18 and 0.25 um. Runs of the sizer at each length alone gave 1623.0,
+       1739.1 and 1852.8 um2, the pulse proxy binding at each, so 0.13 um stays on that
+       measurement ("Sizing of the tia", section 10.5).
    * - TR-2. The pulse proxy does not separate passing from failing sizings.
      - high
      - The proxy becomes the stack's small-signal gain at the 5 mA point, calibrated at three or
@@ -223,8 +224,14 @@ takes up (ST-4 to ST-10 and ST-15), with those of the review of the compensation
        shortened to keep the fault caught.
      - Covered as a listed miss. The predictions file prints the least gain with RF halved
        (57.94 dBohm at ss_rbcs for the sized cell). The fault run of the sign-off gave 58.71 dBohm
-       at ss_rbcs after extraction, so the fault is not caught, and it stands in
-       ``signoff/pending`` as ``tia:faults:rf_halved`` with that figure.
+       at ss_rbcs after extraction, so the fault is not caught. The least area at 1, 1.25, 1.5,
+       1.75, 2 and 2.5 times RF's least length is none (noise), 2105.7, none through the pulse bench, 1711.2,
+       1711.2 and 1623.0 um2. Three attempts with a shorter RF, each signed off whole outside CI,
+       gave 56.04 (not caught), 54.89 and 53.66 dBohm (caught) with RF halved, at 1711.2, 1755.3
+       and 2105.7 um2. The cell stays, since each is larger, and the fault stands in
+       ``signoff/pending`` as ``tia:faults:rf_halved`` with the records and the best figure
+       ("Sizing of the tia", section 10). ``tests/search.test`` (search-rf-halved-signoff) holds
+       the model's 53.62 dBohm against the fault run's 54.89 dBohm on the second attempt.
    * - TR-8. The pulse margin had no measured source.
      - medium
      - ``make calibrate`` writes each pulse row's shift from the verification's schematic figures
@@ -358,11 +365,14 @@ takes up (ST-4 to ST-10 and ST-15), with those of the review of the compensation
      - high
      - pulse_lift at ss and -40 C and pulse_undershoot at ff, 125 C and 1.08 V become own rows
        beside overload_cold, and the sizer mends all three in one new sizing.
-     - Covered by own rows, out of reach. pulse_lift_cold and pulse_undershoot_hot are own rows of
-       ``signoff/tia.toml`` beside overload_cold, judged in CI. The sizer judges all three at their
-       crossings, and no sizing meets them with every other row held: the three recorded attempts met
-       the cold rows only by missing pulse_undershoot at 27 C, and none met the hot undershoot (best
-       16.22 %). The rows carry the records in their ``out_of_reach`` lists.
+     - Covered by own rows; the cold rows out of reach, the hot one open. pulse_lift_cold and
+       pulse_undershoot_hot are own rows of ``signoff/tia.toml`` beside overload_cold, judged in CI.
+       The sizer judges all three at their crossings. The three recorded attempts of "Sizing of the
+       tia", section 9, met the cold rows only by missing pulse_undershoot at 27 C, and those rows
+       carry the records in their ``out_of_reach`` lists. The three sizings with a shorter RF of
+       section 10 met the hot undershoot (12.37, 11.96 and 9.15 %) with every row that the cell
+       meets, at 1711.2 to 2105.7 um2, while the least-area cell misses it (16.72 %); the search's
+       hot proxy does not rank them above the cell, and the row stays open in ``signoff/pending``.
    * - ST-3. Mn2 does not cascode at rest.
      - medium
      - The search reaches lower ``vbn`` levels, and the sizer's model shows Mn2's region in its

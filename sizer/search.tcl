@@ -5,7 +5,7 @@
 namespace eval search {
     # Candidate axes
     variable stack_lengths   {0.13 0.15 0.18 0.25}
-    variable cascode_lengths {0.13}
+    variable cascode_lengths {0.13 0.18 0.25}
     variable finger_widths   {5 10}
     variable stack_widths    {40 60 80 100 120}
     variable p_ratios        {0.5 0.75 1}
@@ -103,6 +103,9 @@ namespace eval search {
     array set stages {stacks 0 supply 0 proxy 0 scanned 0 small 0 loop 0}
     variable memo
     array set memo {}
+    # Failing candidates by each row that they missed
+    variable binding
+    array set binding {}
 }
 
 # ----------------------------------------------------------------------------
@@ -128,6 +131,9 @@ proc search::reset {} {
     variable tau_most
     variable tau_start
     variable moved
+    variable binding
+    array unset binding
+    array set binding {}
     array set tau_most $tau_start
     array set counts {small 0 dc 0 loop 0 verify 0}
     set moved {}
@@ -667,7 +673,10 @@ proc search::loop_point {context corner sizing iph} {
 # point from 1 mA, where the phase margin binds; stops at the first miss
 proc search::loop_rows {contexts sizing limits calibration level} {
     variable loop_order
+    variable loop_rows
     set figures [dict create]
+    # a study that holds no loop row judges none
+    if {[llength $loop_rows] == 0} { return [list {} $figures] }
     foreach corner $loop_order {
         set context [dict get $contexts $corner]
         set records {}
@@ -1154,13 +1163,39 @@ proc search::closer {entry other limits} {
     return [expr {[shortfall [lindex $entry 2] $limits] < [shortfall [lindex $other 2] $limits]}]
 }
 
-# Closest failing candidate so far
+# Misses (row, condition and more) of a row at the five corners that
+# decide against a candidate: not at a crossing, and not of a pulse proxy,
+# which only ranks candidates, nor of a loop row
+proc search::corner_misses {contexts misses} {
+    lmap miss $misses {
+        set condition [lindex $miss 1]
+        expr {[dict exists $contexts $condition]
+              && !([dict exists $contexts $condition crossing] && [dict get $contexts $condition crossing])
+              && [lindex $miss 0] ni {pulse_proxy pulse_tau loop_phase_margin loop_gain_margin} ? $miss : [continue]}
+    }
+}
+
+# Closest failing candidate so far; each row of its misses is counted,
+# so that the rows that bind stand in the sizing's header
 proc search::state_closest {stateName sizing found limits {stage 0}} {
     upvar 1 $stateName state
+    variable binding
+    foreach row [lsort -unique [lmap miss $found {lindex $miss 0}]] {
+        if {![info exists binding($row)]} { set binding($row) 0 }
+        incr binding($row)
+    }
     set entry [list [area $sizing] $sizing $found $stage]
     if {[closer $entry [dict get $state closest] $limits]} {
         dict set state closest $entry
     }
+}
+
+# Rows that stopped failing candidates, the most often first, as text
+proc search::binding_text {} {
+    variable binding
+    set pairs [lsort -integer -decreasing -index 1 [lmap row [lsort [array names binding]] { list $row $binding($row) }]]
+    if {[llength $pairs] == 0} { return "none" }
+    join [lmap pair $pairs { format "%s %d" {*}$pair }] {, }
 }
 
 proc search::stack_text {sizing} {

@@ -21,6 +21,9 @@ set options [dict create \
     --incumbent [file join $root sizer tia.sizing] \
     --small-cap $search::small_cap \
     --dc-cap   $search::dc_cap \
+    --hold     all \
+    --rf-factors $search::rf_factors \
+    --cascode-lengths $search::cascode_lengths \
     --models   [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] \
                    ihp-sg13g2 libs.tech ngspice models]]
 
@@ -80,6 +83,28 @@ foreach {option variable} {--small-cap small_cap --dc-cap dc_cap} {
     }
     set search::$variable $cap
 }
+
+# Axes of the search that a study narrows: RF's multiples of its least
+# length, and the cascode lengths
+foreach {option variable least} {--rf-factors rf_factors 1.0 --cascode-lengths cascode_lengths 0.13} {
+    set values [dict get $options $option]
+    if {[catch {llength $values} count] || $count == 0} {
+        fail "$option takes a list of numbers of at least $least, not '$values'"
+    }
+    foreach value $values {
+        if {![string is double -strict $value] || $value < $least} {
+            fail "$option takes a list of numbers of at least $least, not '$values'"
+        }
+    }
+    set search::$variable $values
+}
+
+# Rows that the search holds: all (the default) judges every condition and
+# the loop rows; corners, for a study, judges the rows of the limits file
+# at its five corners only, with no crossing and no loop row, which are
+# then only reported
+set hold [dict get $options --hold]
+if {$hold ni {all corners}} { fail "--hold takes all or corners, not '$hold'" }
 
 # ----------------------------------------------------------------------------
 # Inputs
@@ -164,6 +189,9 @@ set start [clock milliseconds]
 if {[catch {
     set specs [corners::read_specs [dict get $options --config]]
     set conditions [corners::conditions $limits $specs]
+    if {$hold eq "corners"} {
+        set conditions [lmap condition $conditions { expr {[dict get $condition crossing] ? [continue] : $condition} }]
+    }
     set tables [dict create]
     set rppds [dict create]
     foreach condition $conditions {
@@ -215,7 +243,7 @@ proc sigma_rows {spread} {
 # every condition, on the schematic of a candidate; returns every miss as
 # row, condition, amplitude or photocurrent, figure, margin and shortfall
 proc verification {candidate number} {
-    global out root pulse_rows pulse_conditions conditions calibration checks verify_time
+    global out root pulse_rows pulse_conditions conditions calibration checks verify_time hold
     set folder [file join $out verify $number]
     file mkdir $folder
     set candidate_path [file join $folder tia.sizing]
@@ -225,11 +253,14 @@ proc verification {candidate number} {
     set verify_start [clock milliseconds]
     set pulse_figures [verify::run $root $candidate_path [file join $folder runs] $pulse_conditions]
     set records [verify::judge $pulse_figures $pulse_rows $calibration $pulse_conditions]
-    set loop_records [verify::loop $root $candidate_path [file join $folder loop] $conditions $calibration]
+    set loop_records {}
+    if {$hold eq "all"} {
+        set loop_records [verify::loop $root $candidate_path [file join $folder loop] $conditions $calibration]
+    }
     set verify_time [expr {$verify_time + ([clock milliseconds] - $verify_start) / 1000.0}]
     set missed [concat [verify::misses $records] [verify::misses $loop_records]]
     lappend checks [format "verification %d: %s: %s" $number [search::candidate_text $candidate] \
-        [expr {[llength $missed] == 0 ? "every pulse and loop row met" : [join [lmap miss $missed {
+        [expr {[llength $missed] == 0 ? ($hold eq "all" ? "every pulse and loop row met" : "every pulse row at the five corners met") : [join [lmap miss $missed {
             format "%s %.4g at %s, %s" [lindex $miss 0] [lindex $miss 3] [lindex $miss 1] [lindex $miss 2]}] {, }]}]]
     return $missed
 }
@@ -244,6 +275,10 @@ if {$sizing_path eq ""} {
         set pulse_rows [verify::rows [dict get $options --config]]
         set pulse_conditions [verify::conditions $limits $specs]
         search::reset
+        if {$hold eq "corners"} {
+            set pulse_conditions [lmap condition $pulse_conditions { expr {[dict get $condition crossing] ? [continue] : $condition} }]
+            set search::loop_rows {}
+        }
         search::configure $contexts $specs
         set sigmas [dict create]
         set excluded {}
@@ -350,26 +385,25 @@ if {$sizing_path eq ""} {
                 }
             }
 
-            # A closest candidate whose pulse bench misses a row at the five
-            # corners is worse than the signed-off sizing, which met them in
-            # its sign-off, so that sizing is written again, with its own
-            # misses in the model; the pulse proxies, which only rank
-            # candidates, are left to its sign-off
-            set corner_misses [lmap miss $verified {
-                expr {[dict exists $contexts [lindex $miss 1]] && ![dict get $contexts [lindex $miss 1] crossing]
-                      && [string match pulse_* [lindex $miss 0]] ? $miss : [continue]}}]
+            # A closest candidate that misses a row at the five corners, in
+            # the model or in its pulse bench, is worse than the signed-off
+            # sizing, which met every row there in its sign-off, so that
+            # sizing is written again, with its own misses in the model; the
+            # pulse proxies, which only rank candidates, and the loop rows,
+            # which the signed-off sizing misses too, decide nothing here
+            set full [search::uncounted { search::full $contexts $winner $grid }]
+            set judged [search::misses $full $limits $calibration $sigmas [search::mcc_level $winner]]
+            set corner_misses [search::corner_misses $contexts [concat $verified $judged]]
             set incumbent [dict get $options --incumbent]
             if {[llength $corner_misses] > 0 && $incumbent ne "none"} {
                 lappend checks "the closest candidate missed [join [lsort -unique [lmap miss $corner_misses {lindex $miss 0}]] {, }]\
-                    at the five corners in its verification, which the signed-off sizing $incumbent met in its sign-off;\
+                    at the five corners in the model or in its verification, which the signed-off sizing $incumbent met in its sign-off;\
                     that sizing is written"
                 set winner [sizing::read $incumbent]
                 set missed {}
-            }
-            # every row of the written candidate, not only those of the stage that stopped it
-            set full [search::uncounted { search::full $contexts $winner $grid }]
-            set judged [search::misses $full $limits $calibration $sigmas [search::mcc_level $winner]]
-            if {[llength $corner_misses] > 0 && $incumbent ne "none"} {
+                # every row of the written candidate, not only those of the stage that stopped it
+                set full [search::uncounted { search::full $contexts $winner $grid }]
+                set judged [search::misses $full $limits $calibration $sigmas [search::mcc_level $winner]]
                 set judged [lmap miss $judged { expr {[lindex $miss 0] in {pulse_proxy pulse_tau} ? [continue] : $miss} }]
             }
             set judged_rows [lmap miss $judged { lindex $miss 0 }]
@@ -387,6 +421,8 @@ if {$sizing_path eq ""} {
         lappend header "# combinations judged: [join [lmap stage {stacks supply proxy scanned small loop} {
             format "%s %d" $stage $search::stages($stage)}] {, }]"
         if {$capped ne ""} { lappend header "# $capped; the closest candidate is written" }
+        lappend header "# rows held: $hold; RF multiples [join $search::rf_factors {, }]; cascode lengths [join $search::cascode_lengths {, }] um"
+        lappend header "# failing candidates by missed row: [search::binding_text]"
         lappend header "# sigmas at tt: [join [lmap {row value} $sigmas {format "%s %.4g" $row $value}] {, }];\
             output_spread [format %.4g [dict get $spread vout]] V"
         lappend header "# least proxy without Mcc: [join [lmap corner $search::pulse_corners {format "%s %.4g" $corner [search::limit pulse_proxy $corner 0]}] {, }];\

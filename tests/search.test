@@ -154,6 +154,27 @@ test search-rf {RF from the loaded gain gives the target gain} -body {
     list [expr {abs($gain - 58.0) < 0.2}] [expr {$length < [dict get $hand rf_l]}]
 } -result {1 1}
 
+# The gain with RF halved, as the sizer predicts it, against the fault run
+# of a whole sign-off outside CI of the attempt study/attempts/rf_150.sizing
+# ("Sizing of the tia", section 10): 54.8933 dBohm at ss_rbcs after
+# extraction. The model gives 53.62 dBohm there; a tolerance of 2 dB holds
+# that and catches an RF halved twice over (about 6 dB) or a missed halving
+test search-rf-halved-signoff {the predicted gain with RF halved against the sign-off's fault run} -body {
+    set specs [corners::read_specs [file join $root signoff tia.toml]]
+    foreach condition [corners::conditions $limits $specs] {
+        if {[dict get $condition name] eq "ss_rbcs"} { set ss $condition }
+    }
+    set ss_context [dict merge $loads [dict create \
+        nmos [tables::open_mos $tables ss sg13_lv_nmos [dict get $ss temp]] \
+        pmos [tables::open_mos $tables ss sg13_lv_pmos [dict get $ss temp]] \
+        rppd [tables::open_rppd $tables [dict get $ss temp]] res [dict get $ss res] vdd [dict get $ss vdd] \
+        temp [dict get $ss temp] crossing 0 rows {} corner ss_rbcs]]
+    set attempt [sizing::read [file join $root study attempts rf_150.sizing]]
+    lassign [search::rf_halved [dict create ss_rbcs $ss_context] $attempt] halved at
+    set whole [dict get [lindex [search::small $ss_context $attempt 0] 0] gain]
+    list $at [expr {abs($halved - 54.8933) < 2.0}] [expr {$whole - $halved > 4.0}] [format %.2f $halved]
+} -result {ss_rbcs 1 1 53.62}
+
 # Mcomp's capacitances set the bandwidth, and the noise is integrated to
 # it: the same stack passes noise at 200 nA with the wide Mcomp only
 test search-noise-wider {a stack that passes noise only with the wider Mcomp} -body {
@@ -443,30 +464,125 @@ test search-sizing-text-mcc {Mcc's keys are written in a group of their own only
 set impossible [write limits.toml [string map {"min    = 150" "min    = 5000"} \
     [read_file [file join $root signoff tia.limits.toml]]]]
 
-test search-infeasible {the closest candidate and its misses, with a failing exit} -body {
+# The closest candidate misses the bandwidth at the five corners, so the
+# signed-off sizing is written again; it misses the bandwidth too
+test search-infeasible {the signed-off sizing after a closest that misses at the five corners, with a failing exit} -body {
     set out [file join $folder infeasible]
     set code [catch {exec tclsh [file join $root sizer size.tcl] --limits $impossible \
         --pending [write pending ""] --out $out --small-cap 300 --dc-cap 300} message]
     set text [read_file [file join $out predictions.csv]]
-    list $code [file exists [file join $out tia.sizing]] [regexp {# missed: bandwidth at \S+ by} $text] \
-        [string match "*bandwidth*not in*" $message]
-} -result {1 1 1 1}
+    set written [sizing::read [file join $out tia.sizing]]
+    set signed [sizing::read [file join $root sizer tia.sizing]]
+    list $code [expr {[lsort -stride 2 $written] eq [lsort -stride 2 $signed]}] [regexp {that sizing is written} $text] \
+        [regexp {# missed: bandwidth at \S+ by} $text] [string match "*bandwidth*not in*" $message]
+} -result {1 1 1 1 1}
 
 test search-cap-option {a cap that is not a whole number fails before the search} -body {
     set code [catch {exec tclsh [file join $root sizer size.tcl] --dc-cap 3e2 --out [file join $folder cap]} message]
     list $code $message
 } -result {1 {size: --dc-cap takes a whole number of at least 1, not '3e2'}}
 
-# Every row is judged on the written candidate, so the closest one of the
-# search (a near miss of the proxy before its Mcomp scan) also misses the
-# overload, the coupling time, the cold slope and the loop rows; all its
-# misses are listed here
-test search-infeasible-listed {a listed miss lets the run pass} -body {
+# With no signed-off sizing to fall back on, the closest candidate of the
+# search is written. Every row is judged on it, so it also misses the
+# overload and the coupling time; all its misses are listed here. The run
+# holds the five corners only, as a study does, so no crossing and no loop
+# row is judged, and the predictions list no crossing
+test search-infeasible-listed {a listed miss lets the closest pass; a study run judges the five corners} -body {
     set out [file join $folder listed]
-    set code [catch {exec tclsh [file join $root sizer size.tcl] --limits $impossible \
+    set code [catch {exec tclsh [file join $root sizer size.tcl] --limits $impossible --hold corners --incumbent none \
         --pending [write pending "tia:spec:bandwidth  5 GHz is out of reach\ntia:spec:noise  at 5 GHz\nstretch:peaking_low  at 5 GHz\ntia:spec:overload  at 5 GHz\nsizer:pulse_proxy  at 5 GHz\nsizer:pulse_tau  at 5 GHz\ntia:spec:overload_cold  at 5 GHz\nstability:loop_phase_margin  at 5 GHz\nstability:loop_gain_margin  at 5 GHz\n"] --out $out \
         --small-cap 300 --dc-cap 300} message]
-    list $code [file exists [file join $out tia.sizing]]
-} -result {0 1}
+    set text [read_file [file join $out predictions.csv]]
+    list $code [file exists [file join $out tia.sizing]] [regexp {# rows held: corners;} $text] \
+        [regexp {_m40c|_125c} $text] [regexp {# missed: loop_} $text]
+} -result {0 1 1 0 0}
+
+# Misses that decide against a closest candidate: a row at a corner, from
+# the model or the pulse bench; not one at a crossing, nor a proxy or a
+# loop row at a corner
+test search-corner-misses {rows at the five corners decide, crossings, proxies and loop rows do not} -body {
+    set contexts [dict create tt {res typ crossing 0} ss_rbcs {res bcs} ss_rbcs_m40c {res bcs crossing 1 corner ss_rbcs}]
+    search::corner_misses $contexts {
+        {peaking_low tt 0.01} {overload_cold ss_rbcs_m40c 1.0} {pulse_proxy ss_rbcs 0.2} {pulse_tau tt 1.0}
+        {loop_phase_margin ss_rbcs 2.0} {pulse_undershoot ss_rbcs 5m 16.3 0.2 1.5} {pulse_lift ss_rbcs_m40c 5m 1.0 0.1 0.1}
+        {gain ff_rwcs 0.1}
+    }
+} -result {{peaking_low tt 0.01} {pulse_undershoot ss_rbcs 5m 16.3 0.2 1.5}}
+
+# Options of a study: each list number at its least passes the parse, one
+# just under it, a garbled list and an unknown hold fail before the search
+test search-study-options {axes just under their least values, garbled or unknown, fail} -body {
+    set results {}
+    foreach {option value} {--rf-factors 0.99 --cascode-lengths 0.129 --rf-factors {1 x} --rf-factors {}
+                             --cascode-lengths 0.13,0.18 --hold some} {
+        catch {exec tclsh [file join $root sizer size.tcl] $option $value --out [file join $folder study]} message
+        lappend results $message
+    }
+    join $results \n
+} -result {size: --rf-factors takes a list of numbers of at least 1.0, not '0.99'
+size: --cascode-lengths takes a list of numbers of at least 0.13, not '0.129'
+size: --rf-factors takes a list of numbers of at least 1.0, not '1 x'
+size: --rf-factors takes a list of numbers of at least 1.0, not ''
+size: --cascode-lengths takes a list of numbers of at least 0.13, not '0.13,0.18'
+size: --hold takes all or corners, not 'some'}
+
+# ----------------------------------------------------------------------------
+# Cascode length axis
+# ----------------------------------------------------------------------------
+# Two stacks that differ only in the cascode length, 0.13 and 0.25 um. The
+# supply, RF and the pulse proxy stand in as passing, and the Mcomp scan
+# as a pass whose area is the stack's least area plus a growth of each
+# cascode length, so that the search's choice over the axis is seen alone
+proc with_cascodes {lengths growths script} {
+    set names {stack_lengths cascode_lengths finger_widths stack_widths p_ratios cascode_ratios rbn_lengths rf_factors}
+    set saved [lmap name $names { set search::$name }]
+    lassign {{0.25} {10} {100} {0.75} {1} {8} {1}} search::stack_lengths search::finger_widths \
+        search::stack_widths search::p_ratios search::cascode_ratios search::rbn_lengths search::rf_factors
+    set search::cascode_lengths $lengths
+    set ::cascode_growths $growths
+    foreach name {supply rf_length proxy_rows scan_comp} { rename search::$name search::${name}_model }
+    proc search::supply {context sizing} { return 1.0 }
+    proc search::rf_length {contexts sizing target} { return 5.0 }
+    proc search::proxy_rows {contexts sizing limits calibration sigmas} { return [list {} {}] }
+    proc search::scan_comp {stateName contexts sized grid limits calibration sigmas excluded log} {
+        upvar 1 $stateName state
+        set candidate [search::set_mos $sized mcomp 3 10 0.13]
+        set area [expr {[search::area $candidate] + [dict get $::cascode_growths [dict get $sized mn2_l]]}]
+        if {$area < [dict get $state best]} {
+            dict set state best $area
+            dict lappend state passed [list $area $candidate]
+        }
+    }
+    search::reset
+    set code [catch {uplevel 1 $script} result]
+    foreach name {supply rf_length proxy_rows scan_comp} {
+        rename search::$name {}
+        rename search::${name}_model search::$name
+    }
+    foreach name $names value $saved { set search::$name $value }
+    search::reset
+    return -code $code $result
+}
+
+# The longer cascode costs more gate area at its least, so it is judged
+# second; where its scan gives the smaller cell it is chosen, and where it
+# gives the larger one it is not, with the axis in either order
+test search-cascode-axis {the longer cascode is chosen where it is smaller and not where larger, both orders} -body {
+    set chosen {}
+    foreach lengths {{0.13 0.25} {0.25 0.13}} {
+        foreach growths {{0.13 400.0 0.25 100.0} {0.13 100.0 0.25 400.0}} {
+            with_cascodes $lengths $growths {
+                lassign [search::run $contexts [search::base] [model::dc_grid 61 161] $limits {} {} {} [open /dev/null w]] passed
+                lappend chosen [dict get [lindex $passed 0 1] mn2_l]/[dict get [lindex $passed 0 1] mp2_l]
+            }
+        }
+    }
+    set chosen
+} -result {0.25/0.25 0.13/0.13 0.25/0.25 0.13/0.13}
+
+# The default axis holds the three cascode lengths of the study
+test search-cascode-default {the search's cascode axis} -body {
+    set search::cascode_lengths
+} -result {0.13 0.18 0.25}
 
 cleanupTests

@@ -88,7 +88,7 @@ source voltage at rest and at 5 mA against its saturation voltage with its regio
 
 The area is the footprint that `layout/tia.tcl` draws, predicted by `sizer/footprint.tcl`, and no
 candidate larger than the area row is judged. The search steps the stack (a shared length of Mn1
-and Mp1 of 0.13, 0.15, 0.18 or 0.25 um, the cascodes at 0.13 um, finger widths of 5 and 10 um,
+and Mp1 of 0.13, 0.15, 0.18 or 0.25 um, a shared cascode length of 0.13, 0.18 or 0.25 um, finger widths of 5 and 10 um,
 the Mn1 width, the Mp1 to Mn1 ratio and a cascode to input ratio of 1 to 5), the level of `vbn`
 (Rbn of 8, 16, 24 or 32 um; at 32 um the model puts Mn2 of the committed stack in saturation at rest at every condition but the hot crossing at 1.08 V) and RF at 1, 1.5, 2
 and 2.5 times the least length that meets the gain row, the longest first. For each combination
@@ -115,7 +115,12 @@ stage of the search is closer than one that failed earlier, and one that met eve
 loop rows also gets the pulse bench and the stability check. Where that bench misses a pulse row at
 the five corners, the signed-off sizing (`--incumbent`, by default `sizer/tia.sizing`) is written
 again with its own misses, because it met those rows in its sign-off.
-The options `--small-cap` and `--dc-cap` set the first two caps to other counts.
+The options `--small-cap` and `--dc-cap` set the first two caps to other counts. For a study,
+`--rf-factors` and `--cascode-lengths` narrow those two axes to the listed multiples (at least 1)
+and lengths (at least 0.13 um), and `--hold corners` judges the rows of the limits file at the five
+corners only, with no crossing and no loop row held, and the pulse bench at those corners only; `--incumbent none` writes the
+closest candidate instead of the signed-off sizing. The header of the predictions file counts the
+failing candidates by each row that they missed, which names the rows that bind.
 The predictions file states the counts, the proxies' limits, the sigmas and the gain that the model
 predicts with RF halved.
 The files are listed below.
@@ -140,6 +145,13 @@ The files are listed below.
 
 "Prediction of the hand sizing" in doc/ compares the predictions with the schematic at every
 corner and gives the tolerances of the prediction check and the calibration.
+
+`study/` holds the scripts of the sizing studies, and `study/attempts/` the sizings of the
+recorded attempts with a record of each one's whole sign-off outside CI, which the rows that are
+out of reach name. `tclsh study/attempt_record.tcl TITLE SIZING COMMIT REPORT STABILITY` writes
+such a record from the sign-off report (build/signoff/tia/report.json of the copy where the attempt
+was signed off) and the output of `make check-stability` there ("Sizing of the tia", sections 9
+and 10).
 
 ## 4. Use
 

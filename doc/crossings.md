@@ -49,6 +49,8 @@ nine amplitudes and the stability check at 1 uA to 5 mA.
 | loop_gain_margin | every crossing | 9.4 dB at ff_rwcs and ff_rbcs, 125 C, 1.08 V, 5 mA (11.7 dB at ss, -40 C) | at least 10 dB |
 
 The sizer judges all five at their crossings, with the tables of mos_ss at -40 C and mos_ff at
-125 C. No sizing that it or the three recorded attempts found meets them with every other row held,
-so they stand in `signoff/pending` as out of reach with their best figures ("Sizing of the tia",
-section 9).
+125 C. No sizing that it or the three recorded attempts of "Sizing of the tia", section 9, found
+meets the two cold rows or the loop rows with every other row held, so those four stand in
+`signoff/pending` as out of reach with their best figures. The hot undershoot was met by the three
+sizings with a shorter RF of the same document's section 10 (at most 12.37 %), each of a larger
+area than the cell, so it stands in `signoff/pending` as missed on the cell and not out of reach.

@@ -419,16 +419,20 @@ the committed sizing met every pulse row at the five corners in its sign-off, th
 again, so the committed sizing is a fixed point of sizing and calibration after one round. The run
 took 329.5 s and 6.8 CPU-minutes pinned to two cores (`/usr/bin/time -f ... taskset -c 4,5 tclsh
 sizer/size.tcl`, 400.7 s user and 9.6 s system), over the budget of 6 CPU-minutes for the sizers
-of both blocks, which stands in `signoff/pending`.
+of both blocks. With the cascode axis of section 10.5 the run verifies no candidate and takes 4.2
+CPU-minutes, inside that budget.
 
 ### 9.3 Three recorded attempts
 
 Five rows miss on the committed cell after extraction: overload_cold, pulse_lift_cold,
 pulse_undershoot_hot and the two loop rows. Each attempt below was signed off whole outside CI with
-`signoff run signoff/tia.toml` in a copy of commit f015666 whose `sizer/tia.sizing` was the
-attempt's sizing (`study/attempts/`), and its loop margins came from `make check-stability` in
-the same copy. DRC, LVS and extraction passed in each, and the rebuilt checks failed, as they must
-on a sizing that `make size` did not write.
+`signoff run signoff/tia.toml` in a copy of commit be00970 (the parent of f015666, with the same
+netlist generator, layout script, benches and rows) whose `sizer/tia.sizing` and
+`build/size/tia.sizing` were the attempt's sizing (`study/attempts/`), and its loop margins came
+from `make check-stability` in the same copy. DRC, LVS and extraction passed in each. The rebuilt
+checks passed too, because the sizing was copied to build/size/ as well. Each attempt's record,
+which the own rows name in their `out_of_reach` lists, is `study/attempts/loop_N.md`, written by
+`tclsh study/attempt_record.tcl` from the sign-off report and the stability check of that copy.
 
 | attempt | change |
 |---------|--------|
@@ -458,9 +462,11 @@ The table below gives the worst figure of each row that moved after extraction.
 Every attempt that meets one of the five rows gives up pulse_undershoot at 27 C, and attempts 2 and
 3 also pulse_overshoot, both rows that the committed cell meets. Attempt 3 met both loop rows, the
 cold slope and the cold lift, and missed three pulse rows. No attempt met pulse_undershoot_hot. The
-committed cell therefore stays, and the five rows stand in `signoff/pending` as out of reach with
-these records and their best figures (11.14 ohm, 0.731 %, 16.22 %, 45.5 degrees and 12.5 dB). The
-own rows carry the records in their `out_of_reach` lists in `signoff/tia.toml`.
+committed cell therefore stays, and four rows stand in `signoff/pending` as out of reach with
+these records and their best figures (11.14 ohm, 0.731 %, 45.5 degrees and 12.5 dB). The own rows
+overload_cold and pulse_lift_cold carry the records in their `out_of_reach` lists in
+`signoff/tia.toml`. pulse_undershoot_hot (best figure here 16.22 %) was later met by the three
+sizings with a shorter RF of section 10, so it is not out of reach and carries no such list.
 
 ### 9.4 Cause
 
@@ -479,3 +485,156 @@ such as a resistor in Mcomp's gate path, is left to the study of the stretch row
 
 Attempt 3, with RF at 4.02 um (1.5 times its least length), also caught the RF-halved fault, which
 the committed cell does not. That fault and the cascode length are the subject of the next study.
+
+## 10. RF's length and the cascode length
+
+This section is the study that section 8.2 of the plan asks for before a release, for the RF-halved
+fault (TR-7 of the design review) and the cascode length. Every run below is the sizer on the
+calibration of commit f0a23db, one run a core, each with its own `--out` folder:
+
+    tclsh sizer/size.tcl --hold corners --rf-factors F --cascode-lengths L --incumbent none --out DIR
+
+`--hold corners` holds the rows of the limits file at the five corners, which are the rows that the
+committed cell meets after extraction. It holds no crossing and no loop row, because no candidate
+meets the loop rows (section 9), so a search that holds them ends at its cap with no winner. The
+pulse bench still runs on each winner's schematic at the three pulse corners.
+
+### 10.1 Area at each RF multiple
+
+With the cascodes at 0.13 um, the least area at each multiple of RF's least length (the length
+that meets the gain row with its margin) is given below. The last column counts the failing
+candidates of the run by each row that they missed (the header line "failing candidates by missed
+row" of the run's predictions file), which names the rows that bind. The RF-halved gain is the
+model's least over the five corners.
+
+| RF multiple | least area (um2) | winner | pulse bench | RF halved, model | failing candidates by row |
+|---|---|---|---|---|---|
+| 1 | none | the closest, 2169.6 um2, misses noise at four corners by up to 35.6 nA at ss_rbcs after its sigmas joined the margins | not run | 50.52 dBohm | pulse_proxy 2600, supply 216, noise 91, gain 23, peaking_low 14 |
+| 1.25 | 2105.7 | Mn1 and Mp1 100/0.25, cascodes 200/0.13 each, Rbn 8 um, RF 3.38 um, Mcomp 330/0.13 in 33 | met | 52.13 dBohm | pulse_proxy 1098, supply 69 |
+| 1.5 | none through the pulse bench | the first winner, 1755.3 um2 (Mn1 120/0.25, Mp1 90/0.25, cascodes as wide, Rbn 8 um, RF 4.05 um, Mcomp 310/0.13 in 31), missed pulse_lift on the schematic with its margin (0.808 % at ss_rbcs and 5 mA, plus a shift of 0.198); it with Mcc and the next candidates missed pulse_overshoot, until the cap of four verifications | missed | 53.62 dBohm (first winner) | pulse_proxy 12686, supply 553, peaking_low 189 |
+| 1.75 | 1711.2 | Mn1 and Mp1 100/0.25, cascodes as wide, Rbn 8 um, RF 4.73 um, Mcomp 340/0.13 in 34 | met | 54.94 dBohm | pulse_proxy 634, supply 25 |
+| 2 | 1711.2 | the same stack, RF 5.40 um, Mcomp 320/0.13 in 32 | met | 56.05 dBohm | pulse_proxy 613, supply 25 |
+| 2.5 | 1623.0 | the committed sizing (Mn1 100/0.25, Mp1 80/0.25, cascodes as wide, Rbn 8 um, RF 6.83 um, Mcomp 270/0.13 in 27) | met | 57.94 dBohm | pulse_proxy 470, supply 5 |
+| 1 to 2.5 | 1623.0 | the committed sizing | met | 57.94 dBohm | pulse_proxy 580, supply 5 |
+
+The search chose 2.5 times the least length because every shorter RF costs area. The pulse proxy,
+the gain from `in` to `out` of the inverter and cascodes with RF across them at 5 mA, falls as RF
+shortens, and it stops most candidates at every multiple. To hold it with a shorter RF the stack
+grows (Mp1 from 80 to 90 or 100 um, and at 1.25 times the cascodes to twice their input devices)
+and Mcomp widens (270 to 310 to 340 um). The bias stays at Rbn 8 um at every multiple. At the least
+length itself, RF's own noise and that of the wider stack exceed the noise row of 200 nA with its
+margin, so no sizing holds. The supply after extraction grows with the stack, from 1.949 mA to 2.21 to 2.28 mA
+(section 10.2).
+
+### 10.2 Three attempts with RF halved caught
+
+Each attempt is a sizing of the runs above whose RF halved the model puts under the gain row at
+ss_rbcs. Each was signed off whole outside CI, with the fault run, by `signoff run
+signoff/tia.toml` and then `make check-stability` in a copy of commit f0a23db whose
+`sizer/tia.sizing` and `build/size/tia.sizing` were the attempt's sizing, after `make netlist
+layout`. DRC, LVS, extraction, the LEF and the rebuilt checks passed in each. The records are
+`study/attempts/rf_175.md`, `rf_150.md` and `rf_125.md`, written by `tclsh
+study/attempt_record.tcl` from each copy's sign-off report and stability check. The committed cell's
+figures are from the CI run of f0a23db.
+
+| attempt | sizing | command that wrote it |
+|---|---|---|
+| 1 | `study/attempts/rf_175.sizing`, RF 4.73 um | `--rf-factors 1.75`, its winner |
+| 2 | `study/attempts/rf_150.sizing`, RF 4.05 um | `--rf-factors 1.5`, its first winner, which missed pulse_lift with its margin in the pulse bench |
+| 3 | `study/attempts/rf_125.sizing`, RF 3.38 um | `--rf-factors 1.25`, its winner |
+
+The worst figure of every row that the limits file and the own rows judge follows, with the margin
+against the committed cell's in brackets (above zero: a larger margin).
+
+| row | limit | cell | attempt 1 | attempt 2 | attempt 3 |
+|---|---|---|---|---|---|
+| area (um2) | max 2500 | 1623.0 | 1711.2 (-88.2) | 1755.3 (-132.3) | 2105.7 (-482.7) |
+| gain (dBohm) | min 56 | 64.26 | 61.36 (-2.90) | 60.10 (-4.16) | 58.72 (-5.54) |
+| bandwidth (MHz) | min 150 | 332.1 | 383.3 (+51.3) | 410.6 (+78.5) | 423.3 (+91.2) |
+| noise (nA) | max 200 | 99.8 | 126.0 (-26.2) | 137.3 (-37.5) | 144.0 (-44.2) |
+| overload (ohm) | min 10 | 11.83 | 11.11 (-0.72) | 11.53 (-0.29) | 11.08 (-0.75) |
+| headroom (mV) | min 50 | 153.4 | 164.4 (+11.0) | 179.7 (+26.4) | 173.6 (+20.2) |
+| supply (mA) | max 2.5 | 1.949 | 2.259 (-0.309) | 2.213 (-0.263) | 2.281 (-0.332) |
+| gain_mismatch (dBohm) | min 56 | 65.10 | 62.14 (-2.96) | 60.88 (-4.21) | 59.47 (-5.62) |
+| bandwidth_mismatch (MHz) | min 150 | 371.0 | 429.1 (+58.1) | 457.2 (+86.1) | 462.2 (+91.1) |
+| noise_mismatch (nA) | max 200 | 87.1 | 110.2 (-23.1) | 121.6 (-34.5) | 127.8 (-40.7) |
+| overload_mismatch (ohm) | min 10 | 13.99 | 13.04 (-0.95) | 13.72 (-0.27) | 13.17 (-0.81) |
+| headroom_mismatch (mV) | min 50 | 211.3 | 220.1 (+8.8) | 237.6 (+26.3) | 225.9 (+14.6) |
+| supply_mismatch (mA) | max 2.5 | 1.402 | 1.617 (-0.215) | 1.588 (-0.186) | 1.627 (-0.225) |
+| pulse_dip (%) | max 1 | 0.326 | 0.358 (-0.031) | 0.343 (-0.017) | 0.329 (-0.003) |
+| pulse_overshoot (%) | max 15 | 13.36 | 11.91 (+1.46) | 11.99 (+1.38) | 10.34 (+3.03) |
+| pulse_rail (mV) | min 50 | 127.5 | 138.7 (+11.2) | 158.3 (+30.8) | 167.0 (+39.5) |
+| pulse_lift (%) | max 1 | 0.825 | 0.842 (-0.017) | 0.907 (-0.082) | 0.837 (-0.012) |
+| pulse_undershoot (%) | max 15 | 13.50 | 10.30 (+3.19) | 11.64 (+1.86) | 9.28 (+4.22) |
+| overload_cold (ohm) | min 10 | 9.25, missed | 8.82 (-0.43), missed | 8.97 (-0.28), missed | 8.60 (-0.65), missed |
+| pulse_lift_cold (%) | max 1 | 1.008, missed | 1.016 (-0.008), missed | 1.137 (-0.129), missed | 1.043 (-0.035), missed |
+| pulse_undershoot_hot (%) | max 15 | 16.72, missed | 12.37 (+4.35) | 11.96 (+4.76) | 9.15 (+7.57) |
+| loop_phase_margin (deg) | min 45 | 38.7, missed | 41.5 (+2.8), missed | 40.3 (+1.6), missed | 42.5 (+3.8), missed |
+| loop_gain_margin (dB) | min 10 | 8.2, missed | 8.7 (+0.5), missed | 8.0 (-0.2), missed | 9.7 (+1.5), missed |
+| peaking_high (dB, stretch) | max 1 | 6.61, missed | 6.49, missed | 6.94, missed | 5.70, missed |
+| overload_10ma (ohm, stretch) | min 10 | 5.26, missed | 4.98, missed | 4.99, missed | 4.59, missed |
+| gain with RF halved (dBohm) | caught below 56 | 58.71, not caught | 56.04, not caught | 54.89, caught | 53.66, caught |
+
+Every attempt meets every row that the committed cell meets, with smaller margins on the gain, the
+noise, the overload, the supply, the dip and the lift (and on the mismatch rows of the first four),
+and larger ones on the bandwidth, the headroom and
+the pulse overshoot, rail and undershoot. All three meet pulse_undershoot_hot, which the committed
+cell misses, and all three miss overload_cold and pulse_lift_cold by more than the committed cell.
+Attempt 1 did not catch the fault, by 0.04 dB. Attempts 2 and 3 caught it.
+
+### 10.3 Decision
+
+No attempt has an area as small as the committed cell's, and each has a smaller margin on the gain,
+the noise and the supply, so the least-area cell stays. The fault stands in `signoff/pending` as
+`tia:faults:rf_halved` with these three records and the best figure, the committed cell's gain with
+RF halved, 58.71 dBohm at ss_rbcs after extraction.
+
+The attempts show that pulse_undershoot_hot is not out of reach. A shorter RF without Mcc lowers
+the hot undershoot. It is 16.72 % at 6.83 um and 17.97 % at 6.75 um (attempt 1 of section 9), but
+12.37, 11.96 and 9.15 % at 4.73, 4.05 and 3.38 um. Mcc raises it (24.17 % with 290 fF in attempt 2
+of section 9). The search's proxy at the hot crossing does not rank this. It is 4.05 for attempt 1,
+which meets the row, and 4.12 for the committed cell, which misses it (`search::proxy_solve` at
+ff_rwcs, 125 C and 1.08 V on each sizing), so the search does not find these sizings where it holds
+the crossings. The row therefore carries no `out_of_reach` list. It stays in `signoff/pending`,
+missed on the least-area cell, with this finding left to the next study.
+
+### 10.4 Prediction of the gain with RF halved
+
+The model's gain with RF halved is below the fault run's extracted figure at ss_rbcs on every sizing
+signed off:
+
+| sizing | model | fault run | difference |
+|---|---|---|---|
+| committed | 57.94 | 58.71 | +0.77 dB |
+| attempt 1 | 54.94 | 56.04 | +1.10 dB |
+| attempt 2 | 53.62 | 54.89 | +1.27 dB |
+| attempt 3 | 52.13 | 53.66 | +1.53 dB |
+| section 9, attempt 3 | 53.64 | 55.00 | +1.36 dB |
+
+The shorter the halved RF, the larger the difference. Its cause has not been studied. The test
+`search-rf-halved-signoff` holds attempt 2's prediction against its fault run within 2 dB, which
+also catches an RF halved twice over (about 6 dB). A sizing whose predicted RF-halved gain is within
+about 1.5 dB under the row, as attempt 1's was, may still not catch the fault.
+
+### 10.5 Cascode length
+
+With RF at all four multiples, the least area at each cascode length is given below.
+
+| cascode length | least area (um2) | winner | failing candidates by row |
+|---|---|---|---|
+| 0.13 um | 1623.0 | the committed sizing | pulse_proxy 580, supply 5 |
+| 0.18 um | 1739.1 | Mn1 120/0.18, Mp1 90/0.18, cascodes as wide at 0.18 um, Rbn 32 um, RF 6.78 um, Mcomp 340/0.13 in 34 | pulse_proxy 1291, supply 44 |
+| 0.25 um | 1852.8 | Mn1 120/0.25, Mp1 90/0.25, cascodes as wide at 0.25 um, Rbn 8 um, RF 5.46 um, Mcomp 300/0.13 in 30, Mcc 8/1 in 8 (about 100 fF); without Mcc it missed pulse_lift in the pulse bench (0.888 % at ss_rbcs and 5 mA with its margin) | pulse_proxy 681, supply 16 |
+
+The pulse proxy binds at every length. A longer cascode does not give a smaller passing cell, so
+0.13 um stays. These runs are the measurement that the cascode length needed, and the search now
+steps 0.13, 0.18 and 0.25 um by default.
+
+With that axis, `tclsh sizer/size.tcl` (all rows held, caps unchanged) judged 1,985 stacks before
+its cap of 8,000 DC solves, against 1,055 with 0.13 um alone. 52 combinations reached the
+small-signal rows and all missed peaking_low, so no candidate reached the loop rows or the pulse
+bench. The closest candidate missed peaking_low at ss_rwcs and ss_rbcs in the model, so the
+committed sizing was written again, as the search now does wherever the closest candidate misses a
+row at the five corners, in the model or in its pulse bench. The run took 251.5 s pinned to one
+core (`/usr/bin/time taskset -c 7 tclsh sizer/size.tcl`, 247.7 s user and 3.6 s system), because no
+pulse bench ran.
