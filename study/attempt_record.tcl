@@ -2,17 +2,6 @@
 # ============================================================================
 # attempt_record.tcl  record of one attempt's whole sign-off, outside CI
 # ============================================================================
-# Writes the record that an out-of-reach row names: the attempt's sizing,
-# the run, the verdict, every check, every row's worst figure, each fault
-# with the figure of its own run, and the loop margins of the stability
-# check. It only copies what the sign-off report and the stability check
-# printed; a missing report, section or line fails.
-#
-#   tclsh study/attempt_record.tcl TITLE SIZING COMMIT REPORT STABILITY > RECORD
-#
-# REPORT is build/signoff/tia/report.json of the copy of the project where
-# the attempt was signed off, with each fault's own run under faults/ beside
-# it, and STABILITY the output of make check-stability in that copy.
 
 package require json
 

@@ -33,11 +33,11 @@ proc variant {name path text} {
         puts -nonewline $handle $text
         close $handle
     }
-    return [list [file join $copy report.json] [file join $copy stability.log]]
+    return [list [file join $copy report.json] [file join $copy stability.txt]]
 }
 
 test record-rows {every row, each fault with its own run, and both loop rows} -body {
-    set text [record "case" study/attempts/x.sizing abc1234 [file join $cases report.json] [file join $cases stability.log]]
+    set text [record "case" study/attempts/x.sizing abc1234 [file join $cases report.json] [file join $cases stability.txt]]
     list [string match "<!-- Written by study/attempt_record.tcl*" [lindex [split $text \n] 0]] \
         [regexp {\| pulse_undershoot \| fail \| 16.9 % \(at most 15\) at ss_rwcs amp=5m \|} $text] \
         [regexp {\| rf_halved \| pass \| caught by spec:gain: 55.0 dBohm \(at least 56\) at ss_rbcs; its run: spec/gain: 55.0 dBohm} $text] \
@@ -46,7 +46,7 @@ test record-rows {every row, each fault with its own run, and both loop rows} -b
 } -result {1 1 1 0 1 1}
 
 test record-loop-lines {both loop lines stand in the record} -body {
-    set text [record "case" study/attempts/x.sizing abc1234 [file join $cases report.json] [file join $cases stability.log]]
+    set text [record "case" study/attempts/x.sizing abc1234 [file join $cases report.json] [file join $cases stability.txt]]
     llength [regexp -all -inline -line {^- stability: loop_\S+: worst} $text]
 } -result 2
 
@@ -64,12 +64,12 @@ test record-missing-check {a report without a check fails} -body {
 } -returnCodes error -match glob -result {attempt_record: */report.json has no check lvs}
 
 test record-one-loop-line {a stability log with one loop line fails} -body {
-    record "case" x.sizing abc1234 {*}[variant oneloop stability.log "stability: loop_phase_margin: worst 45.5 deg\n"]
+    record "case" x.sizing abc1234 {*}[variant oneloop stability.txt "stability: loop_phase_margin: worst 45.5 deg\n"]
 } -returnCodes error -result {attempt_record: the stability log has 1 lines of loop rows, not 2}
 
 test record-missing-stability {a missing stability log fails} -body {
-    record "case" x.sizing abc1234 {*}[variant nostability stability.log ""]
-} -returnCodes error -match glob -result {attempt_record: cannot read */stability.log}
+    record "case" x.sizing abc1234 {*}[variant nostability stability.txt ""]
+} -returnCodes error -match glob -result {attempt_record: cannot read */stability.txt}
 
 test record-usage {four arguments fail with the usage} -body {
     record "case" x.sizing abc1234 [file join $cases report.json]

@@ -488,9 +488,9 @@ the committed cell does not. That fault and the cascode length are the subject o
 
 ## 10. RF's length and the cascode length
 
-This section is the study that section 8.2 of the plan asks for before a release, for the RF-halved
-fault (TR-7 of the design review) and the cascode length. Every run below is the sizer on the
-calibration of commit f0a23db, one run a core, each with its own `--out` folder:
+This section is the study that "cabsize architecture", section 8.2, asks for before a release, for
+the RF-halved fault (TR-7 of the design review) and the cascode length. Every run below is the
+sizer on the calibration of commit f0a23db, one run a core, each with its own `--out` folder:
 
     tclsh sizer/size.tcl --hold corners --rf-factors F --cascode-lengths L --incumbent none --out DIR
 
@@ -535,7 +535,7 @@ signoff/tia.toml` and then `make check-stability` in a copy of commit f0a23db wh
 layout`. DRC, LVS, extraction, the LEF and the rebuilt checks passed in each. The records are
 `study/attempts/rf_175.md`, `rf_150.md` and `rf_125.md`, written by `tclsh
 study/attempt_record.tcl` from each copy's sign-off report and stability check. The committed cell's
-figures are from the CI run of f0a23db.
+figures are from the CI run of f0a23db. The three attempts are listed below.
 
 | attempt | sizing | command that wrote it |
 |---|---|---|
