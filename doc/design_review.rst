@@ -282,8 +282,12 @@ takes up (ST-4 to ST-10 and ST-15), with those of the review of the compensation
        halved the low-current bandwidth and grew the dip.
      - The stretch row peaking_sweep of ``signoff/tia.toml`` judges nine photocurrents. It missed
        from 200 uA up in the latest sign-off (9.09 dB at ss_rbcs, 5 mA), and on the sized cell
-       from 500 uA up (6.61 dB at ff_rwcs, 5 mA). It stands in ``signoff/pending``. The pulse
-       ring and recovery rows hold the ringing.
+       from 500 uA up (6.61 dB at ff_rwcs, 5 mA). It stands in ``signoff/pending`` with
+       peaking_high, each with three attempts signed off whole outside CI ("Sizing of the tia",
+       section 11). Mcc of about 580 fF gave 1.10 dB at 5 mA but 3.06 dB at 500 uA and missed
+       pulse_overshoot and pulse_undershoot. A shorter stack gave 2.67 dB at worst over the sweep
+       but missed the overload row. Without Mcc the 5 mA peaking rises with the amplifier's gain
+       there, which the overload row needs. The pulse ring and recovery rows hold the ringing.
    * - Binding rows with mismatch (section 2.3). The only mismatch row was the spread of the
        quiescent output, a stretch row.
      - medium

@@ -148,10 +148,13 @@ corner and gives the tolerances of the prediction check and the calibration.
 
 `study/` holds the scripts of the sizing studies, and `study/attempts/` the sizings of the
 recorded attempts with a record of each one's whole sign-off outside CI, which the rows that are
-out of reach name. `tclsh study/attempt_record.tcl TITLE SIZING COMMIT REPORT STABILITY` writes
+out of reach name. `tclsh study/attempt_record.tcl TITLE SIZING COMMIT REPORT STABILITY ?ROWS?` writes
 such a record from the sign-off report (build/signoff/tia/report.json of the copy where the attempt
-was signed off) and the output of `make check-stability` there ("Sizing of the tia", sections 9
-and 10).
+was signed off) and the output of `make check-stability` there, with a table of each row of the
+comma-separated ROWS at every corner and condition from the values file beside the report
+("Sizing of the tia", sections 9 to 11). `tclsh study/overload_split.tcl NETLIST CORNER` splits the
+DC slope of `out` from 1 to 10 mA into Mcomp's gate-source part and the amplifier's gain, whose
+product over one plus the gain it is (section 11.2).
 
 ## 4. Use
 

@@ -88,7 +88,7 @@ ss_rbcs, 5 mA), the undershoot (13.5 % at ss_rwcs, 5 mA) and the overshoot (13.4
 
 The stretch rows overload_10ma (5.26 ohm at ss_rbcs against at least 10 ohm), peaking_high
 (6.61 dB at ff_rwcs against at most 1 dB) and peaking_sweep (6.61 dB at ff_rwcs, 5 mA) still miss
-and stand in `signoff/pending`.
+and stand in `signoff/pending`, with their cause and three recorded attempts each in section 11.
 
 ## 3. Faults on the sized cell
 
@@ -638,3 +638,168 @@ committed sizing was written again, as the search now does wherever the closest 
 row at the five corners, in the model or in its pulse bench. The run took 251.5 s pinned to one
 core (`/usr/bin/time taskset -c 7 tclsh sizer/size.tcl`, 247.7 s user and 3.6 s system), because no
 pulse bench ran.
+
+## 11. The stretch rows: peaking at 5 mA and the 10 mA overload
+
+This section is the study that "cabsize architecture", section 8.2, asks for before a release, for
+the three stretch rows that the committed cell misses: peaking_high (6.61 dB at ff_rwcs), peaking_sweep
+(6.61 dB at ff_rwcs and 5 mA, missed from 500 uA up at every corner) and overload_10ma (5.26 ohm at
+ss_rbcs). The committed cell's figures come from the CI run of commit 9d5981f.
+
+### 11.1 Probes on the schematic
+
+The probes below are schematic runs of one bench at one corner, `signoff sim signoff/tia.toml BENCH
+--schematic --corner CORNER --samples 0`, in copies of commit 9d5981f whose `sizer/tia.sizing` had
+the change named and whose netlist was written again with `tclsh netlist/tia.tcl`. Those marked
+"ideal" added a SPICE element to the written netlist for the probe only; no such element is drawn
+or signed off. The committed cell gives 5.08 dB of peaking at 5 mA and ff_rwcs on its schematic,
+against 6.61 dB after extraction.
+
+| change | peaking at 5 mA, ff_rwcs, schematic | peak frequency |
+|---|---|---|
+| none (committed cell) | 5.08 dB | 4.57 GHz |
+| photodiode 0.5 pF, 2 pF (`--at c_pd=...`) | 5.08, 4.90 dB | 5.25, 3.80 GHz |
+| load at `out` 50 fF, 200 fF (`--at c_load=...`) | 5.71, 4.01 dB | 4.79, 4.17 GHz |
+| Mcomp 400/0.13, 540/0.13, 270/0.18 um | 5.19, 5.00, 5.70 dB | |
+| Mcc 24/1 in 12 (about 290 fF), 48/1 in 24 (about 580 fF) | 2.41, 0.96 dB | |
+| Mn1 and Mp1 at 0.13, 0.18, 0.35 um | 2.89, 4.02, 6.51 dB | |
+| Mp1 and Mp2 at 120, 160 um | 4.34, 3.64 dB | |
+| Mn1 and Mp1 at 0.13 um with Mp1 and Mp2 at 160 um | 1.43 dB | |
+| ideal resistor of 200 ohm, 1 kohm between `out` and Mcomp's gate | 14.03, 19.85 dB | |
+| ideal capacitor of 50, 150 fF from `in` to `out` | 5.24, 5.50 dB | |
+| ideal 50 ohm and 1 pF, 30 ohm and 2 pF in series from `in` to ground | 2.99, 1.82 dB | |
+
+The same probes of the worst corners of the binding rows showed the cost of each change that
+lowered the peaking. Mcc of 580 fF raised peaking_low to 1.77 dB at ss_rbcs and pulse_undershoot to
+27.2 % at ss_rwcs. Mn1 and Mp1 at 0.13 um with the wider PMOS cascode lowered the overload row to
+8.41 ohm at ss_rwcs and raised the supply to 3.76 mA at ff_rbcs.
+
+### 11.2 Cause
+
+The peak at 5 mA belongs to the loop that Mcomp closes: the amplifier (Mn1 and Mp1 through the
+cascodes into `out`) and the follower Mcomp from `out` back to `in`. Section 7 measured its least
+abs(1 + T) of 0.487 at 4.22 GHz on the extracted cell at ff_rwcs, and a rise of 2.3 to 3.8 dB near
+2 GHz that is left with the amplifier's gates held still. The input capacitance sets the peak's
+frequency but not its height (5.08 dB at 1 pF and 4.90 dB at 2 pF of photodiode). Mcomp's size
+barely moves it either (5.00 to 5.70 dB over the three forms), so neither its gate-source
+capacitance nor its gm sets the damping. A capacitance across Mcomp's gate and source, which is
+also across RF, raises the peak a little. A resistor in its gate path raises it a lot, as a pole
+added inside the loop would. A series resistor and capacitor from `in` to ground damps it to
+1.82 dB only with 2 pF, twice the photodiode's capacitance. What damps the loop is less gain at `out` near the
+crossover: more capacitance there, or a shorter, less resistive stack. The wiring
+adds 1.5 dB after extraction at ff_rwcs (5.08 dB on the schematic, 6.61 dB on the extracted cell).
+
+`tclsh study/overload_split.tcl NETLIST ss_rbcs` splits the DC slope of `out` into Mcomp's
+gate-source part, d(Vout - Vin)/dI, and the amplifier's gain A = -dVout/dVin. The slope is that part
+times A / (1 + A). On the extracted committed cell (the netlist of the CI run of 9d5981f) it gives:
+
+| photocurrent | in | out | slope | Mcomp's part | amplifier gain |
+|---|---|---|---|---|---|
+| 1 mA | 0.441 V | 0.947 V | 53.5 ohm | 64.8 ohm | 4.77 |
+| 5 mA | 0.409 V | 1.039 V | 11.8 ohm | 18.8 ohm | 1.68 |
+| 10 mA | 0.376 V | 1.079 V | 5.3 ohm | 11.7 ohm | 0.83 |
+
+Its 10 mA slope, 5.3 ohm, is the sign-off's 5.26 ohm. The test `split-dc10` holds the script's
+slope against the dc10 bench within 2 %. Mcomp's part at 10 mA was 11.3 to 12.2 ohm on every
+sizing of this section. With about 11.7 ohm, the 10 ohm of overload_10ma needs an amplifier gain
+of at least 6 at 10 mA. There `out` is within 65 to 200 mV of `vdd`, so Mp1 and Mp2 are in
+triode and the gain stays between 0.2 and 2.5 on every sizing signed off here. A lower `in` (wider
+NMOS, narrower PMOS) brings `out` down and raises that gain. A longer Mcomp raises its part. The
+first costs supply and area. The second slows the recovery after a pulse, which pulse_lift and
+pulse_undershoot judge.
+
+The two stretch rows pull the same figure in opposite directions. Without Mcc, peaking_high rises
+with the amplifier's gain at 5 mA: 2.62 dB at a gain of 0.71 (peaking attempt 2), 3.42 dB at 1.19
+(peaking attempt 3), 6.61 dB at 1.68 (the committed cell), and 8.94, 9.44 and 10.42 dB at 2.96,
+3.41 and 4.40 (overload attempts 1 to 3). The gains are from `study/overload_split.tcl` at ss_rbcs on
+each extracted netlist. The overload row at 5 mA, which binds, needs a gain of about 1.1 there with
+Mcomp's part of 18.8 ohm. Mcc lowers the peaking at 5 mA with the gain kept, but it moves the peak
+to 500 uA and slows the return after a pulse (peaking attempt 1).
+
+### 11.3 Attempts
+
+Each attempt is the committed sizing with the change named, written to `study/attempts/NAME.sizing`
+and signed off whole outside CI with `signoff run signoff/tia.toml` and then `make check-stability`
+in a clone of commit 9d5981f whose `sizer/tia.sizing` was the attempt's, after `make netlist
+layout`. `sizer/tia.sizing` was the only file changed, so the rebuilt check failed in each, as it
+must on a sizing that `make size` did not write. No `../shared/lock` stood beside the clones, so
+the lock check had nothing to compare. DRC, LVS, extraction and the LEF passed in each, and every
+bench and fault ran. Each record `study/attempts/NAME.md` was written by `tclsh
+study/attempt_record.tcl` with the rows peaking_high, peaking_sweep, peaking_low, overload_10ma and
+headroom_10ma tabulated at every corner and photocurrent. No attempt adds a device. Mcc is already
+in the netlist generator, the layout script, the sizer's model and its search.
+
+Records of the peaking rows:
+
+- peak_1: Mcc at 48/1 um in 24 fingers (about 580 fF at `out`), 2221.8 um2: peaking_high 1.10 dB
+  at ff_rbcs, peaking_sweep 3.06 dB at ff_rbcs and 500 uA. It gives up pulse_overshoot (19.69 %)
+  and pulse_undershoot (24.57 %) and raises peaking_low to 1.09 dB. It meets both loop rows (48.6
+  degrees, 15.0 dB).
+- peak_2: Mn1 at 50/0.13 um and Mp1 at 80/0.13 um, Mp2 at 160 um, 1598.6 um2: peaking_high 2.62 dB
+  at ff_rwcs, peaking_sweep 2.67 dB at ff_rwcs and 2 mA. It gives up the overload row (7.61 ohm at
+  ss_rbcs), and overload_cold falls to 4.65 ohm.
+- peak_3: peak_2 with Mcomp at 270/0.18 um, 1598.6 um2: peaking_high 3.42 dB at ff_rwcs,
+  peaking_sweep 3.42 dB at ff_rwcs and 5 mA. It meets every row at the five corners and
+  pulse_undershoot_hot (11.93 %). It has smaller margins on overload (10.55 ohm), headroom (95.8 mV),
+  noise (105.3 nA) and pulse_lift (0.908 %). overload_cold falls to 7.77 ohm and pulse_lift_cold
+  rises to 1.334 %.
+
+Records of overload_10ma, each holding every binding row at the five corners, the seven pulse rows
+and the area:
+
+- over_1: Mn1 and Mn2 at 200 um, Mcomp at 300/0.15 um, 2064.0 um2: 7.22 ohm at ss_rbcs.
+- over_2: Mn1 and Mn2 at 260 um, Mp1 and Mp2 at 70 um, Mcomp at 300/0.15 um, 2284.4 um2: 7.65 ohm at
+  ss_rbcs.
+- over_3: over_2 with Mcomp at 360/0.18 um, 2284.4 um2: 8.28 ohm at ss_rbcs.
+
+The worst figure of each row follows, from each attempt's sign-off report.
+
+| row | limit | cell | peak_1 | peak_2 | peak_3 | over_1 | over_2 | over_3 |
+|---|---|---|---|---|---|---|---|---|
+| area (um2) | max 2500 | 1623.0 | 2221.8 | 1598.6 | 1598.6 | 2064.0 | 2284.4 | 2284.4 |
+| gain (dBohm) | min 56 | 64.26 | 64.30 | 64.27 | 64.27 | 64.22 | 64.19 | 64.18 |
+| bandwidth (MHz) | min 150 | 332.1 | 327.7 | 376.0 | 374.6 | 231.3 | 202.0 | 188.3 |
+| noise (nA) | max 200 | 99.8 | 89.9 | 106.9 | 105.3 | 71.2 | 63.5 | 60.4 |
+| overload (ohm) | min 10 | 11.83 | 11.57 | 7.61, missed | 10.55 | 14.09 | 14.63 | 14.95 |
+| headroom (mV) | min 50 | 153.4 | 153.1 | 77.5 | 95.8 | 201.4 | 220.3 | 250.6 |
+| supply (mA) | max 2.5 | 1.949 | 1.945 | 1.868 | 1.882 | 2.269 | 2.144 | 2.161 |
+| pulse_dip (%) | max 1 | 0.326 | 0.181 | 0.219 | 0.212 | 0.318 | 0.348 | 0.399 |
+| pulse_overshoot (%) | max 15 | 13.36 | 19.69, missed | 10.34 | 10.62 | 12.60 | 11.76 | 12.23 |
+| pulse_rail (mV) | min 50 | 127.5 | 150.6 | 73.5 | 90.6 | 170.6 | 196.6 | 223.9 |
+| pulse_lift (%) | max 1 | 0.825 | 0.474 | 0.752 | 0.908 | 0.779 | 0.822 | 0.961 |
+| pulse_undershoot (%) | max 15 | 13.50 | 24.57, missed | 10.34 | 11.16 | 13.90 | 14.31 | 13.81 |
+| overload_cold (ohm) | min 10 | 9.25, missed | 8.96, missed | 4.65, missed | 7.77, missed | 11.78 | 12.32 | 12.82 |
+| pulse_lift_cold (%) | max 1 | 1.008, missed | 0.599 | 1.176, missed | 1.334, missed | 0.890 | 0.939 | 1.036, missed |
+| pulse_undershoot_hot (%) | max 15 | 16.72, missed | 28.84, missed | 6.46 | 11.93 | 14.69 | 13.72 | 15.62, missed |
+| loop_phase_margin (deg) | min 45 | 38.7, missed | 48.6 | 55.5 at its crossovers, missed by the held-gates rise of 5.91 to 7.95 dB at 5 mA at ss | 48.5 at its crossovers, missed by the held-gates rise of 8.67 dB at ss_rwcs, -40 C and 5 mA | 33.1, missed | 31.2, missed | 28.5, missed |
+| loop_gain_margin (dB) | min 10 | 8.2, missed | 15.0 | 16.5 | 15.7 | 6.6, missed | 6.1, missed | 5.8, missed |
+| peaking_low (dB, stretch) | max 1 | 0.22 | 1.09, missed | 0.56 | 0.59 | 0.00 | 0.00 | 0.00 |
+| peaking_high (dB, stretch) | max 1 | 6.61 | 1.10 | 2.62 | 3.42 | 8.94 | 9.44 | 10.42 |
+| peaking_sweep (dB, stretch) | max 1 | 6.61 | 3.06 | 2.67 | 3.42 | 8.94 | 9.44 | 10.42 |
+| overload_10ma (ohm, stretch) | min 10 | 5.26 | 4.96 | 1.87 | 3.33 | 7.22 | 7.65 | 8.28 |
+| headroom_10ma (mV, stretch) | min 50 | 113.0 | 114.1 | 57.1 | 64.9 | 150.7 | 167.1 | 195.2 |
+
+The six mismatch rows held in every attempt. The four faults that the committed cell catches were
+caught in every attempt but peak_2. There the overload row already failed without a fault, so the
+sign-off could not judge mcomp_tenth, and the prediction check failed on the clean sizing, so
+cpad_dropped ended in an error. RF halved was caught in no attempt.
+
+### 11.4 Decision
+
+No attempt meets both peaking rows, and none meets overload_10ma, so the committed cell stays.
+peaking_high, peaking_sweep and overload_10ma stay in `signoff/pending`, unmet, each naming its
+three records and the best figure: 1.10 dB for peaking_high (peak_1), 2.67 dB for peaking_sweep
+(peak_2) and 8.28 ohm for overload_10ma (over_3). The rows live in the locked limits file. The lead
+fills their `out_of_reach` lists from these lines at the next review of the specification.
+
+The overload attempts found a second result. over_1 and over_2 meet overload_cold (11.78 and
+12.32 ohm), pulse_lift_cold (0.890 and 0.939 %) and pulse_undershoot_hot (14.69 and 13.72 %), the
+three crossing rows that the committed cell misses, with every binding row held. They give up the
+loop rows, though: 33.1 and 31.2 degrees at 1 mA and 6.6 and 6.1 dB at 5 mA, against the committed
+cell's 38.7 degrees and 8.2 dB. The crossing rows therefore stay out of reach with every other row
+held, as their pending rows say, and the trade between them and the loop rows is now measured from
+both sides. peak_3 meets every row at the five corners with a smaller area than the committed cell
+(1598.6 against 1623.0 um2), but with smaller margins on overload, headroom, noise and pulse_lift. It
+has Mp1 wider than Mn1 and the PMOS cascode twice the NMOS one, which lie outside the search's axes
+(Mp1 at most Mn1's width, one ratio for both cascodes), so the search could not have found it. That
+is left to the search's next change.
