@@ -39,7 +39,7 @@ $(TABLES) &: tables/sweep.tcl
 SIZED       := build/size/tia.sizing
 PREDICTIONS := build/evaluate/predictions.csv
 SIZER       := $(wildcard sizer/*.tcl) netlist/sizing.tcl netlist/tia.tcl signoff/tia.limits.toml \
-               signoff/tia.toml benches/fixture.inc benches/dc.sp benches/pulse.sp \
+               signoff/tia.toml benches/tia/fixture.inc benches/tia/dc.sp benches/tia/pulse.sp \
                sizer/calibration.csv signoff/pending
 
 size: $(SIZED)

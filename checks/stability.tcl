@@ -387,7 +387,7 @@ proc stability::preamble {root corner iph title cell {ac 0}} {
         ".lib [file join $models cornerRES.lib] res_$res" \
         ".temp [dict get $corner temp]" \
         ".param vdd=[dict get $corner vdd]" \
-        ".include [file join $root benches fixture.inc]" \
+        ".include [file join $root benches tia fixture.inc]" \
         ".include $cell" \
         "Vdd vdd 0 {vdd}" \
         "Iph in 0 DC $iph AC $ac"]

@@ -51,7 +51,7 @@ takes up (ST-4 to ST-10 and ST-15), with those of the review of the compensation
      - high
      - The sizer integrates the predicted noise at every corner to that corner's own predicted
        bandwidth. The capacitance across RF (Mcomp's Cgs) sets the bandwidth.
-     - Covered. ``benches/noise.sp`` integrates to the -3 dB point of its own run, and the noise
+     - Covered. ``benches/tia/noise.sp`` integrates to the -3 dB point of its own run, and the noise
        row judges it at every corner, with at most 120.1 nA at ff_rbcs in the latest sign-off.
        The sizer integrates its predicted noise to each corner's own predicted bandwidth, 2.5 to
        3.5 % below the schematic ("Prediction of the hand sizing", section 2).
@@ -83,8 +83,8 @@ takes up (ST-4 to ST-10 and ST-15), with those of the review of the compensation
      - The grid runs at 20 points a decade to 1 mA and then in 25 uA steps to 5 mA, stepped from
        the control section. The figure is the least central difference. The 5 to 10 mA segment
        and the dynamic range run in benches of their own.
-     - Covered. ``benches/dc.sp`` steps that grid, and ``benches/dc10.sp`` and
-       ``benches/dr.sp`` hold the stretch segments. ``tests/dc_bench.test`` checks both grids,
+     - Covered. ``benches/tia/dc.sp`` steps that grid, and ``benches/tia/dc10.sp`` and
+       ``benches/tia/dr.sp`` hold the stretch segments. ``tests/dc_bench.test`` checks both grids,
        and the slope and headroom on resistor and diode networks against hand figures,
        including the 5 mA point.
    * - DR-7. An infeasible specification stopped the whole flow.
@@ -271,7 +271,7 @@ takes up (ST-4 to ST-10 and ST-15), with those of the review of the compensation
      - high
      - None adopted. A faster amplifier shrinks the three misses, but the trial of section 2.1
        left two of them unmet and came close to the supply limit.
-     - Covered by the sized cell. ``benches/pulse.sp`` feeds seven own rows in
+     - Covered by the sized cell. ``benches/tia/pulse.sp`` feeds seven own rows in
        ``signoff/tia.toml``, and ``tests/pulse_bench.test`` tests its figures on stand-ins. On the
        hand sizing pulse_dip (1.78 %), pulse_lift (17.3 %) and pulse_undershoot (42.7 %) missed
        at 5 mA. The sized cell meets all seven at five corners after extraction, with at most a
@@ -301,7 +301,7 @@ takes up (ST-4 to ST-10 and ST-15), with those of the review of the compensation
        next release connects.
      - medium
      - The largest load at ``out`` is stated as C_LOAD (100 fF).
-     - Covered for the benches and the sizer. ``benches/fixture.inc`` places C_LOAD in every
+     - Covered for the benches and the sizer. ``benches/tia/fixture.inc`` places C_LOAD in every
        bench, so every dynamic row is judged with it, and the sizer reads it from there into its
        Cout. The datasheet statement is pending.
 
@@ -521,7 +521,7 @@ Mn1 and Mp1, which raised the extracted quiescent current at tt from 0.439 to 0.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The locked rows pass while the output moves the wrong way at both edges of a strong pulse. The
-pulse bench (``benches/pulse.sp``) runs a 100 ns pulse from a 1 uA baseline, with 0.2 ns edges,
+pulse bench (``benches/tia/pulse.sp``) runs a 100 ns pulse from a 1 uA baseline, with 0.2 ns edges,
 at nine amplitudes from 10 uA to 5 mA, and 100 ns of recovery after it. Each of its figures is
 judged at every corner and amplitude by an own row. The following table gives the rows and their
 worst figures in the latest sign-off. Percentages are of the step.
@@ -596,7 +596,7 @@ land on a limit.
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The comparator of the next release and its wiring connect at ``out``, and their largest load is
-stated as C_LOAD (100 fF). ``benches/fixture.inc`` places it in every bench. On the schematic at
+stated as C_LOAD (100 fF). ``benches/tia/fixture.inc`` places it in every bench. On the schematic at
 ss_rwcs the load lowers the bandwidth from 362.6 to 345.2 MHz and raises the low-current peaking
 from 0.48 to 0.72 dB (``signoff sim signoff/tia.toml ac --schematic --corner ss_rwcs``, with
 ``--at c_load=0`` for the bare output). The sizer's Cout will include C_LOAD, and the datasheet

@@ -13,8 +13,8 @@ set options [dict create \
     --tables   [file join $root build tables] \
     --limits   [file join $root signoff tia.limits.toml] \
     --config   [file join $root signoff tia.toml] \
-    --fixture  [file join $root benches fixture.inc] \
-    --dc-bench [file join $root benches dc.sp] \
+    --fixture  [file join $root benches tia fixture.inc] \
+    --dc-bench [file join $root benches tia dc.sp] \
     --out      [file join $root build size] \
     --calibration [file join $root sizer calibration.csv] \
     --pending  [file join $root signoff pending] \

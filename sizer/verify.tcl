@@ -5,7 +5,7 @@
 namespace eval verify {
     variable corners     {ss_rbcs ss_rwcs ff_rwcs}
     variable amplitudes  {10u 20u 50u 100u 200u 500u 1m 2m 5m}
-    variable deck        benches/pulse.sp
+    variable deck        benches/tia/pulse.sp
     variable jobs        2
     variable loop_header {row,corner,iph,schematic,margin,shortfall,how,verdict}
 }

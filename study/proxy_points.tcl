@@ -16,7 +16,7 @@ set verify::amplitudes {20u 50u 100u 5m}
 set folder [file join $root build study proxy]
 
 set tables [file join $root build tables]
-set loads [corners::read_fixture [file join $root benches fixture.inc]]
+set loads [corners::read_fixture [file join $root benches tia fixture.inc]]
 set context [dict merge $loads [dict create \
     nmos [tables::open_mos $tables ss sg13_lv_nmos] pmos [tables::open_mos $tables ss sg13_lv_pmos] \
     rppd [tables::load_rppd [file join $tables rppd.csv]] res bcs vdd 1.2]]

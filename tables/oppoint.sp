@@ -5,7 +5,7 @@ oppoint deck: small-signal parameters of the tia devices at tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .include ../netlist/tia.spice
-.include ../../benches/fixture.inc
+.include ../../benches/tia/fixture.inc
 
 Vdd   vdd 0 1.2
 Xdut  in out vdd 0 tia

@@ -37,10 +37,10 @@ test characterise-supply {supply at rest and at 5 mA within 3 % of the model} -b
     set sizing [sizing::read [file join $root sizer tia.sizing]]
     set netlist [file join $folder tia.spice]
     exec tclsh [file join $root netlist tia.tcl] [file join $root sizer tia.sizing] $netlist
-    set run [bench::corner_run benches/char_dc.sp $netlist [file join $folder char_dc] tt typ]
+    set run [bench::corner_run benches/tia/char_dc.sp $netlist [file join $folder char_dc] tt typ]
 
     set tables [file join $root build tables]
-    set context [dict merge [corners::read_fixture [file join $root benches fixture.inc]] [dict create \
+    set context [dict merge [corners::read_fixture [file join $root benches tia fixture.inc]] [dict create \
         nmos [tables::open_mos $tables tt sg13_lv_nmos] pmos [tables::open_mos $tables tt sg13_lv_pmos] \
         rppd [tables::load_rppd [file join $tables rppd.csv]] res typ vdd 1.2]]
     lassign [search::five_ma $context $sizing] devices bias x rest
@@ -58,8 +58,8 @@ test characterise-supply {supply at rest and at 5 mA within 3 % of the model} -b
 test characterise-noise {the integrated density within 3 % of the noise bench} -body {
     set netlist [file join $folder tia.spice]
     exec tclsh [file join $root netlist tia.tcl] [file join $root sizer tia.sizing] $netlist
-    set bench [bench::corner_run benches/noise.sp $netlist [file join $folder noise] tt typ]
-    bench::corner_run benches/char_noise.sp $netlist [file join $folder char_noise] tt typ
+    set bench [bench::corner_run benches/tia/noise.sp $netlist [file join $folder noise] tt typ]
+    bench::corner_run benches/tia/char_noise.sp $netlist [file join $folder char_noise] tt typ
     set points [lindex [plots::read_pairs [file join $folder char_noise char_noise.txt]] 0]
     set stop [expr {[dict get $bench bw_mhz] * 1e6}]
     set total 0.0

@@ -16,14 +16,14 @@ proc near {value expected tolerance} {
 # Grid
 # ----------------------------------------------------------------------------
 test dc-grid-1 {the grid holds 221 points from 1 uA to 5 mA} -body {
-    set figures [bench::run benches/dc.sp tests/cases/dc_clamp_rail.spice $folder/rail]
+    set figures [bench::run benches/tia/dc.sp tests/cases/dc_clamp_rail.spice $folder/rail]
     dict get $figures points
 } -result 221
 
 # The dc10 grid runs 5 to 10 mA in 50 uA steps, and past 5 mA the diode of
 # the stand-in is off, so the slope is -200 ohm and out ends at 1.2 - 2.0 V.
 test dc10-grid-1 {the dc10 grid holds 101 points to 10 mA} -body {
-    set figures [bench::run benches/dc10.sp tests/cases/dc_release_ground.spice $folder/ten]
+    set figures [bench::run benches/tia/dc10.sp tests/cases/dc_release_ground.spice $folder/ten]
     list [dict get $figures points] \
          [near [dict get $figures slope_min_ohm] -200 0.5] \
          [near [dict get $figures vout_end_v] -0.8 0.001]
@@ -35,7 +35,7 @@ test dc10-grid-1 {the dc10 grid holds 101 points to 10 mA} -body {
 # Clamp at the upper rail: -200 ohm while the diode is off, about -5 ohm at
 # 5 mA, so the least slope lies at the low end.
 test dc-slope-1 {least slope found at the low end} -body {
-    set figures [bench::run benches/dc.sp tests/cases/dc_clamp_rail.spice $folder/rail]
+    set figures [bench::run benches/tia/dc.sp tests/cases/dc_clamp_rail.spice $folder/rail]
     list [near [dict get $figures slope_min_ohm] -200 0.5] \
          [expr {[dict get $figures slope_at_ma] < 0.5}]
 } -result {1 1}
@@ -43,7 +43,7 @@ test dc-slope-1 {least slope found at the low end} -body {
 # Diode to vss released by the photocurrent: about -10 ohm at 1 uA, -200 ohm
 # once the diode is off, so the least slope lies at the high end.
 test dc-slope-2 {least slope found at the high end} -body {
-    set figures [bench::run benches/dc.sp tests/cases/dc_release_ground.spice $folder/ground]
+    set figures [bench::run benches/tia/dc.sp tests/cases/dc_release_ground.spice $folder/ground]
     list [near [dict get $figures slope_min_ohm] -200 0.5] \
          [expr {[dict get $figures slope_at_ma] > 3.0}]
 } -result {1 1}
@@ -53,14 +53,14 @@ test dc-slope-2 {least slope found at the high end} -body {
 # ----------------------------------------------------------------------------
 # 1 uA through 200 ohm leaves out 0.2 mV below vdd.
 test dc-headroom-1 {headroom to vdd} -body {
-    set figures [bench::run benches/dc.sp tests/cases/dc_clamp_rail.spice $folder/rail]
+    set figures [bench::run benches/tia/dc.sp tests/cases/dc_clamp_rail.spice $folder/rail]
     near [dict get $figures headroom_mv] 0.2 0.01
 } -result 1
 
 # 5 mA through 200 ohm from 1.2 V leaves out at 0.2 V, only if 5 mA is a
 # grid point: at 4.975 mA the figure would be 205 mV.
 test dc-headroom-2 {headroom to vss at the 5 mA point} -body {
-    set figures [bench::run benches/dc.sp tests/cases/dc_release_ground.spice $folder/ground]
+    set figures [bench::run benches/tia/dc.sp tests/cases/dc_release_ground.spice $folder/ground]
     near [dict get $figures headroom_mv] 200.0 0.5
 } -result 1
 
@@ -74,7 +74,7 @@ test dc-slope-tf {the least slope against tf v(out) Iph on a sizing of the searc
     set netlist [file join $folder second.spice]
     exec tclsh [file join $bench::root netlist tia.tcl] \
         [file join $bench::root tests cases sizing_second_search.sizing] $netlist
-    set dc [bench::corner_run benches/dc.sp $netlist [file join $folder second_dc] ff wcs]
+    set dc [bench::corner_run benches/tia/dc.sp $netlist [file join $folder second_dc] ff wcs]
     set at [dict get $dc slope_at_ma]
     set tf [bench::corner_run tests/cases/tf_out.sp $netlist [file join $folder second_tf] ff wcs \
         ".param iph=${at}m\n"]
@@ -117,7 +117,7 @@ test dc-broken-grid {a deck that sets no grid fails} -body {
 } -returnCodes error -match glob -result {ngspice failed*}
 
 test dc-broken-1 {a netlist without the cell fails} -body {
-    bench::run benches/dc.sp tests/cases/dc_no_cell.spice $folder/broken
+    bench::run benches/tia/dc.sp tests/cases/dc_no_cell.spice $folder/broken
 } -returnCodes error -match glob -result {ngspice failed*}
 
 cleanupTests

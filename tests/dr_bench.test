@@ -14,7 +14,7 @@ proc near {value expected tolerance} {
 
 proc figures {case} {
     global folder
-    bench::run benches/dr.sp tests/cases/$case.spice $folder/$case
+    bench::run benches/tia/dr.sp tests/cases/$case.spice $folder/$case
 }
 
 # ----------------------------------------------------------------------------

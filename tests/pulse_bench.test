@@ -14,7 +14,7 @@ proc near {value expected tolerance} {
 
 proc figures {case} {
     global folder
-    bench::run benches/pulse.sp tests/cases/$case.spice $folder/$case
+    bench::run benches/tia/pulse.sp tests/cases/$case.spice $folder/$case
 }
 
 # ----------------------------------------------------------------------------

@@ -139,7 +139,7 @@ test search-grid {the reduced grid keeps the points about 5 mA} -body {
 # Model with the device tables
 # ----------------------------------------------------------------------------
 set tables [file join $root build tables]
-set loads [corners::read_fixture [file join $root benches fixture.inc]]
+set loads [corners::read_fixture [file join $root benches tia fixture.inc]]
 set context [dict merge $loads [dict create \
     nmos [tables::open_mos $tables tt sg13_lv_nmos] pmos [tables::open_mos $tables tt sg13_lv_pmos] \
     rppd [tables::load_rppd [file join $tables rppd.csv]] res typ vdd 1.2]]

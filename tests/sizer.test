@@ -214,18 +214,18 @@ test sizer-corner-unknown {an unknown corner name fails} -body {
 # Stated loads
 # ----------------------------------------------------------------------------
 test sizer-fixture-1 {the fixture's four capacitances} -body {
-    set loads [corners::read_fixture [file join $root benches fixture.inc]]
+    set loads [corners::read_fixture [file join $root benches tia fixture.inc]]
     lmap name {c_pd c_esd c_pad c_load} { format %.3g [dict get $loads $name] }
 } -result {1e-12 2.6e-13 1.5e-13 1e-13}
 
 test sizer-fixture-missing {a fixture without c_pad fails} -body {
-    set text [read_file [file join $root benches fixture.inc]]
+    set text [read_file [file join $root benches tia fixture.inc]]
     set path [write no_pad.inc [regsub -line {^\.param c_pad.*$} $text ""]]
     one_line { corners::read_fixture $path }
 } -match glob -result {1 1 *has no .param c_pad*}
 
 test sizer-fixture-garbled {a fixture value that is not a number fails} -body {
-    set text [read_file [file join $root benches fixture.inc]]
+    set text [read_file [file join $root benches tia fixture.inc]]
     set path [write garbled.inc [string map {"= 0.26p" "= 0.26q"} $text]]
     one_line { corners::read_fixture $path }
 } -match glob -result {1 1 *c_esd is not a number*}
@@ -337,7 +337,7 @@ test sizer-follower-op {Mcomp as a follower from 1.0 V into 4 mA within 1 mV of 
 test sizer-cell-op {the quiescent point of the hand sizing against the op bench} -body {
     set netlist [file join $folder cell.spice]
     exec tclsh [file join $root netlist tia.tcl] [file join $root tests cases sizing_valid.sizing] $netlist
-    set run [bench::corner_run benches/op.sp $netlist [file join $folder cell_op] tt typ]
+    set run [bench::corner_run benches/tia/op.sp $netlist [file join $folder cell_op] tt typ]
     set context [dict create nmos $nmos pmos [tables::open_mos $tables_folder tt sg13_lv_pmos] \
         rppd [tables::load_rppd [file join $tables_folder rppd.csv]] res typ vdd 1.2 \
         c_pd 1e-12 c_esd 0.26e-12 c_pad 0.15e-12 c_load 1e-13]
@@ -590,7 +590,7 @@ test sizer-topology {the model's devices are the netlist generator's, node for n
 } -result same
 
 test sizer-dc-grid {the model's DC grid is the dc bench's, point for point} -body {
-    set text [read_file [file join $root benches dc.sp]]
+    set text [read_file [file join $root benches tia dc.sp]]
     regexp {\.control\n(.*?)\.endc} $text -> block
     set deck "grid\nR1 a 0 1\nV1 a 0 1\n.control\n$block"
     append deck "let k = 0\nwhile k < count\n  let value = current\[k\]\n  echo \"point = \$&value\"\n"

@@ -14,7 +14,7 @@ proc near {value expected tolerance} {
 
 proc figures {deck case} {
     global folder
-    bench::run benches/$deck.sp tests/cases/$case.spice $folder/$deck-$case
+    bench::run benches/tia/$deck.sp tests/cases/$case.spice $folder/$deck-$case
 }
 
 # ----------------------------------------------------------------------------

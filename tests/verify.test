@@ -56,7 +56,7 @@ test verify-deck {corner libraries, amplitude and one thread in the deck} -body 
     set text [verify::deck_text $root $netlist [verify::corner_condition ss_rwcs] 200u]
     list [regexp -line {^\.lib cornerMOSlv\.lib mos_ss$} $text] [regexp -line {^\.lib cornerRES\.lib res_wcs$} $text] \
         [regexp -line {^\.param amp = 200u$} $text] [regexp -line {^\.param amp = 5m$} $text] \
-        [regexp -line {^set num_threads=1$} $text] [regexp -line "^\\.include [file join $root benches fixture.inc]\$" $text]
+        [regexp -line {^set num_threads=1$} $text] [regexp -line "^\\.include [file join $root benches tia fixture.inc]\$" $text]
 } -result {1 1 1 0 1 1}
 
 test verify-deck-netlist {a missing netlist fails} -body {
@@ -66,7 +66,7 @@ test verify-deck-netlist {a missing netlist fails} -body {
 test verify-deck-bench {a root without the pulse bench fails} -body {
     file mkdir [file join $folder bare]
     verify::deck_text [file join $folder bare] $netlist [verify::corner_condition tt] 5m
-} -returnCodes error -result "verify: cannot read [file join $folder bare benches pulse.sp]"
+} -returnCodes error -result "verify: cannot read [file join $folder bare benches tia pulse.sp]"
 
 # A relative run folder still gives the decks an absolute netlist path
 test verify-run-relative {a relative folder runs from any folder} -body {

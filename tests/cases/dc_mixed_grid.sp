@@ -23,5 +23,5 @@ let current[9]  = 3.0e-4
 let current[10] = 7e-4
 let current[11] = 1e-3
 .endc
-.include benches/dc_sweep.inc
+.include benches/tia/dc_sweep.inc
 .end

@@ -5,5 +5,5 @@ dc bench whose deck sets no grid
 Vdd   vdd 0 {vdd}
 Xdut  in out vdd 0 tia
 Iph   in 0 DC 1u
-.include benches/dc_sweep.inc
+.include benches/tia/dc_sweep.inc
 .end

@@ -16,5 +16,5 @@ let current[3] = 3.0e-4
 let current[4] = 4.0e-4
 let current[5] = 1e-3
 .endc
-.include benches/dc_sweep.inc
+.include benches/tia/dc_sweep.inc
 .end

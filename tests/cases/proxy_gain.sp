@@ -2,7 +2,7 @@ proxy gain and coupling time of the tia at 5 mA
 * ============================================================================
 * proxy_gain.sp  gain from in to out and Mcomp's Cgs over gm at 5 mA
 * ============================================================================
-.include benches/fixture.inc
+.include benches/tia/fixture.inc
 
 Vdd   vdd 0 {vdd}
 Xdut  in out vdd 0 tia

@@ -2,7 +2,7 @@ tf deck of the tia: small-signal transfer from Iph to out
 * ============================================================================
 * tf_out.sp  small-signal transfer from Iph to out at one photocurrent
 * ============================================================================
-.include benches/fixture.inc
+.include benches/tia/fixture.inc
 .options reltol=1e-6 vntol=1n
 
 Vdd   vdd 0 {vdd}

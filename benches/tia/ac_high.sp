@@ -1,7 +1,7 @@
-ac bench of the tia: transimpedance, bandwidth and peaking
+ac_high bench of the tia: peaking in compression
 * ============================================================================
-* ac.sp  small-signal transimpedance at 1 uA photocurrent
+* ac_high.sp  small-signal transimpedance at 5 mA photocurrent
 * ============================================================================
-.param iph = 1u
-.include benches/ac_body.inc
+.param iph = 5m
+.include benches/tia/ac_body.inc
 .end

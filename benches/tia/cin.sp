@@ -2,7 +2,7 @@ cin bench of the tia: input capacitance with out held
 * ============================================================================
 * cin.sp  input capacitance at 1 MHz, cell and fixture alone
 * ============================================================================
-.include benches/fixture.inc
+.include benches/tia/fixture.inc
 
 Vdd   vdd 0 {vdd}
 Xdut  in out vdd 0 tia
@@ -15,7 +15,7 @@ Vhold hold 0 DC 0
 
 * the same stated loads on a node of their own, with no cell
 .subckt loads in out
-.include benches/fixture.inc
+.include benches/tia/fixture.inc
 .ends loads
 Xbare bare bare_out loads
 Rbare bare 0 1e9

@@ -2,13 +2,13 @@ dr bench of the tia: dynamic range over the noise current
 * ============================================================================
 * dr.sp  largest photocurrent that holds overload and headroom, over noise
 * ============================================================================
-.include benches/fixture.inc
+.include benches/tia/fixture.inc
 
 Vdd   vdd 0 {vdd}
 Xdut  in out vdd 0 tia
 Iph   in 0 DC 1u AC 1
 
-.include benches/noise_run.inc
+.include benches/tia/noise_run.inc
 
 .control
 * ----------------------------------------------------------------------------
@@ -35,7 +35,7 @@ while k < count
   let k = k + 1
 end
 .endc
-.include benches/dc_sweep.inc
+.include benches/tia/dc_sweep.inc
 
 .control
 * ----------------------------------------------------------------------------

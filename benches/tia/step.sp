@@ -2,7 +2,7 @@ step bench of the tia: settling after small and large steps
 * ============================================================================
 * step.sp  ringing 80 to 100 ns after a photocurrent step
 * ============================================================================
-.include benches/fixture.inc
+.include benches/tia/fixture.inc
 
 * KLU factors the extracted cell's matrix in about a third of the time of
 * the default sparse solver, with the same time points and figures. ngspice

@@ -2,7 +2,7 @@ dc bench of the tia: least slope and headroom from 1 uA to 5 mA
 * ============================================================================
 * dc.sp  stepped DC transfer, 1 uA to 5 mA
 * ============================================================================
-.include benches/fixture.inc
+.include benches/tia/fixture.inc
 
 * KLU factors the extracted cell's matrix in about a third of the time of
 * the default sparse solver, with the same figures. ngspice
@@ -33,5 +33,5 @@ while k < count
   let k = k + 1
 end
 .endc
-.include benches/dc_sweep.inc
+.include benches/tia/dc_sweep.inc
 .end

@@ -2,7 +2,7 @@ op bench of the tia: quiescent supply current and levels
 * ============================================================================
 * op.sp  quiescent operating point, no photocurrent
 * ============================================================================
-.include benches/fixture.inc
+.include benches/tia/fixture.inc
 
 Vdd   vdd 0 {vdd}
 Xdut  in out vdd 0 tia

@@ -2,7 +2,7 @@ characterisation of the tia: transimpedance and phase at nine photocurrents
 * ============================================================================
 * char_ac.sp  |Zt| and phase from 100 kHz to 10 GHz, 1 uA to 5 mA
 * ============================================================================
-.include benches/fixture.inc
+.include benches/tia/fixture.inc
 
 Vdd   vdd 0 {vdd}
 Xdut  in out vdd 0 tia

@@ -3,7 +3,7 @@ characterisation of the tia: output during and after four light pulses
 * char_pulse.sp  100 ns pulses of 10 uA, 100 uA, 1 mA and 5 mA
 * ============================================================================
 .param amp = 10u
-.include benches/fixture.inc
+.include benches/tia/fixture.inc
 
 Vdd   vdd 0 {vdd}
 Xdut  in out vdd 0 tia

@@ -3,7 +3,7 @@ pulse bench of the tia: shape of the output during and after a light pulse
 * pulse.sp  100 ns light pulse of amplitude amp, 0.2 ns edges
 * ============================================================================
 .param amp = 5m
-.include benches/fixture.inc
+.include benches/tia/fixture.inc
 
 * KLU factors the extracted cell's matrix in about a third of the time of
 * the default sparse solver, with the same time points and figures. ngspice

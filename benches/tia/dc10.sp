@@ -2,7 +2,7 @@ dc10 bench of the tia: least slope and headroom from 5 mA to 10 mA
 * ============================================================================
 * dc10.sp  stepped DC transfer, 5 mA to 10 mA
 * ============================================================================
-.include benches/fixture.inc
+.include benches/tia/fixture.inc
 
 * KLU factors the extracted cell's matrix in about a third of the time of
 * the default sparse solver, with the same figures. ngspice
@@ -27,5 +27,5 @@ while k < count
   let k = k + 1
 end
 .endc
-.include benches/dc_sweep.inc
+.include benches/tia/dc_sweep.inc
 .end

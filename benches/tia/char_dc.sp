@@ -2,7 +2,7 @@ characterisation of the tia: DC transfer and supply from 1 uA to 10 mA
 * ============================================================================
 * char_dc.sp  DC transfer, 20 points a decade, for the datasheet
 * ============================================================================
-.include benches/fixture.inc
+.include benches/tia/fixture.inc
 
 Vdd   vdd 0 {vdd}
 Xdut  in out vdd 0 tia

@@ -1,7 +1,7 @@
 * ============================================================================
 * ac_body.inc  small-signal transimpedance at photocurrent iph
 * ============================================================================
-.include benches/fixture.inc
+.include benches/tia/fixture.inc
 
 Vdd   vdd 0 {vdd}
 Xdut  in out vdd 0 tia

@@ -2,7 +2,7 @@ characterisation of the tia: input-referred noise density at 1 uA
 * ============================================================================
 * char_noise.sp  input noise current density from 10 kHz to 10 GHz
 * ============================================================================
-.include benches/fixture.inc
+.include benches/tia/fixture.inc
 
 Vdd   vdd 0 {vdd}
 Xdut  in out vdd 0 tia

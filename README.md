@@ -66,7 +66,7 @@ and any process and temperature with no table of its own end with a one-line err
 
 The sizer predicts every figure of a sizing at every corner of the locked specification from the
 device tables, the limits file `signoff/tia.limits.toml` and the stated loads of
-`benches/fixture.inc`. `tclsh sizer/size.tcl --evaluate SIZING` (`make evaluate` for the
+`benches/tia/fixture.inc`. `tclsh sizer/size.tcl --evaluate SIZING` (`make evaluate` for the
 committed sizing) solves the bias and the DC transfer from the tables, runs a nodal small-signal
 model of the whole cell, and writes build/size/predictions.csv with the document's equations, the
 two-pole form and the refined model side by side, the worst corner of each row, and the rows it

@@ -3,7 +3,7 @@
 ## 1. The model
 
 The sizer predicts every figure of the tia at every corner from the device tables, the locked
-limits file and the stated loads of `benches/fixture.inc`. `tclsh sizer/size.tcl --evaluate
+limits file and the stated loads of `benches/tia/fixture.inc`. `tclsh sizer/size.tcl --evaluate
 SIZING` writes the predictions to build/size/predictions.csv, and `make evaluate` does so for
 the committed sizing in build/evaluate. Each figure is given in three forms, listed in the following table.
 
@@ -18,9 +18,9 @@ signal node reaches them in DC, and then the four signal nodes (`in`, `out` and 
 nodes) by a damped Newton solve at each photocurrent. The drain current is a cubic Hermite
 through the stored current and its stored slopes (gm across Vgs, gds across Vds, bounded so that
 the current never falls as Vds rises), so the DC transfer has no kinks at the grid steps. The DC transfer is solved at every point of the dc
-bench's grid, read from `benches/dc.sp`, and the least slope and headroom are taken from it as
+bench's grid, read from `benches/tia/dc.sp`, and the least slope and headroom are taken from it as
 the bench takes them. The gain and bandwidth come from the nodal solve at 1 uA with `in` driven,
-Cin from the same solve with `out` held (as `benches/cin.sp` measures it), and the noise from the
+Cin from the same solve with `out` held (as `benches/tia/cin.sp` measures it), and the noise from the
 adjoint of the nodal solve, with the thermal noise of every resistor and the drain noise of every
 device from the tables, integrated from 10 kHz to the corner's own predicted bandwidth.
 
