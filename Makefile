@@ -20,10 +20,14 @@ NETLIST := build/netlist/tia.spice
 GDS     := build/layout/tia.gds
 LEF     := build/layout/tia.lef
 
-.PHONY: all tables size evaluate netlist layout signoff test check-guard check-prediction check-stability \
+COMPARATOR_SIZING  := sizer/comparator.sizing
+COMPARATOR_NETLIST := build/netlist/comparator.spice
+COMPARATOR_GDS     := build/layout/comparator.gds
+
+.PHONY: all tables size evaluate netlist layout tia-views comparator-views signoff signoff-comparator test check-guard check-prediction check-stability \
         calibrate oppoint characterise datasheet clean
 
-all: tables size netlist layout signoff
+all: tables size netlist layout signoff signoff-comparator
 
 # ----------------------------------------------------------------------------
 # Device tables
@@ -55,29 +59,46 @@ $(PREDICTIONS): $(SIZER) $(SIZING) $(TABLES)
 # ----------------------------------------------------------------------------
 # Netlist
 # ----------------------------------------------------------------------------
-netlist: $(NETLIST)
+netlist: $(NETLIST) $(COMPARATOR_NETLIST)
 
 $(NETLIST): netlist/tia.tcl netlist/sizing.tcl $(SIZING)
 	tclsh netlist/tia.tcl $(SIZING) $@
 
+$(COMPARATOR_NETLIST): netlist/comparator.tcl netlist/sizing.tcl $(COMPARATOR_SIZING)
+	tclsh netlist/comparator.tcl $(COMPARATOR_SIZING) $@
+
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
-layout: $(GDS)
+layout: $(GDS) $(COMPARATOR_GDS)
 
-$(GDS): layout/tia.tcl layout/extblock.py netlist/sizing.tcl $(SIZING)
+$(GDS): layout/tia.tcl layout/common.tcl layout/extblock.py netlist/sizing.tcl $(SIZING)
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia.tcl < /dev/null
 	$(PYTHON_EXE) layout/extblock.py $(GDS)
 
+$(COMPARATOR_GDS): layout/comparator.tcl layout/common.tcl layout/extblock.py netlist/sizing.tcl $(COMPARATOR_SIZING)
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl < /dev/null
+	$(PYTHON_EXE) layout/extblock.py $(COMPARATOR_GDS)
+
 # ----------------------------------------------------------------------------
 # Sign-off
 # ----------------------------------------------------------------------------
+# The views of one cell, for a fault run whose patch serves that cell only
+tia-views: $(NETLIST) $(GDS)
+
+comparator-views: $(COMPARATOR_NETLIST) $(COMPARATOR_GDS)
+
 signoff: netlist layout
 	signoff run signoff/tia.toml
 
+signoff-comparator: netlist layout
+	signoff run signoff/comparator.toml
+
 check-guard: layout
 	$(PYTHON_EXE) checks/guard_ring.py $(GDS)
+	$(PYTHON_EXE) checks/guard_ring.py $(COMPARATOR_GDS)
 
 # ----------------------------------------------------------------------------
 # Prediction check and calibration of the sizer's margins

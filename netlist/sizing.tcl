@@ -3,15 +3,26 @@
 # ============================================================================
 
 namespace eval sizing {
-    variable devices {
-        mn1   mos    mp1   mos    mn2   mos    mp2   mos    mcomp mos
-        mbn1  mos    mbn2  mos    mbp1  mos    mbp2  mos
-        rf    res    rbn   res    rbp   res
+    # Devices of each block, and those a sizing may leave out with all keys
+    variable devices
+    variable optional
+    array set devices {
+        tia {
+            mn1   mos    mp1   mos    mn2   mos    mp2   mos    mcomp mos
+            mbn1  mos    mbn2  mos    mbp1  mos    mbp2  mos
+            rf    res    rbn   res    rbp   res
+        }
+        comparator {
+            rbias res    mbias mos    mtail mos
+            minp  mos    mdum  mos    mload mos    mmir  mos
+            mpd   mos    mpm   mos
+            mi1n  mos    mi1p  mos    mi2n  mos    mi2p  mos
+            mi3n  mos    mi3p  mos
+        }
     }
-
-    # Devices that a sizing may leave out, with all of their keys
-    variable optional {
-        mcc   mos
+    array set optional {
+        tia        {mcc mos}
+        comparator {}
     }
 }
 
@@ -27,16 +38,30 @@ proc sizing::device_keys {devices} {
     return $keys
 }
 
-proc sizing::keys {} {
+proc sizing::blocks {} {
     variable devices
-    return [device_keys $devices]
+    return [lsort [array names devices]]
+}
+
+proc sizing::devices {{block tia}} {
+    variable devices
+    if {![info exists devices($block)]} {
+        error "sizing: unknown block '$block', expected one of [join [blocks] {, }]"
+    }
+    return $devices($block)
+}
+
+proc sizing::keys {{block tia}} {
+    return [device_keys [devices $block]]
 }
 
 # ----------------------------------------------------------------------------
 # Read a file into a dict, or raise a one-line error
 # ----------------------------------------------------------------------------
-proc sizing::read {path} {
+proc sizing::read {path {block tia}} {
     variable optional
+    set required [keys $block]
+    set extra $optional($block)
     if {![file readable $path]} {
         error "sizing: cannot read $path"
     }
@@ -57,7 +82,7 @@ proc sizing::read {path} {
         if {[dict exists $values $key]} {
             error "sizing: $path:$number: $key given twice"
         }
-        if {$key ni [keys] && $key ni [device_keys $optional]} {
+        if {$key ni $required && $key ni [device_keys $extra]} {
             error "sizing: $path:$number: unknown key $key"
         }
         if {![string is double -strict $value] || $value <= 0} {
@@ -70,7 +95,7 @@ proc sizing::read {path} {
     }
 
     # an optional device comes with all of its keys or none
-    foreach {name kind} $optional {
+    foreach {name kind} $extra {
         set given {}
         set missing {}
         foreach key [device_keys [list $name $kind]] {
@@ -81,9 +106,23 @@ proc sizing::read {path} {
         }
     }
 
-    foreach key [keys] {
+    foreach key $required {
         if {![dict exists $values $key]} {
             error "sizing: $path: missing key $key"
+        }
+    }
+    return $values
+}
+
+# ----------------------------------------------------------------------------
+# Instances that share one device's keys
+# ----------------------------------------------------------------------------
+# Each drawn instance gets keys of its own, which the netlist and the layout
+# both read, so that the two always agree instance by instance.
+proc sizing::instances {values key names} {
+    foreach name $names {
+        foreach part {w l nf} {
+            dict set values ${name}_$part [dict get $values ${key}_$part]
         }
     }
     return $values

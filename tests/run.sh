@@ -118,6 +118,11 @@ status=${PIPESTATUS[0]}
 usage
 record signoff "$status" "$spent"
 
+make signoff-comparator 2>&1 | tee build/test/signoff-comparator.out
+status=${PIPESTATUS[0]}
+usage
+record signoff-comparator "$status" "$spent"
+
 # ----------------------------------------------------------------------------
 # Loop margins of the extracted cell of this sign-off
 # ----------------------------------------------------------------------------

@@ -12,7 +12,7 @@ ROOT      = Path(__file__).resolve().parents[1]
 CHECK     = ROOT / "checks" / "guard_ring.py"
 GENERATOR = ROOT / "tests" / "cases" / "guard_ring_cases.py"
 CASES     = ROOT / "build" / "test" / "guard_ring"
-BUILT     = ROOT / "build" / "layout" / "tia.gds"
+BUILT     = ROOT / "build" / "layout"
 
 sys.path.insert(0, str(CHECK.parent))
 sys.path.insert(0, str(GENERATOR.parent))
@@ -110,21 +110,28 @@ class GuardRingTest(unittest.TestCase):
         self.verdict("no_gates.gds", 2, "no MOS gate")
 
     # ------------------------------------------------------------------
-    # Kit layers and the built cell
+    # Kit layers and the built cells
     # ------------------------------------------------------------------
     def test_layer_table_matches_kit(self):
         kit = guard_ring_cases.kit_layers()
         for name, source in guard_ring.LAYERS.items():
             self.assertEqual(kit.get(name), source, name)
 
-    def test_built_cell_passes(self):
-        if not BUILT.is_file():
-            reason = f"{BUILT.relative_to(ROOT)} not built, run make layout first"
-            print(f"\nskipped test_built_cell_passes: {reason}", file=sys.stderr)
+    def built(self, cell, test):
+        path = BUILT / f"{cell}.gds"
+        if not path.is_file():
+            reason = f"{path.relative_to(ROOT)} not built, run make layout first"
+            print(f"\nskipped {test}: {reason}", file=sys.stderr)
             self.skipTest(reason)
-        code, line, errors = check(BUILT, "--cell", "tia")
+        code, line, errors = check(path, "--cell", cell)
         self.assertEqual(code, 0, line or errors)
-        self.assertTrue(line.startswith("guard_ring: PASS tia:"), line)
+        self.assertTrue(line.startswith(f"guard_ring: PASS {cell}:"), line)
+
+    def test_built_cell_passes(self):
+        self.built("tia", "test_built_cell_passes")
+
+    def test_built_comparator_passes(self):
+        self.built("comparator", "test_built_comparator_passes")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,7 @@
+* ============================================================================
+* offset_minus_7.spice  stand-in comparator tripping 7 mV below inn
+* ============================================================================
+.include tests/cases/comparator/standin.inc
+.subckt comparator inp inn out vdd vss
+Xmodel inp inn out vdd vss standin vos=-7m
+.ends comparator

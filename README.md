@@ -162,7 +162,7 @@ Two commands do all set-up and work on a fresh machine, from the project's root.
 
 | command     | what it does |
 |-------------|--------------|
-| `make`      | device tables, the search, netlist, layout and the whole sign-off (`signoff run signoff/tia.toml`) |
+| `make`      | device tables, the search, netlists, layouts and the whole sign-off of both cells (`signoff run signoff/tia.toml` and `signoff/comparator.toml`) |
 | `make test` | unit tests, own checks and `make`; prints `signoff/pending` and ends with `N passed, N failed` |
 
 Each step of `make test` prints its CPU-minutes (user plus system time of every process it
@@ -235,13 +235,46 @@ the model finds a crossing of 0 dB or of -180 degrees that the schematic does no
 way round. Such a miss gates nothing, and a corner whose schematic gives no figure for a row is
 reported and the check goes on.
 
-## 6. Tools
+## 6. Comparator
+
+The next release adds `comparator`, a continuous-time comparator that follows the TIA and marks
+each light pulse for the receiver's time-to-digital converter. Its `out` is high while `inp` is
+above the threshold on `inn`. It is a PMOS input pair with NMOS diode loads, a gain stage that
+mirrors both load currents onto one node, and three inverters for the 20 fF load, with its bias
+made in the cell from rppd. The cell has the ports below.
+
+| port | direction | function |
+|------|-----------|----------|
+| inp  | input     | signal, from the TIA's `out` |
+| inn  | input     | threshold, from the receiver |
+| out  | output    | logic output, high while `inp` is above `inn` |
+| vdd  | supply    | 1.2 V |
+| vss  | supply    | ground and substrate |
+
+The comparator is hand-sized so far ("Hand sizing of the comparator" in doc/). Its files are
+listed below.
+
+| file | contents |
+|------|----------|
+| sizer/comparator.sizing | the hand sizing, read by `netlist/sizing.tcl` as block `comparator` |
+| netlist/comparator.tcl | writes build/netlist/comparator.spice, each input device as the two instances that the layout draws |
+| layout/comparator.tcl | Magic layout: the pair in common centroid between dummies, a closed p+ guard ring, n-well taps; procedures shared with `layout/tia.tcl` are in `layout/common.tcl` |
+| lef/comparator.lef | the LEF that the layout script writes (generated, committed) |
+| benches/comparator/ | op, offset, delay, recovery and cin benches and their fixture; the trip point comes from a coarse and a fine sweep of `inp` (`trip.inc`) |
+| signoff/comparator.toml | its sign-off, with the locked `signoff/comparator.limits.toml` at seven corners and two thresholds |
+| study/comparator/hand_check.tcl | the schematic runs behind the hand sizing's figures |
+
+`make` and `make test` build and sign off both cells; `make signoff-comparator` runs `signoff run
+signoff/comparator.toml` alone, and `make check-guard` checks the guard ring of both. The TIA's
+benches are in benches/tia/.
+
+## 7. Tools
 
 The following tools must be on the machine.
 
 | tool | use |
 |------|-----|
-| signoff | sign-off of the cell |
+| signoff | sign-off of both cells |
 | ngspice 45 | benches and device tables, with the kit's OSDI models |
 | Magic 8.3 | layout from the kit's device generators, extraction |
 | Netgen | LVS, run by signoff |
