@@ -283,3 +283,43 @@ change, the best of the probes, moved the systematic offset to -4.43 mV at ss_rb
 schematic, because `nm` no longer sits at the level where the first inverter trips. The hand
 sizing therefore stays as it is, and the delay, dispersion and area rows stand in
 `signoff/pending` for the sizer's search.
+
+## 7. Hand comparisons
+
+The figures of section 2 are compared with the schematic at tt and a threshold of 0.38 V by
+`tclsh study/comparator/hand_compare.tcl` (from the project root, on
+`build/netlist/comparator.spice`), and `tests/comparator_hand.test` runs the same comparisons.
+Each one passes when the simulated figure divided by the calculated one lies within the tolerance
+of 1. The results are listed in the following table.
+
+| figure | calculated | simulated | simulated over calculated | tolerance |
+|--------|------------|-----------|---------------------------|-----------|
+| input capacitance | 65.4 fF | 66.7 fF | 1.021 | 15 % |
+| offset sigma, 30 seeds | 2.512 mV | 2.546 mV | 1.013 | 30 % |
+| delay at 10 mV | 0.977 ns | 0.991 ns | 1.014 | 20 % |
+| dispersion | 0.646 ns | 0.575 ns | 0.890 | 20 % |
+
+The input capacitance is the sum of cgs, cgb and cgd with their overlaps for Minp_a and Minp_b, read
+from the operating point with `inp` 20 mV below the trip point. There the pair is not balanced, so
+`tail` follows `inp` by gm(Minp)/(gm(Minp) + gm(Minn)), which is 0.557, and `d1p` moves by 1.35
+times `inp`. The cgs terms are weighted by the part of `inp` that reaches the gate-source voltage,
+and the cgd terms by 1 plus that gain. The simulated figure is Im(Y)/(2 pi f) at 1 MHz.
+
+The offset is compared through the first stage alone, with Mtail replaced by an ideal current of
+77.78 uA (its current at the trip point), the four input instances and the two loads, and `inp` and
+`inn` at 0.38 V. Its offset is the `inp` at which `d1p` and `d1n` balance. Over seeds 1 to 30 it
+has a sigma of 1.825 mV. The threshold terms of sections 2.3 and 2.4, recalculated from the
+operating point and the netlist's gate areas, give the first stage 0.727 of the whole sigma. The
+first stage's sigma divided by that share is the calculated figure, and the whole comparator over
+the same 30 seeds gives the simulated one.
+
+The delay is calculated as the step response of the stages. The pair's current on each side is
+limited to half the tail current, and `d1p` and `nm` are single poles with the capacitances and
+conductances of section 2.1. `o2` starts at its rest level of 1.026 V and integrates the gain
+stage's current. Each inverter's current grows in proportion to its input's distance past 0.6 V,
+up to the current of its pulling device at full drive and 0.6 V across it (207 uA for Mi1p, 238 uA
+for Mi2n and 681 uA for Mi3p). The node capacitances of `x1`, `x2` and `out` are the drains and
+gates on each node, with 20 fF at `out`. The dispersion is the delay at 10 mV less that at 500 mV
+(0.331 ns calculated, 0.416 ns simulated). The close delay at 10 mV hides two errors that cancel.
+The calculation brings `o2` through 0.603 V at 0.780 ns, against 0.667 ns in a transient run of
+the same step, and it crosses the inverter chain in 0.197 ns against 0.324 ns.
