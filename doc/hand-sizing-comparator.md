@@ -224,7 +224,9 @@ met, and neither is the tail's 50 mV to spare of section 2.6.
 The cell is drawn by `layout/comparator.tcl` (`make layout`) and measures 49.38 by 17.62 um, or
 874.1 um2 by the sign-off's area figure, against the 800 um2 row. Every PMOS device sits in one
 n-well row (Mbias, Mtail, the pair between its dummies, Mpd, Mpm and the inverters' PMOS), which
-sets the width. The NMOS row, one routing channel and Rbias (36 um) lie below it. The device
+sets the width. The NMOS row, one routing channel and Rbias (36 um) lie below it. The two loads
+sit side by side under the middle of the pair, each drawn as one instance of the kit's generator,
+so they are not interdigitated, and that stands in `signoff/pending`. The device
 footprints alone sum to 254.9 um2 with the rules of `sizer/footprint.tcl` (`tclsh
 study/comparator/footprint_sum.tcl`). Drawing Mtail and Mbias in fewer, wider fingers made the
 cell taller and larger (915.4 and 982.5 um2 with Mtail in 8 and 6 fingers and Mbias in 4 and 3,
