@@ -8,6 +8,7 @@ if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 set env(PDK) ihp-sg13g2
 set env(OMP_NUM_THREADS) 1
 set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+source [file join $root study comparator runs.tcl]
 
 proc usage {} {
     puts stderr "usage: hand_check.tcl ?--netlist PATH? ?--out FOLDER? ?--jobs N?\
@@ -214,13 +215,7 @@ proc oppoint_deck {corner vth} {
 set runs {}
 proc add_run {name text} {
     global out runs models
-    set folder [file join $out $name]
-    file delete -force $folder
-    file mkdir $folder
-    file copy -force [file join $models .spiceinit] [file join $folder .spiceinit]
-    set handle [open [file join $folder run.sp] w]
-    puts $handle $text
-    close $handle
+    runs::write [file join $out $name] $text $models
     lappend runs $name
 }
 
@@ -246,40 +241,14 @@ if {"headroom" in $only} {
     }
 }
 
-set pending $runs
-set running {}
-while {[llength $pending] + [llength $running] > 0} {
-    while {[llength $running] < $jobs && [llength $pending] > 0} {
-        set pending [lassign $pending name]
-        set folder [file join $out $name]
-        exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1; echo \$? > rc" &
-        lappend running $name
-    }
-    after 50
-    set still {}
-    foreach name $running {
-        if {![file exists [file join $out $name rc]]} { lappend still $name }
-    }
-    set running $still
-}
+runs::start [lmap name $runs { file join $out $name }] $jobs
 
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 proc figures {name} {
     global out
-    set handle [open [file join $out $name run.log]]
-    set text [read $handle]
-    close $handle
-    set values [dict create]
-    foreach {- key value} [regexp -all -inline -line {^figure (\S+) (\S+)$} $text] {
-        if {![string is double -strict $value]} { continue }
-        dict set values $key $value
-    }
-    if {![dict exists $values finished]} {
-        error "hand_check: $name did not finish, see [file join $out $name run.log]"
-    }
-    return $values
+    runs::figures [file join $out $name] "hand_check: $name did not finish, see [file join $out $name run.log]"
 }
 
 proc result {name keys} {

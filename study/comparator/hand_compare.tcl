@@ -8,6 +8,7 @@ if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 set env(PDK) ihp-sg13g2
 set env(OMP_NUM_THREADS) 1
 set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+source [file join $root study comparator runs.tcl]
 
 set vth         0.38
 set seeds       30
@@ -224,40 +225,17 @@ proc run_decks {out decks jobs} {
     global models
     set names {}
     foreach {name text} $decks {
-        set folder [file join $out $name]
-        file delete -force $folder
-        file mkdir $folder
-        file copy -force [file join $models .spiceinit] [file join $folder .spiceinit]
-        set handle [open [file join $folder run.sp] w]
-        puts $handle $text
-        close $handle
+        runs::write [file join $out $name] $text $models
         lappend names $name
     }
-    # xargs starts the runs jobs at a time and returns once every one has
-    # ended, so that their CPU time falls to this process
-    set list [file join $out runs.txt]
-    set handle [open $list w]
-    puts $handle [join [lmap name $names { file join $out $name }] "\n"]
-    close $handle
-    catch {exec sh -c {xargs -P "$2" -I @ sh -c 'cd "@" && ngspice -b run.sp > run.log 2> run.err; echo $? > rc' < "$1"} \
-        sh $list $jobs}
+    runs::start [lmap name $names { file join $out $name }] $jobs
     set results [dict create]
     foreach name $names { dict set results $name [figures [file join $out $name]] }
     return $results
 }
 
 proc figures {folder} {
-    set handle [open [file join $folder run.log]]
-    set text [read $handle]
-    close $handle
-    set values [dict create]
-    foreach {- key value} [regexp -all -inline -line {^figure (\S+) (\S+)$} $text] {
-        if {[string is double -strict $value]} { dict set values $key $value }
-    }
-    if {![dict exists $values finished]} {
-        error "hand_compare: ngspice run in $folder failed, see run.log"
-    }
-    return $values
+    runs::figures $folder "hand_compare: ngspice run in $folder failed, see run.log"
 }
 
 proc figure {values key} {

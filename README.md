@@ -263,6 +263,7 @@ listed below.
 | benches/comparator/ | op, offset, delay, recovery and cin benches and their fixture; the trip point comes from a coarse and a fine sweep of `inp` (`trip.inc`) |
 | signoff/comparator.toml | its sign-off, with the locked `signoff/comparator.limits.toml` at seven corners and two thresholds |
 | study/comparator/hand_check.tcl | the schematic runs behind the hand sizing's figures |
+| study/comparator/runs.tcl | run folders, runs and figures of those two scripts' decks |
 | study/comparator/hand_compare.tcl | the input capacitance, the offset sigma, the delay at 10 mV and the dispersion against calculations from the operating point, run by `tests/comparator_hand.test` |
 
 `make` and `make test` build and sign off both cells; `make signoff-comparator` runs `signoff run

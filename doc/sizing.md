@@ -722,8 +722,8 @@ Each attempt is the committed sizing with the change named, written to `study/at
 and signed off whole outside CI with `signoff run signoff/tia.toml` and then `make check-stability`
 in a clone of commit 9d5981f whose `sizer/tia.sizing` was the attempt's, after `make netlist
 layout`. `sizer/tia.sizing` was the only file changed, so the rebuilt check failed in each, as it
-must on a sizing that `make size` did not write. No `../shared/lock` stood beside the clones, so
-the lock check had nothing to compare. DRC, LVS, extraction and the LEF passed in each, and every
+must on a sizing that `make size` did not write. The clones held no copy of the locked specification's
+folder beside them, so the lock check had nothing to compare. DRC, LVS, extraction and the LEF passed in each, and every
 bench and fault ran. Each record `study/attempts/NAME.md` was written by `tclsh
 study/attempt_record.tcl` with the rows peaking_high, peaking_sweep, peaking_low, overload_10ma and
 headroom_10ma tabulated at every corner and photocurrent. No attempt adds a device. Mcc is already
@@ -789,8 +789,8 @@ cpad_dropped ended in an error. RF halved was caught in no attempt.
 No attempt meets both peaking rows, and none meets overload_10ma, so the committed cell stays.
 peaking_high, peaking_sweep and overload_10ma stay in `signoff/pending`, unmet, each naming its
 three records and the best figure: 1.10 dB for peaking_high (peak_1), 2.67 dB for peaking_sweep
-(peak_2) and 8.28 ohm for overload_10ma (over_3). The rows live in the locked limits file. The lead
-fills their `out_of_reach` lists from these lines at the next review of the specification.
+(peak_2) and 8.28 ohm for overload_10ma (over_3). The rows live in the locked limits file, whose `out_of_reach` lists
+are filled from these lines at the next review of the specification.
 
 The overload attempts found a second result. over_1 and over_2 meet overload_cold (11.78 and
 12.32 ohm), pulse_lift_cold (0.890 and 0.939 %) and pulse_undershoot_hot (14.69 and 13.72 %), the
