@@ -53,10 +53,10 @@ The following table gives every row of the specification and of the project's ow
 extracted layout. Min and max are taken over the five corners (and, for pulse rows, over their
 nine amplitudes from 10 uA to 5 mA), or over the 30 mismatch seeds at tt for the mismatch rows.
 Typ is the tt figure, or the worst over a row's points at tt. The pulse rows (pulse_dip to
-pulse_recovery, and the crossing rows pulse_lift_cold and pulse_undershoot_hot) are taken with a
-100 ns light pulse from a 1 uA baseline to each amplitude, with 0.2 ns linear edges, 100 fF at
-`out` and the loads of section 3 at `in`, and hold for that pulse only: with faster edges (0.1 ns)
-the pulse_undershoot and pulse_lift rows fail at 5 mA. The table is filled by
+pulse_recovery, pulse_lift_cold and pulse_undershoot_hot) are taken with a 100 ns light pulse
+from a 1 uA baseline to each amplitude, with 0.2 ns linear edges and the loads of section 3
+(100 fF at `out`). With faster edges (0.1 ns) pulse_undershoot and pulse_lift fail at 5 mA.
+The table is filled by
 `make datasheet` (`tclsh doc/electrical.tcl`) from the values file of a whole sign-off of the
 committed cell, run outside CI on commit f015666, whose cell, benches and rows are those of this
 datasheet's commit.
